@@ -1,0 +1,221 @@
+"""Figures of the LO waveforms that ngspice writes with wrdata.
+
+Every function raises MeasureError when its input cannot give an honest figure,
+so a bench never prints a zero in place of a failure.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, columns):
+    """Columns of a wrdata file (set wr_singlescale, set wr_vecnames), the first being time."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text(errors="replace").split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line names no time column")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} values under {len(names)} names")
+        rows.append(row)
+    data = np.array(rows)
+    if len(rows) < 100 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: too few rows or a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    if len(columns) != len(names) - 1:
+        raise MeasureError(f"{path}: {len(names) - 1} signal columns, expected {len(columns)}")
+    return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(columns)}}
+
+
+def crossings(time, signal, rising):
+    """Times where the signal crosses zero in one direction, linearly interpolated."""
+    before, after = signal[:-1], signal[1:]
+    where = np.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
+    share = before[where] / (before[where] - after[where])
+    return time[where] + share * (time[where + 1] - time[where])
+
+
+def _last_cycles(time, signal, cycles, start):
+    """The window of the last `cycles` whole periods of the signal after `start`."""
+    edges = crossings(time, signal, rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising crossings after {start:g} s, fewer than {cycles + 1}")
+    return edges[-cycles - 1], edges[-1]
+
+
+def delays(time, i, q, t_from, t_to):
+    """Delay from each I crossing in [t_from, t_to) to the next Q crossing of the same direction,
+    as an angle of the local I period. Returns (I crossing times, angles in degrees, rising flags)."""
+    found = []
+    for rising in (True, False):
+        i_edges = crossings(time, i, rising)
+        q_edges = crossings(time, q, rising)
+        for k in range(len(i_edges) - 1):
+            edge = i_edges[k]
+            if not t_from <= edge < t_to:
+                continue
+            later = q_edges[q_edges > edge]
+            if not len(later):
+                raise MeasureError(f"no Q crossing after the I crossing at {edge:g} s")
+            period = i_edges[k + 1] - edge
+            found.append((edge, 360.0 * (later[0] - edge) / period, rising))
+    if not found:
+        raise MeasureError(f"no I crossing between {t_from:g} and {t_to:g} s")
+    found.sort()
+    edges, angles, rising = map(np.array, zip(*found))
+    if np.any(angles >= 360.0):
+        raise MeasureError("a Q crossing is more than one period after its I crossing")
+    return edges, angles, rising
+
+
+def separation(delay_deg):
+    """The delay folded into 0 to 180 degrees, and the lead: +1 where I leads Q."""
+    lead = 1 if delay_deg < 180.0 else -1
+    return (delay_deg if lead > 0 else 360.0 - delay_deg), lead
+
+
+def phase(time, i, q, cycles=16, start=0.0):
+    """Signed error (separation minus 90 degrees), lead and frequency over the last cycles."""
+    t_from, t_to = _last_cycles(time, i, cycles, start)
+    _, angles, rising = delays(time, i, q, t_from, t_to)
+    if rising.sum() != cycles or (~rising).sum() != cycles:
+        raise MeasureError(f"{rising.sum()} rising and {(~rising).sum()} falling delays over {cycles} cycles")
+    spread = np.ptp(angles)
+    if spread > 90.0:
+        raise MeasureError(f"delays spread over {spread:.0f} degrees, so I and Q are not locked")
+    kept, lead = separation(float(np.mean(angles)))
+    return {"signed_error_deg": kept - 90.0, "lead": lead, "frequency_mhz": cycles / (t_to - t_from) / 1e6,
+            "t_from": t_from, "t_to": t_to}
+
+
+def worst_cycle_error(time, i, q, t_from, t_to):
+    """Largest magnitude of the error of any single cycle (its rising and falling delays averaged)."""
+    edges, angles, rising = delays(time, i, q, t_from, t_to)
+    worst, lead = 0.0, None
+    for k in np.nonzero(rising)[0]:
+        falling = np.nonzero(~rising[k:])[0]
+        if not len(falling):
+            break
+        kept, this_lead = separation(0.5 * (angles[k] + angles[k + falling[0]]))
+        if lead is not None and this_lead != lead:
+            raise MeasureError(f"the sequence changes near {edges[k]:g} s")
+        lead = this_lead
+        worst = max(worst, abs(kept - 90.0))
+    if lead is None:
+        raise MeasureError("no whole cycle in the window")
+    return worst
+
+
+def swing(time, signals, t_from, t_to):
+    """Half the peak-to-peak of each differential signal over the window, the smallest, in volts."""
+    inside = (time >= t_from) & (time <= t_to)
+    if inside.sum() < 20:
+        raise MeasureError("fewer than 20 samples in the swing window")
+    return min(0.5 * np.ptp(signal[inside]) for signal in signals)
+
+
+def windowed_frequency(time, signal, window=8, t_from=0.0, t_to=math.inf):
+    """Frequency over every run of `window` cycles that starts at a rising crossing in [t_from, t_to]."""
+    edges = crossings(time, signal, rising=True)
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    if len(edges) < window + 2:
+        raise MeasureError(f"{len(edges)} rising crossings, too few for windows of {window} cycles")
+    return window / (edges[window:] - edges[:-window])
+
+
+def hold(time, signal, ripple_v, t_from, t_to, window=8):
+    """Peak-to-peak windowed frequency per volt of ripple, in MHz/V."""
+    if ripple_v <= 0:
+        raise MeasureError("the ripple must be positive")
+    return np.ptp(windowed_frequency(time, signal, window, t_from, t_to)) / 1e6 / ripple_v
+
+
+def reading(time, phase_p, phase_n, frequency_hz, gain_mv_per_deg, t_to, cycles=64):
+    """Test-mode reading in degrees: the filtered differential voltage averaged over a whole
+    number of LO cycles ending at t_to, divided by the detector gain."""
+    if gain_mv_per_deg == 0:
+        raise MeasureError("the detector gain is zero")
+    t_from = t_to - cycles / frequency_hz
+    if t_from < time[0] or t_to > time[-1]:
+        raise MeasureError("the averaging window lies outside the run")
+    grid = np.linspace(t_from, t_to, 20 * cycles + 1)
+    difference = np.interp(grid, time, phase_p - phase_n)
+    return 1e3 * np.trapezoid(difference, grid) / (t_to - t_from) / gain_mv_per_deg
+
+
+def _print(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m quad_lo.measure")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+    lo = verbs.add_parser("phase", help="file with time, I, Q: error, lead, swing and frequency")
+    lo.add_argument("file")
+    lo.add_argument("--cycles", type=int, default=16)
+    lo.add_argument("--from", dest="start", type=float, default=0.0, help="first time to consider (s)")
+    lo.add_argument("--worst-from", type=float, help="also the worst single cycle from this time (s)")
+    ripple = verbs.add_parser("hold", help="file with time and one LO signal: windowed frequency per volt")
+    ripple.add_argument("file")
+    ripple.add_argument("--ripple", type=float, required=True, help="peak-to-peak ripple (V)")
+    ripple.add_argument("--from", dest="start", type=float, required=True)
+    ripple.add_argument("--to", dest="stop", type=float, required=True)
+    ripple.add_argument("--window", type=int, default=8)
+    test = verbs.add_parser("reading", help="file with time, I, Q, phase_p, phase_n: test-mode reading against the direct error")
+    test.add_argument("file")
+    test.add_argument("--gain", type=float, required=True, help="detector gain (mV/deg)")
+    test.add_argument("--cycles", type=int, default=16)
+    test.add_argument("--from", dest="start", type=float, default=0.0)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.verb == "phase":
+            data = load(arguments.file, ["i", "q"])
+            found = phase(data["time"], data["i"], data["q"], arguments.cycles, arguments.start)
+            figures = {"error_deg": abs(found["signed_error_deg"]), "signed_error_deg": found["signed_error_deg"],
+                       "lead": found["lead"], "frequency_mhz": found["frequency_mhz"],
+                       "swing_mv": 1e3 * swing(data["time"], [data["i"], data["q"]], found["t_from"], found["t_to"])}
+            if arguments.worst_from is not None:
+                figures["worst_cycle_error_deg"] = worst_cycle_error(data["time"], data["i"], data["q"],
+                                                                     arguments.worst_from, found["t_to"])
+        elif arguments.verb == "hold":
+            data = load(arguments.file, ["lo"])
+            figures = {"hold_mhz_per_v": hold(data["time"], data["lo"], arguments.ripple, arguments.start,
+                                              arguments.stop, arguments.window)}
+        else:
+            data = load(arguments.file, ["i", "q", "phase_p", "phase_n"])
+            found = phase(data["time"], data["i"], data["q"], arguments.cycles, arguments.start)
+            value = reading(data["time"], data["phase_p"], data["phase_n"], 1e6 * found["frequency_mhz"],
+                            arguments.gain, found["t_to"])
+            figures = {"reading_deg": value, "signed_error_deg": found["signed_error_deg"],
+                       "agreement_deg": abs(value - found["signed_error_deg"]), "lead_measured": found["lead"]}
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    _print(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

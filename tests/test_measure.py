@@ -1,0 +1,149 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quad_lo import measure
+
+CASES = Path(__file__).parent / "cases"
+F_LO = 2.44e9
+
+
+def write(path, time, *columns):
+    names = ["time", *(f"v(c{k})" for k in range(len(columns)))]
+    rows = np.column_stack([time, *columns])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+    return path
+
+
+def quadrature(delay_deg, frequency=F_LO, cycles=24, amplitude=0.45, step=0.5e-12):
+    """I and Q where each Q crossing follows its I crossing by delay_deg."""
+    time = np.arange(0.0, cycles / frequency, step)
+    omega = 2 * math.pi * frequency
+    return time, amplitude * np.sin(omega * time), amplitude * np.sin(omega * time - math.radians(delay_deg))
+
+
+# phase error and lead
+
+@pytest.mark.parametrize("delay, signed, lead", [(92, 2, 1), (88, -2, 1), (268, 2, -1), (272, -2, -1)])
+def test_signed_error_and_lead(delay, signed, lead):
+    time, i, q = quadrature(delay)
+    found = measure.phase(time, i, q)
+    assert found["signed_error_deg"] == pytest.approx(signed, abs=0.02)
+    assert found["lead"] == lead
+
+
+def test_swapped_outputs_change_lead():
+    time, i, q = quadrature(92)
+    assert measure.phase(time, i, q)["lead"] == 1
+    assert measure.phase(time, q, i)["lead"] == -1
+
+
+def test_swapped_pair_changes_sign():
+    time, i, q = quadrature(92)
+    assert measure.phase(time, i, q)["signed_error_deg"] == pytest.approx(2, abs=0.02)
+    assert measure.phase(time, i, -q)["signed_error_deg"] == pytest.approx(-2, abs=0.02)
+
+
+def test_frequency_factor_of_two():
+    for frequency in (F_LO, F_LO / 2):
+        time, i, q = quadrature(90, frequency)
+        assert measure.phase(time, i, q)["frequency_mhz"] == pytest.approx(frequency / 1e6, rel=1e-4)
+
+
+def test_unlocked_pair_fails():
+    time, i, _ = quadrature(90)
+    q = 0.45 * np.sin(2 * math.pi * 1.05 * F_LO * time)
+    with pytest.raises(measure.MeasureError):
+        measure.phase(time, i, q)
+
+
+def test_too_short_fails():
+    time, i, q = quadrature(90, cycles=10)
+    with pytest.raises(measure.MeasureError):
+        measure.phase(time, i, q, cycles=16)
+
+
+# single-cycle error
+
+@pytest.mark.parametrize("glitch_cycle", [4, 15])
+def test_worst_cycle_finds_one_bad_cycle(glitch_cycle):
+    time, i, _ = quadrature(90)
+    period = 1 / F_LO
+    extra = np.where((time > glitch_cycle * period) & (time < (glitch_cycle + 1) * period), 12.0, 0.0)
+    q = 0.45 * np.sin(2 * math.pi * F_LO * time - np.radians(90 + extra))
+    worst = measure.worst_cycle_error(time, i, q, 2 * period, 22 * period)
+    assert worst == pytest.approx(12, abs=1.5)
+    assert abs(measure.phase(time, i, q)["signed_error_deg"]) < 1.5
+
+
+# swing
+
+@pytest.mark.parametrize("small, large", [(0.15, 0.3), (0.3, 0.15)])
+def test_swing_takes_the_smaller(small, large):
+    time, i, q = quadrature(90)
+    assert measure.swing(time, [i / 0.45 * small, q / 0.45 * large], 0, time[-1]) == pytest.approx(min(small, large), rel=1e-3)
+
+
+# frequency hold
+
+def stepped(frequencies, cycles_each=40, step=0.5e-12):
+    """A sinusoid whose frequency takes each value in turn, phase continuous."""
+    length = sum(cycles_each / f for f in frequencies)
+    time = np.arange(0.0, length, step)
+    edges = np.cumsum([0] + [cycles_each / f for f in frequencies])
+    rate = np.array(frequencies)[np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(frequencies) - 1)]
+    return time, np.sin(2 * math.pi * np.cumsum(rate) * step)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_hold_per_volt(order):
+    pair = np.array([F_LO, F_LO + 0.2e6])[list(order)]
+    time, signal = stepped([pair[0], pair[1], pair[0]])
+    assert measure.hold(time, signal, 0.1, 0, time[-1]) == pytest.approx(2.0, rel=0.05)
+    assert measure.hold(time, signal, 0.2, 0, time[-1]) == pytest.approx(1.0, rel=0.05)
+
+
+def test_steady_signal_holds():
+    time, signal = stepped([F_LO, F_LO])
+    assert measure.hold(time, signal, 0.1, 0, time[-1]) < 0.05
+
+
+# test-mode reading
+
+@pytest.mark.parametrize("volts, expected", [(0.02, 2.0), (-0.02, -2.0)])
+def test_reading_sign_and_gain(volts, expected):
+    time, _, _ = quadrature(90, cycles=80)
+    phase_p = 1.5 + volts / 2 + 0.001 * np.sin(2 * math.pi * 2 * F_LO * time)
+    phase_n = 1.5 - volts / 2 + np.zeros_like(time)
+    assert measure.reading(time, phase_p, phase_n, F_LO, 10.0, time[-1]) == pytest.approx(expected, abs=0.01)
+    assert measure.reading(time, phase_p, phase_n, F_LO, 5.0, time[-1]) == pytest.approx(2 * expected, abs=0.02)
+
+
+# files and the command line
+
+def test_command_prints_figures(tmp_path, capsys):
+    path = write(tmp_path / "lo.txt", *quadrature(272))
+    assert measure.main(["phase", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["error_deg"]) == pytest.approx(2, abs=0.02)
+    assert float(printed["signed_error_deg"]) == pytest.approx(-2, abs=0.02)
+    assert float(printed["lead"]) == -1
+    assert float(printed["swing_mv"]) == pytest.approx(450, rel=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["phase", str(tmp_path / "absent.txt")]) == 1
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt", "no_header.txt"])
+def test_garbled_file_fails(name):
+    assert measure.main(["phase", str(CASES / name)]) == 1
+
+
+def test_wrong_column_count_fails(tmp_path):
+    time, i, q = quadrature(90)
+    path = write(tmp_path / "lo.txt", time, i)
+    with pytest.raises(measure.MeasureError):
+        measure.load(path, ["i", "q"])
