@@ -18,3 +18,11 @@ build/netlist:
 
 clean:
 	rm -rf build
+
+.PHONY: test typical
+test:
+	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+	python3 -m pytest -q tests
+
+typical: netlists
+	signoff sim signoff/quad_lo.toml phase --corner typical

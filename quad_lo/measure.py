@@ -6,6 +6,7 @@ so a bench never prints a zero in place of a failure.
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -16,8 +17,9 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, columns):
-    """Columns of a wrdata file (set wr_singlescale, set wr_vecnames), the first being time."""
+def load(path, columns, more=False):
+    """Columns of a wrdata file (set wr_singlescale, set wr_vecnames), the first being time.
+    With more, further columns may follow the named ones."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -41,7 +43,7 @@ def load(path, columns):
         raise MeasureError(f"{path}: too few rows or a value that is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not rise")
-    if len(columns) != len(names) - 1:
+    if len(columns) != len(names) - 1 and not (more and len(columns) < len(names) - 1):
         raise MeasureError(f"{path}: {len(names) - 1} signal columns, expected {len(columns)}")
     return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(columns)}}
 
@@ -163,6 +165,74 @@ def reading(time, phase_p, phase_n, frequency_hz, gain_mv_per_deg, t_to, cycles=
     return 1e3 * np.trapezoid(difference, grid) / (t_to - t_from) / gain_mv_per_deg
 
 
+BAND_MHZ = (2400.0, 2483.5)
+
+
+def band_margin(frequencies):
+    """Margin in MHz by which the best code covers the band, from {code: (f at one end, f at the other)}.
+    Returns the margin and each code's (lowest, highest) frequency."""
+    if not frequencies:
+        raise MeasureError("no code was measured")
+    ranges = {code: (min(pair), max(pair)) for code, pair in sorted(frequencies.items())}
+    margin = max(min(BAND_MHZ[0] - low, high - BAND_MHZ[1]) for low, high in ranges.values())
+    return margin, ranges
+
+
+def log_figures(path, pattern):
+    """{match groups: value} of the lines 'name = number' in a log whose name matches the pattern."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text(errors="replace").split("\n"):
+        name, equals, value = line.partition(" = ")
+        match = re.fullmatch(pattern, name.strip())
+        if equals and match:
+            try:
+                found[match.groups()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: {line.strip()!r} holds no number") from None
+    return found
+
+
+def settle(time, i, q, error_limit_deg=3.0, swing_limit_v=0.3):
+    """End of the last cycle in which the error exceeds its limit or the swing is short of its limit.
+    Every cycle after it holds both. Raises where the last cycle itself fails."""
+    edges = crossings(time, i, rising=True)
+    if len(edges) < 4:
+        raise MeasureError(f"{len(edges)} rising crossings of I: the oscillator did not start")
+    rising_q, falling_i, falling_q = crossings(time, q, True), crossings(time, i, False), crossings(time, q, False)
+    failed_until = time[0]
+    for start, stop in zip(edges[:-1], edges[1:]):
+        period = stop - start
+        inside = (time >= start) & (time <= stop)
+        swing_v = min(0.5 * np.ptp(i[inside]), 0.5 * np.ptp(q[inside])) if inside.sum() > 2 else 0.0
+        angles = []
+        for edge, q_edges in ((start, rising_q), (falling_i[(falling_i > start) & (falling_i < stop)], falling_q)):
+            for one in np.atleast_1d(edge)[:1]:
+                later = q_edges[q_edges > one]
+                if len(later) and later[0] - one < period:
+                    angles.append(360.0 * (later[0] - one) / period)
+        good = len(angles) == 2 and swing_v >= swing_limit_v
+        if good:
+            kept, _ = separation(float(np.mean(angles)))
+            good = abs(kept - 90.0) <= error_limit_deg
+        if not good:
+            failed_until = stop
+    if failed_until >= edges[-1]:
+        raise MeasureError("the last cycle of the run is not yet within the limits")
+    return failed_until
+
+
+def lead_pin(volts, vdd):
+    """The lead pin as +1 (high) or -1 (low); a level between the thirds of the supply is no answer."""
+    if volts > 2 * vdd / 3:
+        return 1
+    if volts < vdd / 3:
+        return -1
+    raise MeasureError(f"the lead pin sits at {volts:.3f} V, neither high nor low")
+
+
 def _print(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -187,6 +257,17 @@ def main(argv=None):
     test.add_argument("--gain", type=float, required=True, help="detector gain (mV/deg)")
     test.add_argument("--cycles", type=int, default=16)
     test.add_argument("--from", dest="start", type=float, default=0.0)
+    tune = verbs.add_parser("band", help="log with frequency_code<C>_end<E>_mhz lines: band margin and code ranges")
+    tune.add_argument("file")
+    start = verbs.add_parser("settle", help="file with time, I, Q from the supply ramp: settling time")
+    start.add_argument("file")
+    start.add_argument("--error", type=float, default=3.0, help="error limit (deg)")
+    start.add_argument("--swing", type=float, default=0.3, help="swing limit (V)")
+    pin = verbs.add_parser("lead", help="file with time, I, Q (more may follow) and a log with lead_v: the pin against the sequence")
+    pin.add_argument("file")
+    pin.add_argument("--log", required=True)
+    pin.add_argument("--vdd", type=float, required=True)
+    pin.add_argument("--cycles", type=int, default=16)
     arguments = parser.parse_args(argv)
 
     try:
@@ -203,8 +284,30 @@ def main(argv=None):
             data = load(arguments.file, ["lo"])
             figures = {"hold_mhz_per_v": hold(data["time"], data["lo"], arguments.ripple, arguments.start,
                                               arguments.stop, arguments.window)}
+        elif arguments.verb == "band":
+            points = log_figures(arguments.file, r"frequency_code(\d)_end(\d)_mhz")
+            codes = sorted({int(code) for code, _ in points})
+            if len(points) != 2 * len(codes) or len(codes) != 4:
+                raise MeasureError(f"{len(points)} tune points, expected both ends of 4 codes")
+            margin, ranges = band_margin({code: (points[(str(code), "0")], points[(str(code), "1")]) for code in codes})
+            figures = {"band_margin_mhz": margin}
+            for code, (low, high) in ranges.items():
+                figures[f"code{code}_low_mhz"], figures[f"code{code}_high_mhz"] = low, high
+            steps = [ranges[code][1] / ranges[code + 1][1] - 1 for code in codes[:-1]]
+            figures["largest_step_pct"] = 100 * max(abs(step) for step in steps)
+        elif arguments.verb == "settle":
+            data = load(arguments.file, ["i", "q"])
+            figures = {"settle_ns": 1e9 * settle(data["time"], data["i"], data["q"], arguments.error, arguments.swing)}
+        elif arguments.verb == "lead":
+            data = load(arguments.file, ["i", "q"], more=True)
+            sequence = phase(data["time"], data["i"], data["q"], arguments.cycles)["lead"]
+            levels = log_figures(arguments.log, r"(lead_v)")
+            if not levels:
+                raise MeasureError(f"{arguments.log}: no lead_v")
+            pin = lead_pin(levels[("lead_v",)], arguments.vdd)
+            figures = {"lead_pin": pin, "lead_sequence": sequence, "lead_agrees": int(pin == sequence)}
         else:
-            data = load(arguments.file, ["i", "q", "phase_p", "phase_n"])
+            data = load(arguments.file, ["i", "q", "phase_p", "phase_n"], more=True)
             found = phase(data["time"], data["i"], data["q"], arguments.cycles, arguments.start)
             value = reading(data["time"], data["phase_p"], data["phase_n"], 1e6 * found["frequency_mhz"],
                             arguments.gain, found["t_to"])

@@ -147,3 +147,87 @@ def test_wrong_column_count_fails(tmp_path):
     path = write(tmp_path / "lo.txt", time, i)
     with pytest.raises(measure.MeasureError):
         measure.load(path, ["i", "q"])
+
+
+# tuning range
+
+@pytest.mark.parametrize("codes", [{0: (2380, 2500), 1: (2300, 2420)}, {1: (2380, 2500), 0: (2300, 2420)}])
+def test_band_margin_picks_the_best_code(codes):
+    margin, ranges = measure.band_margin(codes)
+    assert margin == pytest.approx(16.5)
+    assert ranges[0] in ((2380, 2500), (2300, 2420))
+
+
+def test_band_margin_negative_when_no_code_covers():
+    margin, _ = measure.band_margin({0: (2410, 2500), 1: (2300, 2470)})
+    assert margin == pytest.approx(-10)
+    assert measure.band_margin({0: (2500, 2410)})[0] == pytest.approx(-10)
+
+
+def test_band_from_log(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    ends = {0: (2600, 2380), 1: (2520, 2310), 2: (2440, 2240), 3: (2370, 2170)}
+    log.write_text("".join(f"frequency_code{c}_end{e}_mhz = {f}\n" for c, pair in ends.items() for e, f in enumerate(pair)))
+    assert measure.main(["band", str(log)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["band_margin_mhz"]) == pytest.approx(36.5)
+    assert float(printed["code1_low_mhz"]) == 2310
+
+
+def test_band_with_a_missing_point_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("frequency_code0_end0_mhz = 2500\nfrequency_code0_end1_mhz = 2300\n")
+    assert measure.main(["band", str(log)]) == 1
+    log.write_text("frequency_code0_end0_mhz = failed\n")
+    assert measure.main(["band", str(log)]) == 1
+    assert measure.main(["band", str(tmp_path / "absent.log")]) == 1
+
+
+# start-up
+
+def starting(settle_at, total=60e-9, step=1e-12, frequency=F_LO):
+    """I grows from nothing; Q follows 150 degrees late until settle_at, then 90 degrees."""
+    time = np.arange(0.0, total, step)
+    envelope = 0.45 * np.minimum(1.0, time / 10e-9)
+    delay = np.where(time < settle_at, 150.0, 90.0)
+    omega = 2 * math.pi * frequency
+    return time, envelope * np.sin(omega * time), envelope * np.sin(omega * time - np.radians(delay))
+
+
+@pytest.mark.parametrize("settle_at", [20e-9, 40e-9])
+def test_settle_time(settle_at):
+    time, i, q = starting(settle_at)
+    assert measure.settle(time, i, q) == pytest.approx(settle_at, abs=1.0 / F_LO)
+
+
+def test_settle_waits_for_swing():
+    time, i, q = starting(5e-9)
+    assert measure.settle(time, i, q, swing_limit_v=0.3) == pytest.approx(0.3 / 0.45 * 10e-9, abs=1.0 / F_LO)
+
+
+def test_never_settled_fails():
+    time, i, q = starting(70e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle(time, i, q)
+
+
+# lead pin
+
+@pytest.mark.parametrize("delay, volts, agrees", [(90, 1.75, 1), (270, 0.05, 1), (90, 0.05, 0), (270, 1.75, 0)])
+def test_lead_pin_against_sequence(tmp_path, capsys, delay, volts, agrees):
+    path = write(tmp_path / "lo.txt", *quadrature(delay))
+    log = tmp_path / "run.log"
+    log.write_text(f"lead_v = {volts}\n")
+    assert measure.main(["lead", str(path), "--log", str(log), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert int(printed["lead_agrees"]) == agrees
+    assert int(printed["lead_sequence"]) == (1 if delay == 90 else -1)
+
+
+def test_lead_pin_halfway_fails(tmp_path):
+    path = write(tmp_path / "lo.txt", *quadrature(90))
+    log = tmp_path / "run.log"
+    log.write_text("lead_v = 0.9\n")
+    assert measure.main(["lead", str(path), "--log", str(log), "--vdd", "1.8"]) == 1
+    log.write_text("something else = 1\n")
+    assert measure.main(["lead", str(path), "--log", str(log), "--vdd", "1.8"]) == 1

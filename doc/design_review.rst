@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of quad_lo was reviewed before design work by reading it against the specification, working concrete cases by hand. Each fault below was shown with a failing case. The status column says what covers it in this tree now and whether that has been run.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 20 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - With 7% a code and 4% steps the overlap is 3.0% against the band's 3.42%, and typical sat between two codes (band margin near -6 MHz).
+     - serious
+     - at least 9% a code at the code and corner with the most capacitance, steps of at most 4%, typical inside one code
+     - tune bench (tuning_range) prints every code's range and the largest step
+     - tune runs at every corner; see signoff/pending for its figure
+   * - 2
+     - Varactor gates on the tank and wells on vtune put the C-V transition at vtune 0.3 to 0.45 V, so the upper span barely tunes.
+     - serious
+     - wells on the tank, gates on a per-core tune node behind a poly resistor
+     - varactor_cv bench (varactor_transition row) at every corner
+     - built in qvco_core
+   * - 3
+     - The MIM corners move the capacitance by about +12.5% / -12%, not 11.5% between corners, and the varactor has its own corners.
+     - serious
+     - code coverage sized for a 9% centre spread
+     - tune at slow_cold and fast_hot; the passive crossings are a manual run
+     - tune runs in CI; crossings not yet run
+   * - 4
+     - The centre tap's 2f impedance was set by the whole tank capacitance in common mode, so the injection ratio was 0.03 to 0.2 and 0.1% of tank mismatch gave up to 8 degrees.
+     - serious
+     - varactors float with the common mode, differential bank, AC-coupled and biased coupling gates, injection ratio of 0.3 or more
+     - coupling_offset row (0.2% tank offset, phase bench); phase_error_mismatch
+     - see signoff/pending
+   * - 5
+     - Above the loop bandwidth the LDO passes the CPU ripple to vreg, and a core with 20 MHz/V of vreg sensitivity would give about 19 MHz/V of hold.
+     - serious
+     - no credit for the LDO at 16 MHz; cascoded core sources with vbp held to vreg
+     - core_ripple bench; lo_hold
+     - see signoff/pending
+   * - 6
+     - A ripple centred on 1.62 V leaves the supply range and the pass device's dropout.
+     - serious
+     - ripple held inside 1.62 to 1.98 V; pass device saturated at 1.62 V, slow_cold, full load
+     - lo bench at slow_cold and fast_hot; ldo_line bench (dropout margin)
+     - built
+   * - 7
+     - The trapezoidal rule's period error at a 2 ps step is as large as the hold limit, and it moves with the step at each ripple edge.
+     - serious
+     - 0.5 ps maximum step over compared cycles, identical settings, a floor run with the ripple held
+     - lo_floor row; push uses one step for all its runs
+     - built
+   * - 8
+     - An XOR measures the separation folded into 0 to 180 degrees, so with Q leading the direct error had the opposite sign of the reading.
+     - serious
+     - signed error is the separation minus 90 degrees everywhere
+     - testmode row; measurement tests with I leading and Q leading
+     - tests pass
+   * - 9
+     - A signed error of -6 degrees passes a max-only 5 degree row.
+     - serious
+     - rows judge the magnitude, the signed value is printed apart
+     - measurement tests at +2 and -2 degrees in both sequences
+     - tests pass
+   * - 10
+     - With the test mode's gating broken the pins sit at vdd and read 0 degrees, which passes the agreement row.
+     - serious
+     - the testmode bench prints the pins' common mode; a case with a known error
+     - detector_common_mode and test_mode_known_error rows
+     - see signoff/pending
+   * - 11
+     - Start-up noise sets the sequence, so a per-corner lead report is wrong on about half of power-ups.
+     - serious
+     - lead pin from a CML flip-flop in the test mode
+     - lead_pin row, both kick polarities at every corner
+     - see signoff/pending
+   * - 12
+     - Whole-macro transients came to about three times the CPU budget.
+     - minor
+     - a CPU budget a bench, shorter runs from the operating point
+     - .ci/run prints its wall time
+     - built
+
+Second review
+-------------
+
+A second reading of the plan found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 20 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 13
+     - The flip-flop stores 0 when I leads, because Q is low at I's rising edge, so a directly wired lead pin is inverted, and no row compared the pin with the sequence.
+     - serious
+     - lead is the inverse of the sampled Q
+     - lead_pin row against the sequence measured at the mixer inputs, both kick polarities
+     - see signoff/pending
+   * - 14
+     - The sequence is set again at every power-up, but lead is valid only in test mode, so a swap setting stored on the tester is wrong on about half of later start-ups.
+     - serious
+     - after every start-up or supply loss the receiver raises test_en, waits 200 ns, stores lead and lowers test_en (datasheet, start-up)
+     - start bench runs that sequence (lead_after_start row)
+     - see signoff/pending
+   * - 15
+     - A 16-cycle average of the phase error is 6.6 ns long and can miss the ripple edges, which come every 31 ns, and averaging hides a short error.
+     - serious
+     - the lo bench reports the largest single-cycle error over a whole ripple period with both edges
+     - lo_worst_cycle row
+     - built
+   * - 16
+     - The whole-macro benches ran at one code and vtune, which puts slow_cold and fast_hot outside the band.
+     - serious
+     - each corner runs at its own code and vtune (tb/operating_point.spice), and the benches check the frequency is in band
+     - phase_in_band, lo_in_band and push_at_centre rows
+     - built
+   * - 17
+     - The off-state bank bias follows vreg, so its junction capacitance carries the CPU ripple into the tank (about 2.7 MHz/V at slow_cold with all units off).
+     - serious
+     - the off-state bias is filtered by an RC well below 16 MHz, and the bank is part of the ripple budget
+     - core_ripple bench with all units off
+     - see signoff/pending

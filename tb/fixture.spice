@@ -1,0 +1,43 @@
+* bench sources and loads of the macro's ports, shared by the whole-macro benches
+
+.include ../spice/quad_lo.spice
+.include ../spice/tank_inductor.spice
+.include mixer_load.spice
+.include operating_point.spice
+
+.param test_mode=0
+* test mode raised from test_on to test_off when test_mode_late=1
+.param test_mode_late=0 test_on=1 test_off=2
+* pins start at their level; the start bench ramps them with the supply (powered=0)
+.param powered=1 ramp=100n
+
+.param band1_level={floor(code/2) * vdd} band0_level={(code - 2*floor(code/2)) * vdd}
+.param test_en_level={test_mode * vdd} test_late_level={test_mode_late ? vdd : test_mode * vdd}
+
+xdut vdd 0 vref iref vtune band1 band0 test_en lo_i_p lo_i_n lo_q_p lo_q_n phase_p phase_n lead quad_lo
+
+* references
+vvref vref_source 0 pwl(0 {1.2*powered} {ramp} 1.2)
+rvref vref_source vref 1k
+iiref 0 iref 20u
+riref iref 0 1meg
+vvtune vtune_source 0 {vtune}
+rvtune vtune_source vtune 10k
+cvtune vtune 0 10p
+
+* logic pins
+vband1 band1_source 0 pwl(0 {band1_level*powered} {ramp} {band1_level})
+rband1 band1_source band1 1k
+vband0 band0_source 0 pwl(0 {band0_level*powered} {ramp} {band0_level})
+rband0 band0_source band0 1k
+vtest_en test_en_source 0 pwl(0 {test_en_level*powered} {ramp} {test_en_level} {test_on} {test_en_level} {test_on + 100p} {test_late_level} {test_off} {test_late_level} {test_off + 100p} {test_en_level})
+rtest_en test_en_source test_en 1k
+
+* mixers and tester
+xmixer_i lo_i_p lo_i_n mixer_load
+xmixer_q lo_q_p lo_q_n mixer_load
+rphase_p phase_p 0 1meg
+cphase_p phase_p 0 10p
+rphase_n phase_n 0 1meg
+cphase_n phase_n 0 10p
+clead lead 0 10p

@@ -1,0 +1,26 @@
+* start: supply ramp of 100 ns, oscillation from seeded noise, then the lead read in test mode
+
+.include fixture.spice
+.param powered=0 ramp=100n
+.param test_mode_late=1 test_on=900n test_off=1150n
+
+vsupply vdd_source 0 pwl(0 0 100n {vdd})
+rsupply vdd_source vdd 0.5
+
+* tank noise as a seeded gaussian current, about the tank's own 6 pA/rtHz over 50 GHz
+inoise_i 0 xdut.tank_i_p trrandom(2 10p 0 1.3u 0)
+inoise_q 0 xdut.tank_q_p trrandom(2 10p 0 1.3u 0)
+
+.tran 2p 1200n 0 2p
+.meas tran lead_v avg v(lead) from=1100n to=1140n
+
+.control
+set num_threads=1
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(lead)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata lo.txt v(lo_i_p)-v(lo_i_n) v(lo_q_p)-v(lo_q_n)
+.endc
+.end

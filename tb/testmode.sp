@@ -1,0 +1,24 @@
+* testmode: the detector's reading, its common mode and the lead pin against the lo measured directly
+
+.include fixture.spice
+.include kick.spice
+.include skew.spice
+.param test_mode=1
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+
+.tran 1p 120n 0 1p
+.meas tran common_mode_v avg par('(v(phase_p) + v(phase_n))/2') from=100n to=120n
+.meas tran lead_v avg v(lead) from=110n to=120n
+
+.control
+set num_threads=1
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(phase_p) v(phase_n) v(lead)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata lo.txt v(lo_i_p)-v(lo_i_n) v(lo_q_p)-v(lo_q_n) v(phase_p) v(phase_n) v(lead)
+.endc
+.end
