@@ -13,14 +13,14 @@ C {devices/ipin.sym} 40 -1800 0 0 {name=p6 lab=in_n}
 C {devices/opin.sym} 40 -1760 0 1 {name=p7 lab=out_p}
 C {devices/opin.sym} 40 -1720 0 1 {name=p8 lab=out_n}
 T {coupling} 40 -1810 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -1700 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -1700 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 140 -1730 0 1 {name=l1 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 140 -1670 0 1 {name=l2 sig_type=std_logic lab=gate_p}
-T {sets the tank load with the gate} 80 -1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -1700 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {25 ff on the tank, pulling under 0.2 mhz/v} 80 -1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -1700 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -1730 0 1 {name=l3 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 480 -1670 0 1 {name=l4 sig_type=std_logic lab=gate_n}
-T {sets the tank load with the gate} 420 -1640 0 0 0.2 0.2 {}
+T {25 ff on the tank, pulling under 0.2 mhz/v} 420 -1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 820 -1700 0 0 {name=R1
 L=20
 model=res_high_po_0p35
@@ -48,7 +48,7 @@ mult=1}
 C {devices/lab_pin.sym} 140 -1270 0 1 {name=l11 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 140 -1210 0 1 {name=l12 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 120 -1240 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {gate bias 0.78 of vreg} 80 -1180 0 0 0.2 0.2 {}
+T {vcm 1.24 v, 0.92 of vreg} 80 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -1240 0 0 {name=R4
 L=240
 model=res_high_po_0p35
@@ -57,7 +57,7 @@ mult=1}
 C {devices/lab_pin.sym} 480 -1270 0 1 {name=l14 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 480 -1210 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 -1240 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {gate bias 0.78 of vreg} 420 -1180 0 0 0.2 0.2 {}
+T {vcm 1.24 v, 0.92 of vreg} 420 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -1240 0 0 {name=M4
 L=8
 W=60
@@ -118,8 +118,8 @@ C {devices/lab_pin.sym} 500 -780 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {switches 3 ma on the coupled swing} 420 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -780 0 0 {name=M3
 L=0.5
-W=600
-nf=300
+W=632
+nf=316
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 840 -810 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 800 -780 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 840 -750 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 -780 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {3 ma at 5 ua/um} 760 -720 0 0 0.2 0.2 {}
+T {3 ma, 5 ua/um plus 5% for its lower vds} 760 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1160 -780 0 0 {name=R5
 L=5.8
 model=res_high_po_5p73

@@ -70,28 +70,28 @@ C {devices/lab_pin.sym} 840 -1670 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 -1700 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {0.3 ma at 5 ua/um} 760 -1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1160 -1700 0 0 {name=R1
-L=4.4
+L=5.8
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 -1730 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 -1670 0 1 {name=l14 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 1140 -1700 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {1.3k, 0.4 v swing} 1100 -1640 0 0 0.2 0.2 {}
+T {1.6k, 0.48 v swing} 1100 -1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1500 -1700 0 0 {name=R2
-L=4.4
+L=5.8
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 -1730 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 -1670 0 1 {name=l17 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 1480 -1700 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {1.3k, 0.4 v swing} 1440 -1640 0 0 0.2 0.2 {}
+T {1.6k, 0.48 v swing} 1440 -1640 0 0 0.2 0.2 {}
 T {output stage} 40 -1350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -1240 0 0 {name=M4
 L=0.15
-W=8
-nf=4
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,11 +106,11 @@ C {devices/lab_pin.sym} 160 -1270 0 1 {name=l19 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 120 -1240 0 0 {name=l20 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 160 -1210 0 1 {name=l21 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 160 -1240 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {switches 0.5 ma on 0.4 v} 80 -1180 0 0 0.2 0.2 {}
+T {switches 0.6 ma fully on 0.48 v} 80 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -1240 0 0 {name=M5
 L=0.15
-W=8
-nf=4
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,11 +125,11 @@ C {devices/lab_pin.sym} 500 -1270 0 1 {name=l23 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 460 -1240 0 0 {name=l24 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 500 -1210 0 1 {name=l25 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 500 -1240 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {switches 0.5 ma on 0.4 v} 420 -1180 0 0 0.2 0.2 {}
+T {switches 0.6 ma fully on 0.48 v} 420 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -1240 0 0 {name=M6
 L=0.5
-W=100
-nf=50
+W=120
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -144,25 +144,25 @@ C {devices/lab_pin.sym} 840 -1270 0 1 {name=l27 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 800 -1240 0 0 {name=l28 sig_type=std_logic lab=vbnt}
 C {devices/lab_pin.sym} 840 -1210 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 -1240 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {0.5 ma at 5 ua/um} 760 -1180 0 0 0.2 0.2 {}
+T {0.6 ma at 5 ua/um} 760 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1160 -1240 0 0 {name=R3
-L=5.8
+L=6.1
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 -1270 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 -1210 0 1 {name=l32 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1140 -1240 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {800 ohm, 0.4 v swing} 1100 -1180 0 0 0.2 0.2 {}
+T {840 ohm, 0.5 v swing} 1100 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1500 -1240 0 0 {name=R4
-L=5.8
+L=6.1
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 -1270 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 -1210 0 1 {name=l35 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1480 -1240 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {800 ohm, 0.4 v swing} 1440 -1180 0 0 0.2 0.2 {}
+T {840 ohm, 0.5 v swing} 1440 -1180 0 0 0.2 0.2 {}
 T {wire loads} 40 -890 0 0 0.4 0.4 {}
 C {devices/capa.sym} 140 -780 0 0 {name=cwire1
 m=1

@@ -57,12 +57,13 @@ def crossings(time, signal, rising):
 
 
 def _last_cycles(time, signal, cycles, start):
-    """The window of the last `cycles` whole periods of the signal after `start`."""
+    """The window of the last `cycles` whole periods of the signal after `start`, ending one
+    period before the data does so that every crossing inside has a next crossing of its own."""
     edges = crossings(time, signal, rising=True)
     edges = edges[edges >= start]
-    if len(edges) < cycles + 1:
-        raise MeasureError(f"{len(edges)} rising crossings after {start:g} s, fewer than {cycles + 1}")
-    return edges[-cycles - 1], edges[-1]
+    if len(edges) < cycles + 2:
+        raise MeasureError(f"{len(edges)} rising crossings after {start:g} s, fewer than {cycles + 2}")
+    return edges[-cycles - 2], edges[-2]
 
 
 def delays(time, i, q, t_from, t_to):

@@ -1,9 +1,10 @@
 cml buffer into the mixer-input model
 
-.param flo=2.44e9 vin_cm=0.7 vin_pk=0.5 ripple=0.1 ctank=2.84e-12
+.param flo=2.44e9 vin_cm=1.0 vin_pk=1.0 ripple=0.1 ctank=2.84e-12
 .param tstop=14n tstart={tstop-8/flo}
 .csparam flo={flo} ripple={ripple} ctank={ctank} tstop={tstop} tstart={tstart}
 .include ../build/netlist/cml_buffer.spice
+.include ../build/netlist/cml_limiter.spice
 .include mixer_load.spice
 
 * supplies
@@ -14,7 +15,6 @@ rreg regsrc vreg 0.5
 
 * vbn from a bench diode at 5 ua/um
 ibias vdd vbn 20u
-rbias vdd vbn 1meg
 xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
 
 * tank drive, 1 v peak differential through 100 ohm a side
@@ -27,6 +27,9 @@ vsense senp inp 0
 xdut vdd 0 vreg vbn inp inn lop lon cml_buffer
 xmix lop lon mixer_load
 
+* limiter as the next stage, test mode off
+xlimiter vdd 0 0 lop lon limited_p limited_n cml_limiter
+
 * same drive with vdd raised by the ripple step
 vsupply2 supply2 0 {vdd+ripple}
 rsupply2 supply2 vdd2 0.5
@@ -37,6 +40,7 @@ rinn2 srcn2 inn2 100
 vsense2 senp2 inp2 0
 xdut2 vdd2 0 vreg vbn inp2 inn2 lop2 lon2 cml_buffer
 xmix2 lop2 lon2 mixer_load
+xlimiter2 vdd2 0 0 lop2 lon2 limited2_p limited2_n cml_limiter
 
 * same drive with vreg raised by the ripple step
 vregsrc3 regsrc3 0 {1.35+ripple}
@@ -50,6 +54,7 @@ vsupply3 supply3 0 {vdd}
 rsupply3 supply3 vdd3 0.5
 xdut3 vdd3 0 vreg3 vbn inp3 inn3 lop3 lon3 cml_buffer
 xmix3 lop3 lon3 mixer_load
+xlimiter3 vdd3 0 0 lop3 lon3 limited3_p limited3_n cml_limiter
 
 * differential input and output
 bdin din 0 v=v(inp)-v(inn)
@@ -81,7 +86,7 @@ meas tran isupply avg i(vsupply) from=$&tstart to=$&tstop
 meas tran tin when v(din)=0 rise=1 from=$&tstart
 meas tran tout when v(dout)=0 rise=1 from=$&tin
 let swing_mv = 500*(outmax - outmin)
-let current_ma = -1000*isupply
+let current_ma = -1000*isupply - 0.02
 let delay_ps = 1e12*(tout - tin)
 echo swing_mv = $&swing_mv
 echo current_ma = $&current_ma

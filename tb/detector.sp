@@ -1,11 +1,12 @@
 test-mode phase detector with its two limiters
 
-.param flo=2.44e9 error=0 ilead=1
+.param flo=2.44e9 error=0 ilead=1 test=1 late=0
 .param lo_cm={vdd-0.3} lo_pk=0.27 ramp=1n
 .param phase_i={-(1-ilead)*(90+error)}
 .param phase_q={-ilead*(90+error)}
-.param tstop=120n tstart={tstop-146/flo} tmid={tstop-73/flo}
-.csparam flo={flo} tstop={tstop} tstart={tstart} tmid={tmid}
+.param design_gain=5.617
+.param tstop=120n tstart={tstop-48/flo} tmid={tstop-24/flo}
+.csparam flo={flo} tstop={tstop} tstart={tstart} tmid={tmid} design_gain={design_gain}
 .include ../build/netlist/cml_limiter.spice
 .include ../build/netlist/phase_detector.spice
 .include mixer_load.spice
@@ -14,11 +15,16 @@ test-mode phase detector with its two limiters
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 
-* vbnt from a bench diode at 5 ua/um, test mode on
-ibias vdd vbnt 20u
-rbias vdd vbnt 1meg
-xdiode vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
-vtest test_src 0 {vdd}
+* vbnt from a bench diode at 5 ua/um, pulled to vss with the test mode off
+ibias vdd bias_diode {20u*test}
+rpull bias_diode 0 10meg
+xdiode bias_diode bias_diode 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
+rdirect bias_diode vbnt {late ? 1e9 : 1m}
+
+* with late=1, test_en rises at 0 and vbnt is switched on from a stiff copy of the diode
+bswitch bias_switched 0 v=v(bias_diode)*(1 - late*(1 - min(time/100p, 1)))
+rswitch bias_switched vbnt {late ? 100 : 1e9}
+vtest test_src 0 pwl(0 {vdd*test*(1-late)} 100p {vdd*test})
 rtest test_src test_en 1k
 
 * quadrature lo at buffer levels, through the 200 ohm buffer loads
@@ -33,7 +39,9 @@ rqn src_qn lo_q_n 200
 xmixer_i lo_i_p lo_i_n mixer_load
 xmixer_q lo_q_p lo_q_n mixer_load
 
-xlimiter_i vdd 0 vbnt lo_i_p lo_i_n i_p i_n cml_limiter
+* limiter input current sensed on lo_i_p
+vsense lo_i_p limiter_i_p 0
+xlimiter_i vdd 0 vbnt limiter_i_p lo_i_n i_p i_n cml_limiter
 xlimiter_q vdd 0 vbnt lo_q_p lo_q_n q_p q_n cml_limiter
 xdetector vdd 0 vbnt test_en i_p i_n q_p q_n phase_p phase_n lead phase_detector
 
@@ -47,12 +55,20 @@ clead lead 0 10p
 bdiff phase_diff 0 v=v(phase_p)-v(phase_n)
 bcm phase_cm 0 v=(v(phase_p)+v(phase_n))/2
 
+* fundamental of the limiter input, for its capacitance
+bvs vs 0 v=v(lo_i_p)*sin(2*pi*flo*time)
+bvc vc 0 v=v(lo_i_p)*cos(2*pi*flo*time)
+bis is 0 v=i(vsense)*sin(2*pi*flo*time)
+bic ic 0 v=i(vsense)*cos(2*pi*flo*time)
+
 .control
 set num_threads=1
-save phase_diff phase_cm lead
-let results = vector(6)
+save phase_diff phase_cm lead i(vsupply) xdetector.same vs vc is ic
+let readings = vector(6)
+let drifts = vector(6)
 let leads = vector(6)
-let late = vector(6)
+let ripples = vector(6)
+let scalars = vector(3)
 let k = 0
 foreach sequence 1 0
   foreach step -5 0 5
@@ -60,19 +76,90 @@ foreach sequence 1 0
     alterparam error = $step
     reset
     tran 1p $&tstop 0 2p
-    meas tran diff_avg avg v(phase_diff) from=$&tstart to=$&tstop
+    meas tran diff_all avg v(phase_diff) from=$&tstart to=$&tstop
+    meas tran diff_early avg v(phase_diff) from=$&tstart to=$&tmid
     meas tran diff_late avg v(phase_diff) from=$&tmid to=$&tstop
-    meas tran lead_avg avg v(lead) from=$&tmid to=$&tstop
-    meas tran cm_avg avg v(phase_cm) from=$&tstart to=$&tstop
-    let results[k] = 1000*diff_avg
-    let late[k] = 1000*diff_late
+    meas tran lead_avg avg v(lead) from=$&tstart to=$&tstop
+    meas tran same_pp pp v(xdetector.same) from=$&tstart to=$&tstop
+    let readings[k] = 1000*diff_all
+    let drifts[k] = 1000*(diff_late - diff_early)
     let leads[k] = lead_avg
+    let ripples[k] = 1000*same_pp
+    if k eq 1
+      meas tran cm_avg avg v(phase_cm) from=$&tstart to=$&tstop
+      meas tran avs integ v(vs) from=$&tstart to=$&tstop
+      meas tran avc integ v(vc) from=$&tstart to=$&tstop
+      meas tran ais integ v(is) from=$&tstart to=$&tstop
+      meas tran aic integ v(ic) from=$&tstart to=$&tstop
+      let scalars[0] = cm_avg
+      let scalars[1] = 1e15*(aic*avs - ais*avc)/(avs^2 + avc^2)/(2*pi*flo)
+    end
     let k = k + 1
   end
 end
-echo raw $&results
-echo late $&late
-echo lead $&leads
-echo cm $&cm_avg
+
+* test_en raised at 0, read in the same window as the steady runs
+alterparam ilead = 1
+alterparam error = 5
+alterparam late = 1
+reset
+tran 1p $&tstop 0 2p
+meas tran diff_stepped avg v(phase_diff) from=$&tstart to=$&tstop
+let scalars[2] = (1000*diff_stepped - readings[2])/design_gain
+
+* test mode off
+alterparam late = 0
+alterparam test = 0
+reset
+tran 1p 20n 0 2p
+meas tran off_cm avg v(phase_cm) from=10n to=20n
+meas tran off_lead avg v(lead) from=10n to=20n
+meas tran off_supply avg i(vsupply) from=10n to=20n
+let off_common_mode_v = off_cm
+let off_lead_v = off_lead
+let off_current_ua = -1e6*off_supply - 2*off_cm
+
+* readings are in mv, i leading at -5, 0 and +5 degrees, then q leading
+echo readings $&readings
+echo drifts $&drifts
+
+* gain from the +-5 degree runs, offset and slopes against the design gain
+let gain_mv_per_deg = (readings[2] - readings[0] + readings[5] - readings[3])/20
+let offsets = vector(2)
+let offsets[0] = readings[1]/design_gain
+let offsets[1] = readings[4]/design_gain
+let offset_deg = offsets[0]
+if abs(offsets[1]) > abs(offsets[0])
+  let offset_deg = offsets[1]
+end
+let slopes = vector(4)
+let slopes[0] = (readings[1] - readings[0])/5
+let slopes[1] = (readings[2] - readings[1])/5
+let slopes[2] = (readings[4] - readings[3])/5
+let slopes[3] = (readings[5] - readings[4])/5
+let gain_error_pct = 100*vecmax(abs(slopes/design_gain - 1))
+let linearity_pct = 100*vecmax(abs(slopes/gain_mv_per_deg - 1))
+let drift_deg = vecmax(abs(drifts))/design_gain
+let ripple_mv = vecmax(ripples)
+let common_mode_v = scalars[0]
+let limiter_cin_ff = scalars[1]
+let settle_error_deg = scalars[2]
+let lead_i_leads = vecmin(leads[0,2])
+let lead_q_leads = vecmax(leads[3,5])
+
+echo gain_mv_per_deg = $&gain_mv_per_deg
+echo offset_deg = $&offset_deg
+echo gain_error_pct = $&gain_error_pct
+echo linearity_pct = $&linearity_pct
+echo drift_deg = $&drift_deg
+echo settle_error_deg = $&settle_error_deg
+echo common_mode_v = $&common_mode_v
+echo lead_i_leads = $&lead_i_leads
+echo lead_q_leads = $&lead_q_leads
+echo ripple_mv = $&ripple_mv
+echo limiter_cin_ff = $&limiter_cin_ff
+echo off_common_mode_v = $&off_common_mode_v
+echo off_lead_v = $&off_lead_v
+echo off_current_ua = $&off_current_ua
 .endc
 .end

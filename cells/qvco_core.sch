@@ -1,0 +1,595 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -2000 0 0 {name=p1 lab=vreg}
+C {devices/iopin.sym} 40 -1960 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 40 -1920 0 0 {name=p3 lab=vbp}
+C {devices/ipin.sym} 40 -1880 0 0 {name=p4 lab=vbpc}
+C {devices/ipin.sym} 40 -1840 0 0 {name=p5 lab=vbc}
+C {devices/ipin.sym} 40 -1800 0 0 {name=p6 lab=vtune}
+C {devices/ipin.sym} 40 -1760 0 0 {name=p7 lab=band1}
+C {devices/ipin.sym} 40 -1720 0 0 {name=p8 lab=band0}
+C {devices/iopin.sym} 40 -1680 0 0 {name=p9 lab=i_p}
+C {devices/iopin.sym} 40 -1640 0 0 {name=p10 lab=i_n}
+C {devices/iopin.sym} 40 -1600 0 0 {name=p11 lab=ct_i}
+C {devices/iopin.sym} 40 -1560 0 0 {name=p12 lab=q_p}
+C {devices/iopin.sym} 40 -1520 0 0 {name=p13 lab=q_n}
+C {devices/iopin.sym} 40 -1480 0 0 {name=p14 lab=ct_q}
+T {i core} 40 -1320 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 -1210 0 0 {name=Mi1
+L=0.15
+W=60
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 160 -1240 0 1 {name=l1 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 120 -1210 0 0 {name=l2 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 160 -1180 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 -1210 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 80 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -1210 0 0 {name=Mi2
+L=0.15
+W=60
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 -1240 0 1 {name=l5 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 460 -1210 0 0 {name=l6 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 500 -1180 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -1210 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 420 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -1210 0 0 {name=Mi3
+L=0.5
+W=1050
+nf=50
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 840 -1180 0 1 {name=l9 sig_type=std_logic lab=mid_i}
+C {devices/lab_pin.sym} 800 -1210 0 0 {name=l10 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 840 -1240 0 1 {name=l11 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 840 -1210 0 1 {name=l12 sig_type=std_logic lab=vreg}
+T {3.5 ma, 70x the bias diode; vdsat 0.2 v} 760 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -1210 0 0 {name=Mi4
+L=0.35
+W=1050
+nf=50
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -1180 0 1 {name=l13 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 1140 -1210 0 0 {name=l14 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1180 -1240 0 1 {name=l15 sig_type=std_logic lab=mid_i}
+C {devices/lab_pin.sym} 1180 -1210 0 1 {name=l16 sig_type=std_logic lab=vreg}
+T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v} 1100 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_var_lvt.sym} 1500 -1210 0 0 {name=Ci1
+model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {devices/lab_pin.sym} 1500 -1240 0 1 {name=l17 sig_type=std_logic lab=tune_i}
+C {devices/lab_pin.sym} 1500 -1180 0 1 {name=l18 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 1460 -1190 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {0.55 pf swing a side; short gate for q near 10} 1440 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_var_lvt.sym} 140 -950 0 0 {name=Ci2
+model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {devices/lab_pin.sym} 140 -980 0 1 {name=l20 sig_type=std_logic lab=tune_i}
+C {devices/lab_pin.sym} 140 -920 0 1 {name=l21 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 100 -930 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {0.55 pf swing a side; short gate for q near 10} 80 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 -950 0 0 {name=Ri1
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 -980 0 1 {name=l23 sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 480 -920 0 1 {name=l24 sig_type=std_logic lab=tune_i}
+C {devices/lab_pin.sym} 460 -950 0 0 {name=l25 sig_type=std_logic lab=vss}
+T {about 20 k; floats with the common mode at 2f} 420 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -950 0 0 {name=Ci3
+model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -980 0 1 {name=l26 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 820 -920 0 1 {name=l27 sig_type=std_logic lab=i_n}
+T {fixed 0.9 pf across the tank, puts typical code 1 at 0.8 v} 760 -890 0 0 0.2 0.2 {}
+T {i bank} 40 -750 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -640 0 0 {name=Ci4
+model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 -670 0 1 {name=l28 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 -610 0 1 {name=l29 sig_type=std_logic lab=ai0}
+T {bit 0: 0.23 pf a side, 4% steps} 80 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -640 0 0 {name=Mi5
+L=0.15
+W=60
+nf=6
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 -670 0 1 {name=l30 sig_type=std_logic lab=ai0}
+C {devices/lab_pin.sym} 460 -640 0 0 {name=l31 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 500 -610 0 1 {name=l32 sig_type=std_logic lab=bi0}
+C {devices/lab_pin.sym} 500 -640 0 1 {name=l33 sig_type=std_logic lab=vss}
+T {bit 0: about 12 ohm on, q near 20} 420 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -640 0 0 {name=Ci5
+model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -670 0 1 {name=l34 sig_type=std_logic lab=bi0}
+C {devices/lab_pin.sym} 820 -610 0 1 {name=l35 sig_type=std_logic lab=i_n}
+T {bit 0: 0.23 pf a side, 4% steps} 760 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 -640 0 0 {name=Ri2
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 -670 0 1 {name=l36 sig_type=std_logic lab=ai0}
+C {devices/lab_pin.sym} 1160 -610 0 1 {name=l37 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 1140 -640 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {about 20 k, far above the mim reactance} 1100 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -640 0 0 {name=Ri3
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 -670 0 1 {name=l39 sig_type=std_logic lab=bi0}
+C {devices/lab_pin.sym} 1500 -610 0 1 {name=l40 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 1480 -640 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {about 20 k, far above the mim reactance} 1440 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -380 0 0 {name=Ci6
+model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 -410 0 1 {name=l42 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 -350 0 1 {name=l43 sig_type=std_logic lab=ai1}
+T {bit 1: 0.46 pf a side, 4% steps} 80 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -380 0 0 {name=Mi6
+L=0.15
+W=120
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 -410 0 1 {name=l44 sig_type=std_logic lab=ai1}
+C {devices/lab_pin.sym} 460 -380 0 0 {name=l45 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 500 -350 0 1 {name=l46 sig_type=std_logic lab=bi1}
+C {devices/lab_pin.sym} 500 -380 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {bit 1: about 12 ohm on, q near 20} 420 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -380 0 0 {name=Ci7
+model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -410 0 1 {name=l48 sig_type=std_logic lab=bi1}
+C {devices/lab_pin.sym} 820 -350 0 1 {name=l49 sig_type=std_logic lab=i_n}
+T {bit 1: 0.46 pf a side, 4% steps} 760 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 -380 0 0 {name=Ri4
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 -410 0 1 {name=l50 sig_type=std_logic lab=ai1}
+C {devices/lab_pin.sym} 1160 -350 0 1 {name=l51 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 1140 -380 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {about 20 k, far above the mim reactance} 1100 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -380 0 0 {name=Ri5
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 -410 0 1 {name=l53 sig_type=std_logic lab=bi1}
+C {devices/lab_pin.sym} 1500 -350 0 1 {name=l54 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 1480 -380 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {about 20 k, far above the mim reactance} 1440 -320 0 0 0.2 0.2 {}
+T {q core} 40 -180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 -70 0 0 {name=Mq1
+L=0.15
+W=60
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 160 -100 0 1 {name=l56 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 120 -70 0 0 {name=l57 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 160 -40 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 -70 0 1 {name=l59 sig_type=std_logic lab=vss}
+T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 80 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -70 0 0 {name=Mq2
+L=0.15
+W=60
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 -100 0 1 {name=l60 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 460 -70 0 0 {name=l61 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 500 -40 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -70 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 420 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -70 0 0 {name=Mq3
+L=0.5
+W=1050
+nf=50
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 840 -40 0 1 {name=l64 sig_type=std_logic lab=mid_q}
+C {devices/lab_pin.sym} 800 -70 0 0 {name=l65 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 840 -100 0 1 {name=l66 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 840 -70 0 1 {name=l67 sig_type=std_logic lab=vreg}
+T {3.5 ma, 70x the bias diode; vdsat 0.2 v} 760 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -70 0 0 {name=Mq4
+L=0.35
+W=1050
+nf=50
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -40 0 1 {name=l68 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 1140 -70 0 0 {name=l69 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1180 -100 0 1 {name=l70 sig_type=std_logic lab=mid_q}
+C {devices/lab_pin.sym} 1180 -70 0 1 {name=l71 sig_type=std_logic lab=vreg}
+T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v} 1100 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_var_lvt.sym} 1500 -70 0 0 {name=Cq1
+model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {devices/lab_pin.sym} 1500 -100 0 1 {name=l72 sig_type=std_logic lab=tune_q}
+C {devices/lab_pin.sym} 1500 -40 0 1 {name=l73 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 1460 -50 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {0.55 pf swing a side; short gate for q near 10} 1440 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_var_lvt.sym} 140 190 0 0 {name=Cq2
+model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {devices/lab_pin.sym} 140 160 0 1 {name=l75 sig_type=std_logic lab=tune_q}
+C {devices/lab_pin.sym} 140 220 0 1 {name=l76 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 100 210 0 0 {name=l77 sig_type=std_logic lab=vss}
+T {0.55 pf swing a side; short gate for q near 10} 80 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 190 0 0 {name=Rq1
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 160 0 1 {name=l78 sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 480 220 0 1 {name=l79 sig_type=std_logic lab=tune_q}
+C {devices/lab_pin.sym} 460 190 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {about 20 k; floats with the common mode at 2f} 420 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 190 0 0 {name=Cq3
+model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 160 0 1 {name=l81 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 820 220 0 1 {name=l82 sig_type=std_logic lab=q_n}
+T {fixed 0.9 pf across the tank, puts typical code 1 at 0.8 v} 760 250 0 0 0.2 0.2 {}
+T {q bank} 40 390 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 500 0 0 {name=Cq4
+model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 470 0 1 {name=l83 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 140 530 0 1 {name=l84 sig_type=std_logic lab=aq0}
+T {bit 0: 0.23 pf a side, 4% steps} 80 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 500 0 0 {name=Mq5
+L=0.15
+W=60
+nf=6
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 470 0 1 {name=l85 sig_type=std_logic lab=aq0}
+C {devices/lab_pin.sym} 460 500 0 0 {name=l86 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 500 530 0 1 {name=l87 sig_type=std_logic lab=bq0}
+C {devices/lab_pin.sym} 500 500 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {bit 0: about 12 ohm on, q near 20} 420 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 500 0 0 {name=Cq5
+model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l89 sig_type=std_logic lab=bq0}
+C {devices/lab_pin.sym} 820 530 0 1 {name=l90 sig_type=std_logic lab=q_n}
+T {bit 0: 0.23 pf a side, 4% steps} 760 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 500 0 0 {name=Rq2
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 470 0 1 {name=l91 sig_type=std_logic lab=aq0}
+C {devices/lab_pin.sym} 1160 530 0 1 {name=l92 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 1140 500 0 0 {name=l93 sig_type=std_logic lab=vss}
+T {about 20 k, far above the mim reactance} 1100 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 500 0 0 {name=Rq3
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 470 0 1 {name=l94 sig_type=std_logic lab=bq0}
+C {devices/lab_pin.sym} 1500 530 0 1 {name=l95 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {about 20 k, far above the mim reactance} 1440 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 760 0 0 {name=Cq6
+model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 730 0 1 {name=l97 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 140 790 0 1 {name=l98 sig_type=std_logic lab=aq1}
+T {bit 1: 0.46 pf a side, 4% steps} 80 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 760 0 0 {name=Mq6
+L=0.15
+W=120
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 730 0 1 {name=l99 sig_type=std_logic lab=aq1}
+C {devices/lab_pin.sym} 460 760 0 0 {name=l100 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 500 790 0 1 {name=l101 sig_type=std_logic lab=bq1}
+C {devices/lab_pin.sym} 500 760 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {bit 1: about 12 ohm on, q near 20} 420 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 760 0 0 {name=Cq7
+model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l103 sig_type=std_logic lab=bq1}
+C {devices/lab_pin.sym} 820 790 0 1 {name=l104 sig_type=std_logic lab=q_n}
+T {bit 1: 0.46 pf a side, 4% steps} 760 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 760 0 0 {name=Rq4
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 730 0 1 {name=l105 sig_type=std_logic lab=aq1}
+C {devices/lab_pin.sym} 1160 790 0 1 {name=l106 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 1140 760 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {about 20 k, far above the mim reactance} 1100 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 760 0 0 {name=Rq5
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 730 0 1 {name=l108 sig_type=std_logic lab=bq1}
+C {devices/lab_pin.sym} 1500 790 0 1 {name=l109 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 1480 760 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {about 20 k, far above the mim reactance} 1440 820 0 0 0.2 0.2 {}
+T {coupling} 40 960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 1070 0 0 {name=Mc1
+L=0.15
+W=128
+nf=32
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 160 1040 0 1 {name=l111 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 120 1070 0 0 {name=l112 sig_type=std_logic lab=gate_i}
+C {devices/lab_pin.sym} 160 1100 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 1070 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {1.0 ma at vbc; stronger relaxes the centre taps} 80 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1070 0 0 {name=Mc2
+L=0.15
+W=128
+nf=32
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 1040 0 1 {name=l115 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 460 1070 0 0 {name=l116 sig_type=std_logic lab=gate_q}
+C {devices/lab_pin.sym} 500 1100 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 1070 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {1.0 ma at vbc; stronger relaxes the centre taps} 420 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1070 0 0 {name=Cc1
+model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1040 0 1 {name=l119 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 820 1100 0 1 {name=l120 sig_type=std_logic lab=gate_i}
+T {2 pf, 10x the gate} 760 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1070 0 0 {name=Cc2
+model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1040 0 1 {name=l121 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 1160 1100 0 1 {name=l122 sig_type=std_logic lab=gate_q}
+T {2 pf, 10x the gate} 1100 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1070 0 0 {name=Rc1
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 1040 0 1 {name=l123 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1500 1100 0 1 {name=l124 sig_type=std_logic lab=gate_i}
+C {devices/lab_pin.sym} 1480 1070 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {about 20 k, corner 4 mhz} 1440 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 140 1330 0 0 {name=Rc2
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 140 1300 0 1 {name=l126 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 140 1360 0 1 {name=l127 sig_type=std_logic lab=gate_q}
+C {devices/lab_pin.sym} 120 1330 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {about 20 k, corner 4 mhz} 80 1390 0 0 0.2 0.2 {}
+T {bank drivers on vreg} 40 1530 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 1640 0 0 {name=Md01
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 160 1610 0 1 {name=l129 sig_type=std_logic lab=off0}
+C {devices/lab_pin.sym} 120 1640 0 0 {name=l130 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 160 1670 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 1640 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {static, minimum} 80 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1640 0 0 {name=Md02
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 1670 0 1 {name=l133 sig_type=std_logic lab=off0}
+C {devices/lab_pin.sym} 460 1640 0 0 {name=l134 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 500 1610 0 1 {name=l135 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 500 1640 0 1 {name=l136 sig_type=std_logic lab=vreg}
+T {static, minimum} 420 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1640 0 0 {name=Md03
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 840 1610 0 1 {name=l137 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 800 1640 0 0 {name=l138 sig_type=std_logic lab=off0}
+C {devices/lab_pin.sym} 840 1670 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 1640 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {static, minimum} 760 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 1640 0 0 {name=Md04
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1670 0 1 {name=l141 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 1140 1640 0 0 {name=l142 sig_type=std_logic lab=off0}
+C {devices/lab_pin.sym} 1180 1610 0 1 {name=l143 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1180 1640 0 1 {name=l144 sig_type=std_logic lab=vreg}
+T {static, minimum} 1100 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1640 0 0 {name=Rf0
+L=220
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 1610 0 1 {name=l145 sig_type=std_logic lab=off0}
+C {devices/lab_pin.sym} 1500 1670 0 1 {name=l146 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 1480 1640 0 0 {name=l147 sig_type=std_logic lab=vss}
+T {about 200 k, filter corner 400 khz} 1440 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 1900 0 0 {name=Cf0
+model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 1870 0 1 {name=l148 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 140 1930 0 1 {name=l149 sig_type=std_logic lab=vss}
+T {2 pf, takes vreg ripple off the off junctions} 80 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1900 0 0 {name=Md11
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 1870 0 1 {name=l150 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 460 1900 0 0 {name=l151 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 500 1930 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 1900 0 1 {name=l153 sig_type=std_logic lab=vss}
+T {static, minimum} 420 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 1900 0 0 {name=Md12
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 840 1930 0 1 {name=l154 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 800 1900 0 0 {name=l155 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 840 1870 0 1 {name=l156 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 840 1900 0 1 {name=l157 sig_type=std_logic lab=vreg}
+T {static, minimum} 760 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1900 0 0 {name=Md13
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1870 0 1 {name=l158 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 1140 1900 0 0 {name=l159 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 1180 1930 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 1900 0 1 {name=l161 sig_type=std_logic lab=vss}
+T {static, minimum} 1100 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1900 0 0 {name=Md14
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1930 0 1 {name=l162 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 1480 1900 0 0 {name=l163 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 1520 1870 0 1 {name=l164 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1520 1900 0 1 {name=l165 sig_type=std_logic lab=vreg}
+T {static, minimum} 1440 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 140 2160 0 0 {name=Rf1
+L=220
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 140 2130 0 1 {name=l166 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 140 2190 0 1 {name=l167 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 120 2160 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {about 200 k, filter corner 400 khz} 80 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2160 0 0 {name=Cf1
+model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 2130 0 1 {name=l169 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 480 2190 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {2 pf, takes vreg ripple off the off junctions} 420 2220 0 0 0.2 0.2 {}
+T {wire loads} 40 2360 0 0 0.4 0.4 {}
+C {devices/capa.sym} 140 2470 0 0 {name=cwire1
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 2440 0 1 {name=l171 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 2500 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {tank to bank and buffer} 80 2530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 480 2470 0 0 {name=cwire2
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 2440 0 1 {name=l173 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 480 2500 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {tank to bank and buffer} 420 2530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 820 2470 0 0 {name=cwire3
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 2440 0 1 {name=l175 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 820 2500 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {tank to bank and buffer} 760 2530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1160 2470 0 0 {name=cwire4
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 2440 0 1 {name=l177 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1160 2500 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {tank to bank and buffer} 1100 2530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 2470 0 0 {name=cwire5
+m=1
+value=8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 2440 0 1 {name=l179 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 1500 2500 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {centre tap to coupling pair on the axis} 1440 2530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 140 2730 0 0 {name=cwire6
+m=1
+value=8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 2700 0 1 {name=l181 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 140 2760 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {centre tap to coupling pair on the axis} 80 2790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 480 2730 0 0 {name=cwire7
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 2700 0 1 {name=l183 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 480 2760 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {driver to both banks} 420 2790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 820 2730 0 0 {name=cwire8
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 2700 0 1 {name=l185 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 820 2760 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {driver to both banks} 760 2790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1160 2730 0 0 {name=cwire9
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 2700 0 1 {name=l187 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1160 2760 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {bias line} 1100 2790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 2730 0 0 {name=cwire10
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 2700 0 1 {name=l189 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1500 2760 0 1 {name=l190 sig_type=std_logic lab=vss}
+T {bias line} 1440 2790 0 0 0.2 0.2 {}

@@ -1,0 +1,89 @@
+"""Phase margin, unity-gain frequency and DC gain of a loop gain that ngspice writes with wrdata.
+
+The file holds one row per frequency: frequency in Hz, then the real and imaginary parts of the
+loop gain T. T is taken with the sign that makes it positive at DC for negative feedback, so the
+closed loop is stable when the phase margin is positive.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class StabilityError(Exception):
+    pass
+
+
+def load(path):
+    """Frequencies and complex loop gain of a three-column wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise StabilityError(f"{path}: no such loop-gain file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").split("\n"), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise StabilityError(f"{path}:{number}: {len(words)} values, expected frequency, real and imaginary")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise StabilityError(f"{path}:{number}: not a row of numbers") from None
+    if len(rows) < 10:
+        raise StabilityError(f"{path}: {len(rows)} rows, too few for a loop gain")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise StabilityError(f"{path}: a value that is not finite")
+    if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
+        raise StabilityError(f"{path}: frequency is not positive and rising")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def margin(frequency, loop):
+    """Figures at the first unity-gain crossing, interpolated in log frequency."""
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0):
+        raise StabilityError("loop gain is exactly zero somewhere")
+    if loop[0].real <= 0 or abs(loop[0].imag) >= loop[0].real:
+        raise StabilityError("loop gain at the lowest frequency is not near the positive real axis, "
+                             "so the feedback there is not negative")
+    level = 20 * np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if level[0] <= 0:
+        raise StabilityError("loop gain is below unity at the lowest frequency")
+    below = np.nonzero(level < 0)[0]
+    if not len(below):
+        raise StabilityError(f"no unity-gain crossing up to {frequency[-1]:.4g} Hz")
+
+    k = below[0]
+    share = level[k - 1] / (level[k - 1] - level[k])
+    log_crossing = math.log10(frequency[k - 1]) + share * (math.log10(frequency[k]) - math.log10(frequency[k - 1]))
+    phase_at_crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return {"phase_margin_deg": 180 + phase_at_crossing,
+            "unity_gain_mhz": 10 ** log_crossing / 1e6,
+            "dc_gain_db": level[0]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m quad_lo.stability")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+    loop = verbs.add_parser("margin", help="wrdata file of frequency, real and imaginary parts of the loop gain")
+    loop.add_argument("file")
+    arguments = parser.parse_args(argv)
+
+    try:
+        figures = margin(*load(arguments.file))
+    except StabilityError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
