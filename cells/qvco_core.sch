@@ -82,14 +82,14 @@ C {devices/lab_pin.sym} 140 -920 0 1 {name=l21 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 100 -930 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {0.55 pf swing a side; short gate for q near 10} 80 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -950 0 0 {name=Ri1
-L=22
+L=2.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 -980 0 1 {name=l23 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 480 -920 0 1 {name=l24 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 460 -950 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {about 20 k; floats with the common mode at 2f} 420 -890 0 0 0.2 0.2 {}
+T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -950 0 0 {name=Ci3
 model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -980 0 1 {name=l26 sig_type=std_logic lab=i_p}
@@ -240,14 +240,14 @@ C {devices/lab_pin.sym} 140 220 0 1 {name=l76 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 100 210 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {0.55 pf swing a side; short gate for q near 10} 80 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 190 0 0 {name=Rq1
-L=22
+L=2.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 160 0 1 {name=l78 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 480 220 0 1 {name=l79 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {about 20 k; floats with the common mode at 2f} 420 250 0 0 0.2 0.2 {}
+T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 190 0 0 {name=Cq3
 model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l81 sig_type=std_logic lab=q_p}
@@ -370,23 +370,23 @@ C {devices/lab_pin.sym} 1160 1040 0 1 {name=l121 sig_type=std_logic lab=ct_q}
 C {devices/lab_pin.sym} 1160 1100 0 1 {name=l122 sig_type=std_logic lab=gate_q}
 T {2 pf, 10x the gate} 1100 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1070 0 0 {name=Rc1
-L=22
+L=5.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 1040 0 1 {name=l123 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1500 1100 0 1 {name=l124 sig_type=std_logic lab=gate_i}
 C {devices/lab_pin.sym} 1480 1070 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {about 20 k, corner 4 mhz} 1440 1130 0 0 0.2 0.2 {}
+T {about 5 k, corner 16 mhz; follows a tap step in 10 ns} 1440 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 140 1330 0 0 {name=Rc2
-L=22
+L=5.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 140 1300 0 1 {name=l126 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 140 1360 0 1 {name=l127 sig_type=std_logic lab=gate_q}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {about 20 k, corner 4 mhz} 80 1390 0 0 0.2 0.2 {}
+T {about 5 k, corner 16 mhz; follows a tap step in 10 ns} 80 1390 0 0 0.2 0.2 {}
 T {bank drivers on vreg} 40 1530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 1640 0 0 {name=Md01
 L=0.15
@@ -437,19 +437,26 @@ C {devices/lab_pin.sym} 1180 1610 0 1 {name=l143 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1180 1640 0 1 {name=l144 sig_type=std_logic lab=vreg}
 T {static, minimum} 1100 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1640 0 0 {name=Rf0
-L=220
+L=110
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 1610 0 1 {name=l145 sig_type=std_logic lab=off0}
 C {devices/lab_pin.sym} 1500 1670 0 1 {name=l146 sig_type=std_logic lab=off0_filtered}
 C {devices/lab_pin.sym} 1480 1640 0 0 {name=l147 sig_type=std_logic lab=vss}
-T {about 200 k, filter corner 400 khz} 1440 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 1900 0 0 {name=Cf0
-model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 140 1870 0 1 {name=l148 sig_type=std_logic lab=off0_filtered}
-C {devices/lab_pin.sym} 140 1930 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {2 pf, takes vreg ripple off the off junctions} 80 1960 0 0 0.2 0.2 {}
+T {about 100 k, filter corner 200 khz} 1440 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 1900 0 0 {name=Mf0
+L=10
+W=100
+nf=10
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 160 1870 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1900 0 0 {name=l149 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 160 1930 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 1900 0 1 {name=l151 sig_type=std_logic lab=vss}
+T {about 8 pf, 6x the bank mims it must hold} 80 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1900 0 0 {name=Md11
 L=0.15
 W=1
@@ -457,10 +464,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1870 0 1 {name=l150 sig_type=std_logic lab=off1}
-C {devices/lab_pin.sym} 460 1900 0 0 {name=l151 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 500 1930 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 500 1900 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 1870 0 1 {name=l152 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 460 1900 0 0 {name=l153 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 500 1930 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 1900 0 1 {name=l155 sig_type=std_logic lab=vss}
 T {static, minimum} 420 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 1900 0 0 {name=Md12
 L=0.15
@@ -469,10 +476,10 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 840 1930 0 1 {name=l154 sig_type=std_logic lab=off1}
-C {devices/lab_pin.sym} 800 1900 0 0 {name=l155 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 840 1870 0 1 {name=l156 sig_type=std_logic lab=vreg}
-C {devices/lab_pin.sym} 840 1900 0 1 {name=l157 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 840 1930 0 1 {name=l156 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 800 1900 0 0 {name=l157 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 840 1870 0 1 {name=l158 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 840 1900 0 1 {name=l159 sig_type=std_logic lab=vreg}
 T {static, minimum} 760 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 1900 0 0 {name=Md13
 L=0.15
@@ -481,10 +488,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1870 0 1 {name=l158 sig_type=std_logic lab=on1}
-C {devices/lab_pin.sym} 1140 1900 0 0 {name=l159 sig_type=std_logic lab=off1}
-C {devices/lab_pin.sym} 1180 1930 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 1900 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 1870 0 1 {name=l160 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 1140 1900 0 0 {name=l161 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 1180 1930 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 1900 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {static, minimum} 1100 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1900 0 0 {name=Md14
 L=0.15
@@ -493,103 +500,110 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1930 0 1 {name=l162 sig_type=std_logic lab=on1}
-C {devices/lab_pin.sym} 1480 1900 0 0 {name=l163 sig_type=std_logic lab=off1}
-C {devices/lab_pin.sym} 1520 1870 0 1 {name=l164 sig_type=std_logic lab=vreg}
-C {devices/lab_pin.sym} 1520 1900 0 1 {name=l165 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1520 1930 0 1 {name=l164 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 1480 1900 0 0 {name=l165 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 1520 1870 0 1 {name=l166 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1520 1900 0 1 {name=l167 sig_type=std_logic lab=vreg}
 T {static, minimum} 1440 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 140 2160 0 0 {name=Rf1
-L=220
+L=110
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 140 2130 0 1 {name=l166 sig_type=std_logic lab=off1}
-C {devices/lab_pin.sym} 140 2190 0 1 {name=l167 sig_type=std_logic lab=off1_filtered}
-C {devices/lab_pin.sym} 120 2160 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {about 200 k, filter corner 400 khz} 80 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2160 0 0 {name=Cf1
-model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 2130 0 1 {name=l169 sig_type=std_logic lab=off1_filtered}
-C {devices/lab_pin.sym} 480 2190 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {2 pf, takes vreg ripple off the off junctions} 420 2220 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 140 2130 0 1 {name=l168 sig_type=std_logic lab=off1}
+C {devices/lab_pin.sym} 140 2190 0 1 {name=l169 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 120 2160 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {about 100 k, filter corner 200 khz} 80 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2160 0 0 {name=Mf1
+L=10
+W=100
+nf=10
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 2130 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 2160 0 0 {name=l172 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 500 2190 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 2160 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {about 8 pf, 6x the bank mims it must hold} 420 2220 0 0 0.2 0.2 {}
 T {wire loads} 40 2360 0 0 0.4 0.4 {}
 C {devices/capa.sym} 140 2470 0 0 {name=cwire1
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 2440 0 1 {name=l171 sig_type=std_logic lab=i_p}
-C {devices/lab_pin.sym} 140 2500 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 2440 0 1 {name=l175 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 2500 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {tank to bank and buffer} 80 2530 0 0 0.2 0.2 {}
 C {devices/capa.sym} 480 2470 0 0 {name=cwire2
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2440 0 1 {name=l173 sig_type=std_logic lab=i_n}
-C {devices/lab_pin.sym} 480 2500 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 2440 0 1 {name=l177 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 480 2500 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {tank to bank and buffer} 420 2530 0 0 0.2 0.2 {}
 C {devices/capa.sym} 820 2470 0 0 {name=cwire3
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 2440 0 1 {name=l175 sig_type=std_logic lab=q_p}
-C {devices/lab_pin.sym} 820 2500 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 2440 0 1 {name=l179 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 820 2500 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {tank to bank and buffer} 760 2530 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1160 2470 0 0 {name=cwire4
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 2440 0 1 {name=l177 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 1160 2500 0 1 {name=l178 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 2440 0 1 {name=l181 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1160 2500 0 1 {name=l182 sig_type=std_logic lab=vss}
 T {tank to bank and buffer} 1100 2530 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 2470 0 0 {name=cwire5
 m=1
 value=8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 2440 0 1 {name=l179 sig_type=std_logic lab=ct_i}
-C {devices/lab_pin.sym} 1500 2500 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 2440 0 1 {name=l183 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 1500 2500 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {centre tap to coupling pair on the axis} 1440 2530 0 0 0.2 0.2 {}
 C {devices/capa.sym} 140 2730 0 0 {name=cwire6
 m=1
 value=8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 2700 0 1 {name=l181 sig_type=std_logic lab=ct_q}
-C {devices/lab_pin.sym} 140 2760 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 2700 0 1 {name=l185 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 140 2760 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {centre tap to coupling pair on the axis} 80 2790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 480 2730 0 0 {name=cwire7
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2700 0 1 {name=l183 sig_type=std_logic lab=on0}
-C {devices/lab_pin.sym} 480 2760 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 2700 0 1 {name=l187 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 480 2760 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {driver to both banks} 420 2790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 820 2730 0 0 {name=cwire8
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 2700 0 1 {name=l185 sig_type=std_logic lab=on1}
-C {devices/lab_pin.sym} 820 2760 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 2700 0 1 {name=l189 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 820 2760 0 1 {name=l190 sig_type=std_logic lab=vss}
 T {driver to both banks} 760 2790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1160 2730 0 0 {name=cwire9
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 2700 0 1 {name=l187 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1160 2760 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 2700 0 1 {name=l191 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1160 2760 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {bias line} 1100 2790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 2730 0 0 {name=cwire10
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 2700 0 1 {name=l189 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1500 2760 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 2700 0 1 {name=l193 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1500 2760 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {bias line} 1440 2790 0 0 0.2 0.2 {}

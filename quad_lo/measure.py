@@ -86,9 +86,12 @@ def delays(time, i, q, t_from, t_to):
         raise MeasureError(f"no I crossing between {t_from:g} and {t_to:g} s")
     found.sort()
     edges, angles, rising = map(np.array, zip(*found))
-    if np.any(angles >= 360.0):
-        raise MeasureError("a Q crossing is more than one period after its I crossing")
     return edges, angles, rising
+
+
+def locked(angles):
+    """I and Q share one frequency: every delay within a period and all within 90 degrees."""
+    return bool(np.all(angles < 360.0) and np.ptp(angles) <= 90.0)
 
 
 def separation(delay_deg):
@@ -103,17 +106,21 @@ def phase(time, i, q, cycles=16, start=0.0):
     _, angles, rising = delays(time, i, q, t_from, t_to)
     if rising.sum() != cycles or (~rising).sum() != cycles:
         raise MeasureError(f"{rising.sum()} rising and {(~rising).sum()} falling delays over {cycles} cycles")
-    spread = np.ptp(angles)
-    if spread > 90.0:
-        raise MeasureError(f"delays spread over {spread:.0f} degrees, so I and Q are not locked")
+    frequency_mhz = cycles / (t_to - t_from) / 1e6
+    if not locked(angles):
+        # quadrature is lost: the largest error a separation can have, and no sequence
+        return {"signed_error_deg": 90.0, "lead": 0, "locked": 0, "frequency_mhz": frequency_mhz,
+                "t_from": t_from, "t_to": t_to}
     kept, lead = separation(float(np.mean(angles)))
-    return {"signed_error_deg": kept - 90.0, "lead": lead, "frequency_mhz": cycles / (t_to - t_from) / 1e6,
+    return {"signed_error_deg": kept - 90.0, "lead": lead, "locked": 1, "frequency_mhz": frequency_mhz,
             "t_from": t_from, "t_to": t_to}
 
 
 def worst_cycle_error(time, i, q, t_from, t_to):
     """Largest magnitude of the error of any single cycle (its rising and falling delays averaged)."""
     edges, angles, rising = delays(time, i, q, t_from, t_to)
+    if np.any(angles >= 360.0):
+        return 90.0
     worst, lead = 0.0, None
     for k in np.nonzero(rising)[0]:
         falling = np.nonzero(~rising[k:])[0]
@@ -239,6 +246,45 @@ def _print(figures):
         print(f"{name} = {value:.6g}")
 
 
+def transition(tune_v, frequency_mhz):
+    """Tuning voltage where the frequency falls fastest, the middle of the varactor's C-V step:
+    the largest central difference, refined by a parabola through it and its neighbours."""
+    order = np.argsort(tune_v)
+    tune_v, frequency_mhz = np.asarray(tune_v, float)[order], np.asarray(frequency_mhz, float)[order]
+    if len(tune_v) < 5 or np.any(np.diff(tune_v) <= 0):
+        raise MeasureError("a C-V sweep needs five or more distinct tuning voltages")
+    slope = -np.gradient(frequency_mhz, tune_v)
+    peak = int(np.argmax(slope))
+    if slope[peak] <= 0:
+        raise MeasureError("the frequency does not fall with vtune")
+    if peak in (0, len(slope) - 1):
+        return float(tune_v[peak])
+    left, middle, right = slope[peak - 1:peak + 2]
+    step = tune_v[peak + 1] - tune_v[peak]
+    curvature = left - 2 * middle + right
+    shift = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    return float(tune_v[peak] + shift * step)
+
+
+def cv_points(path):
+    """The 'cv VTUNE MHZ' lines of a log."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    points = []
+    for line in lines:
+        if line.startswith("cv "):
+            fields = line.split()
+            try:
+                points.append((float(fields[1]), float(fields[2])))
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}: unreadable line {line!r}")
+    if not points or not all(np.isfinite(points).ravel()):
+        raise MeasureError(f"{path}: no usable cv lines")
+    return np.array(points)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quad_lo.measure")
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -269,6 +315,8 @@ def main(argv=None):
     pin.add_argument("--log", required=True)
     pin.add_argument("--vdd", type=float, required=True)
     pin.add_argument("--cycles", type=int, default=16)
+    cv = verbs.add_parser("transition", help="log with 'cv VTUNE MHZ' lines: middle of the C-V step")
+    cv.add_argument("file")
     arguments = parser.parse_args(argv)
 
     try:
@@ -276,7 +324,7 @@ def main(argv=None):
             data = load(arguments.file, ["i", "q"])
             found = phase(data["time"], data["i"], data["q"], arguments.cycles, arguments.start)
             figures = {"error_deg": abs(found["signed_error_deg"]), "signed_error_deg": found["signed_error_deg"],
-                       "lead": found["lead"], "frequency_mhz": found["frequency_mhz"],
+                       "lead": found["lead"], "locked": found["locked"], "frequency_mhz": found["frequency_mhz"],
                        "swing_mv": 1e3 * swing(data["time"], [data["i"], data["q"]], found["t_from"], found["t_to"])}
             if arguments.worst_from is not None:
                 figures["worst_cycle_error_deg"] = worst_cycle_error(data["time"], data["i"], data["q"],
@@ -296,6 +344,9 @@ def main(argv=None):
                 figures[f"code{code}_low_mhz"], figures[f"code{code}_high_mhz"] = low, high
             steps = [ranges[code][1] / ranges[code + 1][1] - 1 for code in codes[:-1]]
             figures["largest_step_pct"] = 100 * max(abs(step) for step in steps)
+        elif arguments.verb == "transition":
+            points = cv_points(arguments.file)
+            figures = {"transition_vtune_v": transition(points[:, 0], points[:, 1])}
         elif arguments.verb == "settle":
             data = load(arguments.file, ["i", "q"])
             figures = {"settle_ns": 1e9 * settle(data["time"], data["i"], data["q"], arguments.error, arguments.swing)}

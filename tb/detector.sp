@@ -4,7 +4,7 @@ test-mode phase detector with its two limiters
 .param lo_cm={vdd-0.3} lo_pk=0.27 ramp=1n
 .param phase_i={-(1-ilead)*(90+error)}
 .param phase_q={-ilead*(90+error)}
-.param design_gain=5.617
+.param design_gain=6.384
 .param tstop=120n tstart={tstop-48/flo} tmid={tstop-24/flo}
 .csparam flo={flo} tstop={tstop} tstart={tstart} tmid={tmid} design_gain={design_gain}
 .include ../build/netlist/cml_limiter.spice
@@ -128,10 +128,8 @@ let gain_mv_per_deg = (readings[2] - readings[0] + readings[5] - readings[3])/20
 let offsets = vector(2)
 let offsets[0] = readings[1]/design_gain
 let offsets[1] = readings[4]/design_gain
-let offset_deg = offsets[0]
-if abs(offsets[1]) > abs(offsets[0])
-  let offset_deg = offsets[1]
-end
+let offset_deg = vecmax(abs(offsets))
+echo offsets $&offsets
 let slopes = vector(4)
 let slopes[0] = (readings[1] - readings[0])/5
 let slopes[1] = (readings[2] - readings[1])/5
@@ -143,7 +141,7 @@ let drift_deg = vecmax(abs(drifts))/design_gain
 let ripple_mv = vecmax(ripples)
 let common_mode_v = scalars[0]
 let limiter_cin_ff = scalars[1]
-let settle_error_deg = scalars[2]
+let settle_error_deg = abs(scalars[2])
 let lead_i_leads = vecmin(leads[0,2])
 let lead_q_leads = vecmax(leads[3,5])
 

@@ -5,7 +5,7 @@
 .include mixer_load.spice
 .include operating_point.spice
 
-.param test_mode=0
+.param test_mode=0 vtune_ohm=10k
 * test mode raised from test_on to test_off when test_mode_late=1
 .param test_mode_late=0 test_on=1 test_off=2
 * pins start at their level; the start bench ramps them with the supply (powered=0)
@@ -22,8 +22,19 @@ rvref vref_source vref 1k
 iiref 0 iref 20u
 riref iref 0 1meg
 vvtune vtune_source 0 {vtune}
-rvtune vtune_source vtune 10k
+rvtune vtune_source vtune {vtune_ohm}
 cvtune vtune 0 10p
+* the loop filter is held at vtune for the first 30 ns, standing in for a pll that has held it
+* while the cores started; the start bench turns this off (presettle=0)
+.param presettle=1
+vpresettle presettle_control 0 pwl(0 {presettle} 30n {presettle} 31n 0)
+spresettle vtune_source vtune presettle_control 0 presettle_switch
+.model presettle_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* a start for the operating point near the running macro, so the first newton steps stay inside
+* the varactor model's range
+.nodeset v(xdut.tank_i_p)=0.8 v(xdut.tank_i_n)=0.8 v(xdut.tank_q_p)=0.8 v(xdut.tank_q_n)=0.8
+.nodeset v(xdut.ct_i)=0.8 v(xdut.ct_q)=0.8 v(xdut.vreg)=1.35
 
 * logic pins
 vband1 band1_source 0 pwl(0 {band1_level*powered} {ramp} {band1_level})

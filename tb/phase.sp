@@ -7,14 +7,16 @@
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 
-.tran 1p 80n 0 1p
-.meas tran supply_current avg i(vsupply) from=60n to=80n
-.meas tran power_mw param='-supply_current*vdd*1000'
+.tran 2p 80n 0 2p
+.csparam supply_v={vdd}
 
 .control
 set num_threads=1
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vsupply)
 run
+meas tran supply_current avg i(vsupply) from=60n to=80n
+let power_mw = -1000*supply_current*supply_v
+echo power_mw = $&power_mw
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -17,21 +17,16 @@ foreach volts 1.8 1.62 1.98
   meas tran first when v(lo_i_p)=v(lo_i_n) rise=1 from=30n
   meas tran last when v(lo_i_p)=v(lo_i_n) rise=41 from=30n
   let frequency = 40/(last - first)/1e6
-  if $volts = 1.8
-    let nominal = frequency
-  end
-  if $volts = 1.62
-    let low = frequency
-  end
-  if $volts = 1.98
-    let high = frequency
-  end
-  destroy all
 end
+
+* one plot a run, in the order of the loop
+let nominal = tran1.frequency
+let low = tran2.frequency
+let high = tran3.frequency
 let pushing = abs(high - low)/0.36
-echo "nominal_frequency_mhz = $&nominal"
-echo "low_supply_frequency_mhz = $&low"
-echo "high_supply_frequency_mhz = $&high"
-echo "pushing_mhz_per_v = $&pushing"
+echo nominal_frequency_mhz = $&nominal
+echo low_supply_frequency_mhz = $&low
+echo high_supply_frequency_mhz = $&high
+echo pushing_mhz_per_v = $&pushing
 .endc
 .end

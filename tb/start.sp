@@ -1,7 +1,7 @@
 * start: supply ramp of 100 ns, oscillation from seeded noise, then the lead read in test mode
 
 .include fixture.spice
-.param powered=0 ramp=100n
+.param powered=0 ramp=100n presettle=0
 .param test_mode_late=1 test_on=900n test_off=1150n
 
 vsupply vdd_source 0 pwl(0 0 100n {vdd})
@@ -11,7 +11,7 @@ rsupply vdd_source vdd 0.5
 inoise_i 0 xdut.tank_i_p trrandom(2 10p 0 1.3u 0)
 inoise_q 0 xdut.tank_q_p trrandom(2 10p 0 1.3u 0)
 
-.tran 2p 1200n 0 2p
+.tran 4p 1200n 0 4p
 .meas tran lead_v avg v(lead) from=1100n to=1140n
 
 .control

@@ -52,11 +52,17 @@ def test_frequency_factor_of_two():
         assert measure.phase(time, i, q)["frequency_mhz"] == pytest.approx(frequency / 1e6, rel=1e-4)
 
 
-def test_unlocked_pair_fails():
+@pytest.mark.parametrize("ratio", [1.05, 0.95])
+def test_unlocked_pair_reports_the_largest_error(ratio):
     time, i, _ = quadrature(90)
-    q = 0.45 * np.sin(2 * math.pi * 1.05 * F_LO * time)
-    with pytest.raises(measure.MeasureError):
-        measure.phase(time, i, q)
+    q = 0.45 * np.sin(2 * math.pi * ratio * F_LO * time)
+    found = measure.phase(time, i, q)
+    assert (found["signed_error_deg"], found["lead"], found["locked"]) == (90.0, 0, 0)
+
+
+def test_locked_pair_says_so():
+    time, i, q = quadrature(93)
+    assert measure.phase(time, i, q)["locked"] == 1
 
 
 def test_too_short_fails():
@@ -231,3 +237,53 @@ def test_lead_pin_halfway_fails(tmp_path):
     assert measure.main(["lead", str(path), "--log", str(log), "--vdd", "1.8"]) == 1
     log.write_text("something else = 1\n")
     assert measure.main(["lead", str(path), "--log", str(log), "--vdd", "1.8"]) == 1
+
+
+# c-v transition
+
+def _cv_log(path, centre, reverse=False):
+    tune = np.arange(0, 2.45, 0.1)
+    if reverse:
+        tune = tune[::-1]
+    frequency = 2400 - 150 * np.tanh((tune - centre) / 0.2)
+    path.write_text("".join(f"cv {v:.2f} {f:.4f}\n" for v, f in zip(tune, frequency)) + "other line\n")
+    return path
+
+
+@pytest.mark.parametrize("centre", [0.55, 0.93, 1.27])
+def test_transition_finds_the_middle_of_the_step(tmp_path, centre):
+    log = _cv_log(tmp_path / "run.log", centre)
+    assert measure.main(["transition", str(log)]) == 0
+    points = measure.cv_points(log)
+    assert measure.transition(points[:, 0], points[:, 1]) == pytest.approx(centre, abs=0.02)
+
+
+def test_transition_ignores_the_sweep_order(tmp_path):
+    points = measure.cv_points(_cv_log(tmp_path / "run.log", 0.93, reverse=True))
+    assert measure.transition(points[:, 0], points[:, 1]) == pytest.approx(0.93, abs=0.02)
+
+
+def test_transition_rejects_a_rising_curve():
+    tune = np.arange(0, 2.45, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.transition(tune, 2400 + 150 * np.tanh((tune - 0.9) / 0.2))
+
+
+def test_transition_fails_on_missing_or_garbled_logs(tmp_path):
+    assert measure.main(["transition", str(tmp_path / "missing.log")]) == 1
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("cv 0.1 abc\n")
+    assert measure.main(["transition", str(garbled)]) == 1
+    empty = tmp_path / "empty.log"
+    empty.write_text("nothing here\n")
+    assert measure.main(["transition", str(empty)]) == 1
+
+
+def test_phase_window_ending_just_after_a_rising_crossing():
+    frequency = 2.44e9
+    time = np.arange(0, 20.02 / frequency, 1e-12)
+    i = np.sin(2 * np.pi * frequency * time)
+    q = np.sin(2 * np.pi * frequency * time - np.radians(92.0))
+    found = measure.phase(time, i, q)
+    assert found["signed_error_deg"] == pytest.approx(2.0, abs=0.05)
+    assert found["lead"] == 1

@@ -1,0 +1,55 @@
+Design notes
+============
+
+Each entry is a failure met while designing quad_lo, with its cause and the fix that went in. The runs named were made with ``signoff sim`` on the schematic netlists unless said otherwise.
+
+Core
+----
+
+Core sources would not fit under vreg
+   With pfet_01v8 the core's current sources and their bias diodes needed about 1.25 V of source-gate voltage at 50 uA (threshold near 0.98 V at typical), so the bias diode left 0.11 V for its NMOS sink and the cascode bias went below ground. The sources, cascodes and bias diodes are pfet_01v8_lvt (threshold near 0.40 V).
+
+Wide varactors did not tune
+   A single cap_var_lvt of W = 40 to 600 um moved the frequency by 0.1% over the whole span. The model's series resistance grows with W/L (gate poly along the width), so the wide device was mostly resistor. Each varactor is now 5 um by 0.25 um units, multiplied with the model's own VM parameter.
+
+The kit's varactor symbol squares its multiplier
+   The kit's xschem symbol for cap_var_lvt writes both ``VM=@VM`` and ``m=@VM``. VM scales the model's charge and ngspice's m scales the instance again, so VM = 20 gave 400 units (checked with an AC run at 2.44 GHz). The instances in qvco_core override the symbol's format and drop m. The symbol belongs to the kit and is listed in signoff/pending.
+
+Varactor Q stopped the core at the top of the span
+   With 0.5 um gates the varactor's Q fell to about 3.5 in its transition and 4.5 in accumulation, and the cores did not start at vtune = 1.4 V. A 0.25 um gate raises the Q to 8 to 15 at the same capacitance density.
+
+Tank capacitors to ground flattened the centre-tap signal
+   The first fixed capacitors went from each tank node to ground, which put about 1 pF a side in common mode, and the centre tap's second harmonic was under 20 mV. The fixed capacitor is a MIM across the tank, so only the devices' own junctions load the common mode.
+
+Coupling pair too weak, then an astable
+   With 8 um coupling devices at 0.15 mA a 0.2% tank offset gave 14 degrees of error. Raising the coupling current to 1.6 to 2 mA brought that to about 2 degrees, but the AC-coupled coupling pair then behaves as an astable multivibrator across the two centre taps: after 25 ns they relaxed at about 300 MHz between 0.05 V and 0.83 V. The coupling devices are 128 um at about 1.0 mA, which gives about 4 to 5 degrees for 0.2% (coupling_offset, unmet), and the core current was raised from 3.0 to 3.5 mA so that the cross-coupled pairs keep their gm once the coupling pair has taken its share.
+
+Operating point overflowed the varactor model
+   At slow_cold and fast_hot the whole-macro benches printed "out of range for cosh" before ngspice fell back to gmin stepping, and the sign-off treats such a line as a failed run. The first plain Newton step puts an internal varactor node at hundreds of volts. The bench fixture sets ``.option noopiter`` so the operating point starts with gmin stepping.
+
+Regulator
+---------
+
+Error amplifier collapsed at slow_cold and 1.62 V
+   pfet_01v8's threshold is about 1.1 V at ss and -40 C, so the mirror's diode sat 0.28 V above ground. The mirror is sized to the pass device's current density and the pass device was widened so its gate sits near 0.56 V.
+
+Line regulation of 35 to 45 dB with an lvt or long mirror
+   The two halves of the pair then ran at unequal drain voltages. The mirror stays pfet_01v8, matched to the pass device.
+
+38 degrees at no load with 240 pF of decoupling
+   The output pole at the divider's 100 uA sat near 2 MHz and the pass gate's 8 pF lowered it further. The decoupling is 77 pF with a smaller Miller capacitor, and the nulling resistor puts its zero in the left half plane.
+
+Second unity-gain crossing at 10 to 20 MHz
+   A nulling resistor of 9 kohm or more lifted the gain again above the unity-gain frequency. It is 3.7 kohm.
+
+Slow start-up
+   vreg can only rise at the tail current over the Miller capacitor, which took 1.7 us. A 30 uA tail, a pair in strong inversion and the smaller Miller capacitor bring it to 306 to 585 ns after the 100 ns supply ramp.
+
+Benches and measurements
+------------------------
+
+Last falling delay missing from the phase window
+   The phase window ended at the last rising I crossing of the record, so the falling crossing before it had no following period and was dropped (16 rising and 15 falling delays). The window now ends one period before the data does.
+
+ngspice echo kept its quotes
+   ``echo "frequency_code$code""_end$end""_mhz"`` printed the quotes into the figure's name, and the tune post found no points. The names are written ``frequency_code{$code}_end{$end}_mhz``.

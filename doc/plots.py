@@ -1,0 +1,77 @@
+"""Draws the datasheet's curves (doc/*.png) from the run folders of a sign-off run.
+
+    python3 doc/plots.py [build/signoff/quad_lo]
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/quad_lo") / "spec"
+out = Path(__file__).parent
+corners = ["slow_cold", "typical", "fast_hot"]
+colours = {"slow_cold": "tab:blue", "typical": "tab:green", "fast_hot": "tab:red"}
+
+
+def log_lines(path, pattern):
+    return [match.groups() for match in map(re.compile(pattern).match, path.read_text().splitlines()) if match]
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(out / name, dpi=90)
+    plt.close(figure)
+
+
+# tuning: every code at both ends of the span
+figure, axes = plt.subplots(figsize=(6, 3.6))
+for corner in corners:
+    points = {(int(c), int(e)): float(f) for c, e, f in
+              log_lines(runs / "tune" / corner / "run.log", r"frequency_code(\d)_end(\d)_mhz = (\S+)")}
+    for code in range(4):
+        axes.plot([0.2, 1.4], [points[code, 0], points[code, 1]], color=colours[corner],
+                  label=corner if code == 0 else None)
+        axes.annotate(str(code), (0.2, points[code, 0]), fontsize=7, ha="right")
+axes.axhspan(2400, 2483.5, color="0.85")
+axes.set(xlabel="vtune (V)", ylabel="frequency (MHz)", title="tune: each bank code at both ends of the span")
+axes.legend(fontsize=8)
+save(figure, "tuning.png")
+
+# small-signal tank frequency against vtune
+figure, axes = plt.subplots(figsize=(6, 3.6))
+for corner in corners:
+    points = np.array(log_lines(runs / "varactor_cv" / corner / "run.log", r"cv (\S+) (\S+)"), float)
+    axes.plot(points[:, 0], points[:, 1], color=colours[corner], label=corner)
+axes.axvspan(0.2, 1.4, color="0.9")
+axes.set(xlabel="vtune (V)", ylabel="small-signal resonance (MHz)", title="varactor_cv: code 0")
+axes.legend(fontsize=8)
+save(figure, "varactor_cv.png")
+
+# lo at the mixer inputs
+data = np.loadtxt(runs / "phase" / "typical" / "lo.txt", skiprows=1)
+keep = data[:, 0] > data[-1, 0] - 2e-9
+figure, axes = plt.subplots(figsize=(6, 3.0))
+axes.plot(1e9 * data[keep, 0], data[keep, 1], label="lo_i_p - lo_i_n")
+axes.plot(1e9 * data[keep, 0], data[keep, 2], label="lo_q_p - lo_q_n")
+axes.set(xlabel="time (ns)", ylabel="V", title="phase: mixer inputs at typical")
+axes.legend(fontsize=8, loc="upper right")
+save(figure, "lo.png")
+
+# regulator loop gain at full load
+figure, (magnitude, angle) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+for corner in corners:
+    data = np.loadtxt(runs / "ldo_loop" / f"{corner}_load_1" / "ldo_loop.txt", skiprows=0)
+    gain = data[:, 1] + 1j * data[:, 2]
+    magnitude.semilogx(data[:, 0], 20 * np.log10(np.abs(gain)), color=colours[corner], label=corner)
+    angle.semilogx(data[:, 0], np.degrees(np.unwrap(np.angle(gain))), color=colours[corner])
+magnitude.axhline(0, color="0.5", lw=0.8)
+magnitude.set(ylabel="loop gain (dB)", title="ldo_loop: full core load")
+angle.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
+magnitude.legend(fontsize=8)
+save(figure, "ldo_loop.png")
