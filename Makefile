@@ -19,10 +19,17 @@ build/netlist:
 clean:
 	rm -rf build
 
-.PHONY: test typical
+.PHONY: test typical signoff plots
 test:
-	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+	python3 -c 'import pytest, numpy' 2>/dev/null || python3 -m pip install -q pytest numpy
 	python3 -m pytest -q tests
 
 typical: netlists
 	signoff sim signoff/quad_lo.toml phase --corner typical
+
+signoff: netlists
+	signoff run signoff/quad_lo.toml -v
+
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 doc/plots.py build/signoff/quad_lo

@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 160 -750 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {50 ua} 80 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -750 0 0 {name=M9
 L=0.5
-W=15
+W=13
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 500 -720 0 1 {name=l36 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 460 -750 0 0 {name=l37 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 500 -780 0 1 {name=l38 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 500 -750 0 1 {name=l39 sig_type=std_logic lab=vreg}
-T {1/70 of a core source} 420 -690 0 0 0.2 0.2 {}
+T {1/81 of a core source, 4.0 ma there} 420 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -750 0 0 {name=M10
 L=4
 W=40
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 160 -150 0 1 {name=l56 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l57 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 160 -210 0 1 {name=l58 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 -180 0 1 {name=l59 sig_type=std_logic lab=vreg}
-T {16 ua, tracks the core current} 80 -120 0 0 0.2 0.2 {}
+T {about 18 ua, tracks the core current} 80 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -180 0 0 {name=M15
 L=0.15
 W=2

@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 840 -1180 0 1 {name=l9 sig_type=std_logic lab=mid_i}
 C {devices/lab_pin.sym} 800 -1210 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 840 -1240 0 1 {name=l11 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 840 -1210 0 1 {name=l12 sig_type=std_logic lab=vreg}
-T {3.5 ma, 70x the bias diode; vdsat 0.2 v} 760 -1150 0 0 0.2 0.2 {}
+T {4.0 ma, 81x the bias diode; vdsat 0.2 v} 760 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -1210 0 0 {name=Mi4
 L=0.35
 W=1050
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 840 -40 0 1 {name=l64 sig_type=std_logic lab=mid_q}
 C {devices/lab_pin.sym} 800 -70 0 0 {name=l65 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 840 -100 0 1 {name=l66 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=l67 sig_type=std_logic lab=vreg}
-T {3.5 ma, 70x the bias diode; vdsat 0.2 v} 760 -10 0 0 0.2 0.2 {}
+T {4.0 ma, 81x the bias diode; vdsat 0.2 v} 760 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -70 0 0 {name=Mq4
 L=0.35
 W=1050
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 160 1040 0 1 {name=l111 sig_type=std_logic lab=ct_q}
 C {devices/lab_pin.sym} 120 1070 0 0 {name=l112 sig_type=std_logic lab=gate_i}
 C {devices/lab_pin.sym} 160 1100 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 1070 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {1.0 ma at vbc; stronger relaxes the centre taps} 80 1130 0 0 0.2 0.2 {}
+T {1.0 ma at vbc; more starves the pairs} 80 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1070 0 0 {name=Mc2
 L=0.15
 W=128
@@ -358,35 +358,35 @@ C {devices/lab_pin.sym} 500 1040 0 1 {name=l115 sig_type=std_logic lab=ct_i}
 C {devices/lab_pin.sym} 460 1070 0 0 {name=l116 sig_type=std_logic lab=gate_q}
 C {devices/lab_pin.sym} 500 1100 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 1070 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {1.0 ma at vbc; stronger relaxes the centre taps} 420 1130 0 0 0.2 0.2 {}
+T {1.0 ma at vbc; more starves the pairs} 420 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1070 0 0 {name=Cc1
-model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1040 0 1 {name=l119 sig_type=std_logic lab=ct_i}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l120 sig_type=std_logic lab=gate_i}
-T {2 pf, 10x the gate} 760 1130 0 0 0.2 0.2 {}
+T {0.5 pf, 2.5x the gate; corner near 900 mhz keeps the pair from relaxing the taps} 760 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1070 0 0 {name=Cc2
-model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 1040 0 1 {name=l121 sig_type=std_logic lab=ct_q}
 C {devices/lab_pin.sym} 1160 1100 0 1 {name=l122 sig_type=std_logic lab=gate_q}
-T {2 pf, 10x the gate} 1100 1130 0 0 0.2 0.2 {}
+T {0.5 pf, 2.5x the gate; corner near 900 mhz keeps the pair from relaxing the taps} 1100 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1070 0 0 {name=Rc1
-L=5.5
+L=0.28
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 1040 0 1 {name=l123 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1500 1100 0 1 {name=l124 sig_type=std_logic lab=gate_i}
 C {devices/lab_pin.sym} 1480 1070 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {about 5 k, corner 16 mhz; follows a tap step in 10 ns} 1440 1130 0 0 0.2 0.2 {}
+T {about 250 ohm, with cc1 passes 2f only} 1440 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 140 1330 0 0 {name=Rc2
-L=5.5
+L=0.28
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 140 1300 0 1 {name=l126 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 140 1360 0 1 {name=l127 sig_type=std_logic lab=gate_q}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {about 5 k, corner 16 mhz; follows a tap step in 10 ns} 80 1390 0 0 0.2 0.2 {}
+T {about 250 ohm, with cc2 passes 2f only} 80 1390 0 0 0.2 0.2 {}
 T {bank drivers on vreg} 40 1530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 1640 0 0 {name=Md01
 L=0.15

@@ -78,10 +78,10 @@ def delays(time, i, q, t_from, t_to):
             if not t_from <= edge < t_to:
                 continue
             later = q_edges[q_edges > edge]
-            if not len(later):
-                raise MeasureError(f"no Q crossing after the I crossing at {edge:g} s")
             period = i_edges[k + 1] - edge
-            found.append((edge, 360.0 * (later[0] - edge) / period, rising))
+            # a Q that has stopped gives no crossing: an angle past a period marks it unlocked
+            angle = 360.0 * (later[0] - edge) / period if len(later) else math.inf
+            found.append((edge, angle, rising))
     if not found:
         raise MeasureError(f"no I crossing between {t_from:g} and {t_to:g} s")
     found.sort()

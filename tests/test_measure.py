@@ -287,3 +287,10 @@ def test_phase_window_ending_just_after_a_rising_crossing():
     found = measure.phase(time, i, q)
     assert found["signed_error_deg"] == pytest.approx(2.0, abs=0.05)
     assert found["lead"] == 1
+
+
+def test_stopped_q_reports_the_largest_error():
+    time, i, q = quadrature(90)
+    q[time > 10 / F_LO] = 0.01
+    found = measure.phase(time, i, q)
+    assert (found["signed_error_deg"], found["locked"]) == (90.0, 0)

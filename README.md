@@ -1,0 +1,51 @@
+# quad_lo
+
+quad_lo is a 2.4 GHz quadrature LO macro on SKY130 (sky130A, 1.8 V devices) for the receiver of a wireless microcontroller. Two cross-coupled NMOS LC cores are coupled at their inductor centre taps by a small cross-coupled NMOS pair, so their second harmonics settle in antiphase and their outputs in quadrature. An LDO feeds the cores, CML buffers drive the receive mixers, a 2-bit MIM bank and MOS varactors tune the tanks, and a production test mode turns the I-to-Q phase error into a DC voltage and reports which output leads.
+
+```
+  vref ──► ldo ──► vreg ──┬──────────────► qvco_core ◄── vtune, band[1:0]
+                          │                 │  │  ▲ ▲
+  iref ──► bias ──────────┴── vbp, vbn ─────┘  │  └─┴── tank inductors (I and Q)
+             │                                 ▼
+  test_en ───┤                      tank_i_p/n, tank_q_p/n
+             │                                 ▼
+             └──► cml_buffer ×2 ──► lo_i_p/n, lo_q_p/n ──► mixer inputs
+                                      │
+                                      ▼
+                    cml_limiter ×2 ──► phase_detector ──► phase_p/n, lead
+```
+
+This is a first cut: every block is on transistors and the whole macro runs at every corner, but the specification is not met yet. The rows still open, with their figures and reasons, are in `signoff/pending`.
+
+## Results
+
+Figures from the schematic netlists (no layout is drawn yet), from `signoff run signoff/quad_lo.toml` as CI runs it. Each names its bench and corner.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the tools below:
+
+| command | what it does |
+|---|---|
+| `make typical` | builds the netlists and runs the whole macro at typical (phase bench), printing frequency, phase error, swing and power |
+| `make test` | runs the tests of the project's measurement code |
+
+`make signoff` runs the whole sign-off, and `make plots` redraws the datasheet's curves from its run folders. `.ci/run` is what CI runs.
+
+## Tools
+
+The project needs ngspice 45, xschem, python3 with numpy (and pytest and matplotlib, which the Makefile installs), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at every corner; its last line is the verdict, and only SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has rows still listed in `signoff/pending`.
+
+## Layout of the tree
+
+| path | contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics: qvco_core, ldo, bias, cml_buffer, cml_limiter, phase_detector |
+| `spice/` | the top level (quad_lo.spice) and the tank inductor model |
+| `tb/` | ngspice benches and the mixer-input model |
+| `quad_lo/` | measurement code that the benches' post steps call |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes and plots |
+| `tests/` | tests of the measurement code, their cases and the planted faults |
