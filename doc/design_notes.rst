@@ -24,8 +24,20 @@ Tank capacitors to ground flattened the centre-tap signal
 Coupling pair too weak, then an astable
    With 8 um coupling devices at 0.15 mA a 0.2% tank offset gave 14 degrees of error. Raising the coupling current to 1.6 to 2 mA brought that to about 2 degrees, but the AC-coupled coupling pair then behaves as an astable multivibrator across the two centre taps: after 25 ns they relaxed at about 300 MHz between 0.05 V and 0.83 V. The coupling devices are 128 um at about 1.0 mA, which gives about 4 to 5 degrees for 0.2% (coupling_offset, unmet), and the core current was raised from 3.0 to 3.5 mA so that the cross-coupled pairs keep their gm once the coupling pair has taken its share.
 
+Centre taps relaxed at slow_cold
+   With the coupling gates fed through 2 pF and 5 kohm (corner 16 MHz), an 800 ns core run at slow_cold showed the centre taps relaxing between 0.03 V and 0.88 V from 80 ns on, and the LO stopping in bursts. The 40 ns and 80 ns benches were too short to see it. The gates are now fed through 0.5 pF and about 250 ohm, a corner near 900 MHz, which passes the second harmonic and stops the pair's gain in the band where it relaxed. The same 800 ns run then held 434 mV and 2400 MHz throughout. A coupling current of 1.5 mA instead of 1.0 mA starved the pairs (293 mV of swing) and gave more error for a 0.2% offset (4.6 against 3.9 degrees), so it stays near 1.0 mA, and the cores run at 4.0 mA.
+
+Start-up transients read as ripple
+   The first lo runs gave 47 to 455 MHz/V with the ripple held, and 63 to 266 MHz/V with it on. When the cores start, the centre taps drop about 0.2 V, and that step pushed charge through the varactors into the loop filter (100 ns), the 20 kohm tune resistors, the coupling gates (40 ns) and the bank's bias filter (400 ns), which then took longer than the 50 ns before the measured window to recover. The tune resistors are 2 kohm, the bias filter is 100 kohm with an 8 pF MOS capacitor that the bank's MIMs hardly move, the coupling gates settle in under 1 ns, and the benches hold the loop filter at vtune for the first 30 ns. The floor fell to 0.85 to 2.4 MHz/V and the hold to 19 to 36 MHz/V, both still over their limits.
+
+fast_hot out of band with a short swing
+   At code 1 and 0.88 V fast_hot ran at 2394 MHz with 236 mV at the mixers. Code 2 at 0.70 V gives 2427 MHz, where the varactors sit lower in their transition and lose less, and the swing is 313 mV.
+
 Operating point overflowed the varactor model
-   At slow_cold and fast_hot the whole-macro benches printed "out of range for cosh" before ngspice fell back to gmin stepping, and the sign-off treats such a line as a failed run. The first plain Newton step puts an internal varactor node at hundreds of volts. The bench fixture sets ``.option noopiter`` so the operating point starts with gmin stepping.
+   At slow_cold, fast_hot and on some mismatch samples the whole-macro benches printed "out of range for cosh" before ngspice fell back to gmin stepping, and the sign-off treats such a line as a failed run. The first Newton steps put an internal varactor node at hundreds of volts. ``.option noopiter`` did not cure every case. The benches give ``.nodeset`` values near the running macro for the tank nodes, the centre taps and vreg.
+
+Test mode stopped the oscillator
+   In the start bench the LO ran from 400 ns, and raising test_en at 900 ns stopped it within 20 ns; it had not restarted 300 ns later. vbnt was vbn passed through a transmission gate, so switching about 3 pF of test-mode tail gates onto it shared charge with vbn's 0.7 pF, and vbn also biases the LDO's and the buffers' tails. vbnt now has its own diode, fed with a 20 uA copy that test_en switches, so vbn carries only the copy's gate. The start bench then settles in 288 ns at typical and 441 ns at slow_cold and reads lead correctly after the test mode is raised.
 
 Regulator
 ---------
@@ -53,3 +65,9 @@ Last falling delay missing from the phase window
 
 ngspice echo kept its quotes
    ``echo "frequency_code$code""_end$end""_mhz"`` printed the quotes into the figure's name, and the tune post found no points. The names are written ``frequency_code{$code}_end{$end}_mhz``.
+
+Measures ran the simulation twice
+   A deck with ``.meas`` lines and a control section that calls ``run`` was simulated twice by ngspice in batch mode, and the second pass of a mismatch sample printed other values (lead at 0 V where the first had 1.79 V), which the post step read. The benches now measure inside the control section only.
+
+push lost its figures
+   ``destroy all`` between the supply steps removed the vectors that held the three frequencies, and ``$&`` in ``set`` keeps six digits, too few for a pushing figure. The three runs now keep their plots and the figures are taken from them.

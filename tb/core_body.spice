@@ -17,6 +17,9 @@ vpresettle presettle_control 0 pwl(0 1 30n 1 31n 0)
 spresettle vtune_source vtune presettle_control 0 presettle_switch
 .model presettle_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
+* operating point by source stepping: newton and gmin steps from a cold start overflow the
+* varactor model's cosh on some corners and mismatch samples
+.option noopiter gminsteps=0
 .nodeset v(tank_i_p)=0.8 v(tank_i_n)=0.8 v(tank_q_p)=0.8 v(tank_q_n)=0.8 v(ct_i)=0.8 v(ct_q)=0.8
 vband1 band1_source 0 {band1_level}
 rband1 band1_source band1 1k

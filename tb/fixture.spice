@@ -31,6 +31,9 @@ vpresettle presettle_control 0 pwl(0 {presettle} 30n {presettle} 31n 0)
 spresettle vtune_source vtune presettle_control 0 presettle_switch
 .model presettle_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
+* operating point by source stepping: newton and gmin steps from a cold start overflow the
+* varactor model's cosh on some corners and mismatch samples
+.option noopiter gminsteps=0
 * a start for the operating point near the running macro, so the first newton steps stay inside
 * the varactor model's range
 .nodeset v(xdut.tank_i_p)=0.8 v(xdut.tank_i_n)=0.8 v(xdut.tank_q_p)=0.8 v(xdut.tank_q_n)=0.8

@@ -12,12 +12,12 @@ inoise_i 0 xdut.tank_i_p trrandom(2 10p 0 1.3u 0)
 inoise_q 0 xdut.tank_q_p trrandom(2 10p 0 1.3u 0)
 
 .tran 4p 1200n 0 4p
-.meas tran lead_v avg v(lead) from=1100n to=1140n
 
 .control
 set num_threads=1
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(lead)
 run
+meas tran lead_v avg v(lead) from=1100n to=1140n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -10,13 +10,13 @@ rsupply vdd_source vdd 0.5
 
 .tran 2p 120n 0 2p
 bcommon phase_common 0 v=(v(phase_p) + v(phase_n))/2
-.meas tran common_mode_v avg v(phase_common) from=100n to=120n
-.meas tran lead_v avg v(lead) from=110n to=120n
 
 .control
 set num_threads=1
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(phase_p) v(phase_n) v(lead) v(phase_common)
 run
+meas tran common_mode_v avg v(phase_common) from=100n to=120n
+meas tran lead_v avg v(lead) from=110n to=120n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
