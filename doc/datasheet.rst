@@ -97,10 +97,10 @@ Figures from the sign-off run of the schematic netlists, at each corner's operat
      -
      - at most 5 deg
      - phase
-   * - peak differential swing at the mixer inputs
+   * - peak differential swing at the mixer inputs, 60 to 80 ns
      - 428 mV
      - 473 mV
-     - 313 mV
+     - 313 mV (291 mV after 1.2 us in the start bench)
      - at least 300 mV
      - phase
    * - supply power, test mode off
@@ -154,7 +154,7 @@ Figures from the sign-off run of the schematic netlists, at each corner's operat
    * - settling from a 100 ns supply ramp
      - 288 ns
      - 441 ns
-     - see signoff/pending
+     - no value: the swing falls to 291 mV by 1.2 us
      - at most 1000 ns
      - start
 
