@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 160 -490 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {50 ua} 80 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -490 0 0 {name=M9
 L=0.5
-W=15
+W=13
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 500 -460 0 1 {name=l52 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 460 -490 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 500 -520 0 1 {name=l54 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 500 -490 0 1 {name=l55 sig_type=std_logic lab=vreg}
-T {1/70 of a core source} 420 -430 0 0 0.2 0.2 {}
+T {1/81 of a core source, 4.0 ma there} 420 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -490 0 0 {name=M10
 L=4
 W=40
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 160 110 0 1 {name=l72 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 120 80 0 0 {name=l73 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 160 50 0 1 {name=l74 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 80 0 1 {name=l75 sig_type=std_logic lab=vreg}
-T {16 ua, tracks the core current} 80 140 0 0 0.2 0.2 {}
+T {about 18 ua, tracks the core current} 80 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 80 0 0 {name=M15
 L=0.15
 W=2

@@ -74,7 +74,7 @@ The whole-macro benches run each corner at the code and vtune below, which put i
 Characteristics
 ---------------
 
-Figures from the sign-off run of the schematic netlists, at each corner's operating point. The start-up figures are from the start bench run alone (``signoff sim signoff/quad_lo.toml start``) after the test-mode bias was changed.
+Figures from the sign-off run of the schematic netlists, at each corner's operating point. The start-up figures are from the start bench run alone (``signoff sim signoff/quad_lo.toml start``) after the test-mode bias was changed, and the test-mode figures below from the testmode bench run after that change.
 
 .. list-table::
    :header-rows: 1
@@ -97,10 +97,10 @@ Figures from the sign-off run of the schematic netlists, at each corner's operat
      -
      - at most 5 deg
      - phase
-   * - peak differential swing at the mixer inputs, 60 to 80 ns
+   * - peak differential swing at the mixer inputs
      - 428 mV
      - 473 mV
-     - 313 mV (291 mV after 1.2 us in the start bench)
+     - 313 mV
      - at least 300 mV
      - phase
    * - supply power, test mode off
@@ -153,10 +153,22 @@ Figures from the sign-off run of the schematic netlists, at each corner's operat
      - ldo_line
    * - settling from a 100 ns supply ramp
      - 288 ns
-     - 441 ns
-     - no value: the swing falls to 291 mV by 1.2 us
+     - 434 ns
+     - 205 ns
      - at most 1000 ns
      - start
+   * - reading error for a known 10.5 deg error
+     - 1.71 deg
+     -
+     -
+     - at most 1 deg (not met)
+     - testmode
+   * - detector common mode, test_en high
+     - 1.27 V
+     - 1.14 V
+     - 1.43 V
+     - 1.0 to 1.6 V
+     - testmode
 
 Tuning
 ------

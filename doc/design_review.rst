@@ -114,7 +114,7 @@ A second reading of the plan found the cases below.
      - serious
      - after every start-up or supply loss the receiver raises test_en, waits 200 ns, stores lead and lowers test_en (datasheet, start-up)
      - start bench runs that sequence (lead_after_start row)
-     - fixed: procedure in the datasheet; lead_after_start met at typical and slow_cold
+     - fixed: procedure in the datasheet; lead_after_start met at every corner
    * - 15
      - A 16-cycle average of the phase error is 6.6 ns long and can miss the ripple edges, which come every 31 ns, and averaging hides a short error.
      - serious

@@ -27,14 +27,14 @@ Figures from the schematic netlists (no layout is drawn yet), from `signoff run 
 | tuning_range | 48.8 MHz of margin | at least 0 | slow_cold, tune bench | met on the schematic |
 | phase_error | 0.011 deg | at most 3 | slow_cold, phase bench | met |
 | phase_error_mismatch | 4.11 deg, worst of 16 samples | at most 5 | typical, phase bench | met |
-| buffer_swing | 313 mV at 80 ns (427 mV at typical); 291 mV after 1.2 us in the start bench | at least 300 | fast_hot, phase bench | met in the phase bench |
+| buffer_swing | 313 mV (428 mV at typical) | at least 300 | fast_hot, phase bench | met |
 | pushing | 0.20 MHz/V | at most 2 | slow_cold, push bench | met |
 | ldo_phase_margin | 63.7 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
-| test_mode_agreement | 1.30 deg | at most 1 | typical, mismatch sample 4, testmode bench | pending |
+| test_mode_agreement | 2.14 deg on mismatch sample 1; two samples give no value | at most 1 | typical, testmode bench | pending |
 | power | 23.1 mW | at most 30 | typical, phase bench | met |
 | lo_typical | 0.00003 deg | at most 3 | typical, lo bench | met |
 | lo_hold | 35.8 MHz/V | at most 2 | slow_cold, lo bench | pending |
-| start_up | 288 ns (441 ns at slow_cold; no value at fast_hot) | at most 1000 | start bench | pending |
+| start_up | 434 ns (288 ns at typical, 205 ns at fast_hot) | at most 1000 | slow_cold, start bench | met |
 | model_frequency, phase_noise | not built | | | pending |
 
 The project's own rows for the design review (coupling_offset, lo_floor, core_ripple and the rest) are printed by the same run; the unmet ones are in `signoff/pending`. The datasheet gives the operating points, the test-mode gain and the start-up procedure.
