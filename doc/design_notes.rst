@@ -34,7 +34,7 @@ fast_hot out of band with a short swing
    At code 1 and 0.88 V fast_hot ran at 2394 MHz with 236 mV at the mixers. Code 2 at 0.70 V gives 2427 MHz, where the varactors sit lower in their transition and lose less, and the swing is 313 mV.
 
 Operating point overflowed the varactor model
-   At slow_cold, fast_hot and on some mismatch samples the whole-macro benches printed "out of range for cosh" before ngspice fell back to gmin stepping, and the sign-off treats such a line as a failed run. The first Newton steps put an internal varactor node at hundreds of volts. ``.option noopiter`` did not cure every case. The benches give ``.nodeset`` values near the running macro for the tank nodes, the centre taps and vreg.
+   At slow_cold, fast_hot and on some mismatch samples the whole-macro benches printed "out of range for cosh" before ngspice fell back to gmin stepping, and the sign-off treats such a line as a failed run. The first Newton steps put an internal varactor node at hundreds of volts. ``.option noopiter`` did not cure every case. The benches give ``.nodeset`` values near the running macro for the tank nodes, the centre taps and vreg, and find the operating point by source stepping. Source stepping in turn overflowed the model on the push bench's 1.98 V run at slow_cold, so that bench uses gmin stepping. Two testmode mismatch samples still overflow with either (listed).
 
 Test mode stopped the oscillator
    In the start bench the LO ran from 400 ns, and raising test_en at 900 ns stopped it within 20 ns; it had not restarted 300 ns later. vbnt was vbn passed through a transmission gate, so switching about 3 pF of test-mode tail gates onto it shared charge with vbn's 0.7 pF, and vbn also biases the LDO's and the buffers' tails. vbnt now has its own diode, fed with a 20 uA copy that test_en switches, so vbn carries only the copy's gate. The start bench then settles in 205 to 434 ns over the corners and reads lead correctly after the test mode is raised. The copy's mirrors run at other drain voltages than the reference diode, which puts the detector's gain in the macro about 15% off its design value (test_mode_known_error, listed).
