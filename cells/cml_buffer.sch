@@ -13,14 +13,14 @@ C {devices/ipin.sym} 40 -1800 0 0 {name=p6 lab=in_n}
 C {devices/opin.sym} 40 -1760 0 1 {name=p7 lab=out_p}
 C {devices/opin.sym} 40 -1720 0 1 {name=p8 lab=out_n}
 T {coupling} 40 -1810 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -1700 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -1700 0 0 {name=C1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 140 -1730 0 1 {name=l1 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 140 -1670 0 1 {name=l2 sig_type=std_logic lab=gate_p}
-T {25 ff on the tank, pulling under 0.2 mhz/v} 80 -1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -1700 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {half the tank swing on the gate; 29 ff on the tank, pulling 0.25 mhz/v at slow_cold} 80 -1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -1700 0 0 {name=C2 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -1730 0 1 {name=l3 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 480 -1670 0 1 {name=l4 sig_type=std_logic lab=gate_n}
-T {25 ff on the tank, pulling under 0.2 mhz/v} 420 -1640 0 0 0.2 0.2 {}
+T {half the tank swing on the gate; 29 ff on the tank, pulling 0.25 mhz/v at slow_cold} 420 -1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 820 -1700 0 0 {name=R1
 L=20
 model=res_high_po_0p35

@@ -39,6 +39,27 @@ Operating point overflowed the varactor model
 Test mode stopped the oscillator
    In the start bench the LO ran from 400 ns, and raising test_en at 900 ns stopped it within 20 ns; it had not restarted 300 ns later. vbnt was vbn passed through a transmission gate, so switching about 3 pF of test-mode tail gates onto it shared charge with vbn's 0.7 pF, and vbn also biases the LDO's and the buffers' tails. vbnt now has its own diode, fed with a 20 uA copy that test_en switches, so vbn carries only the copy's gate. The start bench then settles in 205 to 434 ns over the corners and reads lead correctly after the test mode is raised. The copy's mirrors run at other drain voltages than the reference diode, which puts the detector's gain in the macro about 15% off its design value (test_mode_known_error, listed).
 
+Bias sinks rode on vreg
+   With vreg stepped by 100 mV, vbp and vbpc settled for about 20 ns after each edge and the core current moved by a few percent, because the sinks that set them (M8, M11, L = 0.5 um) sat with their drains on nodes that ride on vreg, and their only tie to vreg at speed was 1.3 pF. The coupling pair's gate bias came from a PMOS whose drain-source voltage took the whole edge. Bench what-ifs with vbp, vbpc and vbc driven ideally from vreg gave 23 MHz/V against 37 on the core bench at typical (2 ps step). The sinks are now L = 4 um, vbp and vbpc have about 40 pF each to vreg, the coupling bias source is cascoded from vbpc, and each core's cascode sits in its own well on its source, so the drain junction at the centre tap no longer faces vreg. core_ripple at typical went from 36.6 to 18.1 MHz/V (code 0) and from 26.2 to 17.4 MHz/V (code 3).
+
+Varactor bias followed every supply edge
+   After the bias fixes the frequency still jumped by 0.4 to 1 MHz for about 5 ns at each vreg edge. The varactor bias (tune_i less the tank's common mode) moved by a few millivolts, because each edge changed the centre-tap level and the tank's second-harmonic content, while the tune node was held to vtune by 2 kohm and saw the tank only through the varactors. A MIM capacitor of about 4 pF from each tune node to its centre tap makes the gates follow the tank's common mode above 12 MHz, while 2 kohm still sets their DC level from vtune in 13 ns. Values of 1.5, 2.5, 5 and 10 pF gave 8.6, 6.4, 5.6 and 7.3 MHz/V on the core bench at typical (2 ps step), against 17.0 without.
+
+Coupling resistors under the kit's minimum length
+   XRc1 and XRc2 were res_high_po_0p35 at L = 0.28 um, under the kit's 0.50 um, so they could not be drawn and their model was extrapolated. They are now res_high_po_0p69 at L = 1.52 um, 1.24 kohm at typical as before (1.22 and 1.26 kohm at ss and ff). The note on the coupling gates above gave them as about 250 ohm with a corner near 900 MHz; an operating-point run gives 1.24 kohm, which with the 0.5 pF MIM puts the corner near 250 MHz.
+
+Varactor wells missing from the schematic
+   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 units has about 0.12 fF/um2 over some 1600 um2 with its edge. Each tank node now carries a 200 fF estimate (cwell1 to cwell4), and the fixed MIM across each tank is 20 by 20 um instead of 21.2, which keeps the band where it was.
+
+Operating point overflowed the varactor model again
+   With the tune-node capacitors in, the phase bench at typical printed "out of range for cosh" during source stepping, at an inner node of the varactor (p2, behind its series resistance). A 1 Gohm or 100 Mohm rshunt on every node cured the overflow but moved the phase bench from 2424 to 2678 MHz with the same netlists, for a reason not traced, so it is not used. The fixture gives .nodeset values near the running macro to the varactors' inner nodes as well, which cures the overflow at typical with the frequency unchanged (2424.4 MHz).
+
+Hold figure counted the start-up
+   The lo and core benches took the peak-to-peak windowed frequency of one run, so the drift of slow nodes after the start from the operating point (0.25 MHz over 100 ns at typical) counted as ripple, and lo_floor measured that drift. The benches now run the same deck twice, with the ripple on and held at its mean, and the hold figure is the peak-to-peak of the difference of their windowed frequencies. The ripple starts from the mean with a half step, so the slow nodes of both runs sit at the same level before the first full edge. lo_floor is the same method applied to the held run against a third run whose supply has no breakpoints at all, which is the simulator's own share. At typical the floor fell from 0.85 to 0.0007 MHz/V.
+
+Regulator bench load below the macro's draw
+   tb/ldo_loop.sp and tb/ldo_line.sp loaded vreg with 6.0 and 6.2 mA, but the macro draws 6.4 mA at slow_cold, 7.0 at typical and 7.4 at fast_hot (phase bench, pass device current less the divider). The regulator benches now take 6.6, 7.2 and 7.6 mA by the corner's supply.
+
 Regulator
 ---------
 

@@ -1,7 +1,7 @@
 * the two cores with their bias, tanks and buffer loads, vreg from a bench source
 .include ../spice/tank_inductor.spice
 .include mixer_load.spice
-.param code=0 vtune=0.8 ripple=0 sequence=1 kick=0.2m
+.param code=0 vtune=0.8 sequence=1 kick=0.2m
 .param band1_level={floor(code/2) * vdd} band0_level={(code - 2*floor(code/2)) * vdd}
 
 vsupply vdd_source 0 {vdd}

@@ -20,8 +20,8 @@ foreach code 0 1 2 3
     reset
     tran 2p 30n 0 2p
     meas tran first when v(lo_i_p)=v(lo_i_n) rise=1 from=18n
-    meas tran last when v(lo_i_p)=v(lo_i_n) rise=25 from=18n
-    let frequency = 24/(last - first)/1e6
+    meas tran last when v(lo_i_p)=v(lo_i_n) rise=21 from=18n
+    let frequency = 20/(last - first)/1e6
     echo frequency_code{$code}_end{$end}_mhz = $&frequency
     destroy all
   end
