@@ -69,24 +69,24 @@ C {devices/lab_pin.sym} 800 -1700 0 0 {name=l10 sig_type=std_logic lab=vbnt}
 C {devices/lab_pin.sym} 840 -1670 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 -1700 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {0.3 ma at 5 ua/um} 760 -1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1160 -1700 0 0 {name=R1
-L=5.8
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 1160 -1700 0 0 {name=R1
+L=11.7
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 -1730 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 -1670 0 1 {name=l14 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 1140 -1700 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {1.6k, 0.48 v swing} 1100 -1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1500 -1700 0 0 {name=R2
-L=5.8
-model=res_high_po_1p41
+T {1.6k, 0.48 v swing; 2.85 um wide so the i and q delays match} 1100 -1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 -1700 0 0 {name=R2
+L=11.7
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 -1730 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 -1670 0 1 {name=l17 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 1480 -1700 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {1.6k, 0.48 v swing} 1440 -1640 0 0 0.2 0.2 {}
+T {1.6k, 0.48 v swing; 2.85 um wide so the i and q delays match} 1440 -1640 0 0 0.2 0.2 {}
 T {output stage} 40 -1350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -1240 0 0 {name=M4
 L=0.15
@@ -145,24 +145,24 @@ C {devices/lab_pin.sym} 800 -1240 0 0 {name=l28 sig_type=std_logic lab=vbnt}
 C {devices/lab_pin.sym} 840 -1210 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 -1240 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {0.6 ma at 5 ua/um} 760 -1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1160 -1240 0 0 {name=R3
-L=6.1
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 1160 -1240 0 0 {name=R3
+L=12.3
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 -1270 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 -1210 0 1 {name=l32 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1140 -1240 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {840 ohm, 0.5 v swing} 1100 -1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1500 -1240 0 0 {name=R4
-L=6.1
-model=res_high_po_2p85
+T {840 ohm, 0.5 v swing; 5.73 um wide for matching} 1100 -1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1500 -1240 0 0 {name=R4
+L=12.3
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 -1270 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 -1210 0 1 {name=l35 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1480 -1240 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {840 ohm, 0.5 v swing} 1440 -1180 0 0 0.2 0.2 {}
+T {840 ohm, 0.5 v swing; 5.73 um wide for matching} 1440 -1180 0 0 0.2 0.2 {}
 T {wire loads} 40 -890 0 0 0.4 0.4 {}
 C {devices/capa.sym} 140 -780 0 0 {name=cwire1
 m=1

@@ -89,17 +89,17 @@ mult=1}
 C {devices/lab_pin.sym} 480 -980 0 1 {name=l23 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 480 -920 0 1 {name=l24 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 460 -950 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {about 2 k, 30x the varactors at 2f; settles in 13 ns with ci8} 420 -890 0 0 0.2 0.2 {}
+T {about 2 k, 30x the varactors at 2f; settles in 10 ns with ci8} 420 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -950 0 0 {name=Ci3
-model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -980 0 1 {name=l26 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 820 -920 0 1 {name=l27 sig_type=std_logic lab=i_n}
-T {fixed 0.8 pf across the tank, 0.1 pf less for the varactor wells} 760 -890 0 0 0.2 0.2 {}
+T {fixed 0.85 pf across the tank, 0.05 pf less for the varactor wells} 760 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -950 0 0 {name=Ci8
-model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -980 0 1 {name=l203 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 1160 -920 0 1 {name=l204 sig_type=std_logic lab=ct_i}
-T {about 4 pf, ties the varactor gates to the centre tap above 12 mhz so a supply edge leaves their bias alone} 1100 -890 0 0 0.2 0.2 {}
+T {about 2.5 pf, ties the varactor gates to the centre tap above 16 mhz so a supply edge leaves their bias alone; more costs coupling} 1100 -890 0 0 0.2 0.2 {}
 T {i bank} 40 -750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -640 0 0 {name=Ci4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -252,17 +252,17 @@ mult=1}
 C {devices/lab_pin.sym} 480 160 0 1 {name=l78 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 480 220 0 1 {name=l79 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {about 2 k, 30x the varactors at 2f; settles in 13 ns with cq8} 420 250 0 0 0.2 0.2 {}
+T {about 2 k, 30x the varactors at 2f; settles in 10 ns with cq8} 420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 190 0 0 {name=Cq3
-model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l81 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l82 sig_type=std_logic lab=q_n}
-T {fixed 0.8 pf across the tank, 0.1 pf less for the varactor wells} 760 250 0 0 0.2 0.2 {}
+T {fixed 0.85 pf across the tank, 0.05 pf less for the varactor wells} 760 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 190 0 0 {name=Cq8
-model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 160 0 1 {name=l205 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 1160 220 0 1 {name=l206 sig_type=std_logic lab=ct_q}
-T {about 4 pf, ties the varactor gates to the centre tap above 12 mhz so a supply edge leaves their bias alone} 1100 250 0 0 0.2 0.2 {}
+T {about 2.5 pf, ties the varactor gates to the centre tap above 16 mhz so a supply edge leaves their bias alone; more costs coupling} 1100 250 0 0 0.2 0.2 {}
 T {q bank} 40 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 500 0 0 {name=Cq4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -620,33 +620,33 @@ T {bias line} 1440 2790 0 0 0.2 0.2 {}
 T {varactor wells} 40 2860 0 0 0.4 0.4 {}
 C {devices/capa.sym} 140 2970 0 0 {name=cwell1
 m=1
-value=200f
+value=100f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 140 2940 0 1 {name=l195 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 140 3000 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {n-well of 100 units, about 0.12 ff/um2 over 1600 um2 with its edge} 80 3030 0 0 0.2 0.2 {}
+T {n-well of 100 fingers at 1.1 um pitch: 0.12 ff/um2 over 600 um2 and 230 um of edge} 80 3030 0 0 0.2 0.2 {}
 C {devices/capa.sym} 480 2970 0 0 {name=cwell2
 m=1
-value=200f
+value=100f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 480 2940 0 1 {name=l197 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 480 3000 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {n-well of 100 units, about 0.12 ff/um2 over 1600 um2 with its edge} 420 3030 0 0 0.2 0.2 {}
+T {n-well of 100 fingers at 1.1 um pitch: 0.12 ff/um2 over 600 um2 and 230 um of edge} 420 3030 0 0 0.2 0.2 {}
 C {devices/capa.sym} 820 2970 0 0 {name=cwell3
 m=1
-value=200f
+value=100f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 820 2940 0 1 {name=l199 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 820 3000 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {n-well of 100 units, about 0.12 ff/um2 over 1600 um2 with its edge} 760 3030 0 0 0.2 0.2 {}
+T {n-well of 100 fingers at 1.1 um pitch: 0.12 ff/um2 over 600 um2 and 230 um of edge} 760 3030 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1160 2970 0 0 {name=cwell4
 m=1
-value=200f
+value=100f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1160 2940 0 1 {name=l201 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 1160 3000 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {n-well of 100 units, about 0.12 ff/um2 over 1600 um2 with its edge} 1100 3030 0 0 0.2 0.2 {}
+T {n-well of 100 fingers at 1.1 um pitch: 0.12 ff/um2 over 600 um2 and 230 um of edge} 1100 3030 0 0 0.2 0.2 {}

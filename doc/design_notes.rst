@@ -43,16 +43,19 @@ Bias sinks rode on vreg
    With vreg stepped by 100 mV, vbp and vbpc settled for about 20 ns after each edge and the core current moved by a few percent, because the sinks that set them (M8, M11, L = 0.5 um) sat with their drains on nodes that ride on vreg, and their only tie to vreg at speed was 1.3 pF. The coupling pair's gate bias came from a PMOS whose drain-source voltage took the whole edge. Bench what-ifs with vbp, vbpc and vbc driven ideally from vreg gave 23 MHz/V against 37 on the core bench at typical (2 ps step). The sinks are now L = 4 um, vbp and vbpc have about 40 pF each to vreg, the coupling bias source is cascoded from vbpc, and each core's cascode sits in its own well on its source, so the drain junction at the centre tap no longer faces vreg. core_ripple at typical went from 36.6 to 18.1 MHz/V (code 0) and from 26.2 to 17.4 MHz/V (code 3).
 
 Varactor bias followed every supply edge
-   After the bias fixes the frequency still jumped by 0.4 to 1 MHz for about 5 ns at each vreg edge. The varactor bias (tune_i less the tank's common mode) moved by a few millivolts, because each edge changed the centre-tap level and the tank's second-harmonic content, while the tune node was held to vtune by 2 kohm and saw the tank only through the varactors. A MIM capacitor of about 4 pF from each tune node to its centre tap makes the gates follow the tank's common mode above 12 MHz, while 2 kohm still sets their DC level from vtune in 13 ns. Values of 1.5, 2.5, 5 and 10 pF gave 8.6, 6.4, 5.6 and 7.3 MHz/V on the core bench at typical (2 ps step), against 17.0 without.
+   After the bias fixes the frequency still jumped by 0.4 to 1 MHz for about 5 ns at each vreg edge. The varactor bias (tune_i less the tank's common mode) moved by a few millivolts, because each edge changed the centre-tap level and the tank's second-harmonic content, while the tune node was held to vtune by 2 kohm and saw the tank only through the varactors. A MIM capacitor from each tune node to its centre tap makes the gates follow the tank's common mode at the ripple's frequencies, while 2 kohm still sets their DC level from vtune in about 10 ns. Values of 1.5, 2.5, 5 and 10 pF gave 8.6, 6.4, 5.6 and 7.3 MHz/V on the core bench at typical (2 ps step), against 17.0 without. It is 2.5 pF, because each picofarad also costs coupling (next notes).
 
 Coupling resistors under the kit's minimum length
    XRc1 and XRc2 were res_high_po_0p35 at L = 0.28 um, under the kit's 0.50 um, so they could not be drawn and their model was extrapolated. They are now res_high_po_0p69 at L = 1.52 um, 1.24 kohm at typical as before (1.22 and 1.26 kohm at ss and ff). The note on the coupling gates above gave them as about 250 ohm with a corner near 900 MHz; an operating-point run gives 1.24 kohm, which with the 0.5 pF MIM puts the corner near 250 MHz.
 
 Varactor wells missing from the schematic
-   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 units has about 0.12 fF/um2 over some 1600 um2 with its edge. Each tank node now carries a 200 fF estimate (cwell1 to cwell4), and the fixed MIM across each tank is 20 by 20 um instead of 21.2, which keeps the band where it was.
+   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 fingers at the generator's 1.1 um pitch covers about 600 um2 with 230 um of edge, some 80 to 100 fF at Magic's 0.12 fF/um2. Each tank node now carries a 100 fF estimate (cwell1 to cwell4), and the fixed MIM across each tank is 20.6 by 20.6 um instead of 21.2, which keeps the band where it was. A first estimate of 200 fF a node took the 0.2% tank offset from 3.4 to 5.5 deg of error (core_phase deck with the offset, 40 ns, typical), because the wells load the common mode that carries the coupling.
+
+Coupling weakened by the well load and the tune-node capacitors
+   With the wells and 4 pF tune-node capacitors in, a 0.2% tank offset gave 4.4 deg at typical (80 ns, core and buffers alone) against 3.4 in the first cut, which scaled by the first cut's ratio puts the worst mismatch sample near 5.4 deg. Removing the tune-node capacitors gave 3.9 deg, a larger coupling device made it worse (5.5 deg at 160 um and 6.5 at 192 um against 5.5 at 128, 40 ns runs), and so did more coupling current from a smaller bias diode. More core current helped: the bias diode is now 10 um instead of 13 (about 30% more core current, 27 mW at typical), and the tune-node capacitors are 2.5 pF. The phase bench then gives 3.7 to 3.8 deg for the offset at typical.
 
 Operating point overflowed the varactor model again
-   With the tune-node capacitors in, the phase bench at typical printed "out of range for cosh" during source stepping, at an inner node of the varactor (p2, behind its series resistance). A 1 Gohm or 100 Mohm rshunt on every node cured the overflow but moved the phase bench from 2424 to 2678 MHz with the same netlists, for a reason not traced, so it is not used. The fixture gives .nodeset values near the running macro to the varactors' inner nodes as well, which cures the overflow at typical with the frequency unchanged (2424.4 MHz).
+   Mismatch samples 10 and 16 of the testmode bench, and the phase and tune benches once the tune-node capacitors were in, printed "out of range for cosh" while the operating point was searched, at the varactors' inner nodes (behind their series resistance). Nodesets for the tune nodes, the bank nodes and the varactors' inner nodes did not cure every case, nor did Newton steps followed by gmin stepping. A 1 Gohm or 100 Mohm rshunt on every node cured it but moved the phase bench from 2424 to 2678 MHz with the same netlists (1 Tohm still moved it by 3.6 MHz), for a reason not traced, so rshunt is not used. Source stepping in 100 steps from those nodesets reaches the operating point of sample 10 without an overflow; the default number of steps did not.
 
 Hold figure counted the start-up
    The lo and core benches took the peak-to-peak windowed frequency of one run, so the drift of slow nodes after the start from the operating point (0.25 MHz over 100 ns at typical) counted as ripple, and lo_floor measured that drift. The benches now run the same deck twice, with the ripple on and held at its mean, and the hold figure is the peak-to-peak of the difference of their windowed frequencies. The ripple starts from the mean with a half step, so the slow nodes of both runs sit at the same level before the first full edge. lo_floor is the same method applied to the held run against a third run whose supply has no breakpoints at all, which is the simulator's own share. At typical the floor fell from 0.85 to 0.0007 MHz/V.
@@ -62,6 +65,16 @@ Regulator bench load below the macro's draw
 
 Regulator
 ---------
+
+Regulator amplified the cpu ripple
+   The lo bench at typical showed vreg moving 141 mV p-p for the 100 mV ripple on vdd, and the regulator alone gives -2.7 to -3.2 dB of rejection (ldo_ripple bench, every corner). Above the loop's crossover of 1.4 to 1.8 MHz the Miller branch ties the pass gate to vreg, so the pass device, 0.11 S of gm in weak inversion, acts as a diode from vdd, and the loop needs some 90 ns to pull vreg back. Four designs were tried in exploration decks of the regulator alone, none of which kept every other regulator row, so cells/ldo.sch is unchanged and ldo_ripple_rejection stays pending:
+
+   1. Pass device 30000 by 1 um, 680 pF of decoupling, 80 pF from the gate to vdd, Miller 20 pF with 7.4 kohm, 0.8 mA standing load: 21.5, 19.3 and 22.4 dB (typical, slow_cold, fast_hot), no-load margin 55.2, 54.8 and 52.8 deg, and vreg never rose within 3 us because the large gate followed vdd up the ramp and the pair pulled it down only at its tail current.
+   2. Pass device 15700 by 0.7 um, 680 pF, pair 4/8, Miller about 10 pF, 0.8 mA standing load: 18.1, 16.4 and 18.6 dB with 62 deg or more of margin, but 2.7 us of start-up.
+   3. Tail 400 uA, pair 16/8, Miller 16 pF, 1.6 mA standing load: 14.4 to 17.4 dB, start-up 817 to 881 ns, margin 37 to 59 deg.
+   4. Low-Vt pass device 40000 by 1 um with 850 pF and a start-up aid that pulls the gate down while vreg is low: 20.3, 16.9 and 21.5 dB with 62 deg of margin, but 57.8 dB of line regulation at fast_hot and 1.1 to 2.2 us of start-up with the gate loaded by 100 to 200 pF.
+
+   Low output conductance for rejection needs a long pass device, whose gate-source voltage then takes the error amplifier's headroom at 1.62 V, and the large gate needs more slew than the tail gives. Indirect (current-buffer) compensation was not simulated: its non-dominant pole, about gm2 Cc / (Cgate CL), is below the Miller pole while the gate capacitance exceeds Cc, and the pass device's own Cgd still ties the gate to vreg.
 
 Error amplifier collapsed at slow_cold and 1.62 V
    pfet_01v8's threshold is about 1.1 V at ss and -40 C, so the mirror's diode sat 0.28 V above ground. The mirror is sized to the pass device's current density and the pass device was widened so its gate sits near 0.56 V.

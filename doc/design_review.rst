@@ -133,3 +133,49 @@ A second reading of the plan found the cases below.
      - the off-state bias is filtered by an RC well below 16 MHz, and the bank is part of the ripple budget
      - core_ripple bench with all units off
      - built: 100 kohm and 8 pF filter; core_ripple with all units off is not met (pending)
+
+Review of the first cut
+-----------------------
+
+A reading of the first cut's netlists, with a core-bench run at typical whose inner nodes were saved, found the cases below. Each status names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 20 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 18
+     - Each 100 mV vreg edge rang the cores' 8-cycle frequency by 1.5 to 2.4 MHz for about 20 ns (core_ripple 15 to 84 MHz/V, lo_hold 19 to 36 MHz/V). The bias sinks' drains rode on vbp and vbpc, the varactor bias followed the centre taps, and the regulator passed more ripple than it received.
+     - serious
+     - long bias sinks, about 40 pF from vbp and vbpc to vreg, a cascoded coupling bias source, each cascode in its own well, about 4 pF from each tune node to its centre tap; a regulator bench and row for the rejection of the cpu ripple
+     - core bench (core_ripple), lo bench (lo_hold), ldo_ripple bench (ldo_ripple_rejection)
+     - RESULT18
+   * - 19
+     - With the ripple held the frequency drifted 0.25 MHz over 100 ns after the start from the operating point, so lo_floor measured start-up drift and the hold figure counted it.
+     - serious
+     - the hold figure is the difference against a held run in the same deck; lo_floor is the same method on the held run against a run without ripple breakpoints
+     - lo bench (lo_hold, lo_floor); measurement tests of the difference with drift in both runs
+     - RESULT19
+   * - 20
+     - Two of 16 testmode samples gave no value (varactor model overflow in the first Newton steps), the reading divided by a gain 15% off in the macro, and the limiter's W = 4, L = 0.15 input pair gave about 0.8 deg a sigma.
+     - serious
+     - RESULT20FIX
+     - testmode bench on 16 samples (test_mode_agreement), known-error case (test_mode_known_error), phase bench on 16 samples
+     - RESULT20
+   * - 21
+     - The buffer's 32 fF input MIM in series with a gate of about the same capacitance passed half the tank swing: 312.8 mV at fast_hot against 300.
+     - serious
+     - 4.8 by 4.8 um coupling MIM (about 4 fF more on each tank node)
+     - phase bench (buffer_swing) at every corner; buffer bench (buffer_pulling, buffer_pulling_vreg)
+     - RESULT21
+   * - 22
+     - The coupling gate resistors were res_high_po_0p35 at L = 0.28 um, under the kit's 0.50 um minimum.
+     - serious
+     - res_high_po_0p69 at L = 1.52 um, 1.24 kohm as before
+     - core_quadrature, phase_error and the mismatch run with the new device
+     - RESULT22

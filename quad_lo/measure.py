@@ -41,8 +41,11 @@ def load(path, columns, more=False):
     data = np.array(rows)
     if len(rows) < 100 or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: too few rows or a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
+    # ngspice can write two samples at one time at a breakpoint: keep the later of an exact repeat
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time goes back")
+    data = data[np.append(steps > 0, True)]
     if len(columns) != len(names) - 1 and not (more and len(columns) < len(names) - 1):
         raise MeasureError(f"{path}: {len(names) - 1} signal columns, expected {len(columns)}")
     return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(columns)}}
@@ -145,32 +148,49 @@ def swing(time, signals, t_from, t_to):
 
 
 def windowed_frequency(time, signal, window=8, t_from=0.0, t_to=math.inf):
-    """Frequency over every run of `window` cycles that starts at a rising crossing in [t_from, t_to]."""
+    """Frequency over every run of `window` cycles between rising crossings in [t_from, t_to],
+    and the middle of each run."""
     edges = crossings(time, signal, rising=True)
     edges = edges[(edges >= t_from) & (edges <= t_to)]
     if len(edges) < window + 2:
         raise MeasureError(f"{len(edges)} rising crossings, too few for windows of {window} cycles")
-    return window / (edges[window:] - edges[:-window])
+    return window / (edges[window:] - edges[:-window]), 0.5 * (edges[window:] + edges[:-window])
 
 
-def hold(time, signal, ripple_v, t_from, t_to, window=8):
-    """Peak-to-peak windowed frequency per volt of ripple, in MHz/V."""
+def hold(time, signal, reference_time, reference, ripple_v, t_from, t_to, window=8):
+    """Peak-to-peak of the windowed frequency less that of a reference run, per volt of ripple,
+    in MHz/V. The reference is the same deck with the ripple held, so what both runs share, such as
+    the drift after start-up, drops out."""
     if ripple_v <= 0:
         raise MeasureError("the ripple must be positive")
-    return np.ptp(windowed_frequency(time, signal, window, t_from, t_to)) / 1e6 / ripple_v
+    frequency, middle = windowed_frequency(time, signal, window, t_from, t_to)
+    held, held_middle = windowed_frequency(reference_time, reference, window, t_from, t_to)
+    # the two runs' windows fall a little apart, so the ends may overhang by part of a window
+    overhang = window / np.mean(held)
+    if middle[0] < held_middle[0] - overhang or middle[-1] > held_middle[-1] + overhang:
+        raise MeasureError("the reference run does not span the measured windows")
+    return np.ptp(frequency - np.interp(middle, held_middle, held)) / 1e6 / ripple_v
 
 
-def reading(time, phase_p, phase_n, frequency_hz, gain_mv_per_deg, t_to, cycles=64):
-    """Test-mode reading in degrees: the filtered differential voltage averaged over a whole
-    number of LO cycles ending at t_to, divided by the detector gain."""
-    if gain_mv_per_deg == 0:
-        raise MeasureError("the detector gain is zero")
+def reading(time, phase_p, phase_n, vdd, frequency_hz, scale_deg, t_to, cycles=64):
+    """Test-mode reading in degrees, as the tester takes it: phase_p, phase_n and the vdd pin are
+    each averaged over a whole number of LO cycles ending at t_to, and the difference of the pins
+    over their summed drop below vdd is multiplied by the scale.
+
+    The XOR's two load currents sum to its tail current, so the ratio holds whatever the tail
+    current and the load resistance are."""
+    if not np.isfinite(scale_deg) or scale_deg <= 0:
+        raise MeasureError("the detector scale must be a positive number of degrees")
     t_from = t_to - cycles / frequency_hz
     if t_from < time[0] or t_to > time[-1]:
         raise MeasureError("the averaging window lies outside the run")
     grid = np.linspace(t_from, t_to, 20 * cycles + 1)
-    difference = np.interp(grid, time, phase_p - phase_n)
-    return 1e3 * np.trapezoid(difference, grid) / (t_to - t_from) / gain_mv_per_deg
+    p, n, supply = (np.trapezoid(np.interp(grid, time, pin), grid) / (t_to - t_from)
+                    for pin in (phase_p, phase_n, vdd))
+    drop = 2 * supply - p - n
+    if drop < 0.01 * supply:
+        raise MeasureError(f"the pins sit {1e3 * drop:.1f} mV below twice vdd in all: the detector is off")
+    return scale_deg * (p - n) / drop
 
 
 BAND_MHZ = (2400.0, 2483.5)
@@ -293,15 +313,18 @@ def main(argv=None):
     lo.add_argument("--cycles", type=int, default=16)
     lo.add_argument("--from", dest="start", type=float, default=0.0, help="first time to consider (s)")
     lo.add_argument("--worst-from", type=float, help="also the worst single cycle from this time (s)")
-    ripple = verbs.add_parser("hold", help="file with time and one LO signal: windowed frequency per volt")
+    ripple = verbs.add_parser("hold", help="files with time and one LO signal, with the ripple and held: "
+                                           "windowed frequency difference per volt")
     ripple.add_argument("file")
+    ripple.add_argument("--reference", required=True, help="the same run with the ripple held")
+    ripple.add_argument("--figure", default="hold_mhz_per_v", help="name of the printed figure")
     ripple.add_argument("--ripple", type=float, required=True, help="peak-to-peak ripple (V)")
     ripple.add_argument("--from", dest="start", type=float, required=True)
     ripple.add_argument("--to", dest="stop", type=float, required=True)
     ripple.add_argument("--window", type=int, default=8)
-    test = verbs.add_parser("reading", help="file with time, I, Q, phase_p, phase_n: test-mode reading against the direct error")
+    test = verbs.add_parser("reading", help="file with time, I, Q, phase_p, phase_n, vdd: test-mode reading against the direct error")
     test.add_argument("file")
-    test.add_argument("--gain", type=float, required=True, help="detector gain (mV/deg)")
+    test.add_argument("--scale", type=float, required=True, help="detector scale (deg per unit of the pin ratio)")
     test.add_argument("--cycles", type=int, default=16)
     test.add_argument("--from", dest="start", type=float, default=0.0)
     tune = verbs.add_parser("band", help="log with frequency_code<C>_end<E>_mhz lines: band margin and code ranges")
@@ -330,9 +353,9 @@ def main(argv=None):
                 figures["worst_cycle_error_deg"] = worst_cycle_error(data["time"], data["i"], data["q"],
                                                                      arguments.worst_from, found["t_to"])
         elif arguments.verb == "hold":
-            data = load(arguments.file, ["lo"])
-            figures = {"hold_mhz_per_v": hold(data["time"], data["lo"], arguments.ripple, arguments.start,
-                                              arguments.stop, arguments.window)}
+            data, held = load(arguments.file, ["lo"]), load(arguments.reference, ["lo"])
+            figures = {arguments.figure: hold(data["time"], data["lo"], held["time"], held["lo"], arguments.ripple,
+                                              arguments.start, arguments.stop, arguments.window)}
         elif arguments.verb == "band":
             points = log_figures(arguments.file, r"frequency_code(\d)_end(\d)_mhz")
             codes = sorted({int(code) for code, _ in points})
@@ -359,10 +382,10 @@ def main(argv=None):
             pin = lead_pin(levels[("lead_v",)], arguments.vdd)
             figures = {"lead_pin": pin, "lead_sequence": sequence, "lead_agrees": int(pin == sequence)}
         else:
-            data = load(arguments.file, ["i", "q", "phase_p", "phase_n"], more=True)
+            data = load(arguments.file, ["i", "q", "phase_p", "phase_n", "vdd"], more=True)
             found = phase(data["time"], data["i"], data["q"], arguments.cycles, arguments.start)
-            value = reading(data["time"], data["phase_p"], data["phase_n"], 1e6 * found["frequency_mhz"],
-                            arguments.gain, found["t_to"])
+            value = reading(data["time"], data["phase_p"], data["phase_n"], data["vdd"],
+                            1e6 * found["frequency_mhz"], arguments.scale, found["t_to"])
             figures = {"reading_deg": value, "signed_error_deg": found["signed_error_deg"],
                        "agreement_deg": abs(value - found["signed_error_deg"]), "lead_measured": found["lead"]}
     except MeasureError as error:

@@ -8,7 +8,7 @@
 vreg_source vreg_ripple 0 pwl(0 {mean} {rise} {mean} {rise + 1n} {high} {fall} {high} {fall + 1n} {low} {rise2} {low} {rise2 + 1n} {high})
 rreg vreg_ripple vreg 0.5
 
-.tran 0.5p 124n 0 0.5p
+.tran 2p 124n 0 2p
 
 .control
 set num_threads=1

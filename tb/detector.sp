@@ -4,9 +4,9 @@ test-mode phase detector with its two limiters
 .param lo_cm={vdd-0.3} lo_pk=0.27 ramp=1n
 .param phase_i={-(1-ilead)*(90+error)}
 .param phase_q={-ilead*(90+error)}
-.param design_gain=6.384
+.param design_scale=155.77
 .param tstop=120n tstart={tstop-48/flo} tmid={tstop-24/flo}
-.csparam flo={flo} tstop={tstop} tstart={tstart} tmid={tmid} design_gain={design_gain}
+.csparam flo={flo} tstop={tstop} tstart={tstart} tmid={tmid} design_scale={design_scale}
 .include ../build/netlist/cml_limiter.spice
 .include ../build/netlist/phase_detector.spice
 .include mixer_load.spice
@@ -54,6 +54,8 @@ clead lead 0 10p
 
 bdiff phase_diff 0 v=v(phase_p)-v(phase_n)
 bcm phase_cm 0 v=(v(phase_p)+v(phase_n))/2
+* the tester's ratio: the pins' difference over their summed drop below the vdd pin
+bdrop phase_drop 0 v=2*v(vdd)-v(phase_p)-v(phase_n)
 
 * fundamental of the limiter input, for its capacitance
 bvs vs 0 v=v(lo_i_p)*sin(2*pi*flo*time)
@@ -63,8 +65,9 @@ bic ic 0 v=i(vsense)*cos(2*pi*flo*time)
 
 .control
 set num_threads=1
-save phase_diff phase_cm lead i(vsupply) xdetector.same vs vc is ic
+save phase_diff phase_cm phase_drop lead i(vsupply) xdetector.same vs vc is ic
 let readings = vector(6)
+let ratios = vector(6)
 let drifts = vector(6)
 let leads = vector(6)
 let ripples = vector(6)
@@ -77,12 +80,14 @@ foreach sequence 1 0
     reset
     tran 1p $&tstop 0 2p
     meas tran diff_all avg v(phase_diff) from=$&tstart to=$&tstop
+    meas tran drop_all avg v(phase_drop) from=$&tstart to=$&tstop
     meas tran diff_early avg v(phase_diff) from=$&tstart to=$&tmid
     meas tran diff_late avg v(phase_diff) from=$&tmid to=$&tstop
     meas tran lead_avg avg v(lead) from=$&tstart to=$&tstop
     meas tran same_pp pp v(xdetector.same) from=$&tstart to=$&tstop
     let readings[k] = 1000*diff_all
-    let drifts[k] = 1000*(diff_late - diff_early)
+    let ratios[k] = diff_all/drop_all
+    let drifts[k] = (diff_late - diff_early)/drop_all
     let leads[k] = lead_avg
     let ripples[k] = 1000*same_pp
     if k eq 1
@@ -105,7 +110,8 @@ alterparam late = 1
 reset
 tran 1p $&tstop 0 2p
 meas tran diff_stepped avg v(phase_diff) from=$&tstart to=$&tstop
-let scalars[2] = (1000*diff_stepped - readings[2])/design_gain
+meas tran drop_stepped avg v(phase_drop) from=$&tstart to=$&tstop
+let scalars[2] = design_scale*(diff_stepped/drop_stepped - ratios[2])
 
 * test mode off
 alterparam late = 0
@@ -119,25 +125,26 @@ let off_common_mode_v = off_cm
 let off_lead_v = off_lead
 let off_current_ua = -1e6*off_supply - 2*off_cm
 
-* readings are in mv, i leading at -5, 0 and +5 degrees, then q leading
+* i leading at -5, 0 and +5 degrees, then q leading; readings in mv
 echo readings $&readings
-echo drifts $&drifts
+echo ratios $&ratios
 
-* gain from the +-5 degree runs, offset and slopes against the design gain
+* scale from the +-5 degree runs, offset and slopes against the design scale
 let gain_mv_per_deg = (readings[2] - readings[0] + readings[5] - readings[3])/20
+let scale_deg = 20/(ratios[2] - ratios[0] + ratios[5] - ratios[3])
 let offsets = vector(2)
-let offsets[0] = readings[1]/design_gain
-let offsets[1] = readings[4]/design_gain
+let offsets[0] = design_scale*ratios[1]
+let offsets[1] = design_scale*ratios[4]
 let offset_deg = vecmax(abs(offsets))
 echo offsets $&offsets
 let slopes = vector(4)
-let slopes[0] = (readings[1] - readings[0])/5
-let slopes[1] = (readings[2] - readings[1])/5
-let slopes[2] = (readings[4] - readings[3])/5
-let slopes[3] = (readings[5] - readings[4])/5
-let gain_error_pct = 100*vecmax(abs(slopes/design_gain - 1))
-let linearity_pct = 100*vecmax(abs(slopes/gain_mv_per_deg - 1))
-let drift_deg = vecmax(abs(drifts))/design_gain
+let slopes[0] = (ratios[1] - ratios[0])/5
+let slopes[1] = (ratios[2] - ratios[1])/5
+let slopes[2] = (ratios[4] - ratios[3])/5
+let slopes[3] = (ratios[5] - ratios[4])/5
+let gain_error_pct = 100*vecmax(abs(design_scale*slopes - 1))
+let linearity_pct = 100*vecmax(abs(scale_deg*slopes - 1))
+let drift_deg = design_scale*vecmax(abs(drifts))
 let ripple_mv = vecmax(ripples)
 let common_mode_v = scalars[0]
 let limiter_cin_ff = scalars[1]
@@ -145,6 +152,7 @@ let settle_error_deg = abs(scalars[2])
 let lead_i_leads = vecmin(leads[0,2])
 let lead_q_leads = vecmax(leads[3,5])
 
+echo scale_deg = $&scale_deg
 echo gain_mv_per_deg = $&gain_mv_per_deg
 echo offset_deg = $&offset_deg
 echo gain_error_pct = $&gain_error_pct

@@ -31,13 +31,22 @@ vpresettle presettle_control 0 pwl(0 {presettle} 30n {presettle} 31n 0)
 spresettle vtune_source vtune presettle_control 0 presettle_switch
 .model presettle_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* operating point by source stepping: newton and gmin steps from a cold start overflow the
-* varactor model's cosh on some corners and mismatch samples
-.option noopiter gminsteps=0
+* operating point by source stepping in 100 steps from a start near the running macro: newton and
+* gmin steps, and source stepping in fewer steps, overflow the varactor model's cosh at the
+* varactors' inner nodes on some corners and mismatch samples, and rshunt, which cures that, moves
+* the oscillation frequency (design notes)
+.option noopiter gminsteps=0 srcsteps=100
 * a start for the operating point near the running macro, so the first newton steps stay inside
-* the varactor model's range
+* the varactor model's range; a bank node sits at vreg while its bit is low and at 0 while high
 .nodeset v(xdut.tank_i_p)=0.8 v(xdut.tank_i_n)=0.8 v(xdut.tank_q_p)=0.8 v(xdut.tank_q_n)=0.8
 .nodeset v(xdut.ct_i)=0.8 v(xdut.ct_q)=0.8 v(xdut.vreg)=1.35
+.nodeset v(xdut.xcore.tune_i)={vtune} v(xdut.xcore.tune_q)={vtune}
+.nodeset v(xdut.xcore.xci1.p2)=0.8 v(xdut.xcore.xci2.p2)=0.8 v(xdut.xcore.xcq1.p2)=0.8 v(xdut.xcore.xcq2.p2)=0.8
+.nodeset v(xdut.xcore.off0_filtered)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.off1_filtered)={band1_level > 0 ? 0 : 1.35}
+.nodeset v(xdut.xcore.ai0)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.bi0)={band0_level > 0 ? 0 : 1.35}
+.nodeset v(xdut.xcore.aq0)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.bq0)={band0_level > 0 ? 0 : 1.35}
+.nodeset v(xdut.xcore.ai1)={band1_level > 0 ? 0 : 1.35} v(xdut.xcore.bi1)={band1_level > 0 ? 0 : 1.35}
+.nodeset v(xdut.xcore.aq1)={band1_level > 0 ? 0 : 1.35} v(xdut.xcore.bq1)={band1_level > 0 ? 0 : 1.35}
 
 * logic pins
 vband1 band1_source 0 pwl(0 {band1_level*powered} {ramp} {band1_level})

@@ -4,4 +4,4 @@
 * A corner that the supply does not tell apart, such as a crossing, sets op_code and op_vtune.
 .param op_code=-1 op_vtune=-1
 .param code={op_code >= 0 ? op_code : (vdd < 1.7 ? 0 : (vdd > 1.9 ? 2 : 1))}
-.param vtune={op_vtune >= 0 ? op_vtune : (vdd < 1.7 ? 1.0 : (vdd > 1.9 ? 0.7 : 0.8))}
+.param vtune={op_vtune >= 0 ? op_vtune : (vdd < 1.7 ? 0.92 : (vdd > 1.9 ? 0.61 : 0.72))}

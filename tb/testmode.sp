@@ -13,13 +13,13 @@ bcommon phase_common 0 v=(v(phase_p) + v(phase_n))/2
 
 .control
 set num_threads=1
-save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(phase_p) v(phase_n) v(lead) v(phase_common)
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(phase_p) v(phase_n) v(vdd) v(lead) v(phase_common)
 run
 meas tran common_mode_v avg v(phase_common) from=100n to=120n
 meas tran lead_v avg v(lead) from=110n to=120n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata lo.txt v(lo_i_p)-v(lo_i_n) v(lo_q_p)-v(lo_q_n) v(phase_p) v(phase_n) v(lead)
+wrdata lo.txt v(lo_i_p)-v(lo_i_n) v(lo_q_p)-v(lo_q_n) v(phase_p) v(phase_n) v(vdd) v(lead)
 .endc
 .end

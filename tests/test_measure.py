@@ -107,24 +107,131 @@ def stepped(frequencies, cycles_each=40, step=0.5e-12):
 def test_hold_per_volt(order):
     pair = np.array([F_LO, F_LO + 0.2e6])[list(order)]
     time, signal = stepped([pair[0], pair[1], pair[0]])
-    assert measure.hold(time, signal, 0.1, 0, time[-1]) == pytest.approx(2.0, rel=0.05)
-    assert measure.hold(time, signal, 0.2, 0, time[-1]) == pytest.approx(1.0, rel=0.05)
+    held_time, held = stepped([pair[0]] * 3)
+    assert measure.hold(time, signal, held_time, held, 0.1, 0, time[-1]) == pytest.approx(2.0, rel=0.05)
+    assert measure.hold(time, signal, held_time, held, 0.2, 0, time[-1]) == pytest.approx(1.0, rel=0.05)
 
 
 def test_steady_signal_holds():
     time, signal = stepped([F_LO, F_LO])
-    assert measure.hold(time, signal, 0.1, 0, time[-1]) < 0.05
+    assert measure.hold(time, signal, time, signal, 0.1, 0, time[-1]) < 0.05
+
+
+def test_drift_in_both_runs_drops_out():
+    drift = [F_LO + k * 0.05e6 for k in range(6)]
+    time, signal = stepped(drift, cycles_each=20)
+    assert measure.hold(time, signal, time, signal, 0.1, 0, time[-1]) < 0.05
+    stepped_drift = list(drift)
+    stepped_drift[3] += 0.1e6
+    ripple_time, ripple = stepped(stepped_drift, cycles_each=20)
+    assert measure.hold(ripple_time, ripple, time, signal, 0.1, 0, time[-1]) == pytest.approx(1.0, rel=0.1)
+
+
+def test_hold_against_the_wrong_sign():
+    time, signal = stepped([F_LO, F_LO + 0.2e6, F_LO])
+    held_time, held = stepped([F_LO, F_LO - 0.2e6, F_LO])
+    assert measure.hold(time, signal, held_time, held, 0.1, 0, time[-1]) == pytest.approx(4.0, rel=0.05)
+
+
+def test_short_reference_fails():
+    time, signal = stepped([F_LO, F_LO + 0.2e6, F_LO])
+    short_time, short = stepped([F_LO, F_LO])
+    with pytest.raises(measure.MeasureError):
+        measure.hold(time, signal, short_time, short, 0.1, 0, time[-1])
+
+
+def test_hold_command(tmp_path, capsys):
+    time, signal = stepped([F_LO, F_LO + 0.2e6, F_LO])
+    held_time, held = stepped([F_LO] * 3)
+    ripple_file, held_file = write(tmp_path / "ripple.txt", time, signal), write(tmp_path / "held.txt", held_time, held)
+    arguments = ["hold", str(ripple_file), "--reference", str(held_file), "--ripple", "0.1", "--from", "0",
+                 "--to", str(time[-1]), "--figure", "floor_mhz_per_v"]
+    assert measure.main(arguments) == 0
+    name, value = capsys.readouterr().out.strip().split(" = ")
+    assert name == "floor_mhz_per_v" and float(value) == pytest.approx(2.0, rel=0.05)
+    assert measure.main(arguments[:3] + [str(tmp_path / "absent.txt")] + arguments[4:]) == 1
 
 
 # test-mode reading
 
-@pytest.mark.parametrize("volts, expected", [(0.02, 2.0), (-0.02, -2.0)])
-def test_reading_sign_and_gain(volts, expected):
+def detector_pins(error_deg, tail=1e-3, load=575.0, top=75.0, vdd=1.8, cycles=80):
+    """Pins of an ideal XOR: the tail splits between the two loads by the error, under a shared
+    top resistor, with a ripple at twice the LO on phase_p and on the supply."""
+    time, _, _ = quadrature(90, cycles=cycles)
+    share = error_deg / 90.0
+    supply = vdd + 0.002 * np.sin(2 * math.pi * 2 * F_LO * time)
+    phase_p = supply - top * tail - load * tail * (1 - share) / 2 + 0.001 * np.sin(2 * math.pi * 2 * F_LO * time)
+    phase_n = supply - top * tail - load * tail * (1 + share) / 2
+    return time, phase_p, phase_n, supply
+
+
+def test_known_ratio_gives_a_known_reading():
     time, _, _ = quadrature(90, cycles=80)
-    phase_p = 1.5 + volts / 2 + 0.001 * np.sin(2 * math.pi * 2 * F_LO * time)
-    phase_n = 1.5 - volts / 2 + np.zeros_like(time)
-    assert measure.reading(time, phase_p, phase_n, F_LO, 10.0, time[-1]) == pytest.approx(expected, abs=0.01)
-    assert measure.reading(time, phase_p, phase_n, F_LO, 5.0, time[-1]) == pytest.approx(2 * expected, abs=0.02)
+    supply = np.full_like(time, 1.8)
+    phase_p, phase_n = np.full_like(time, 1.35), np.full_like(time, 1.25)
+    assert measure.reading(time, phase_p, phase_n, supply, F_LO, 100.0, time[-1]) == pytest.approx(10.0, rel=1e-6)
+    assert measure.reading(time, phase_p, phase_n, supply, F_LO, 50.0, time[-1]) == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("error", [3.0, -3.0])
+def test_reading_follows_the_error(error):
+    time, phase_p, phase_n, supply = detector_pins(error)
+    scale = 90.0 * (575.0 + 2 * 75.0) / 575.0
+    assert measure.reading(time, phase_p, phase_n, supply, F_LO, scale, time[-1]) == pytest.approx(error, abs=0.01)
+
+
+def test_swapped_pins_give_the_opposite_sign():
+    time, phase_p, phase_n, supply = detector_pins(2.0)
+    forward = measure.reading(time, phase_p, phase_n, supply, F_LO, 113.5, time[-1])
+    assert forward > 1.0
+    assert measure.reading(time, phase_n, phase_p, supply, F_LO, 113.5, time[-1]) == pytest.approx(-forward, rel=1e-3)
+
+
+@pytest.mark.parametrize("tail, load", [(2e-3, 575.0), (1e-3, 1150.0), (0.5e-3, 575.0)])
+def test_tail_current_and_load_do_not_move_the_reading(tail, load):
+    time, phase_p, phase_n, supply = detector_pins(4.0)
+    nominal = measure.reading(time, phase_p, phase_n, supply, F_LO, 113.5, time[-1])
+    time, phase_p, phase_n, supply = detector_pins(4.0, tail=tail, load=load, top=75.0 * load / 575.0)
+    assert measure.reading(time, phase_p, phase_n, supply, F_LO, 113.5, time[-1]) == pytest.approx(nominal, abs=0.005)
+
+
+def test_reading_of_a_dead_detector_fails():
+    time, _, _ = quadrature(90, cycles=80)
+    supply = np.full_like(time, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.reading(time, supply, supply, supply, F_LO, 113.5, time[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.reading(time, supply - 0.3, supply - 0.4, supply, F_LO, 0.0, time[-1])
+
+
+def test_reading_window_outside_the_run_fails():
+    time, phase_p, phase_n, supply = detector_pins(2.0, cycles=40)
+    with pytest.raises(measure.MeasureError):
+        measure.reading(time, phase_p, phase_n, supply, F_LO, 113.5, time[-1])
+
+
+def _reading_file(tmp_path, error=2.0, delay=92):
+    time, i, q = quadrature(delay, cycles=80)
+    _, phase_p, phase_n, supply = detector_pins(error)
+    return write(tmp_path / "lo.txt", time, i, q, phase_p, phase_n, supply, np.full_like(time, 1.75))
+
+
+def test_reading_command(tmp_path, capsys):
+    path = _reading_file(tmp_path, error=2.5, delay=92)
+    scale = 90.0 * (575.0 + 2 * 75.0) / 575.0
+    assert measure.main(["reading", str(path), "--scale", str(scale)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["reading_deg"]) == pytest.approx(2.5, abs=0.01)
+    assert float(printed["signed_error_deg"]) == pytest.approx(2.0, abs=0.02)
+    assert float(printed["agreement_deg"]) == pytest.approx(0.5, abs=0.03)
+
+
+def test_reading_command_fails_on_missing_or_garbled_input(tmp_path):
+    assert measure.main(["reading", str(tmp_path / "absent.txt"), "--scale", "113.5"]) == 1
+    assert measure.main(["reading", str(CASES / "garbled.txt"), "--scale", "113.5"]) == 1
+    time, i, q = quadrature(92, cycles=80)
+    short = write(tmp_path / "short.txt", time, i, q, i + 1.3, q + 1.3)
+    assert measure.main(["reading", str(short), "--scale", "113.5"]) == 1
 
 
 # files and the command line
@@ -146,6 +253,24 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt", "no_header.txt"])
 def test_garbled_file_fails(name):
     assert measure.main(["phase", str(CASES / name)]) == 1
+
+
+def test_repeated_time_is_taken_once(tmp_path):
+    time, i, q = quadrature(92)
+    repeat = 200
+    rows = np.insert(np.column_stack([time, i, q]), repeat, [time[repeat], i[repeat] + 1e-6, q[repeat]], axis=0)
+    path = write(tmp_path / "lo.txt", *rows.T)
+    data = measure.load(path, ["i", "q"])
+    assert len(data["time"]) == len(time)
+    assert measure.phase(data["time"], data["i"], data["q"])["signed_error_deg"] == pytest.approx(2, abs=0.02)
+
+
+def test_time_going_back_fails(tmp_path):
+    time, i, q = quadrature(92)
+    time = time.copy()
+    time[200] = time[198]
+    with pytest.raises(measure.MeasureError, match="goes back"):
+        measure.load(write(tmp_path / "lo.txt", time, i, q), ["i", "q"])
 
 
 def test_wrong_column_count_fails(tmp_path):
