@@ -159,9 +159,9 @@ C {devices/lab_pin.sym} 1180 -800 0 1 {name=l47 sig_type=std_logic lab=vdd}
 T {holds the mirror off} 1100 -740 0 0 0.2 0.2 {}
 T {core source bias, held to vreg} 40 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -490 0 0 {name=M8
-L=4
-W=36
-nf=4
+L=0.5
+W=10
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -169,10 +169,10 @@ C {devices/lab_pin.sym} 160 -520 0 1 {name=l48 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 120 -490 0 0 {name=l49 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 160 -460 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 -490 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {50 ua; long, so vbp holds to vreg as vreg moves} 80 -430 0 0 0.2 0.2 {}
+T {50 ua} 80 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -490 0 0 {name=M9
 L=0.5
-W=10
+W=13
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -181,11 +181,11 @@ C {devices/lab_pin.sym} 500 -460 0 1 {name=l52 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 460 -490 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 500 -520 0 1 {name=l54 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 500 -490 0 1 {name=l55 sig_type=std_logic lab=vreg}
-T {1/105 of a core source; the higher core current holds the coupling against the well load} 420 -430 0 0 0.2 0.2 {}
+T {1/81 of a core source, 4.0 ma there} 420 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -490 0 0 {name=M10
 L=4
-W=1200
-nf=120
+W=40
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -193,11 +193,11 @@ C {devices/lab_pin.sym} 840 -460 0 1 {name=l56 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 800 -490 0 0 {name=l57 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 840 -520 0 1 {name=l58 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 840 -490 0 1 {name=l59 sig_type=std_logic lab=vreg}
-T {about 40 pf to vreg, 6x the source gates, so vbp follows a vreg edge} 760 -430 0 0 0.2 0.2 {}
+T {about 1.3 pf to vreg, vbp rides the ripple} 760 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -490 0 0 {name=M11
-L=4
-W=36
-nf=4
+L=0.5
+W=10
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 1180 -520 0 1 {name=l60 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1140 -490 0 0 {name=l61 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1180 -460 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 -490 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {50 ua; long, so vbpc holds to vreg} 1100 -430 0 0 0.2 0.2 {}
+T {50 ua} 1100 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -490 0 0 {name=M12
 L=0.5
 W=6
@@ -220,8 +220,8 @@ C {devices/lab_pin.sym} 1520 -490 0 1 {name=l67 sig_type=std_logic lab=vreg}
 T {w/l 2.5x below m9 sets both sources 0.05 v out of triode} 1440 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -230 0 0 {name=M13
 L=4
-W=1200
-nf=120
+W=40
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -229,16 +229,16 @@ C {devices/lab_pin.sym} 160 -200 0 1 {name=l68 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l69 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 160 -260 0 1 {name=l70 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 -230 0 1 {name=l71 sig_type=std_logic lab=vreg}
-T {about 40 pf to vreg, so vbpc follows a vreg edge} 80 -170 0 0 0.2 0.2 {}
+T {about 1.3 pf to vreg} 80 -170 0 0 0.2 0.2 {}
 T {coupling pair gate bias} 40 -30 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 80 0 0 {name=M14
 L=0.5
-W=7.4
-nf=2
+W=4.7
+nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 160 110 0 1 {name=l72 sig_type=std_logic lab=vbc_source}
+C {devices/lab_pin.sym} 160 110 0 1 {name=l72 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 120 80 0 0 {name=l73 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 160 50 0 1 {name=l74 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 80 0 1 {name=l75 sig_type=std_logic lab=vreg}
@@ -267,18 +267,6 @@ C {devices/lab_pin.sym} 800 80 0 0 {name=l81 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 840 110 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 80 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {about 0.2 pf} 760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 80 0 0 {name=M21
-L=0.5
-W=7.4
-nf=2
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1180 110 0 1 {name=l112 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 1140 80 0 0 {name=l113 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1180 50 0 1 {name=l114 sig_type=std_logic lab=vbc_source}
-C {devices/lab_pin.sym} 1180 80 0 1 {name=l115 sig_type=std_logic lab=vreg}
-T {cascode, so the coupling current ignores vreg} 1100 140 0 0 0.2 0.2 {}
 T {wire loads} 40 280 0 0 0.4 0.4 {}
 C {devices/capa.sym} 140 390 0 0 {name=cwire1
 m=1

@@ -65,8 +65,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -1180 0 1 {name=l13 sig_type=std_logic lab=ct_i}
 C {devices/lab_pin.sym} 1140 -1210 0 0 {name=l14 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1180 -1240 0 1 {name=l15 sig_type=std_logic lab=mid_i}
-C {devices/lab_pin.sym} 1180 -1210 0 1 {name=l16 sig_type=std_logic lab=mid_i}
-T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v; own well on its source keeps vreg edges off ct} 1100 -1150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1180 -1210 0 1 {name=l16 sig_type=std_logic lab=vreg}
+T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v} 1100 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1500 -1210 0 0 {name=Ci1
 model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
@@ -89,17 +89,12 @@ mult=1}
 C {devices/lab_pin.sym} 480 -980 0 1 {name=l23 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 480 -920 0 1 {name=l24 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 460 -950 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {about 2 k, 30x the varactors at 2f; settles in 10 ns with ci8} 420 -890 0 0 0.2 0.2 {}
+T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -950 0 0 {name=Ci3
-model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -980 0 1 {name=l26 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 820 -920 0 1 {name=l27 sig_type=std_logic lab=i_n}
-T {fixed 0.85 pf across the tank, 0.05 pf less for the varactor wells} 760 -890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -950 0 0 {name=Ci8
-model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -980 0 1 {name=l203 sig_type=std_logic lab=tune_i}
-C {devices/lab_pin.sym} 1160 -920 0 1 {name=l204 sig_type=std_logic lab=ct_i}
-T {about 2.5 pf, ties the varactor gates to the centre tap above 16 mhz so a supply edge leaves their bias alone; more costs coupling} 1100 -890 0 0 0.2 0.2 {}
+T {fixed 0.9 pf across the tank, puts typical code 1 at 0.8 v} 760 -890 0 0 0.2 0.2 {}
 T {i bank} 40 -750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -640 0 0 {name=Ci4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -228,8 +223,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -40 0 1 {name=l68 sig_type=std_logic lab=ct_q}
 C {devices/lab_pin.sym} 1140 -70 0 0 {name=l69 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1180 -100 0 1 {name=l70 sig_type=std_logic lab=mid_q}
-C {devices/lab_pin.sym} 1180 -70 0 1 {name=l71 sig_type=std_logic lab=mid_q}
-T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v; own well on its source keeps vreg edges off ct} 1100 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1180 -70 0 1 {name=l71 sig_type=std_logic lab=vreg}
+T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v} 1100 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1500 -70 0 0 {name=Cq1
 model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
@@ -252,17 +247,12 @@ mult=1}
 C {devices/lab_pin.sym} 480 160 0 1 {name=l78 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 480 220 0 1 {name=l79 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {about 2 k, 30x the varactors at 2f; settles in 10 ns with cq8} 420 250 0 0 0.2 0.2 {}
+T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 190 0 0 {name=Cq3
-model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l81 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l82 sig_type=std_logic lab=q_n}
-T {fixed 0.85 pf across the tank, 0.05 pf less for the varactor wells} 760 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 190 0 0 {name=Cq8
-model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 160 0 1 {name=l205 sig_type=std_logic lab=tune_q}
-C {devices/lab_pin.sym} 1160 220 0 1 {name=l206 sig_type=std_logic lab=ct_q}
-T {about 2.5 pf, ties the varactor gates to the centre tap above 16 mhz so a supply edge leaves their bias alone; more costs coupling} 1100 250 0 0 0.2 0.2 {}
+T {fixed 0.9 pf across the tank, puts typical code 1 at 0.8 v} 760 250 0 0 0.2 0.2 {}
 T {q bank} 40 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 500 0 0 {name=Cq4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -617,36 +607,3 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1500 2700 0 1 {name=l193 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1500 2760 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {bias line} 1440 2790 0 0 0.2 0.2 {}
-T {varactor wells} 40 2860 0 0 0.4 0.4 {}
-C {devices/capa.sym} 140 2970 0 0 {name=cwell1
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 2940 0 1 {name=l195 sig_type=std_logic lab=i_p}
-C {devices/lab_pin.sym} 140 3000 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {n-well of 100 fingers at 1.1 um pitch: 0.12 ff/um2 over 600 um2 and 230 um of edge} 80 3030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 480 2970 0 0 {name=cwell2
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2940 0 1 {name=l197 sig_type=std_logic lab=i_n}
-C {devices/lab_pin.sym} 480 3000 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {n-well of 100 fingers at 1.1 um pitch: 0.12 ff/um2 over 600 um2 and 230 um of edge} 420 3030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 2970 0 0 {name=cwell3
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 2940 0 1 {name=l199 sig_type=std_logic lab=q_p}
-C {devices/lab_pin.sym} 820 3000 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {n-well of 100 fingers at 1.1 um pitch: 0.12 ff/um2 over 600 um2 and 230 um of edge} 760 3030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 2970 0 0 {name=cwell4
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 2940 0 1 {name=l201 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 1160 3000 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {n-well of 100 fingers at 1.1 um pitch: 0.12 ff/um2 over 600 um2 and 230 um of edge} 1100 3030 0 0 0.2 0.2 {}

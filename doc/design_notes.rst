@@ -63,6 +63,12 @@ Hold figure counted the start-up
 Regulator bench load below the macro's draw
    tb/ldo_loop.sp and tb/ldo_line.sp loaded vreg with 6.0 and 6.2 mA, but the macro draws 6.4 mA at slow_cold, 7.0 at typical and 7.4 at fast_hot (phase bench, pass device current less the divider). The regulator benches now take 6.6, 7.2 and 7.6 mA by the corner's supply.
 
+Test-mode gain 15% off in the macro
+   The reading divided the pins' difference by the detector bench's 6.384 mV/deg, but in the macro the detector's loads dropped about 1.0 V against 0.94 V on the bench, because the test-mode tails take their current from a copy whose mirrors run at other drain voltages. Sample 1 read 1.5 times its error. The two XOR cells' load currents sum to the tail current, so the tester now divides the pins' difference by their summed drop below the vdd pin and multiplies by 155.77 deg (detector bench, typical), which does not depend on the tail current or the load resistance.
+
+Detector offset is not the limiter's input offset
+   A limiter's input offset only moves the duty cycle, which the XOR cancels. Each XOR cell alone is about 54 deg off quadrature (level-shift and lower-pair delay), and the two cells with I and Q exchanged cancel each other, so any mismatch between the cells shows as offset. A Monte Carlo of the detector alone at exact quadrature gave 1.09 deg sigma and 2.87 deg worst. The limiter's and the level shifters' poly loads now have four times their area at the same resistance, which took that worst sample to 2.32 deg. Twice the limiter's second-stage current with twice the XOR quads, or twice the level-shifter current, did not help.
+
 Regulator
 ---------
 
@@ -105,3 +111,19 @@ Measures ran the simulation twice
 
 push lost its figures
    ``destroy all`` between the supply steps removed the vectors that held the three frequencies, and ``$&`` in ``set`` keeps six digits, too few for a pushing figure. The three runs now keep their plots and the figures are taken from them.
+
+Buffer coupling capacitor against pulling
+   A 6 by 6 um coupling MIM gave 436 mV at fast_hot but 0.41 MHz/V of vreg pulling at slow_cold, and a longer common-mode resistor cut the vdd pulling but starved the tail. The MIM is 4.8 by 4.8 um (about 4 fF more on each tank node), which gives 0.27 and 0.28 MHz/V of pulling at the ff, -40 C, 1.62 V crossing, the worst place.
+
+Tune bench could not read a low code
+   The tune bench counted 24 periods from 18 ns in a 30 ns run, so it read no frequency under about 2.08 GHz, and at ff with 1.62 V code 3 fell below that. It counts 20 periods now, which reaches 1.67 GHz.
+
+Crossings took the wrong operating point
+   The benches choose code and vtune from the supply alone, so ff at 1.62 V took slow_cold's point and ss at 1.98 V took fast_hot's. A crossing corner now sets op_code and op_vtune, which take precedence over the supply's choice.
+
+Hold benches at a 2 ps step
+   With the ripple and held runs in one deck, the lo bench at 0.5 ps did not finish inside signoff's 30 minutes. The trapezoidal rule's shortening of the period is common to both runs, so the difference hardly depends on the step: the lo bench at typical gave 8.1686 MHz/V at 1 ps and 8.1691 at 2 ps, with floors of 0.0010 and 0.0048 MHz/V. The lo and core benches run at 2 ps.
+
+Known-error case no longer a few degrees
+   test_mode_known_error offset the I tank by 0.6% to give a few degrees of error. With the weaker coupling (above) a 0.2% offset alone gives 3.7 deg, so 0.6% gave some 25 to 31 deg, where the XOR's characteristic compresses by 10 to 14%. The case now offsets the tank by 0.2%.
+

@@ -75,3 +75,22 @@ magnitude.set(ylabel="loop gain (dB)", title="ldo_loop: full core load")
 angle.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
 magnitude.legend(fontsize=8)
 save(figure, "ldo_loop.png")
+
+# windowed frequency under the cpu ripple, less the held run of the same deck
+sys.path.insert(0, str(out.parent))
+from quad_lo import measure
+
+figure, axes = plt.subplots(figsize=(6, 3.2))
+for corner in corners:
+    ripple = measure.load(runs / "lo" / corner / "lo_i.txt", ["lo"])
+    held = measure.load(runs / "lo" / corner / "lo_i_held.txt", ["lo"])
+    frequency, middle = measure.windowed_frequency(ripple["time"], ripple["lo"], 8, 59e-9, 123.5e-9)
+    reference, reference_middle = measure.windowed_frequency(held["time"], held["lo"], 8, 59e-9, 123.5e-9)
+    difference = (frequency - np.interp(middle, reference_middle, reference)) / 1e6
+    axes.plot(1e9 * middle, difference, color=colours[corner], label=corner)
+for edge in (61.25, 92.5):
+    axes.axvline(edge + 0.5, color="0.7", lw=0.8)
+axes.set(xlabel="time (ns)", ylabel="frequency change (MHz)",
+         title="lo: 8-cycle frequency under the cpu ripple, less the held run")
+axes.legend(fontsize=8)
+save(figure, "hold.png")

@@ -2,6 +2,8 @@
 * (1.62 V slow_cold, 1.80 V typical, 1.98 V fast_hot); read off phase bench runs at a few
 * vtune values (signoff sim signoff/quad_lo.toml phase --corner CORNER --at vtune=...).
 * A corner that the supply does not tell apart, such as a crossing, sets op_code and op_vtune.
+.param supply_code={vdd < 1.7 ? 0 : (vdd > 1.9 ? 2 : 1)}
+.param supply_vtune={vdd < 1.7 ? 1.0 : (vdd > 1.9 ? 0.7 : 0.8)}
 .param op_code=-1 op_vtune=-1
-.param code={op_code >= 0 ? op_code : (vdd < 1.7 ? 0 : (vdd > 1.9 ? 2 : 1))}
-.param vtune={op_vtune >= 0 ? op_vtune : (vdd < 1.7 ? 0.92 : (vdd > 1.9 ? 0.61 : 0.72))}
+.param code={op_code >= 0 ? op_code : supply_code}
+.param vtune={op_vtune >= 0 ? op_vtune : supply_vtune}

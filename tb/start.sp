@@ -2,7 +2,7 @@
 
 .include fixture.spice
 .param powered=0 ramp=100n presettle=0
-.param test_mode_late=1 test_on=900n test_off=1150n
+.param test_mode_late=1 test_on=700n test_off=950n
 
 vsupply vdd_source 0 pwl(0 0 100n {vdd})
 rsupply vdd_source vdd 0.5
@@ -11,13 +11,13 @@ rsupply vdd_source vdd 0.5
 inoise_i 0 xdut.tank_i_p trrandom(2 10p 0 1.3u 0)
 inoise_q 0 xdut.tank_q_p trrandom(2 10p 0 1.3u 0)
 
-.tran 4p 1200n 0 4p
+.tran 4p 1000n 0 4p
 
 .control
 set num_threads=1
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(lead)
 run
-meas tran lead_v avg v(lead) from=1100n to=1140n
+meas tran lead_v avg v(lead) from=900n to=940n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

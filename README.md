@@ -15,7 +15,7 @@ quad_lo is a 2.4 GHz quadrature LO macro on SKY130 (sky130A, 1.8 V devices) for 
                     cml_limiter ×2 ──► phase_detector ──► phase_p/n, lead
 ```
 
-This is a first cut: every block is on transistors and the whole macro runs at every corner, but the specification is not met yet. The rows still open, with their figures and reasons, are in `signoff/pending`.
+Every block is on transistors and the whole macro runs at every corner and on every mismatch sample, but the specification is not met yet, and no layout is drawn. The rows still open, with their figures and reasons, are in `signoff/pending`.
 
 ## Results
 
@@ -45,10 +45,10 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the netlists and runs the whole macro at typical (phase bench), printing frequency, phase error, swing and power |
+| `make typical` | builds the netlists and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails when one of those rows is missed |
 | `make test` | runs the tests of the project's measurement code |
 
-`make signoff` runs the whole sign-off, and `make plots` redraws the datasheet's curves from its run folders. `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off, and `make plots` redraws the datasheet's curves from its run folders. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
 
 ## Tools
 
@@ -65,3 +65,4 @@ The project needs ngspice 45, xschem, python3 with numpy (and pytest and matplot
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
+| `crossings/` | the configuration of the crossings runs, outside CI |
