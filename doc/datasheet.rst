@@ -214,6 +214,13 @@ Output
 
 .. image:: lo.png
 
+CPU ripple
+----------
+
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with about 3 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries.
+
+.. image:: hold.png
+
 Regulator
 ---------
 
@@ -224,18 +231,18 @@ The LDO is a Miller-compensated two-stage amplifier whose second stage is the PM
 Test mode
 ---------
 
-With test_en high the limiters square the mixer-input signals, two Gilbert XOR cells with the I and Q roles exchanged compare them, and a two-section RC filter brings the result to phase_p and phase_n. A tester reads the difference with a voltmeter averaging over a whole number of LO cycles (at least 64) and divides by the gain:
+With test_en high the limiters square the mixer-input signals, two Gilbert XOR cells with the I and Q roles exchanged compare them, and a two-section RC filter brings the result to phase_p and phase_n. The two cells' load currents sum to the tail current, so the tester reads the pins against their drop below vdd, which does not depend on the tail current or the load resistance. It averages V(phase_p), V(phase_n) and V(vdd) at the macro's vdd pin over the same whole number of LO cycles (at least 64) and computes
 
-   reading (degrees) = (V(phase_p) - V(phase_n)) / 6.384 mV
+   reading (degrees) = 155.77 * (V(phase_p) - V(phase_n)) / (2 V(vdd) - V(phase_p) - V(phase_n))
 
-The gain of 6.384 mV per degree is the design value at typical (detector bench, typical). The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
+The scale of 155.77 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
 
 The lead pin is driven by a CML flip-flop that samples limited Q on the rising edge of limited I. When I leads by 90 degrees Q is still low at that edge, so the pin is the inverse of the sampled bit: high when I leads.
 
 Start-up and the lead pin
 -------------------------
 
-Either sequence is stable, and start-up noise decides which one occurs, so it can change at every power-up. After every start-up or supply loss the receiver must raise test_en, wait 200 ns, store lead as its I/Q swap setting and lower test_en again. The start bench runs exactly this sequence after its 100 ns supply ramp (test_en high from 900 ns to 1150 ns, lead read from 1100 to 1140 ns).
+Either sequence is stable, and start-up noise decides which one occurs, so it can change at every power-up. After every start-up or supply loss the receiver must raise test_en, wait 200 ns, store lead as its I/Q swap setting and lower test_en again. The start bench runs exactly this sequence after its 100 ns supply ramp (test_en high from 700 ns to 950 ns, lead read from 900 to 940 ns).
 
 Open items
 ----------

@@ -40,19 +40,19 @@ Test mode stopped the oscillator
    In the start bench the LO ran from 400 ns, and raising test_en at 900 ns stopped it within 20 ns; it had not restarted 300 ns later. vbnt was vbn passed through a transmission gate, so switching about 3 pF of test-mode tail gates onto it shared charge with vbn's 0.7 pF, and vbn also biases the LDO's and the buffers' tails. vbnt now has its own diode, fed with a 20 uA copy that test_en switches, so vbn carries only the copy's gate. The start bench then settles in 205 to 434 ns over the corners and reads lead correctly after the test mode is raised. The copy's mirrors run at other drain voltages than the reference diode, which puts the detector's gain in the macro about 15% off its design value (test_mode_known_error, listed).
 
 Bias sinks rode on vreg
-   With vreg stepped by 100 mV, vbp and vbpc settled for about 20 ns after each edge and the core current moved by a few percent, because the sinks that set them (M8, M11, L = 0.5 um) sat with their drains on nodes that ride on vreg, and their only tie to vreg at speed was 1.3 pF. The coupling pair's gate bias came from a PMOS whose drain-source voltage took the whole edge. Bench what-ifs with vbp, vbpc and vbc driven ideally from vreg gave 23 MHz/V against 37 on the core bench at typical (2 ps step). The sinks are now L = 4 um, vbp and vbpc have about 40 pF each to vreg, the coupling bias source is cascoded from vbpc, and each core's cascode sits in its own well on its source, so the drain junction at the centre tap no longer faces vreg. core_ripple at typical went from 36.6 to 18.1 MHz/V (code 0) and from 26.2 to 17.4 MHz/V (code 3).
+   With vreg stepped by 100 mV, vbp and vbpc settled for about 20 ns after each edge and the core current moved by a few percent, because the sinks that set them (M8, M11, L = 0.5 um) sat with their drains on nodes that ride on vreg, and their only tie to vreg at speed was 1.3 pF. The coupling pair's gate bias came from a PMOS whose drain-source voltage took the whole edge. Bench what-ifs with vbp, vbpc and vbc driven ideally from vreg gave 23 MHz/V against 37 on the core bench at typical (2 ps step). Sinks of L = 4 um, about 40 pF from vbp and vbpc to vreg, a coupling bias source cascoded from vbpc, and each core's cascode in its own well on its source took core_ripple at typical from 36.6 to 18.1 MHz/V (code 0) and from 26.2 to 17.4 MHz/V (code 3). These changes were withdrawn with the varactor gate ties below (see the mismatch note).
 
 Varactor bias followed every supply edge
-   After the bias fixes the frequency still jumped by 0.4 to 1 MHz for about 5 ns at each vreg edge. The varactor bias (tune_i less the tank's common mode) moved by a few millivolts, because each edge changed the centre-tap level and the tank's second-harmonic content, while the tune node was held to vtune by 2 kohm and saw the tank only through the varactors. A MIM capacitor from each tune node to its centre tap makes the gates follow the tank's common mode at the ripple's frequencies, while 2 kohm still sets their DC level from vtune in about 10 ns. Values of 1.5, 2.5, 5 and 10 pF gave 8.6, 6.4, 5.6 and 7.3 MHz/V on the core bench at typical (2 ps step), against 17.0 without. It is 2.5 pF, because each picofarad also costs coupling (next notes).
+   After the bias fixes the frequency still jumped by 0.4 to 1 MHz for about 5 ns at each vreg edge. The varactor bias (tune_i less the tank's common mode) moved by a few millivolts, because each edge changed the centre-tap level and the tank's second-harmonic content, while the tune node was held to vtune by 2 kohm and saw the tank only through the varactors. A MIM capacitor from each tune node to its centre tap makes the gates follow the tank's common mode at the ripple's frequencies, while 2 kohm still sets their DC level from vtune in about 10 ns. Values of 1.5, 2.5, 5 and 10 pF gave 8.6, 6.4, 5.6 and 7.3 MHz/V on the core bench at typical (2 ps step), against 17.0 without. 2.5 pF was chosen, because each picofarad also costs coupling, and the sign-off run of that design gave core_ripple 2.7 to 25.8 MHz/V and lo_hold 4.3, 7.9 and 11.1 MHz/V (typical, slow_cold, fast_hot). The capacitors were withdrawn with the bias changes (see the mismatch note).
 
 Coupling resistors under the kit's minimum length
    XRc1 and XRc2 were res_high_po_0p35 at L = 0.28 um, under the kit's 0.50 um, so they could not be drawn and their model was extrapolated. They are now res_high_po_0p69 at L = 1.52 um, 1.24 kohm at typical as before (1.22 and 1.26 kohm at ss and ff). The note on the coupling gates above gave them as about 250 ohm with a corner near 900 MHz; an operating-point run gives 1.24 kohm, which with the 0.5 pF MIM puts the corner near 250 MHz.
 
 Varactor wells missing from the schematic
-   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 fingers at the generator's 1.1 um pitch covers about 600 um2 with 230 um of edge, some 80 to 100 fF at Magic's 0.12 fF/um2. Each tank node now carries a 100 fF estimate (cwell1 to cwell4), and the fixed MIM across each tank is 20.6 by 20.6 um instead of 21.2, which keeps the band where it was. A first estimate of 200 fF a node took the 0.2% tank offset from 3.4 to 5.5 deg of error (core_phase deck with the offset, 40 ns, typical), because the wells load the common mode that carries the coupling.
+   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 fingers at the generator's 1.1 um pitch covers about 600 um2 with 230 um of edge, some 80 to 100 fF at Magic's 0.12 fF/um2. A 100 fF estimate on each tank node (cwell1 to cwell4), with the fixed MIM cut to 20.6 by 20.6 um to keep the band, was in the design whose mismatch run failed, and was taken out with it (see the mismatch note). It is listed in signoff/pending. A first estimate of 200 fF a node took the 0.2% tank offset from 3.4 to 5.5 deg of error (core_phase deck with the offset, 40 ns, typical), because the wells load the common mode that carries the coupling.
 
 Coupling weakened by the well load and the tune-node capacitors
-   With the wells and 4 pF tune-node capacitors in, a 0.2% tank offset gave 4.4 deg at typical (80 ns, core and buffers alone) against 3.4 in the first cut, which scaled by the first cut's ratio puts the worst mismatch sample near 5.4 deg. Removing the tune-node capacitors gave 3.9 deg, a larger coupling device made it worse (5.5 deg at 160 um and 6.5 at 192 um against 5.5 at 128, 40 ns runs), and so did more coupling current from a smaller bias diode. More core current helped: the bias diode is now 10 um instead of 13 (about 30% more core current, 27 mW at typical), and the tune-node capacitors are 2.5 pF. The phase bench then gives 3.7 to 3.8 deg for the offset at typical.
+   With the wells and 4 pF tune-node capacitors in, a 0.2% tank offset gave 4.4 deg at typical (80 ns, core and buffers alone) against 3.4 in the first cut. Removing the tune-node capacitors gave 3.9 deg, a larger coupling device made it worse (5.5 deg at 160 um and 6.5 at 192 um against 5.5 at 128, 40 ns runs), and so did more coupling current from a smaller bias diode. More core current helped: a 10 um bias diode instead of 13 (about 30% more core current, 27 mW at typical) with 2.5 pF tune-node capacitors gave 3.7 to 3.8 deg on the phase bench at typical.
 
 Operating point overflowed the varactor model again
    Mismatch samples 10 and 16 of the testmode bench, and the phase and tune benches once the tune-node capacitors were in, printed "out of range for cosh" while the operating point was searched, at the varactors' inner nodes (behind their series resistance). Nodesets for the tune nodes, the bank nodes and the varactors' inner nodes did not cure every case, nor did Newton steps followed by gmin stepping. A 1 Gohm or 100 Mohm rshunt on every node cured it but moved the phase bench from 2424 to 2678 MHz with the same netlists (1 Tohm still moved it by 3.6 MHz), for a reason not traced, so rshunt is not used. Source stepping in 100 steps from those nodesets reaches the operating point of sample 10 without an overflow; the default number of steps did not.
@@ -68,6 +68,9 @@ Test-mode gain 15% off in the macro
 
 Detector offset is not the limiter's input offset
    A limiter's input offset only moves the duty cycle, which the XOR cancels. Each XOR cell alone is about 54 deg off quadrature (level-shift and lower-pair delay), and the two cells with I and Q exchanged cancel each other, so any mismatch between the cells shows as offset. A Monte Carlo of the detector alone at exact quadrature gave 1.09 deg sigma and 2.87 deg worst. The limiter's and the level shifters' poly loads now have four times their area at the same resistance, which took that worst sample to 2.32 deg. Twice the limiter's second-stage current with twice the XOR quads, or twice the level-shifter current, did not help.
+
+Mismatch run past its limit with the ripple fixes
+   The sign-off run of the design with the bias fixes, the 2.5 pF varactor gate ties, the 100 fF well estimate and 30% more core current gave a worst mismatch sample of 6.11 deg against the 5 deg limit (samples 2 and 6, sigma about 2.9 deg, against 4.21 deg worst for the first cut), although the 0.2% tank offset gave 3.8 deg against 3.4. The same design without the gate ties gave 5.67 deg worst, with the first cut's core current as well 6.40 deg, and with vtune at 0.8 V instead of 0.72 V 7.40 deg (phase bench, 16 samples, typical). The cause was not found inside the session. The core and bias were put back to the first cut, with only the legal coupling resistors kept, so the hold rows stay at the first cut's figures, and the ripple fixes above are recorded as attempts at lo_hold.
 
 Regulator
 ---------
