@@ -4,8 +4,6 @@
 .include fixture.spice
 .include kick.spice
 
-* gmin stepping here: source stepping overflows the varactor model at slow_cold in this bench
-.option noopiter gminsteps=10 srcsteps=10
 
 vsupply vdd_source 0 {supply}
 rsupply vdd_source vdd 0.5
