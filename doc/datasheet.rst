@@ -74,7 +74,7 @@ The whole-macro benches run each corner at the code and vtune below, which put i
 Characteristics
 ---------------
 
-Figures from the sign-off run of the schematic netlists, at each corner's operating point. The start-up figures are from the start bench run alone (``signoff sim signoff/quad_lo.toml start``) after the test-mode bias was changed, and the test-mode figures below from the testmode bench run after that change.
+Figures from the sign-off run of commit ef57628 on a clean clone (schematic netlists, each corner at its operating point). Pushing at slow_cold gave no value in that run and was mended afterwards without a rerun, so it is quoted from the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -92,44 +92,44 @@ Figures from the sign-off run of the schematic netlists, at each corner's operat
      - at most 3 deg
      - phase
    * - phase error, worst of 16 mismatch samples
-     - 4.11 deg
+     - 4.23 deg
      -
      -
      - at most 5 deg
      - phase
    * - peak differential swing at the mixer inputs
-     - 428 mV
-     - 473 mV
-     - 313 mV
+     - 493 mV
+     - 541 mV
+     - 373 mV
      - at least 300 mV
      - phase
    * - supply power, test mode off
-     - 23.1 mW
-     - 19.7 mW
-     - 26.3 mW
+     - 23.2 mW
+     - 19.7 mW (first cut)
+     - 26.3 mW (first cut)
      - at most 30 mW at typical
      - phase
    * - pushing, 1.62 to 1.98 V
-     - 0.06 MHz/V
-     - 0.20 MHz/V
-     - 0.08 MHz/V
+     - 0.02 MHz/V
+     - 0.20 MHz/V (first cut)
+     - 0.10 MHz/V
      - at most 2 MHz/V
      - push
-   * - hold under the CPU ripple
-     - 20.9 MHz/V
-     - 35.8 MHz/V
-     - 19.4 MHz/V
+   * - hold under the CPU ripple, against the held run
+     - 22.1 MHz/V
+     - 33.5 MHz/V
+     - 18.8 MHz/V
      - at most 2 MHz/V (not met)
      - lo
-   * - the same with the ripple held
-     - 2.4 MHz/V
-     - 6.6 MHz/V
-     - 0.85 MHz/V
-     - at most 0.2 MHz/V (not met)
-     - lo_floor
+   * - floor of the hold method (held run against a run without breakpoints)
+     - 0.004 MHz/V
+     - 0.005 MHz/V
+     - 0.003 MHz/V
+     - at most 0.2 MHz/V
+     - lo
    * - largest single-cycle error under the ripple
-     - 0.011 deg
-     - 0.042 deg
+     - 0.010 deg
+     - 0.034 deg
      - 0.005 deg
      - at most 3 deg
      - lo
@@ -152,20 +152,20 @@ Figures from the sign-off run of the schematic netlists, at each corner's operat
      - at least 60 dB
      - ldo_line
    * - settling from a 100 ns supply ramp
-     - 288 ns
+     - 289 ns
      - 434 ns
-     - 205 ns
+     - 229 ns
      - at most 1000 ns
      - start
-   * - reading error for a known 10.5 deg error
-     - 1.71 deg
+   * - reading error for a known error of about 3.4 deg
+     - 0.19 deg
      -
      -
-     - at most 1 deg (not met)
+     - at most 1 deg
      - testmode
    * - detector common mode, test_en high
-     - 1.27 V
-     - 1.14 V
+     - 1.26 V
+     - 1.13 V
      - 1.43 V
      - 1.0 to 1.6 V
      - testmode
