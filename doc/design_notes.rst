@@ -130,3 +130,6 @@ Hold benches at a 2 ps step
 Known-error case no longer a few degrees
    test_mode_known_error offset the I tank by 0.6% to give a few degrees of error. With the weaker coupling (above) a 0.2% offset alone gives 3.7 deg, so 0.6% gave some 25 to 31 deg, where the XOR's characteristic compresses by 10 to 14%. The case now offsets the tank by 0.2%.
 
+
+CI over its CPU budget
+   The clean-clone run of .ci/run, once the hold benches took two runs each, took 2102 s of wall time and 246 CPU-minutes, against the budget of 180, so it would not end inside 120 minutes on a 2-core machine. The core bench now runs code 0 alone and the start bench stops at 1000 ns instead of 1200 ns (test_en from 700 to 950 ns), which has not been timed yet. The testmode bench (26 runs of 120 ns) and the phase bench (20 runs) are the largest items left.
