@@ -74,7 +74,7 @@ The whole-macro benches run each corner at the code and vtune below, which put i
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ef57628 on a clean clone (schematic netlists, each corner at its operating point). Pushing at slow_cold gave no value in that run and was mended afterwards without a rerun, so it is quoted from the first cut.
+Figures from the sign-off run of commit ef57628 on a clean clone (schematic netlists, each corner at its operating point). Pushing at slow_cold gave no value in that run and is quoted from a run of the push bench alone after the fix (signoff sim signoff/quad_lo.toml push --corner slow_cold).
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ Figures from the sign-off run of commit ef57628 on a clean clone (schematic netl
      - phase
    * - pushing, 1.62 to 1.98 V
      - 0.02 MHz/V
-     - 0.20 MHz/V (first cut)
+     - 0.24 MHz/V
      - 0.10 MHz/V
      - at most 2 MHz/V
      - push

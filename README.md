@@ -28,7 +28,7 @@ Figures from the schematic netlists (no layout is drawn yet), from the sign-off 
 | phase_error | 0.010 deg | at most 3 | phase bench | met |
 | phase_error_mismatch | 4.23 deg, worst of 16 samples | at most 5 | typical, phase bench | met |
 | buffer_swing | 372.6 mV | at least 300 | fast_hot, phase bench | met |
-| pushing | 0.10 MHz/V (typical and fast_hot; the slow_cold run gave no value in the last run, mended since by source stepping, not yet rerun) | at most 2 | push bench | met |
+| pushing | 0.24 MHz/V at slow_cold (signoff sim push after the source-stepping fix; 0.02 typical and 0.10 fast_hot from the sign-off run) | at most 2 | push bench | met |
 | ldo_phase_margin | 63.7 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
 | test_mode_agreement | 1.55 deg on mismatch sample 1, every sample gives a value | at most 1 | typical, testmode bench | pending |
 | power | 23.2 mW | at most 30 | typical, phase bench | met |
