@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 160 -490 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {50 ua} 80 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -490 0 0 {name=M9
 L=0.5
-W=13
+W=10
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 500 -460 0 1 {name=l52 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 460 -490 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 500 -520 0 1 {name=l54 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 500 -490 0 1 {name=l55 sig_type=std_logic lab=vreg}
-T {1/81 of a core source, 4.0 ma there} 420 -430 0 0 0.2 0.2 {}
+T {1/105 of a core source; the current sets the coupling strength} 420 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -490 0 0 {name=M10
 L=4
 W=40
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 500 50 0 1 {name=l76 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 460 80 0 0 {name=l77 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 500 110 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 80 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {1/64 of a coupling device, 1.0 ma there} 420 140 0 0 0.2 0.2 {}
+T {1/64 of a coupling device, follows the core bias} 420 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 80 0 0 {name=M16
 L=2
 W=10

@@ -110,8 +110,8 @@ T {30 ua at 5 ua/um, slews cc at start-up} 1760 -1520 0 0 0.2 0.2 {}
 T {pass device and compensation} 40 -1290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 -1180 0 0 {name=M6
 L=0.2
-W=8000
-nf=400
+W=12000
+nf=600
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 160 -1210 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -1180 0 0 {name=l22 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 160 -1150 0 1 {name=l23 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 -1180 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {6.3 ma saturated at vds 0.27 v, slow_cold} 80 -1120 0 0 0.2 0.2 {}
+T {8.2 ma saturated at 1.62 v, slow_cold; the width holds the line regulation} 80 -1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -1180 0 0 {name=C1 model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -1210 0 1 {name=l25 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 560 -1150 0 1 {name=l26 sig_type=std_logic lab=zero}

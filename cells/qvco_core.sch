@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 840 -1180 0 1 {name=l9 sig_type=std_logic lab=mid_i}
 C {devices/lab_pin.sym} 800 -1210 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 840 -1240 0 1 {name=l11 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 840 -1210 0 1 {name=l12 sig_type=std_logic lab=vreg}
-T {4.0 ma, 81x the bias diode; vdsat 0.2 v} 760 -1150 0 0 0.2 0.2 {}
+T {4.2 ma running, 105x the bias diode} 760 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -1210 0 0 {name=Mi4
 L=0.35
 W=1050
@@ -91,10 +91,10 @@ C {devices/lab_pin.sym} 480 -920 0 1 {name=l24 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 460 -950 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -950 0 0 {name=Ci3
-model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -980 0 1 {name=l26 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 820 -920 0 1 {name=l27 sig_type=std_logic lab=i_n}
-T {fixed 0.9 pf across the tank, puts typical code 1 at 0.8 v} 760 -890 0 0 0.2 0.2 {}
+T {fixed 0.85 pf across the tank, 50 ff less for the varactor wells} 760 -890 0 0 0.2 0.2 {}
 T {i bank} 40 -750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -640 0 0 {name=Ci4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 840 -40 0 1 {name=l64 sig_type=std_logic lab=mid_q}
 C {devices/lab_pin.sym} 800 -70 0 0 {name=l65 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 840 -100 0 1 {name=l66 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=l67 sig_type=std_logic lab=vreg}
-T {4.0 ma, 81x the bias diode; vdsat 0.2 v} 760 -10 0 0 0.2 0.2 {}
+T {4.2 ma running, 105x the bias diode} 760 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -70 0 0 {name=Mq4
 L=0.35
 W=1050
@@ -249,10 +249,10 @@ C {devices/lab_pin.sym} 480 220 0 1 {name=l79 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 190 0 0 {name=Cq3
-model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l81 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l82 sig_type=std_logic lab=q_n}
-T {fixed 0.9 pf across the tank, puts typical code 1 at 0.8 v} 760 250 0 0 0.2 0.2 {}
+T {fixed 0.85 pf across the tank, 50 ff less for the varactor wells} 760 250 0 0 0.2 0.2 {}
 T {q bank} 40 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 500 0 0 {name=Cq4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 160 1040 0 1 {name=l111 sig_type=std_logic lab=ct_q}
 C {devices/lab_pin.sym} 120 1070 0 0 {name=l112 sig_type=std_logic lab=gate_i}
 C {devices/lab_pin.sym} 160 1100 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 1070 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {1.0 ma at vbc; more starves the pairs} 80 1130 0 0 0.2 0.2 {}
+T {1.7 ma running at typical; more or less alone adds error} 80 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1070 0 0 {name=Mc2
 L=0.15
 W=128
@@ -358,7 +358,7 @@ C {devices/lab_pin.sym} 500 1040 0 1 {name=l115 sig_type=std_logic lab=ct_i}
 C {devices/lab_pin.sym} 460 1070 0 0 {name=l116 sig_type=std_logic lab=gate_q}
 C {devices/lab_pin.sym} 500 1100 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 1070 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {1.0 ma at vbc; more starves the pairs} 420 1130 0 0 0.2 0.2 {}
+T {1.7 ma running at typical; more or less alone adds error} 420 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1070 0 0 {name=Cc1
 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1040 0 1 {name=l119 sig_type=std_logic lab=ct_i}
@@ -607,3 +607,35 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1500 2700 0 1 {name=l193 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1500 2760 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {bias line} 1440 2790 0 0 0.2 0.2 {}
+T {varactor wells} 40 2860 0 0 0.4 0.4 {}
+C {devices/capa.sym} 140 2970 0 0 {name=cwell1
+m=1
+value=100f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 2940 0 1 {name=l195 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 3000 0 1 {name=l196 sig_type=std_logic lab=vss}
+T {n-well of 100 units, 600 um2 at about 0.12 ff/um2 with its 230 um edge} 80 3030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 480 2970 0 0 {name=cwell2
+m=1
+value=100f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 2940 0 1 {name=l197 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 480 3000 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {n-well of 100 units, 600 um2 at about 0.12 ff/um2 with its 230 um edge} 420 3030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 820 2970 0 0 {name=cwell3
+m=1
+value=100f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 2940 0 1 {name=l199 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 820 3000 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {n-well of 100 units, 600 um2 at about 0.12 ff/um2 with its 230 um edge} 760 3030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1160 2970 0 0 {name=cwell4
+m=1
+value=100f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 2940 0 1 {name=l201 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1160 3000 0 1 {name=l202 sig_type=std_logic lab=vss}

@@ -34,7 +34,7 @@ fast_hot out of band with a short swing
    At code 1 and 0.88 V fast_hot ran at 2394 MHz with 236 mV at the mixers. Code 2 at 0.70 V gives 2427 MHz, where the varactors sit lower in their transition and lose less, and the swing is 313 mV.
 
 Operating point overflowed the varactor model
-   At slow_cold, fast_hot and on some mismatch samples the whole-macro benches printed "out of range for cosh" before ngspice fell back to gmin stepping, and the sign-off treats such a line as a failed run. The first Newton steps put an internal varactor node at hundreds of volts. ``.option noopiter`` did not cure every case. The benches give ``.nodeset`` values near the running macro for the tank nodes, the centre taps and vreg, and find the operating point by source stepping. Source stepping in turn overflowed the model on the push bench's 1.98 V run at slow_cold, so that bench uses gmin stepping. Two testmode mismatch samples still overflow with either (listed).
+   At slow_cold, fast_hot and on some mismatch samples the whole-macro benches printed "out of range for cosh" before ngspice fell back to gmin stepping, and the sign-off treats such a line as a failed run. The first Newton steps put an internal varactor node at hundreds of volts. ``.option noopiter`` did not cure every case. The benches give ``.nodeset`` values near the running macro for the tank nodes, the centre taps and vreg, and find the operating point by source stepping. Two testmode mismatch samples still overflowed (see the next entry on this).
 
 Test mode stopped the oscillator
    In the start bench the LO ran from 400 ns, and raising test_en at 900 ns stopped it within 20 ns; it had not restarted 300 ns later. vbnt was vbn passed through a transmission gate, so switching about 3 pF of test-mode tail gates onto it shared charge with vbn's 0.7 pF, and vbn also biases the LDO's and the buffers' tails. vbnt now has its own diode, fed with a 20 uA copy that test_en switches, so vbn carries only the copy's gate. The start bench then settles in 205 to 434 ns over the corners and reads lead correctly after the test mode is raised. The copy's mirrors run at other drain voltages than the reference diode, which puts the detector's gain in the macro about 15% off its design value (test_mode_known_error, listed).
@@ -49,13 +49,19 @@ Coupling resistors under the kit's minimum length
    XRc1 and XRc2 were res_high_po_0p35 at L = 0.28 um, under the kit's 0.50 um, so they could not be drawn and their model was extrapolated. They are now res_high_po_0p69 at L = 1.52 um, 1.24 kohm at typical as before (1.22 and 1.26 kohm at ss and ff). The note on the coupling gates above gave them as about 250 ohm with a corner near 900 MHz; an operating-point run gives 1.24 kohm, which with the 0.5 pF MIM puts the corner near 250 MHz.
 
 Varactor wells missing from the schematic
-   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 fingers at the generator's 1.1 um pitch covers about 600 um2 with 230 um of edge, some 80 to 100 fF at Magic's 0.12 fF/um2. A 100 fF estimate on each tank node (cwell1 to cwell4), with the fixed MIM cut to 20.6 by 20.6 um to keep the band, was in the design whose mismatch run failed, and was taken out with it (see the mismatch note). It is listed in signoff/pending. A first estimate of 200 fF a node took the 0.2% tank offset from 3.4 to 5.5 deg of error (core_phase deck with the offset, 40 ns, typical), because the wells load the common mode that carries the coupling.
+   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 fingers at the generator's 1.1 um pitch covers about 600 um2 with 230 um of edge, some 80 to 100 fF at Magic's 0.12 fF/um2. The schematic now carries 100 fF on each tank node (cwell1 to cwell4, beside the wire loads), and the fixed MIM is 20.6 by 20.6 um instead of 21.2 to keep the band. With the first cut's bias, the worst of 16 mismatch samples rose from 4.21 to 4.96 deg and the 0.2% tank offset gave 4.09 deg (phase bench, typical, run w1), because the wells load the common mode that carries the coupling. A first estimate of 200 fF a node had taken the offset case from 3.4 to 5.5 deg.
 
 Coupling weakened by the well load and the tune-node capacitors
    With the wells and 4 pF tune-node capacitors in, a 0.2% tank offset gave 4.4 deg at typical (80 ns, core and buffers alone) against 3.4 in the first cut. Removing the tune-node capacitors gave 3.9 deg, a larger coupling device made it worse (5.5 deg at 160 um and 6.5 at 192 um against 5.5 at 128, 40 ns runs), and so did more coupling current from a smaller bias diode. More core current helped: a 10 um bias diode instead of 13 (about 30% more core current, 27 mW at typical) with 2.5 pF tune-node capacitors gave 3.7 to 3.8 deg on the phase bench at typical.
 
+Coupling strength against the well load
+   The 0.2% tank offset case (phase bench, typical, single runs with vtune at 0.8 V) gave 4.09 deg with the wells. About 30% more core current (bias diode M9 of 10 um instead of 13, which carries the coupling bias with it) gave 3.32 deg at 26.0 mW. The same core current with the coupling bias held gave 3.65 deg, and 30% more or less coupling current alone gave 4.22 and 4.26 deg. Coupling MIMs of 1 pF instead of 0.5 pF gave 3.81 deg alone and 3.09 deg with the core current, and a 9 um diode with them 2.90 deg at 27.2 mW. The 1 pF MIMs, however, let the taps relax at slow_cold: the error grew from 0.01 deg at 40 ns to 4 to 12 deg by 80 ns and the LO fell to about 2300 MHz, also with the coupling resistors halved to keep the 250 MHz corner. The coupling MIMs stay at 0.5 pF and M9 is 10 um. The mismatch run then gave 3.96 deg worst of 16 (phase bench, typical, run w4p), and the offset case 3.61 deg at the re-centred vtune of 0.72 V.
+
+Operating points re-centred
+   With the wells and the larger core current the phase bench ran at 2421 to 2429 MHz. The tune voltages are now 0.95, 0.72 and 0.6 V (slow_cold, typical, fast_hot, all other codes as before), which give 2444.8, 2448.9 and 2450.9 MHz (run w3p).
+
 Operating point overflowed the varactor model again
-   Mismatch samples 10 and 16 of the testmode bench, and the phase and tune benches once the tune-node capacitors were in, printed "out of range for cosh" while the operating point was searched, at the varactors' inner nodes (behind their series resistance). Nodesets for the tune nodes, the bank nodes and the varactors' inner nodes did not cure every case, nor did Newton steps followed by gmin stepping. A 1 Gohm or 100 Mohm rshunt on every node cured it but moved the phase bench from 2424 to 2678 MHz with the same netlists (1 Tohm still moved it by 3.6 MHz), for a reason not traced, so rshunt is not used. Source stepping in 100 steps from those nodesets reaches the operating point of sample 10 without an overflow; the default number of steps did not.
+   Mismatch samples 10 and 16 of the testmode bench, and the phase and tune benches once the tune-node capacitors were in, printed "out of range for cosh" while the operating point was searched, at the varactors' inner nodes (behind their series resistance). Nodesets for the tune nodes, the bank nodes and the varactors' inner nodes did not cure every case, nor did Newton steps followed by gmin stepping. A 1 Gohm or 100 Mohm rshunt on every node cured it but moved the phase bench from 2424 to 2678 MHz with the same netlists (1 Tohm still moved it by 3.6 MHz), for a reason not traced, so rshunt is not used. Source stepping in 100 steps from those nodesets reaches the operating point of sample 10 without an overflow; the default number of steps did not. The push bench had kept its own gmin stepping option and overflowed at slow_cold and 1.98 V in the sign-off run of the first cut, so it now takes the fixture's source stepping too (0.24 MHz/V at slow_cold afterwards).
 
 Hold figure counted the start-up
    The lo and core benches took the peak-to-peak windowed frequency of one run, so the drift of slow nodes after the start from the operating point (0.25 MHz over 100 ns at typical) counted as ripple, and lo_floor measured that drift. The benches now run the same deck twice, with the ripple on and held at its mean, and the hold figure is the peak-to-peak of the difference of their windowed frequencies. The ripple starts from the mean with a half step, so the slow nodes of both runs sit at the same level before the first full edge. lo_floor is the same method applied to the held run against a third run whose supply has no breakpoints at all, which is the simulator's own share. At typical the floor fell from 0.85 to 0.0007 MHz/V.
@@ -70,7 +76,7 @@ Detector offset is not the limiter's input offset
    A limiter's input offset only moves the duty cycle, which the XOR cancels. Each XOR cell alone is about 54 deg off quadrature (level-shift and lower-pair delay), and the two cells with I and Q exchanged cancel each other, so any mismatch between the cells shows as offset. A Monte Carlo of the detector alone at exact quadrature gave 1.09 deg sigma and 2.87 deg worst. The limiter's and the level shifters' poly loads now have four times their area at the same resistance, which took that worst sample to 2.32 deg. Twice the limiter's second-stage current with twice the XOR quads, or twice the level-shifter current, did not help.
 
 Mismatch run past its limit with the ripple fixes
-   The sign-off run of the design with the bias fixes, the 2.5 pF varactor gate ties, the 100 fF well estimate and 30% more core current gave a worst mismatch sample of 6.11 deg against the 5 deg limit (samples 2 and 6, sigma about 2.9 deg, against 4.21 deg worst for the first cut), although the 0.2% tank offset gave 3.8 deg against 3.4. The same design without the gate ties gave 5.67 deg worst, with the first cut's core current as well 6.40 deg, and with vtune at 0.8 V instead of 0.72 V 7.40 deg (phase bench, 16 samples, typical). The cause was not found inside the session. The core and bias were put back to the first cut, with only the legal coupling resistors kept, so the hold rows stay at the first cut's figures, and the ripple fixes above are recorded as attempts at lo_hold.
+   The sign-off run of the design with the bias fixes, the 2.5 pF varactor gate ties, the 100 fF well estimate and 30% more core current gave a worst mismatch sample of 6.11 deg against the 5 deg limit (samples 2 and 6, sigma about 2.9 deg, against 4.21 deg worst for the first cut), although the 0.2% tank offset gave 3.8 deg against 3.4. The same design without the gate ties gave 5.67 deg worst, with the first cut's core current as well 6.40 deg, and with vtune at 0.8 V instead of 0.72 V 7.40 deg (phase bench, 16 samples, typical). The cause was not traced. The first cut's bias with the same well estimate later gave 4.96 deg worst (run w1), so the rise to 6.1 to 6.4 deg came with the bias changes, not with the wells alone. The core and bias were put back to the first cut, with only the legal coupling resistors kept, so the hold rows stay at the first cut's figures, and the ripple fixes above are recorded as attempts at lo_hold.
 
 Regulator
 ---------
@@ -84,6 +90,9 @@ Regulator amplified the cpu ripple
    4. Low-Vt pass device 40000 by 1 um with 850 pF and a start-up aid that pulls the gate down while vreg is low: 20.3, 16.9 and 21.5 dB with 62 deg of margin, but 57.8 dB of line regulation at fast_hot and 1.1 to 2.2 us of start-up with the gate loaded by 100 to 200 pF.
 
    Low output conductance for rejection needs a long pass device, whose gate-source voltage then takes the error amplifier's headroom at 1.62 V, and the large gate needs more slew than the tail gives. Indirect (current-buffer) compensation was not simulated: its non-dominant pole, about gm2 Cc / (Cgate CL), is below the Miller pole while the gate capacitance exceeds Cc, and the pass device's own Cgd still ties the gate to vreg.
+
+Line regulation under the larger core current
+   With the core current raised, the macro draws 8.0, 8.6 and 9.0 mA from vreg (pass device current on the phase bench at slow_cold, typical and fast_hot), and the regulator benches now load it with 8.2, 8.8 and 9.2 mA. The 8000 um pass device then gave 55.9 to 59.9 dB of line regulation against 60. At 10400 um it gave 61.0 dB, at 10400 by 0.25 um 44.7 dB, and at 12000 um 62.2 dB with 61.2 deg of no-load margin and 0.16 V of dropout margin, so the pass device is 12000 um (regulator benches, every corner).
 
 Error amplifier collapsed at slow_cold and 1.62 V
    pfet_01v8's threshold is about 1.1 V at ss and -40 C, so the mirror's diode sat 0.28 V above ground. The mirror is sized to the pass device's current density and the pass device was widened so its gate sits near 0.56 V.
@@ -126,6 +135,9 @@ Crossings took the wrong operating point
 
 Hold benches at a 2 ps step
    With the ripple and held runs in one deck, the lo bench at 0.5 ps did not finish inside signoff's 30 minutes. The trapezoidal rule's shortening of the period is common to both runs, so the difference hardly depends on the step: the lo bench at typical gave 8.1686 MHz/V at 1 ps and 8.1691 at 2 ps, with floors of 0.0010 and 0.0048 MHz/V. The lo and core benches run at 2 ps.
+
+Benches at a coarser step
+   The CPU time of the whole sign-off was over its budget, and most of it went into fine time steps whose error is common to the figures compared. At typical the phase bench's offset case gave 4.0875 deg and 2431.7 MHz at 2 ps, 4.0909 deg and 2431.1 MHz at 4 ps (half the time), and 4.1055 deg and 2428.8 MHz at 8 ps. The push bench gave 0.121 MHz/V at 0.5 ps and 0.117 at 2 ps (556 and 165 s), the detector bench 155.77 and 155.78 deg of scale and 0.0038 deg of offset at a 2 and a 4 ps limit (388 and 205 s), and the tune bench 114.4 and 114.9 MHz of band margin at 2 and 4 ps (257 and 145 s). The phase and testmode benches now run at 4 ps, push at 2 ps, detector with a 4 ps limit and tune at 4 ps. The lo bench at 4 ps kept its hold figure (16.21 against 16.20 MHz/V) but its floor rose from 0.004 to 0.073 MHz/V, so lo and core stay at 2 ps. The testmode bench's sequence = 1 runs were the bench's own runs again, so lead_pin is judged at sequence = -1 and lead_pin_i_leads on the bench's own runs.
 
 Known-error case no longer a few degrees
    test_mode_known_error offset the I tank by 0.6% to give a few degrees of error. With the weaker coupling (above) a 0.2% offset alone gives 3.7 deg, so 0.6% gave some 25 to 31 deg, where the XOR's characteristic compresses by 10 to 14%. The case now offsets the tank by 0.2%.

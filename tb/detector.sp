@@ -78,7 +78,7 @@ foreach sequence 1 0
     alterparam ilead = $sequence
     alterparam error = $step
     reset
-    tran 1p $&tstop 0 2p
+    tran 2p $&tstop 0 4p
     meas tran diff_all avg v(phase_diff) from=$&tstart to=$&tstop
     meas tran drop_all avg v(phase_drop) from=$&tstart to=$&tstop
     meas tran diff_early avg v(phase_diff) from=$&tstart to=$&tmid
@@ -108,7 +108,7 @@ alterparam ilead = 1
 alterparam error = 5
 alterparam late = 1
 reset
-tran 1p $&tstop 0 2p
+tran 2p $&tstop 0 4p
 meas tran diff_stepped avg v(phase_diff) from=$&tstart to=$&tstop
 meas tran drop_stepped avg v(phase_drop) from=$&tstart to=$&tstop
 let scalars[2] = design_scale*(diff_stepped/drop_stepped - ratios[2])
@@ -117,7 +117,7 @@ let scalars[2] = design_scale*(diff_stepped/drop_stepped - ratios[2])
 alterparam late = 0
 alterparam test = 0
 reset
-tran 1p 20n 0 2p
+tran 2p 20n 0 4p
 meas tran off_cm avg v(phase_cm) from=10n to=20n
 meas tran off_lead avg v(lead) from=10n to=20n
 meas tran off_supply avg i(vsupply) from=10n to=20n

@@ -7,7 +7,7 @@
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 
-.tran 2p 80n 0 2p
+.tran 4p 80n 0 4p
 .csparam supply_v={vdd}
 
 .control

@@ -14,7 +14,7 @@ save v(lo_i_p) v(lo_i_n)
 foreach volts 1.8 1.62 1.98
   alterparam supply = $volts
   reset
-  tran 0.5p 50n 0 0.5p
+  tran 2p 50n 0 2p
   meas tran first when v(lo_i_p)=v(lo_i_n) rise=1 from=30n
   meas tran last when v(lo_i_p)=v(lo_i_n) rise=41 from=30n
   let frequency = 40/(last - first)/1e6

@@ -8,7 +8,7 @@
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 
-.tran 2p 120n 0 2p
+.tran 4p 120n 0 4p
 bcommon phase_common 0 v=(v(phase_p) + v(phase_n))/2
 
 .control

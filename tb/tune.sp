@@ -18,7 +18,7 @@ foreach code 0 1 2 3
     end
     alterparam code = $code
     reset
-    tran 2p 30n 0 2p
+    tran 4p 30n 0 4p
     meas tran first when v(lo_i_p)=v(lo_i_n) rise=1 from=18n
     meas tran last when v(lo_i_p)=v(lo_i_n) rise=21 from=18n
     let frequency = 20/(last - first)/1e6
