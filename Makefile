@@ -44,9 +44,9 @@ crossing_benches := ldo_line ldo_loop ldo_ripple buffer detector varactor_cv cor
 .PHONY: crossings
 crossings: netlists
 	mkdir -p build/crossings
-	signoff sim crossings/quad_lo_crossings.toml $(crossing_benches) --corner $(crossing_corners) --samples 0 -j 2 \
+	signoff sim crossings/quad_lo_crossings.toml $(crossing_benches) --corner $(crossing_corners) --samples 0 -j 6 \
 		--out build/crossings/blocks > build/crossings/blocks.log 2>&1; blocks=$$?; \
-	signoff sim crossings/quad_lo_crossings.toml phase --corner $(crossing_corners) --samples 0 --at skew=0 -j 2 \
+	signoff sim crossings/quad_lo_crossings.toml phase --corner $(crossing_corners) --samples 0 --at skew=0 -j 6 \
 		--out build/crossings/phase > build/crossings/phase.log 2>&1; phase=$$?; \
 	cat build/crossings/blocks.log build/crossings/phase.log; \
 	test $$blocks = 0 && test $$phase = 0

@@ -145,3 +145,151 @@ Known-error case no longer a few degrees
 
 CI over its CPU budget
    The clean-clone run of .ci/run, once the hold benches took two runs each, took 2102 s of wall time and 246 CPU-minutes, against the budget of 180, so it would not end inside 120 minutes on a 2-core machine. The core bench now runs code 0 alone and the start bench stops at 1000 ns instead of 1200 ns (test_en from 700 to 950 ns), which has not been timed yet. The testmode bench (26 runs of 120 ns) and the phase bench (20 runs) are the largest items left.
+
+Crossings
+---------
+
+``make crossings`` runs the block benches (ldo_line, ldo_loop, ldo_ripple, buffer, detector, varactor_cv, core_phase, tune) and the phase bench once at six crossings of the specification's ranges that CI does not run, from the configuration in ``crossings/``. The figures below come from its run of commit 027a5f8 with the crossings' operating points chosen from a tune bench run at each crossing. Every bench gave a value at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - fast_hot_low
+     - slow_hot_low
+     - fast_cold_low
+     - slow_cold_high
+     - slow_passives_low
+     - fast_passives_high
+   * - process, vdd, temperature, passives
+     - ff, 1.62 V, 85 C
+     - ss, 1.62 V, 85 C
+     - ff, 1.62 V, -40 C
+     - ss, 1.98 V, -40 C
+     - ss, 1.62 V, -40 C, res and cap low
+     - ff, 1.98 V, 85 C, res and cap high
+   * - code, vtune
+     - 1, 0.55 V
+     - 1, 0.85 V
+     - 1, 0.60 V
+     - 1, 0.95 V
+     - 2, 1.00 V
+     - 0, 0.55 V
+   * - frequency (phase)
+     - 2450.0 MHz
+     - 2466.9 MHz
+     - 2432.2 MHz
+     - 2444.1 MHz
+     - 2443.5 MHz
+     - 2451.8 MHz
+   * - phase error (phase)
+     - 0.000 deg
+     - 0.001 deg
+     - 0.001 deg
+     - 0.002 deg
+     - 0.001 deg
+     - 0.004 deg
+   * - swing at the mixers (phase)
+     - 522 mV
+     - 558 mV
+     - 542 mV
+     - 559 mV
+     - 462 mV
+     - 624 mV
+   * - power (phase)
+     - 24.0 mW
+     - 23.3 mW
+     - 23.4 mW
+     - 27.5 mW
+     - 22.4 mW
+     - 29.4 mW
+   * - band margin (tune)
+     - 118.8 MHz
+     - 51.6 MHz
+     - 128.4 MHz
+     - 53.1 MHz
+     - 71.3 MHz
+     - 14.9 MHz
+   * - core quadrature (core_phase)
+     - 0.068 deg
+     - 0.005 deg
+     - 0.012 deg
+     - 0.005 deg
+     - 0.004 deg
+     - 0.166 deg
+   * - varactor transition (varactor_cv)
+     - 0.89 V
+     - 1.19 V
+     - 0.89 V
+     - 1.22 V
+     - 1.22 V
+     - 0.89 V
+   * - regulator margin, no load (ldo_loop)
+     - 63.1 deg
+     - 64.1 deg
+     - 62.0 deg
+     - 61.1 deg
+     - 60.7 deg
+     - 64.6 deg
+   * - line regulation (ldo_line)
+     - 63.2 dB
+     - 63.3 dB
+     - 55.2 dB (missed)
+     - 71.6 dB
+     - 65.1 dB
+     - 62.2 dB
+   * - pass device margin (ldo_line)
+     - 0.167 V
+     - 0.167 V
+     - 0.191 V
+     - 0.187 V
+     - 0.191 V
+     - 0.163 V
+   * - ripple rejection (ldo_ripple)
+     - -2.80 dB (missed)
+     - -2.85 dB (missed)
+     - -2.69 dB (missed)
+     - -2.79 dB (missed)
+     - -2.89 dB (missed)
+     - -2.83 dB (missed)
+   * - buffer swing (buffer)
+     - 636 mV
+     - 649 mV
+     - 641 mV
+     - 663 mV
+     - 557 mV
+     - 743 mV
+   * - buffer pulling, vdd and vreg (buffer)
+     - 0.13, 0.13 MHz/V
+     - 0.08, 0.12 MHz/V
+     - 0.27, 0.28 MHz/V
+     - 0.10, 0.17 MHz/V
+     - 0.09, 0.14 MHz/V
+     - 0.14, 0.16 MHz/V
+   * - detector scale (detector)
+     - 179.4 deg
+     - 183.5 deg
+     - 144.3 deg
+     - 138.7 deg
+     - 142.4 deg
+     - 177.3 deg
+   * - detector offset (detector)
+     - 0.002 deg
+     - 0.003 deg
+     - 0.007 deg
+     - 0.006 deg
+     - 0.005 deg
+     - 0.002 deg
+   * - detector common mode (detector)
+     - 1.15 V
+     - 1.15 V
+     - 1.18 V
+     - 1.51 V
+     - 1.23 V
+     - 1.42 V
+
+Line regulation at ff, -40 C and 1.62 V
+   The regulator gave 55.2 dB at the fast_cold_low crossing against 60 dB, while the CI corners give 62.2 dB or more. The limit there is the mirror's tracking of the pass device's gate, not the loop gain: a wider pass device made it worse (54.1 dB at 14000 um, 53.3 dB at 16000 um), and so did other mirror widths (45.3, 36.3 and 54.4 dB worst at 112, 56 and 400 um against 225 um), each over the nine corners with the ldo_line and ldo_loop benches. The case is listed in signoff/pending.
+
+Detector scale against temperature
+   The ratiometric reading removes the tail current and the load resistance but not the XOR cells' switching, so the scale is 138.7 to 144.3 deg at -40 C and 177.3 to 183.5 deg at 85 C against 155.77 deg at typical (8 to 15% off). detector_gain_error is judged at typical, where the tester reads the macro; a tester at another temperature needs the scale of that temperature.
