@@ -7,11 +7,11 @@
 vsupply vdd_source 0 pwl(0 0 100n {vdd})
 rsupply vdd_source vdd 0.5
 
-* tank noise as a seeded gaussian current, about the tank's own 6 pA/rtHz over 50 GHz
-inoise_i 0 xdut.tank_i_p trrandom(2 10p 0 1.3u 0)
-inoise_q 0 xdut.tank_q_p trrandom(2 10p 0 1.3u 0)
+* tank noise as a seeded gaussian current, about the tank's own 6 pA/rtHz up to 12 GHz
+inoise_i 0 xdut.tank_i_p trrandom(2 40p 0 0.65u 0)
+inoise_q 0 xdut.tank_q_p trrandom(2 40p 0 0.65u 0)
 
-.tran 4p 1000n 0 4p
+.tran 8p 1000n 0 8p
 
 .control
 set num_threads=1
