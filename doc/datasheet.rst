@@ -3,7 +3,7 @@ quad_lo datasheet
 
 quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive mixers of a wireless microcontroller on SKY130. Two cross-coupled NMOS LC cores are fed from cascoded PMOS sources at their inductor centre taps and coupled there by a cross-coupled NMOS pair whose gates are AC coupled from the taps, so the cores' second harmonics lock in antiphase and their fundamentals in quadrature. Each core is tuned by back-to-back cap_var_lvt varactors on its own tune node and by a differential 2-bit MIM bank. An LDO supplies the cores at 1.35 V, CML buffers drive the mixers, and a production test mode gives the phase error as a DC voltage and the I/Q sequence on a CMOS pin.
 
-Every figure below comes from the schematic netlists, with junction areas and estimated wire loads, simulated by ngspice through ``signoff``. No layout is drawn yet. The run that made each figure is named beside it; "sign-off" is ``signoff run signoff/quad_lo.toml`` as CI runs it.
+Every figure below comes from the schematic netlists, with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node, simulated by ngspice through ``signoff``. No layout is drawn yet. The run that made each figure is named beside it; "sign-off" is ``signoff run signoff/quad_lo.toml`` as CI runs it.
 
 Ports
 -----
@@ -45,7 +45,7 @@ Ports
 Operating points
 ----------------
 
-The whole-macro benches run each corner at the code and vtune below, which put it near 2.44 GHz. They were read off the phase bench run with ``signoff sim signoff/quad_lo.toml phase --corner CORNER --at vtune=...`` and are kept in the benches' operating-point file.
+The whole-macro benches run each corner at the code and vtune below, which put it near 2.44 GHz. They were moved from the phase bench's frequency at the previous vtune along the tune bench's slope, are kept in the benches' operating-point file, and the frequencies below are the phase bench's at those points (sign-off run of commit 4b04438).
 
 .. list-table::
    :header-rows: 1
@@ -58,23 +58,23 @@ The whole-macro benches run each corner at the code and vtune below, which put i
    * - typical
      - tt, 1.80 V, 27 C
      - 1
-     - 0.80 V
-     - 2438.7 MHz
+     - 0.72 V
+     - 2448.9 MHz
    * - slow_cold
      - ss, 1.62 V, -40 C, res and cap high
      - 0
-     - 1.00 V
-     - 2441.1 MHz
+     - 0.95 V
+     - 2444.2 MHz
    * - fast_hot
      - ff, 1.98 V, 85 C, res and cap low
      - 2
-     - 0.70 V
-     - 2427.1 MHz
+     - 0.60 V
+     - 2450.3 MHz
 
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ef57628 on a clean clone (schematic netlists, each corner at its operating point). Pushing at slow_cold gave no value in that run and is quoted from a run of the push bench alone after the fix (signoff sim signoff/quad_lo.toml push --corner slow_cold).
+Figures from ``signoff run signoff/quad_lo.toml`` of commit 4b04438 (schematic netlists, each corner at its operating point), except settling, which comes from ``signoff sim signoff/quad_lo.toml start`` of commit 34065bf, after the start bench's noise and step were changed (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -86,82 +86,106 @@ Figures from the sign-off run of commit ef57628 on a clean clone (schematic netl
      - limit
      - bench
    * - phase error
-     - 0.001 deg
+     - 0.000 deg
      - 0.011 deg
-     - 0.001 deg
+     - 0.000 deg
      - at most 3 deg
      - phase
    * - phase error, worst of 16 mismatch samples
-     - 4.23 deg
+     - 3.96 deg
      -
      -
      - at most 5 deg
      - phase
+   * - frequency at the operating point
+     - 2448.9 MHz
+     - 2444.2 MHz
+     - 2450.3 MHz
+     - 2400 to 2483.5 MHz
+     - phase
    * - peak differential swing at the mixer inputs
-     - 493 mV
-     - 541 mV
-     - 373 mV
+     - 570 mV
+     - 633 mV
+     - 456 mV
      - at least 300 mV
      - phase
    * - supply power, test mode off
-     - 23.2 mW
-     - 19.7 mW (first cut)
-     - 26.3 mW (first cut)
+     - 26.1 mW
+     - 22.5 mW
+     - 29.4 mW
      - at most 30 mW at typical
      - phase
    * - pushing, 1.62 to 1.98 V
-     - 0.02 MHz/V
-     - 0.24 MHz/V
-     - 0.10 MHz/V
+     - 0.12 MHz/V
+     - 0.22 MHz/V
+     - 0.22 MHz/V
      - at most 2 MHz/V
      - push
    * - hold under the CPU ripple, against the held run
-     - 22.1 MHz/V
-     - 33.5 MHz/V
-     - 18.8 MHz/V
+     - 14.5 MHz/V
+     - 42.6 MHz/V
+     - 18.5 MHz/V
      - at most 2 MHz/V (not met)
      - lo
    * - floor of the hold method (held run against a run without breakpoints)
      - 0.004 MHz/V
-     - 0.005 MHz/V
-     - 0.003 MHz/V
+     - 0.018 MHz/V
+     - 0.004 MHz/V
      - at most 0.2 MHz/V
      - lo
    * - largest single-cycle error under the ripple
-     - 0.010 deg
-     - 0.034 deg
-     - 0.005 deg
+     - 0.009 deg
+     - 0.042 deg
+     - 0.003 deg
      - at most 3 deg
      - lo
+   * - core frequency per volt of a vreg ripple, code 0
+     - 29.0 MHz/V
+     - 31.5 MHz/V
+     - 91.2 MHz/V
+     - at most 1.5 MHz/V (not met)
+     - core
    * - error for a 0.2% offset of the I tank
-     - 3.41 deg
+     - 3.61 deg
      -
      -
      - at most 1.5 deg (not met)
      - phase
    * - regulator phase margin, no load
-     - 64.6 deg
-     - 68.3 deg
-     - 63.7 deg
+     - 61.4 deg
+     - 64.1 deg
+     - 61.2 deg
      - at least 55 deg
      - ldo_loop
    * - regulator line regulation, full load
-     - 66.7 dB
-     - 71.1 dB
-     - 62.0 dB
+     - 67.8 dB
+     - 64.9 dB
+     - 62.2 dB
      - at least 60 dB
      - ldo_line
+   * - regulator rejection of the CPU ripple, full load
+     - -2.8 dB
+     - -2.6 dB
+     - -2.9 dB
+     - at least 20 dB (not met)
+     - ldo_ripple
    * - settling from a 100 ns supply ramp
-     - 289 ns
-     - 434 ns
-     - 229 ns
+     - 318 ns
+     - 506 ns
+     - 228 ns
      - at most 1000 ns
      - start
-   * - reading error for a known error of about 3.4 deg
+   * - reading error for a known error of about 3.6 deg
      - 0.19 deg
      -
      -
      - at most 1 deg
+     - testmode
+   * - reading error, worst of 16 mismatch samples
+     - 1.55 deg
+     -
+     -
+     - at most 1 deg (not met)
      - testmode
    * - detector common mode, test_en high
      - 1.26 V
@@ -173,7 +197,7 @@ Figures from the sign-off run of commit ef57628 on a clean clone (schematic netl
 Tuning
 ------
 
-Each code's range over the tuning span, from the tune bench (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 4.0% apart at most at typical, 4.3% at fast_hot and 4.7% at slow_cold, against a target of 4%, and at every corner some code covers the band.
+Each code's range over the tuning span, from the tune bench (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 4.2% apart at most at typical, 3.9% at fast_hot and 4.6% at slow_cold, against a target of 4%, and at every corner some code covers the band (sign-off run of commit 4b04438).
 
 .. list-table::
    :header-rows: 1
@@ -183,27 +207,27 @@ Each code's range over the tuning span, from the tune bench (frequency averaged 
      - slow_cold
      - fast_hot
    * - 0
-     - 2284 to 2632 MHz
-     - 2272 to 2532 MHz
-     - 2292 to 2729 MHz
+     - 2285 to 2623 MHz
+     - 2271 to 2533 MHz
+     - 2289 to 2713 MHz
    * - 1
-     - 2209 to 2523 MHz
-     - 2190 to 2419 MHz
-     - 2223 to 2624 MHz
+     - 2210 to 2517 MHz
+     - 2191 to 2422 MHz
+     - 2222 to 2611 MHz
    * - 2
-     - 2139 to 2425 MHz
-     - 2116 to 2321 MHz
-     - 2157 to 2529 MHz
+     - 2142 to 2421 MHz
+     - 2119 to 2324 MHz
+     - 2159 to 2517 MHz
    * - 3
-     - 2076 to 2337 MHz
-     - 2049 to 2232 MHz
-     - 2096 to 2442 MHz
+     - 2079 to 2334 MHz
+     - 2053 to 2235 MHz
+     - 2101 to 2433 MHz
    * - band margin
-     - 115.9 MHz
-     - 48.8 MHz
-     - 140.8 MHz
+     - 114.9 MHz
+     - 49.8 MHz
+     - 127.0 MHz
 
-The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 1.05 V at typical, 1.21 V at slow_cold and 0.87 V at fast_hot.
+The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 1.06 V at typical, 1.22 V at slow_cold and 0.88 V at fast_hot.
 
 .. image:: tuning.png
 
@@ -217,7 +241,7 @@ Output
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with about 3 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.6 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries.
 
 .. image:: hold.png
 
@@ -235,7 +259,7 @@ With test_en high the limiters square the mixer-input signals, two Gilbert XOR c
 
    reading (degrees) = 155.77 * (V(phase_p) - V(phase_n)) / (2 V(vdd) - V(phase_p) - V(phase_n))
 
-The scale of 155.77 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
+The scale of 155.77 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). It is 139 to 144 degrees at -40 C and 177 to 184 degrees at 85 C (detector bench at the crossings, design notes), so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
 
 The lead pin is driven by a CML flip-flop that samples limited Q on the rising edge of limited I. When I leads by 90 degrees Q is still low at that edge, so the pin is the inverse of the sampled bit: high when I leads.
 

@@ -49,16 +49,16 @@ Coupling resistors under the kit's minimum length
    XRc1 and XRc2 were res_high_po_0p35 at L = 0.28 um, under the kit's 0.50 um, so they could not be drawn and their model was extrapolated. They are now res_high_po_0p69 at L = 1.52 um, 1.24 kohm at typical as before (1.22 and 1.26 kohm at ss and ff). The note on the coupling gates above gave them as about 250 ohm with a corner near 900 MHz; an operating-point run gives 1.24 kohm, which with the 0.5 pF MIM puts the corner near 250 MHz.
 
 Varactor wells missing from the schematic
-   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 fingers at the generator's 1.1 um pitch covers about 600 um2 with 230 um of edge, some 80 to 100 fF at Magic's 0.12 fF/um2. The schematic now carries 100 fF on each tank node (cwell1 to cwell4, beside the wire loads), and the fixed MIM is 20.6 by 20.6 um instead of 21.2 to keep the band. With the first cut's bias, the worst of 16 mismatch samples rose from 4.21 to 4.96 deg and the 0.2% tank offset gave 4.09 deg (phase bench, typical, run w1), because the wells load the common mode that carries the coupling. A first estimate of 200 fF a node had taken the offset case from 3.4 to 5.5 deg.
+   The kit's cap_var_lvt gives its well a fixed 0.15 fF to the substrate, while a drawn well of 100 fingers at the generator's 1.1 um pitch covers about 600 um2 with 230 um of edge, some 80 to 100 fF at Magic's 0.12 fF/um2. The schematic now carries 100 fF on each tank node (cwell1 to cwell4, beside the wire loads), and the fixed MIM is 20.6 by 20.6 um instead of 21.2 to keep the band. With the first cut's bias, the worst of 16 mismatch samples rose from 4.21 to 4.96 deg and the 0.2% tank offset gave 4.09 deg (signoff sim signoff/quad_lo.toml phase --corner typical, with the wells as the only change), because the wells load the common mode that carries the coupling. A first estimate of 200 fF a node had taken the offset case from 3.4 to 5.5 deg.
 
 Coupling weakened by the well load and the tune-node capacitors
    With the wells and 4 pF tune-node capacitors in, a 0.2% tank offset gave 4.4 deg at typical (80 ns, core and buffers alone) against 3.4 in the first cut. Removing the tune-node capacitors gave 3.9 deg, a larger coupling device made it worse (5.5 deg at 160 um and 6.5 at 192 um against 5.5 at 128, 40 ns runs), and so did more coupling current from a smaller bias diode. More core current helped: a 10 um bias diode instead of 13 (about 30% more core current, 27 mW at typical) with 2.5 pF tune-node capacitors gave 3.7 to 3.8 deg on the phase bench at typical.
 
 Coupling strength against the well load
-   The 0.2% tank offset case (phase bench, typical, single runs with vtune at 0.8 V) gave 4.09 deg with the wells. About 30% more core current (bias diode M9 of 10 um instead of 13, which carries the coupling bias with it) gave 3.32 deg at 26.0 mW. The same core current with the coupling bias held gave 3.65 deg, and 30% more or less coupling current alone gave 4.22 and 4.26 deg. Coupling MIMs of 1 pF instead of 0.5 pF gave 3.81 deg alone and 3.09 deg with the core current, and a 9 um diode with them 2.90 deg at 27.2 mW. The 1 pF MIMs, however, let the taps relax at slow_cold: the error grew from 0.01 deg at 40 ns to 4 to 12 deg by 80 ns and the LO fell to about 2300 MHz, also with the coupling resistors halved to keep the 250 MHz corner. The coupling MIMs stay at 0.5 pF and M9 is 10 um. The mismatch run then gave 3.96 deg worst of 16 (phase bench, typical, run w4p), and the offset case 3.61 deg at the re-centred vtune of 0.72 V.
+   The 0.2% tank offset case (phase bench, typical, single runs with vtune at 0.8 V) gave 4.09 deg with the wells. About 30% more core current (bias diode M9 of 10 um instead of 13, which carries the coupling bias with it) gave 3.32 deg at 26.0 mW. The same core current with the coupling bias held gave 3.65 deg, and 30% more or less coupling current alone gave 4.22 and 4.26 deg. Coupling MIMs of 1 pF instead of 0.5 pF gave 3.81 deg alone and 3.09 deg with the core current, and a 9 um diode with them 2.90 deg at 27.2 mW. The 1 pF MIMs, however, let the taps relax at slow_cold: the error grew from 0.01 deg at 40 ns to 4 to 12 deg by 80 ns and the LO fell to about 2300 MHz, also with the coupling resistors halved to keep the 250 MHz corner. The coupling MIMs stay at 0.5 pF and M9 is 10 um. The mismatch run then gave 3.96 deg worst of 16 (signoff sim signoff/quad_lo.toml phase --corner typical, commit 027a5f8), and the offset case 3.61 deg at the re-centred vtune of 0.72 V. The larger current made the cores more sensitive to vreg: the sign-off run of commit 4b04438 gave lo_hold 14.5 to 42.6 MHz/V and core_ripple 29.0 to 91.2 MHz/V, against 18.8 to 33.5 and 26.2 to 81.1 for the first cut (sign-off run of commit ef57628). Both rows were unmet before and stay pending.
 
 Operating points re-centred
-   With the wells and the larger core current the phase bench ran at 2421 to 2429 MHz. The tune voltages are now 0.95, 0.72 and 0.6 V (slow_cold, typical, fast_hot, all other codes as before), which give 2444.8, 2448.9 and 2450.9 MHz (run w3p).
+   With the wells and the larger core current the phase bench ran at 2421 to 2429 MHz. The tune voltages are now 0.95, 0.72 and 0.6 V (slow_cold, typical, fast_hot, all other codes as before), which give 2444.8, 2448.9 and 2450.9 MHz (phase bench at each corner, --samples 0, commit 027a5f8).
 
 Operating point overflowed the varactor model again
    Mismatch samples 10 and 16 of the testmode bench, and the phase and tune benches once the tune-node capacitors were in, printed "out of range for cosh" while the operating point was searched, at the varactors' inner nodes (behind their series resistance). Nodesets for the tune nodes, the bank nodes and the varactors' inner nodes did not cure every case, nor did Newton steps followed by gmin stepping. A 1 Gohm or 100 Mohm rshunt on every node cured it but moved the phase bench from 2424 to 2678 MHz with the same netlists (1 Tohm still moved it by 3.6 MHz), for a reason not traced, so rshunt is not used. Source stepping in 100 steps from those nodesets reaches the operating point of sample 10 without an overflow; the default number of steps did not. The push bench had kept its own gmin stepping option and overflowed at slow_cold and 1.98 V in the sign-off run of the first cut, so it now takes the fixture's source stepping too (0.24 MHz/V at slow_cold afterwards).
@@ -76,7 +76,7 @@ Detector offset is not the limiter's input offset
    A limiter's input offset only moves the duty cycle, which the XOR cancels. Each XOR cell alone is about 54 deg off quadrature (level-shift and lower-pair delay), and the two cells with I and Q exchanged cancel each other, so any mismatch between the cells shows as offset. A Monte Carlo of the detector alone at exact quadrature gave 1.09 deg sigma and 2.87 deg worst. The limiter's and the level shifters' poly loads now have four times their area at the same resistance, which took that worst sample to 2.32 deg. Twice the limiter's second-stage current with twice the XOR quads, or twice the level-shifter current, did not help.
 
 Mismatch run past its limit with the ripple fixes
-   The sign-off run of the design with the bias fixes, the 2.5 pF varactor gate ties, the 100 fF well estimate and 30% more core current gave a worst mismatch sample of 6.11 deg against the 5 deg limit (samples 2 and 6, sigma about 2.9 deg, against 4.21 deg worst for the first cut), although the 0.2% tank offset gave 3.8 deg against 3.4. The same design without the gate ties gave 5.67 deg worst, with the first cut's core current as well 6.40 deg, and with vtune at 0.8 V instead of 0.72 V 7.40 deg (phase bench, 16 samples, typical). The cause was not traced. The first cut's bias with the same well estimate later gave 4.96 deg worst (run w1), so the rise to 6.1 to 6.4 deg came with the bias changes, not with the wells alone. The core and bias were put back to the first cut, with only the legal coupling resistors kept, so the hold rows stay at the first cut's figures, and the ripple fixes above are recorded as attempts at lo_hold.
+   The sign-off run of the design with the bias fixes, the 2.5 pF varactor gate ties, the 100 fF well estimate and 30% more core current gave a worst mismatch sample of 6.11 deg against the 5 deg limit (samples 2 and 6, sigma about 2.9 deg, against 4.21 deg worst for the first cut), although the 0.2% tank offset gave 3.8 deg against 3.4. The same design without the gate ties gave 5.67 deg worst, with the first cut's core current as well 6.40 deg, and with vtune at 0.8 V instead of 0.72 V 7.40 deg (phase bench, 16 samples, typical). The cause was not traced. The first cut's bias with the same well estimate later gave 4.96 deg worst (phase bench, 16 samples, typical), so the rise to 6.1 to 6.4 deg came with the bias changes, not with the wells alone. The core and bias were put back to the first cut, with only the legal coupling resistors kept, so the hold rows stay at the first cut's figures, and the ripple fixes above are recorded as attempts at lo_hold.
 
 Regulator
 ---------
@@ -137,14 +137,14 @@ Hold benches at a 2 ps step
    With the ripple and held runs in one deck, the lo bench at 0.5 ps did not finish inside signoff's 30 minutes. The trapezoidal rule's shortening of the period is common to both runs, so the difference hardly depends on the step: the lo bench at typical gave 8.1686 MHz/V at 1 ps and 8.1691 at 2 ps, with floors of 0.0010 and 0.0048 MHz/V. The lo and core benches run at 2 ps.
 
 Benches at a coarser step
-   The CPU time of the whole sign-off was over its budget, and most of it went into fine time steps whose error is common to the figures compared. At typical the phase bench's offset case gave 4.0875 deg and 2431.7 MHz at 2 ps, 4.0909 deg and 2431.1 MHz at 4 ps (half the time), and 4.1055 deg and 2428.8 MHz at 8 ps. The push bench gave 0.121 MHz/V at 0.5 ps and 0.117 at 2 ps (556 and 165 s), the detector bench 155.77 and 155.78 deg of scale and 0.0038 deg of offset at a 2 and a 4 ps limit (388 and 205 s), and the tune bench 114.4 and 114.9 MHz of band margin at 2 and 4 ps (257 and 145 s). The phase and testmode benches now run at 4 ps, push at 2 ps, detector with a 4 ps limit and tune at 4 ps. The lo bench at 4 ps kept its hold figure (16.21 against 16.20 MHz/V) but its floor rose from 0.004 to 0.073 MHz/V, so lo and core stay at 2 ps. The testmode bench's sequence = 1 runs were the bench's own runs again, so lead_pin is judged at sequence = -1 and lead_pin_i_leads on the bench's own runs.
+   The CPU time of the whole sign-off was over its budget, and most of it went into fine time steps whose error is common to the figures compared. At typical the phase bench's offset case gave 4.0875 deg and 2431.7 MHz at 2 ps, 4.0909 deg and 2431.1 MHz at 4 ps (half the time), and 4.1055 deg and 2428.8 MHz at 8 ps. The push bench gave 0.121 MHz/V at 0.5 ps and 0.117 at 2 ps (556 and 165 s), the detector bench 155.77 and 155.78 deg of scale and 0.0038 deg of offset at a 2 and a 4 ps limit (388 and 205 s), and the tune bench 114.4 and 114.9 MHz of band margin at 2 and 4 ps (257 and 145 s). The phase and testmode benches now run at 4 ps, push at 2 ps, detector with a 4 ps limit and tune at 4 ps. The lo bench at 4 ps kept its hold figure (16.21 against 16.20 MHz/V) but its floor rose from 0.004 to 0.073 MHz/V, so lo and core stay at 2 ps. The testmode bench's sequence = 1 runs were the bench's own runs again, so lead_pin is judged at sequence = -1 and lead_pin_i_leads on the bench's own runs. The start bench's noise sources changed value every 10 ps, and each change is a breakpoint, so its runs took 622 to 686 s in the sign-off run of commit 4b04438, over the 10 CPU-minutes allowed a run. The sources now change every 40 ps at half the amplitude, the same density up to 12 GHz, with an 8 ps step limit: settling took 318, 506 and 228 ns against 353, 507 and 246 ns (typical, slow_cold, fast_hot), and each run took 382 to 406 s with six runs side by side (signoff sim signoff/quad_lo.toml start).
 
 Known-error case no longer a few degrees
    test_mode_known_error offset the I tank by 0.6% to give a few degrees of error. With the weaker coupling (above) a 0.2% offset alone gives 3.7 deg, so 0.6% gave some 25 to 31 deg, where the XOR's characteristic compresses by 10 to 14%. The case now offsets the tank by 0.2%.
 
 
 CI over its CPU budget
-   The clean-clone run of .ci/run, once the hold benches took two runs each, took 2102 s of wall time and 246 CPU-minutes, against the budget of 180, so it would not end inside 120 minutes on a 2-core machine. The core bench now runs code 0 alone and the start bench stops at 1000 ns instead of 1200 ns (test_en from 700 to 950 ns), which has not been timed yet. The testmode bench (26 runs of 120 ns) and the phase bench (20 runs) are the largest items left.
+   The clean-clone run of .ci/run, once the hold benches took two runs each, took 2102 s of wall time and 246 CPU-minutes, against the budget of 180, so it would not end inside 120 minutes on a 2-core machine. The core bench now runs code 0 alone, the start bench stops at 1000 ns, and the benches run at the coarser steps above. ``make signoff`` of commit 4b04438 then took 1252 s of wall time and 157 CPU-minutes on 8 cores, with the start bench still at its old step (its three runs 1963 s of it, each over 10 minutes). The largest runs left are the lo bench's (518 to 543 s each, three runs of 124 ns at 2 ps in one deck) and the start bench's (382 to 406 s).
 
 Crossings
 ---------

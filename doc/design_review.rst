@@ -154,34 +154,34 @@ A reading of the first cut's netlists, with a core-bench run at typical whose in
      - serious
      - tried: long bias sinks, about 40 pF from vbp and vbpc to vreg, a cascoded coupling bias source, each cascode in its own well, 2.5 pF from each tune node to its centre tap (core_ripple 2.7 to 26 MHz/V, lo_hold 4.3 to 11 MHz/V), withdrawn because the mismatch run then failed; a regulator bench and row for the rejection of the cpu ripple, four regulator designs tried
      - core bench (core_ripple), lo bench (lo_hold), ldo_ripple bench (ldo_ripple_rejection)
-     - not met: lo_hold 18.8 to 33.5 MHz/V, core_ripple 26.2 to 81.1 MHz/V, ldo_ripple_rejection -2.7 to -3.1 dB (sign-off run, pending)
+     - not met: lo_hold 14.5 to 42.6 MHz/V, core_ripple 29.0 to 91.2 MHz/V, ldo_ripple_rejection -2.6 to -2.9 dB (sign-off run of commit 4b04438, pending)
    * - 19
      - With the ripple held the frequency drifted 0.25 MHz over 100 ns after the start from the operating point, so lo_floor measured start-up drift and the hold figure counted it.
      - serious
      - the hold figure is the difference against a held run in the same deck; lo_floor is the same method on the held run against a run without ripple breakpoints
      - lo bench (lo_hold, lo_floor); measurement tests of the difference with drift in both runs
-     - met: lo_floor 0.005 MHz/V at every corner (sign-off run); measurement tests pass
+     - met: lo_floor 0.018 MHz/V or less at every corner (sign-off run of commit 4b04438); measurement tests pass
    * - 20
      - Two of 16 testmode samples gave no value (varactor model overflow in the first Newton steps), the reading divided by a gain 15% off in the macro, and the limiter's W = 4, L = 0.15 input pair gave about 0.8 deg a sigma.
      - serious
      - the reading divides the pins' difference by their summed drop below the vdd pin (ratiometric, 155.77 deg); nodesets on the tune, bank and varactor inner nodes and source stepping in 100 steps; four times the area in the limiter and level-shifter poly loads
      - testmode bench on 16 samples (test_mode_agreement), known-error case (test_mode_known_error), phase bench on 16 samples
-     - every sample gives a value; test_mode_known_error met (0.19 deg); test_mode_agreement 1.55 deg on sample 1, pending (sign-off run)
+     - every sample gives a value; test_mode_known_error met (0.19 deg); test_mode_agreement 1.55 deg on sample 1, pending (sign-off run of commit 4b04438)
    * - 21
      - The buffer's 32 fF input MIM in series with a gate of about the same capacitance passed half the tank swing: 312.8 mV at fast_hot against 300.
      - serious
      - 4.8 by 4.8 um coupling MIM (about 4 fF more on each tank node)
      - phase bench (buffer_swing) at every corner; buffer bench (buffer_pulling, buffer_pulling_vreg)
-     - met: buffer_swing 372.6 mV at fast_hot, buffer_pulling_vreg 0.25 MHz/V at slow_cold (sign-off run)
+     - met: buffer_swing 456.4 mV at fast_hot, buffer_pulling_vreg 0.25 MHz/V at slow_cold (sign-off run of commit 4b04438)
    * - 22
      - The coupling gate resistors were res_high_po_0p35 at L = 0.28 um, under the kit's 0.50 um minimum.
      - serious
      - res_high_po_0p69 at L = 1.52 um, 1.24 kohm as before
      - core_quadrature, phase_error and the mismatch run with the new device
-     - built; core_quadrature and phase_error met (sign-off run)
+     - built; core_quadrature and phase_error met (sign-off run of commit 4b04438)
    * - 23
-     - The drawn varactor wells add about 100 fF on each tank node that the kit's model leaves out. With that estimate in the schematic (and the ripple fixes of 18) the 0.2% tank offset gave 3.8 deg and the worst of 16 mismatch samples 6.1 deg against 5.
+     - The drawn varactor wells add about 100 fF on each tank node that the kit's model leaves out. With that estimate in the schematic (and the ripple fixes of 18) the 0.2% tank offset gave 3.8 deg and the worst of 16 mismatch samples 6.1 deg against 5; with the first cut's bias it gave 4.96 deg, 0.8% inside the limit.
      - serious
-     - none yet: the coupling must hold the mismatch run with the wells before the core is drawn
-     - phase bench, 16 samples, with the estimate in the schematic
-     - open (signoff/pending, varactor_wells)
+     - 100 fF on each tank node in the schematic (cwell1 to cwell4) with the fixed MIM cut to 20.6 um; about 30% more core current, which strengthens the coupling (the 0.2% offset case from 4.09 to 3.32 deg at the same vtune)
+     - phase bench, 16 samples, with the estimate in the schematic (phase_error_mismatch); tune bench (tuning_range)
+     - met: phase_error_mismatch 3.96 deg, tuning_range 49.8 MHz at slow_cold (sign-off run of commit 4b04438)
