@@ -127,10 +127,10 @@ C {devices/lab_pin.sym} 120 -1180 0 0 {name=l22 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 160 -1150 0 1 {name=l23 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 -1180 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {8.2 ma saturated at 1.62 v, slow_cold; the width holds the line regulation} 80 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -1180 0 0 {name=C1 model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -1180 0 0 {name=C1 model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -1210 0 1 {name=l25 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 560 -1150 0 1 {name=l26 sig_type=std_logic lab=zero}
-T {8.5 pf, 1.3 mhz crossover at no load} 500 -1120 0 0 0.2 0.2 {}
+T {10.4 pf, 1.15 mhz crossover at no load} 500 -1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 980 -1180 0 0 {name=R1
 L=15
 model=res_high_po_1p41

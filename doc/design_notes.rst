@@ -94,6 +94,9 @@ Regulator amplified the cpu ripple
 Line regulation under the larger core current
    With the core current raised, the macro draws 8.0, 8.6 and 9.0 mA from vreg (pass device current on the phase bench at slow_cold, typical and fast_hot), and the regulator benches now load it with 8.2, 8.8 and 9.2 mA. The 8000 um pass device then gave 55.9 to 59.9 dB of line regulation against 60. At 10400 um it gave 61.0 dB, at 10400 by 0.25 um 44.7 dB, and at 12000 um 62.2 dB with 61.2 deg of no-load margin and 0.16 V of dropout margin, so the pass device is 12000 um (regulator benches, every corner).
 
+Phase margin lost to the wider pass device
+   The 12000 um pass device brought the no-load margin down to 61.2 deg at fast_hot and 60.7 deg at a crossing, against 63.7 deg before, inside the 15% that the design keeps over its limits. Over the nine corners (CI corners and crossings) a Miller capacitor of 72 by 72 um (10.4 pF) instead of 65 by 65 um gave 67.5 deg or more, 62 pF of decoupling instead of 77 pF gave 65.3 deg, and a nulling resistor of L = 18 or 12 um instead of 15 gave 62.0 and 59.4 deg. The Miller capacitor is 72 by 72 um; line regulation and dropout did not move.
+
 Error amplifier collapsed at slow_cold and 1.62 V
    pfet_01v8's threshold is about 1.1 V at ss and -40 C, so the mirror's diode sat 0.28 V above ground. The mirror is sized to the pass device's current density and the pass device was widened so its gate sits near 0.56 V.
 
@@ -139,6 +142,9 @@ Hold benches at a 2 ps step
 Benches at a coarser step
    The CPU time of the whole sign-off was over its budget, and most of it went into fine time steps whose error is common to the figures compared. At typical the phase bench's offset case gave 4.0875 deg and 2431.7 MHz at 2 ps, 4.0909 deg and 2431.1 MHz at 4 ps (half the time), and 4.1055 deg and 2428.8 MHz at 8 ps. The push bench gave 0.121 MHz/V at 0.5 ps and 0.117 at 2 ps (556 and 165 s), the detector bench 155.77 and 155.78 deg of scale and 0.0038 deg of offset at a 2 and a 4 ps limit (388 and 205 s), and the tune bench 114.4 and 114.9 MHz of band margin at 2 and 4 ps (257 and 145 s). The phase and testmode benches now run at 4 ps, push at 2 ps, detector with a 4 ps limit and tune at 4 ps. The lo bench at 4 ps kept its hold figure (16.21 against 16.20 MHz/V) but its floor rose from 0.004 to 0.073 MHz/V, so lo and core stay at 2 ps. The testmode bench's sequence = 1 runs were the bench's own runs again, so lead_pin is judged at sequence = -1 and lead_pin_i_leads on the bench's own runs. The start bench's noise sources changed value every 10 ps, and each change is a breakpoint, so its runs took 622 to 686 s in the sign-off run of commit 4b04438, over the 10 CPU-minutes allowed a run. The sources now change every 40 ps at half the amplitude, the same density up to 12 GHz, with an 8 ps step limit: settling took 318, 506 and 228 ns against 353, 507 and 246 ns (typical, slow_cold, fast_hot), and each run took 382 to 406 s with six runs side by side (signoff sim signoff/quad_lo.toml start).
 
+Settling read past the end of the record
+   With the larger Miller capacitor the start bench at slow_cold ended without a settling time ("the last cycle of the run is not yet within the limits"), although the LO had been 0.03 deg off quadrature with 0.85 V of swing for 400 ns. The LO had started with Q leading, so the Q crossings that close the last cycle fall up to three quarters of a period after it, and the record ended before them. The measurement now judges only the cycles that the record runs a full period past, and a test ends records at four points of a period with Q lagging and leading. The same run then read 523.8 ns.
+
 Known-error case no longer a few degrees
    test_mode_known_error offset the I tank by 0.6% to give a few degrees of error. With the weaker coupling (above) a 0.2% offset alone gives 3.7 deg, so 0.6% gave some 25 to 31 deg, where the XOR's characteristic compresses by 10 to 14%. The case now offsets the tank by 0.2%.
 
@@ -149,7 +155,7 @@ CI over its CPU budget
 Crossings
 ---------
 
-``make crossings`` runs the block benches (ldo_line, ldo_loop, ldo_ripple, buffer, detector, varactor_cv, core_phase, tune) and the phase bench once at six crossings of the specification's ranges that CI does not run, from the configuration in ``crossings/``. The figures below come from its run of commit 027a5f8 with the crossings' operating points chosen from a tune bench run at each crossing. Every bench gave a value at every crossing.
+``make crossings`` runs the block benches (ldo_line, ldo_loop, ldo_ripple, buffer, detector, varactor_cv, core_phase, tune) and the phase bench once at six crossings of the specification's ranges that CI does not run, from the configuration in ``crossings/``. The figures below come from its run of commit 027a5f8 with the crossings' operating points chosen from a tune bench run at each crossing. Every bench gave a value at every crossing. The regulator rows were run again after its Miller capacitor was enlarged (below), with ``signoff sim crossings/quad_lo_crossings.toml ldo_line ldo_loop ldo_ripple`` at the nine corners, and the table gives those.
 
 .. list-table::
    :header-rows: 1
@@ -225,12 +231,12 @@ Crossings
      - 1.22 V
      - 0.89 V
    * - regulator margin, no load (ldo_loop)
-     - 63.1 deg
-     - 64.1 deg
-     - 62.0 deg
-     - 61.1 deg
-     - 60.7 deg
-     - 64.6 deg
+     - 69.5 deg
+     - 70.5 deg
+     - 69.0 deg
+     - 68.3 deg
+     - 67.5 deg
+     - 71.2 deg
    * - line regulation (ldo_line)
      - 63.2 dB
      - 63.3 dB
@@ -246,12 +252,12 @@ Crossings
      - 0.191 V
      - 0.163 V
    * - ripple rejection (ldo_ripple)
-     - -2.80 dB (missed)
+     - -2.81 dB (missed)
+     - -2.86 dB (missed)
+     - -2.65 dB (missed)
+     - -2.75 dB (missed)
      - -2.85 dB (missed)
-     - -2.69 dB (missed)
-     - -2.79 dB (missed)
-     - -2.89 dB (missed)
-     - -2.83 dB (missed)
+     - -2.84 dB (missed)
    * - buffer swing (buffer)
      - 636 mV
      - 649 mV

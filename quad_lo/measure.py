@@ -227,6 +227,10 @@ def settle(time, i, q, error_limit_deg=3.0, swing_limit_v=0.3):
     """End of the last cycle in which the error exceeds its limit or the swing is short of its limit.
     Every cycle after it holds both. Raises where the last cycle itself fails."""
     edges = crossings(time, i, rising=True)
+    # a cycle is judged only where the record runs a period past it, so that its q crossings,
+    # up to a period late, fall inside whichever sequence the lo took
+    while len(edges) >= 2 and edges[-1] + (edges[-1] - edges[-2]) > time[-1]:
+        edges = edges[:-1]
     if len(edges) < 4:
         raise MeasureError(f"{len(edges)} rising crossings of I: the oscillator did not start")
     rising_q, falling_i, falling_q = crossings(time, q, True), crossings(time, i, False), crossings(time, q, False)

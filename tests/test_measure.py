@@ -336,6 +336,18 @@ def test_settle_waits_for_swing():
     assert measure.settle(time, i, q, swing_limit_v=0.3) == pytest.approx(0.3 / 0.45 * 10e-9, abs=1.0 / F_LO)
 
 
+@pytest.mark.parametrize("delay", [90.0, 270.0])
+@pytest.mark.parametrize("tail", [0.0, 0.3, 0.6, 0.9])
+def test_settle_does_not_depend_on_where_the_record_ends(delay, tail):
+    """Q lagging or leading by a quarter period; the record ends anywhere within a period."""
+    period = 1.0 / F_LO
+    time = np.arange(0.0, 40e-9 + tail * period, 1e-12)
+    omega = 2 * math.pi * F_LO
+    late = np.where(time < 20e-9, 150.0 if delay == 90.0 else 330.0, delay)
+    i, q = 0.45 * np.sin(omega * time), 0.45 * np.sin(omega * time - np.radians(late))
+    assert measure.settle(time, i, q) == pytest.approx(20e-9, abs=period)
+
+
 def test_never_settled_fails():
     time, i, q = starting(70e-9)
     with pytest.raises(measure.MeasureError):
