@@ -3,7 +3,7 @@ quad_lo datasheet
 
 quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive mixers of a wireless microcontroller on SKY130. Two cross-coupled NMOS LC cores are fed from cascoded PMOS sources at their inductor centre taps and coupled there by a cross-coupled NMOS pair whose gates are AC coupled from the taps, so the cores' second harmonics lock in antiphase and their fundamentals in quadrature. Each core is tuned by back-to-back cap_var_lvt varactors on its own tune node and by a differential 2-bit MIM bank. An LDO supplies the cores at 1.35 V, CML buffers drive the mixers, and a production test mode gives the phase error as a DC voltage and the I/Q sequence on a CMOS pin.
 
-Every figure below comes from the schematic netlists, with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node, simulated by ngspice through ``signoff``. No layout is drawn yet. The run that made each figure is named beside it; "sign-off" is ``signoff run signoff/quad_lo.toml`` as CI runs it.
+Every figure below comes from the schematic netlists, with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node, simulated by ngspice through ``signoff``. No layout is drawn yet. The run that made each figure is named beside it; "sign-off" is ``signoff run signoff/quad_lo.toml`` as CI runs it. The curves are drawn by doc/plots.py (``make plots``) from the runs that give the characteristics table.
 
 Ports
 -----
@@ -74,7 +74,7 @@ The whole-macro benches run each corner at the code and vtune below, which put i
 Characteristics
 ---------------
 
-Figures from ``signoff run signoff/quad_lo.toml`` of commit 4b04438 (schematic netlists, each corner at its operating point), except settling, which comes from ``signoff sim signoff/quad_lo.toml start`` of commit 34065bf, after the start bench's noise and step were changed (design notes).
+Figures from ``signoff run signoff/quad_lo.toml`` of commit 4b04438 (schematic netlists, each corner at its operating point), except the regulator, CPU-ripple and settling rows, which come from ``signoff sim signoff/quad_lo.toml ldo_loop ldo_line ldo_ripple lo start`` at the three corners on commit 78c756e, after the regulator's Miller capacitor and the start bench changed (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -122,20 +122,20 @@ Figures from ``signoff run signoff/quad_lo.toml`` of commit 4b04438 (schematic n
      - at most 2 MHz/V
      - push
    * - hold under the CPU ripple, against the held run
-     - 14.5 MHz/V
-     - 42.6 MHz/V
+     - 14.4 MHz/V
+     - 42.5 MHz/V
      - 18.5 MHz/V
      - at most 2 MHz/V (not met)
      - lo
    * - floor of the hold method (held run against a run without breakpoints)
      - 0.004 MHz/V
-     - 0.018 MHz/V
-     - 0.004 MHz/V
+     - 0.017 MHz/V
+     - 0.005 MHz/V
      - at most 0.2 MHz/V
      - lo
    * - largest single-cycle error under the ripple
      - 0.009 deg
-     - 0.042 deg
+     - 0.051 deg
      - 0.003 deg
      - at most 3 deg
      - lo
@@ -152,9 +152,9 @@ Figures from ``signoff run signoff/quad_lo.toml`` of commit 4b04438 (schematic n
      - at most 1.5 deg (not met)
      - phase
    * - regulator phase margin, no load
-     - 61.4 deg
-     - 64.1 deg
-     - 61.2 deg
+     - 68.1 deg
+     - 71.3 deg
+     - 67.5 deg
      - at least 55 deg
      - ldo_loop
    * - regulator line regulation, full load
@@ -165,14 +165,14 @@ Figures from ``signoff run signoff/quad_lo.toml`` of commit 4b04438 (schematic n
      - ldo_line
    * - regulator rejection of the CPU ripple, full load
      - -2.8 dB
-     - -2.6 dB
+     - -2.5 dB
      - -2.9 dB
      - at least 20 dB (not met)
      - ldo_ripple
    * - settling from a 100 ns supply ramp
-     - 318 ns
-     - 506 ns
-     - 228 ns
+     - 305 ns
+     - 524 ns
+     - 200 ns
      - at most 1000 ns
      - start
    * - reading error for a known error of about 3.6 deg
@@ -241,7 +241,7 @@ Output
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.6 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.5 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries.
 
 .. image:: hold.png
 

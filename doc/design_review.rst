@@ -154,13 +154,13 @@ A reading of the first cut's netlists, with a core-bench run at typical whose in
      - serious
      - tried: long bias sinks, about 40 pF from vbp and vbpc to vreg, a cascoded coupling bias source, each cascode in its own well, 2.5 pF from each tune node to its centre tap (core_ripple 2.7 to 26 MHz/V, lo_hold 4.3 to 11 MHz/V), withdrawn because the mismatch run then failed; a regulator bench and row for the rejection of the cpu ripple, four regulator designs tried
      - core bench (core_ripple), lo bench (lo_hold), ldo_ripple bench (ldo_ripple_rejection)
-     - not met: lo_hold 14.5 to 42.6 MHz/V, core_ripple 29.0 to 91.2 MHz/V, ldo_ripple_rejection -2.6 to -2.9 dB (sign-off run of commit 4b04438, pending)
+     - not met: lo_hold 14.4 to 42.5 MHz/V, ldo_ripple_rejection -2.5 to -2.9 dB (signoff sim on commit 78c756e), core_ripple 29.0 to 91.2 MHz/V (sign-off run of commit 4b04438), all pending
    * - 19
      - With the ripple held the frequency drifted 0.25 MHz over 100 ns after the start from the operating point, so lo_floor measured start-up drift and the hold figure counted it.
      - serious
      - the hold figure is the difference against a held run in the same deck; lo_floor is the same method on the held run against a run without ripple breakpoints
      - lo bench (lo_hold, lo_floor); measurement tests of the difference with drift in both runs
-     - met: lo_floor 0.018 MHz/V or less at every corner (sign-off run of commit 4b04438); measurement tests pass
+     - met: lo_floor 0.017 MHz/V or less at every corner (signoff sim lo on commit 78c756e); measurement tests pass
    * - 20
      - Two of 16 testmode samples gave no value (varactor model overflow in the first Newton steps), the reading divided by a gain 15% off in the macro, and the limiter's W = 4, L = 0.15 input pair gave about 0.8 deg a sigma.
      - serious

@@ -19,7 +19,7 @@ Every block is on transistors and the whole macro runs at every corner and on ev
 
 ## Results
 
-Figures from the schematic netlists (no layout is drawn yet, and the varactor wells are an estimate of 100 fF on each tank node), from the sign-off run of commit 4b04438, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it, except start_up, which comes from `signoff sim signoff/quad_lo.toml start` of commit 34065bf, after the start bench's noise and step were changed (design notes). Each names its bench and worst corner.
+Figures from the schematic netlists (no layout is drawn yet, and the varactor wells are an estimate of 100 fF on each tank node), from the sign-off run of commit 4b04438, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it, except ldo_phase_margin, lo_hold and start_up, which come from `signoff sim signoff/quad_lo.toml ldo_loop lo start` on commit 78c756e, after the regulator's Miller capacitor and the start bench changed (design notes). Each names its bench and worst corner.
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
@@ -29,12 +29,12 @@ Figures from the schematic netlists (no layout is drawn yet, and the varactor we
 | phase_error_mismatch | 3.96 deg, worst of 16 samples | at most 5 | typical, phase bench | met |
 | buffer_swing | 456.4 mV | at least 300 | fast_hot, phase bench | met |
 | pushing | 0.22 MHz/V | at most 2 | fast_hot, push bench | met |
-| ldo_phase_margin | 61.2 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
+| ldo_phase_margin | 67.5 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
 | test_mode_agreement | 1.55 deg on mismatch sample 1, every sample gives a value | at most 1 | typical, testmode bench | pending |
 | power | 26.1 mW | at most 30 | typical, phase bench | met |
 | lo_typical | 0.002 deg | at most 3 | typical, lo bench | met |
-| lo_hold | 14.5 to 42.6 MHz/V | at most 2 | slow_cold, lo bench | pending |
-| start_up | 506 ns | at most 1000 | slow_cold, start bench | met |
+| lo_hold | 14.4 to 42.5 MHz/V | at most 2 | slow_cold, lo bench | pending |
+| start_up | 524 ns | at most 1000 | slow_cold, start bench | met |
 | model_frequency, phase_noise | not built | | | pending |
 
 The project's own rows for the design review (coupling_offset, lo_floor, core_ripple, ldo_ripple_rejection and the rest) are printed by the same run; the unmet ones are in `signoff/pending`. The datasheet gives the operating points, the test-mode formula and the start-up procedure.
