@@ -16,9 +16,7 @@ xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=0.87 pd=4.5
 
 xdut vdd 0 vref vbn vreg fb fb_in ldo
 
-* full load follows the corner's supply: the macro draws 8.0, 8.6 and 9.0 mA from vreg at
-* slow_cold, typical and fast_hot on the phase bench, plus 0.2 mA of margin
-.param full_load={vdd < 1.71 ? 8.2m : (vdd < 1.89 ? 8.8m : 9.2m)}
+.include full_load.spice
 iload vreg 0 {full_load*load}
 
 * the inductor closes the loop for the operating point and opens it for ac

@@ -1,6 +1,6 @@
 * bank code and tune voltage that put each corner at 2.44 GHz, keyed by the corner's supply
-* (1.62 V slow_cold, 1.80 V typical, 1.98 V fast_hot); read off phase bench runs at a few
-* vtune values (signoff sim signoff/quad_lo.toml phase --corner CORNER --at vtune=...).
+* (1.62 V slow_cold, 1.80 V typical, 1.98 V fast_hot); each vtune is moved from the phase
+* bench's frequency along the tune bench's slope and checked on the phase bench.
 * A corner that the supply does not tell apart, such as a crossing, sets op_code and op_vtune.
 .param supply_code={vdd < 1.7 ? 0 : (vdd > 1.9 ? 2 : 1)}
 .param supply_vtune={vdd < 1.7 ? 0.95 : (vdd > 1.9 ? 0.6 : 0.72)}
