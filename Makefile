@@ -3,11 +3,38 @@ netlists := $(cells:%=build/netlist/%.spice)
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc -o build/netlist
 
-.PHONY: all netlists clean
+.PHONY: all netlists gds extracted clean
 
-all: netlists
+all: netlists gds extracted
 
-netlists: $(netlists)
+netlists: $(netlists) build/netlist/qvco_core_drawn.spice
+
+# the core's schematic as drawn, for LVS: no wire or well estimates, varactors unit by unit
+build/netlist/qvco_core_drawn.spice: build/netlist/qvco_core.spice quad_lo/drawn.py
+	python3 -m quad_lo.drawn $< > $@.part
+	mv $@.part $@
+
+# core layout; magic reads back any .mag left beside it, so the folder starts empty
+gds: build/gds/qvco_core.gds
+
+build/gds/qvco_core.gds: layout/qvco_core.tcl
+	rm -rf build/gds && mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/qvco_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@
+
+# magic's full rules on the core, the kit's false tap marks on varactor gates set apart
+.PHONY: layout-drc
+layout-drc: build/gds/qvco_core.gds
+	python3 -m quad_lo.drc $< qvco_core
+
+# the extracted core with its fingers and varactor units merged, for runs of the macro on the drawn core
+extracted: build/extracted/qvco_core_merged.spice
+
+build/extracted/qvco_core_merged.spice: build/gds/qvco_core.gds build/netlist/qvco_core_drawn.spice quad_lo/merge.py
+	signoff extract signoff/qvco_core.toml qvco_core
+	python3 -m quad_lo.merge build/extracted/qvco_core.spice qvco_core > $@.part
+	mv $@.part $@
 
 build/netlist/%.spice: cells/%.sch cells/xschemrc | build/netlist
 	$(XSCHEM) $<
@@ -50,3 +77,8 @@ crossings: netlists
 		--out build/crossings/phase > build/crossings/phase.log 2>&1; phase=$$?; \
 	cat build/crossings/blocks.log build/crossings/phase.log; \
 	test $$blocks = 0 && test $$phase = 0
+
+# picture of the drawn core for the datasheet
+.PHONY: layout-plot
+layout-plot: build/gds/qvco_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/layout.png -r doc/layout_plot.py

@@ -115,8 +115,8 @@ C {devices/lab_pin.sym} 500 -640 0 1 {name=l33 sig_type=std_logic lab=vss}
 T {bit 0: about 12 ohm on, q near 20} 420 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -640 0 0 {name=Ci5
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -670 0 1 {name=l34 sig_type=std_logic lab=bi0}
-C {devices/lab_pin.sym} 820 -610 0 1 {name=l35 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 820 -670 0 1 {name=l34 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 820 -610 0 1 {name=l35 sig_type=std_logic lab=bi0}
 T {bit 0: 0.23 pf a side, 4% steps} 760 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1160 -640 0 0 {name=Ri2
 L=22
@@ -155,8 +155,8 @@ C {devices/lab_pin.sym} 500 -380 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {bit 1: about 12 ohm on, q near 20} 420 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -380 0 0 {name=Ci7
 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -410 0 1 {name=l48 sig_type=std_logic lab=bi1}
-C {devices/lab_pin.sym} 820 -350 0 1 {name=l49 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 820 -410 0 1 {name=l48 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 820 -350 0 1 {name=l49 sig_type=std_logic lab=bi1}
 T {bit 1: 0.46 pf a side, 4% steps} 760 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1160 -380 0 0 {name=Ri4
 L=22
@@ -273,8 +273,8 @@ C {devices/lab_pin.sym} 500 500 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {bit 0: about 12 ohm on, q near 20} 420 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 500 0 0 {name=Cq5
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 820 470 0 1 {name=l89 sig_type=std_logic lab=bq0}
-C {devices/lab_pin.sym} 820 530 0 1 {name=l90 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l89 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 820 530 0 1 {name=l90 sig_type=std_logic lab=bq0}
 T {bit 0: 0.23 pf a side, 4% steps} 760 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1160 500 0 0 {name=Rq2
 L=22
@@ -313,8 +313,8 @@ C {devices/lab_pin.sym} 500 760 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {bit 1: about 12 ohm on, q near 20} 420 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 760 0 0 {name=Cq7
 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 820 730 0 1 {name=l103 sig_type=std_logic lab=bq1}
-C {devices/lab_pin.sym} 820 790 0 1 {name=l104 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l103 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 820 790 0 1 {name=l104 sig_type=std_logic lab=bq1}
 T {bit 1: 0.46 pf a side, 4% steps} 760 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1160 760 0 0 {name=Rq4
 L=22

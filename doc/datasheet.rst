@@ -3,7 +3,7 @@ quad_lo datasheet
 
 quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive mixers of a wireless microcontroller on SKY130. Two cross-coupled NMOS LC cores are fed from cascoded PMOS sources at their inductor centre taps and coupled there by a cross-coupled NMOS pair whose gates are AC coupled from the taps, so the cores' second harmonics lock in antiphase and their fundamentals in quadrature. Each core is tuned by back-to-back cap_var_lvt varactors on its own tune node and by a differential 2-bit MIM bank. An LDO supplies the cores at 1.35 V, CML buffers drive the mixers, and a production test mode gives the phase error as a DC voltage and the I/Q sequence on a CMOS pin.
 
-Every figure below comes from the schematic netlists, with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node, simulated by ngspice through ``signoff``. No layout is drawn yet. The run that made each figure is named beside it; "sign-off" is ``signoff run signoff/quad_lo.toml`` as CI runs it. The curves are drawn by doc/plots.py (``make plots``) from the runs that give the characteristics table.
+Every figure below comes from the schematic netlists, with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node, simulated by ngspice through ``signoff``, except those of the Layout section, which come from the drawn and extracted core. The run that made each figure is named beside it; "sign-off" is ``signoff run signoff/quad_lo.toml`` as CI runs it. The curves are drawn by doc/plots.py (``make plots``) from the runs that give the characteristics table.
 
 Ports
 -----
@@ -267,6 +267,43 @@ Start-up and the lead pin
 -------------------------
 
 Either sequence is stable, and start-up noise decides which one occurs, so it can change at every power-up. After every start-up or supply loss the receiver must raise test_en, wait 200 ns, store lead as its I/Q swap setting and lower test_en again. The start bench runs exactly this sequence after its 100 ns supply ramp (test_en high from 700 ns to 950 ns, lead read from 900 to 940 ns).
+
+Layout
+------
+
+.. image:: layout.png
+   :width: 400
+
+The core is 204 by 204 um (41616 um2), drawn by layout/qvco_core.tcl from the PDK's device generators (``make gds``; picture by ``make layout-plot``). The I core on the left and the Q core on the right are one cell placed twice, the second mirrored. Each core has its two tank spines on metal3 at the outer edge, the cross-coupled pair (dummy, a, b, b, a, dummy) at the bottom, the fixed and bank MIMs in a column beside the spines with the bank switches and bias resistors to their right, and 10 rows of varactors (20 fingers of 5 by 0.25 um a row, i_p and i_n rows alternating) at the top. The current sources of both cores form one cross-quad in the centre column, each with its cascode beside it, and the coupling pair, its capacitors and gate resistors sit below them on the axis. The bank control (inverters, filter resistors and MOS capacitors) runs along the bottom. The tank nodes and centre taps reach the outer edges on metal5, where the inductors connect; vreg, vbp, vbpc and vbc leave at the top edge, vtune on metal4 at the top, band0, band1 and vss at the bottom.
+
+The figures below come from ``signoff run signoff/qvco_core.toml`` (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the wire and well estimates).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - figure
+     - status
+   * - LVS
+     - 450 devices and 14 ports match
+     - met
+   * - DRC, kit KLayout deck
+     - no violation
+     - met
+   * - DRC, Magic's full rules
+     - 440 licon.16 marks, all on varactor channels, which the kit's Magic rules count as taps; no other mark
+     - open ('tool:' row)
+   * - extracted wiring
+     - 3840 fF in all
+     -
+   * - core_alone_quadrature (cores and inductors alone, extracted)
+     - 0.14 to 0.38 deg, worst at fast_hot
+     - met (at most 3 deg)
+   * - core_alone frequency at the schematic's operating points
+     - 2290 MHz at every corner
+     - printed
+
+The drawn core carries more capacitance than the schematic's estimates, so it runs about 150 MHz below the schematic at the same code and vtune, and a fixed MIM of 18 um a side instead of 20.6 um recentres it. On the extracted core the mismatch run misses phase_error_mismatch (7.78 deg against 5), so the characteristics above stay on the schematic until the coupling is restored (design notes).
 
 Open items
 ----------

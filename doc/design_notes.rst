@@ -152,6 +152,38 @@ Known-error case no longer a few degrees
 CI over its CPU budget
    The clean-clone run of .ci/run, once the hold benches took two runs each, took 2102 s of wall time and 246 CPU-minutes, against the budget of 180, so it would not end inside 120 minutes on a 2-core machine. The core bench now runs code 0 alone, the start bench stops at 1000 ns, and the benches run at the coarser steps above. ``make signoff`` of commit 4b04438 then took 1252 s of wall time and 157 CPU-minutes on 8 cores, with the start bench still at its old step (its three runs 1963 s of it, each over 10 minutes). The largest runs left are the lo bench's (518 to 543 s each, three runs of 124 ns at 2 ps in one deck) and the start bench's (382 to 406 s).
 
+Layout
+------
+
+The core is drawn by layout/qvco_core.tcl, which places the kit's device generators in Magic and wires them with explicit rectangles and vias. ``signoff run signoff/qvco_core.toml`` judges it: Magic's and the kit's KLayout rules, LVS against the drawn schematic netlist, and the core_alone row on the extracted core. The macro's rows in signoff/quad_lo.toml are still judged on the schematic (last entry). The runs named below were made on the tree of this section's commit unless said otherwise.
+
+The varactor generator's guard ring breaks varac.5
+   cap_var_lvt drawn by the kit's generator with its guard ring leaves each finger's poly heads outside the n-well, which Magic's full rules report as varac.5 (n-well must enclose varactor poly by 0.15 um), and the ring sits too close for the well to be stretched. The rows are drawn with ``guard 0``, each finger's well is stretched to 3.1 um from the row's centre line, and substrate taps run down both sides of the array.
+
+Magic marks every varactor gate as an uncontacted tap
+   Magic's full rules then still give a licon.16 mark ("All taps must be contacted") on the channel of every varactor finger, 440 marks in signoff's drc item, whatever the drawing: the kit's Magic rules count the varactor's gate region as n-tap. The kit's KLayout deck passes the same GDS. The item stays open with a 'tool:' row in signoff/pending, and ``make layout-drc`` (quad_lo.drc, run by .ci/run) runs Magic's full rules on the core and fails on any other mark, or on a licon.16 mark outside a varactor channel.
+
+MIM capacitors landed 0.73 um off
+   The MIM generator's abutment box is 0.73 um left of the cell's origin, so centring the instance on its abutment box put the capacitors 0.73 um right of their column, and their top-plate straps missed. The ``mim`` procedure places the origin itself.
+
+Procedure names shadowed Tcl and Magic commands
+   A drawing procedure named ``switch`` replaced Tcl's own switch command, and one named ``port`` replaced Magic's, so the layout script stopped with argument errors far from the cause. They are ``bank_switch`` and ``pin``.
+
+Bank capacitors drawn with the tank on the top plate
+   In the schematic one bank capacitor of each bit had its top plate on the switch and the other on the tank, so the drawn bank would have put the bottom plate's wiring on the tank on one side only. Both capacitors of a bit now have the tank on the top plate and the switch on the bottom plate, which the MIM model, having no bottom-plate term, simulates the same.
+
+Varactor units too slow to simulate
+   The layout draws each varactor as 100 fingers of 5 by 0.25 um, Netgen adds parallel varactors' widths, and signoff's LVS multiplies only by m, so LVS needs the varactors unit by unit. Written so in the schematic (400 instances of VM = 1) or in Magic's extraction (814 devices in place of 56), neither the core_phase bench (15 s with VM = 100) nor the lo bench finished inside 30 minutes (``signoff sim`` at typical, fingers merged or not), and the lo bench's operating point alone fell back to a transient one that took 13 minutes. The schematic therefore keeps each varactor as one instance of VM = 100 for simulation, and build/netlist/qvco_core_drawn.spice, written from it by quad_lo.drawn, holds the drawn core for LVS: the varactors unit by unit and no wire or well estimates. For runs of the macro on the drawn core, ``make extracted`` writes Magic's extraction (from ``signoff extract``) with each group of fingers as one transistor of nf fingers and each group of varactor units as one cap_var_lvt of vm units (quad_lo.merge), which the model treats as vm parallel units with independent mismatch. Signoff's check of a project extraction multiplies only m, and m would give all units of a varactor one mismatch draw, so such runs go through the cell's netlist key. core_phase at typical on the merged netlist took 15 s.
+
+The band fell 150 MHz after extraction
+   The extraction adds about 90 fF from each tank node to ground (the varactor wells and the tank wiring, against the 110 fF that the schematic estimates), 90 fF across each tank (the fixed MIM's fringe, the rails of the pair and the varactor rows) and 66 fF from each tank node to its tune node. core_phase at typical, code 1, fell from 2423 MHz to 2270 MHz, and the top of code 0 at slow_cold came to 2344 MHz, under the band. With the fixed MIM at 18 um a side instead of 20.6 um (0.66 pF instead of 0.86 pF) the tune bench on the extracted core gave coverage margins of 61.5, 124.8 and 132.4 MHz at slow_cold, typical and fast_hot, and vtune = 0.93, 0.70 and 0.54 V (codes 0, 1 and 2) put the phase bench at 2444.8 to 2452.1 MHz. The committed core keeps 20.6 um, which matches the schematic that the macro's rows are judged on, and core_alone reads 2290 MHz at the schematic's operating points (``signoff run signoff/qvco_core.toml``).
+
+Source stepping stopped at the varactors' inner nodes
+   On the merged extraction, the fixture's start named the schematic's varactor instances, and source stepping stopped on a singular matrix at a varactor's inner node, falling back to a transient operating point. Naming each merged varactor after its gate and well nets (Xvar_tune_i_i_p) and starting those inner nodes did not remove the fallback in the transient's operating point, although an ``op`` of the same deck converged. Allowing gmin stepping first avoided it, but 5 of 16 mismatch samples then stopped on the varactor model's cosh overflow. The fallback gave a value on every run.
+
+Coupling weaker on the extracted core
+   A whole ``signoff run signoff/quad_lo.toml`` on the merged extraction with the 18 um fixed MIM met every row that the schematic meets but phase_error_mismatch, 7.78 deg worst of 16 against 5 (3.96 on the schematic). Of the rows unmet on the schematic, coupling_offset went to 5.78 deg (3.61), test_mode_agreement to 1.95 deg (1.55), lo_hold to 17.4 to 49.3 MHz/V (14.4 to 42.5) and core_ripple to 21.2 to 74.4 MHz/V (29.0 to 91.2); tuning_range was 61.5 MHz, power 26.3 mW and buffer_swing 475.6 mV. The centre taps carry about 300 fF on the drawn core against 8 fF estimated (169 fF of it to the cascode's source node, inside the 1050 um devices), and what-ifs with the extracted capacitors removed gave 4.79 deg for the offset case without those on the centre taps, coupling gates and cascode sources, and 5.29 deg without those on the tank nodes. Attempts on the mismatch run (``signoff sim signoff/quad_lo.toml phase --corner typical`` on the merged extraction): a bias diode of 8 um instead of 10 (about 20% more core current, 28.9 mW at typical) gave 5.76 deg, and without the varactor units' duplicated well terms as well 5.52 deg, sample 12 the worst each time; a lower tune voltage at typical (fixed MIM 18.5 um, vtune 0.6 V) gave 7.43 deg with the larger current and 8.92 deg without it, and code 0 at 0.95 V 8.69 deg. phase_error_mismatch was met on the schematic, so quad_lo stays on the schematic until the coupling is restored on the drawn core, which is listed in signoff/pending.
+
 Crossings
 ---------
 

@@ -185,3 +185,49 @@ A reading of the first cut's netlists, with a core-bench run at typical whose in
      - 100 fF on each tank node in the schematic (cwell1 to cwell4) with the fixed MIM cut to 20.6 um; about 30% more core current, which strengthens the coupling (the 0.2% offset case from 4.09 to 3.32 deg at the same vtune)
      - phase bench, 16 samples, with the estimate in the schematic (phase_error_mismatch); tune bench (tuning_range)
      - met: phase_error_mismatch 3.96 deg, tuning_range 49.8 MHz at slow_cold (sign-off run of commit 4b04438)
+
+Layout
+------
+
+Cases found while drawing the core and reading its extraction. The runs are ``signoff run signoff/qvco_core.toml`` on the committed core, and the runs of the macro on the merged extraction that the design notes name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 24 16 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 24
+     - The two cores must match for the coupling to hold quadrature, and a drawn asymmetry between them acts like a tank offset (0.2% gives 3.6 deg on the schematic).
+     - serious
+     - the Q core is the I core's cell placed mirrored; the current sources of both cores form one cross-quad; the coupling pair sits on the axis as mirror images, and the two crossing wires take mirrored paths (one crossing on metal4, the other on metal5, so their lengths are equal and their resistances are not)
+     - LVS and the extraction (qvco_core.toml); core_alone_quadrature on the extracted core
+     - met: LVS matches, core_alone_quadrature 0.14 to 0.38 deg
+   * - 25
+     - The drawn centre taps and tank nodes carry far more capacitance than the schematic's estimates (about 300 fF on each centre tap against 8 fF, and 200 fF from each tank node to ground against 110 fF), which weakens the second-harmonic coupling.
+     - serious
+     - not fixed: more core current and no duplicated varactor well terms gave 5.52 deg worst of 16 at best; the macro's rows stay on the schematic
+     - phase bench on the merged extraction, 16 samples (design notes)
+     - not met on the extracted core: phase_error_mismatch 7.78 deg against 5 (3.96 on the schematic), pending
+   * - 26
+     - The extraction lowers the band by about 150 MHz, so the top of code 0 at slow_cold came to 2344 MHz, under the band.
+     - serious
+     - fixed MIM of 18 um instead of 20.6 um and new operating points, once the macro moves to the extracted core
+     - tune bench on the merged extraction at every corner
+     - met with 18 um: tuning_range 61.5 MHz at slow_cold; the committed core keeps 20.6 um, which matches the schematic, and core_alone reads 2290 MHz
+   * - 27
+     - The kit's varactor generator with its guard ring leaves the poly heads outside the n-well (varac.5), and Magic's rules mark every varactor gate as an uncontacted tap (licon.16).
+     - serious
+     - varactor rows drawn without the generator's ring, wells stretched over the poly, taps beside the array; licon.16 left as a 'tool:' row with Magic's other rules checked by make layout-drc
+     - drc item of qvco_core.toml; make layout-drc; KLayout deck
+     - varac.5 fixed; 440 licon.16 marks, all on varactor channels, open on the tool row; KLayout deck clean
+   * - 28
+     - Varactors drawn unit by unit must be 400 instances for LVS, and the macro's benches did not finish inside 30 minutes with them.
+     - serious
+     - the schematic keeps VM = 100 for simulation and an LVS netlist with the units is written from it; runs on the drawn core merge the units back into vm groups
+     - LVS (qvco_core.toml); tests of quad_lo.drawn and quad_lo.merge
+     - met: LVS matches; core_phase on the merged extraction 15 s

@@ -1,0 +1,114 @@
+"""The extracted core with parallel transistor fingers and varactor units merged.
+
+Magic writes every finger and every varactor unit as a device of its own. Fingers that share
+all their nodes become one transistor of nf fingers, with its junction areas summed. Varactor
+units on the same three nodes become one cap_var_lvt of vm units: the model multiplies its charge
+and divides its series resistance and its mismatch by vm, exactly as for vm parallel units. It
+keeps one 0.15 fF well term on each terminal where the units had one each; Magic's extraction
+already holds the drawn wells, so the units' terms would count them again. A merged varactor is named after its gate and well nets (Xvar_tune_i_i_p), so that a
+bench can give its inner node a start for the operating point.
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+VARACTOR = re.compile(r"sky130_fd_pr__cap_var(_lvt|_hvt)?")
+AREAS = ("ad", "as", "pd", "ps")
+SCALES = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", word.lower())
+    if not match:
+        raise NetlistError(f"'{word}' is not a number")
+    return float(match[1]) * SCALES[match[2]]
+
+
+def parse(line, pattern, count):
+    """Name, nodes, model and values of a kit device with count nodes."""
+    words = line.split()
+    values = OrderedDict()
+    while words and "=" in words[-1]:
+        key, value = words.pop().split("=", 1)
+        values[key.lower()] = value
+    values = OrderedDict(reversed(values.items()))
+    if len(words) != count + 2 or not pattern.fullmatch(words[-1]):
+        raise NetlistError(f"not a device with {count} nodes: '{line}'")
+    if "w" not in values or "l" not in values:
+        raise NetlistError(f"no w or l: '{line}'")
+    if any(number(values.get(key, "1")) != 1 for key in ("m", "mult", "nf", "vm")):
+        raise NetlistError(f"already multiplied: '{line}'")
+    return words[0], words[1:-1], words[-1], values
+
+
+def merge(text, cell):
+    lines = text.splitlines()
+    start = next((n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
+    if start is None:
+        raise NetlistError(f"no .subckt {cell}")
+    end = next((n for n in range(start, len(lines)) if re.match(r"\.ends\b", lines[n], re.I)), None)
+    if end is None:
+        raise NetlistError(f".subckt {cell} has no .ends")
+    body = lines[start + 1:end]
+    if any(line.startswith("+") for line in body):
+        raise NetlistError("continuation lines are not read")
+
+    fingers, units, kept = OrderedDict(), OrderedDict(), []
+    for line in body:
+        if TRANSISTOR.search(line):
+            name, (drain, gate, source, bulk), model, values = parse(line, TRANSISTOR, 4)
+            key = (model, gate, bulk, tuple(sorted((drain, source))), number(values["l"]), number(values["w"]))
+            fingers.setdefault(key, []).append((name, drain, source, values))
+        elif VARACTOR.search(line):
+            name, nodes, model, values = parse(line, VARACTOR, 3)
+            key = (model, *nodes, number(values["l"]), number(values["w"]))
+            units.setdefault(key, []).append((name, values))
+        else:
+            kept.append(line)
+
+    merged = []
+    for (model, gate, bulk, _, length, width), group in fingers.items():
+        name, drain, source, values = group[0]
+        out = OrderedDict(values)
+        out.update(l=f"{length:g}", w=f"{width * len(group):g}", nf=str(len(group)))
+        for key in AREAS:
+            if key in values:
+                out[key] = f"{sum(number(finger[3][key]) for finger in group):.6g}"
+        merged.append(" ".join([name, drain, gate, source, bulk, model] + [f"{key}={value}" for key, value in out.items()]))
+
+    for (model, gate, well, bulk, length, width), group in units.items():
+        name, values = group[0]
+        name = re.sub(r"\W", "_", f"Xvar_{gate}_{well}")
+        out = OrderedDict(values)
+        out.update(l=f"{length:g}", w=f"{width:g}", vm=str(len(group)))
+        merged.append(" ".join([name, gate, well, bulk, model] + [f"{key}={value}" for key, value in out.items()]))
+
+    devices = sum(map(len, fingers.values())) + sum(map(len, units.values()))
+    written = sum(int(re.search(r"\b(nf|vm)=(\d+)", line)[2]) for line in merged)
+    if written != devices:
+        raise NetlistError(f"{devices} devices read, {written} written")
+    return "\n".join(lines[:start + 1] + merged + kept + lines[end:]) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m quad_lo.merge NETLIST CELL", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            text = handle.read()
+        sys.stdout.write(merge(text, argv[2]))
+    except (OSError, NetlistError) as error:
+        print(f"merge: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,89 @@
+import pytest
+
+from quad_lo.merge import NetlistError, merge
+
+HEAD = "* qvco_core, extracted by Magic\n.subckt qvco_core a b g vss\n"
+TAIL = ".ends qvco_core\n"
+
+
+def devices(text):
+    return [line for line in text.splitlines() if line.startswith("X")]
+
+
+def test_fingers_with_drain_and_source_swapped_become_one_device():
+    text = HEAD + (
+        "X0 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.5 as=0.8 pd=6 ps=3\n"
+        "X1 b g a vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.7 as=1.5 pd=3 ps=6\n"
+        "X2 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.5 as=0.8 pd=6 ps=3\n"
+    ) + TAIL
+    [line] = devices(merge(text, "qvco_core"))
+    assert line.split()[:6] == ["X0", "a", "g", "b", "vss", "sky130_fd_pr__nfet_01v8"]
+    assert "w=15" in line and "nf=3" in line and "l=0.15" in line
+    assert "ad=3.7" in line and "as=3.1" in line and "pd=15" in line
+
+
+def test_scaled_numbers_are_read():
+    text = HEAD + (
+        "X0 vss g vss vss sky130_fd_pr__nfet_01v8 ps=1.3184k w=4 l=0.15\n"
+        "X1 vss g vss vss sky130_fd_pr__nfet_01v8 ps=2 w=4 l=0.15\n"
+    ) + TAIL
+    [line] = devices(merge(text, "qvco_core"))
+    assert "ps=1320.4" in line and "w=8" in line
+
+
+def test_fingers_that_differ_stay_apart():
+    text = HEAD + (
+        "X0 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
+        "X1 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.5\n"
+        "X2 a b g vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
+        "X3 a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
+        "X4 a g b vss sky130_fd_pr__pfet_01v8_lvt w=5 l=0.15\n"
+    ) + TAIL
+    assert len(devices(merge(text, "qvco_core"))) == 5
+
+
+def test_varactor_units_become_one_device():
+    units = "".join(f"X{n} g a vss sky130_fd_pr__cap_var_lvt w=5 l=0.25\n" for n in range(100))
+    other = "X200 g b vss sky130_fd_pr__cap_var_lvt w=5 l=0.25\n"
+    out = merge(HEAD + units + other + TAIL, "qvco_core").splitlines()
+    assert "Xvar_g_a g a vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=100" in out
+    assert "Xvar_g_b g b vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=1" in out
+    assert len([line for line in out if line.startswith("X")]) == 2
+
+
+def test_capacitors_mims_and_resistors_pass_through():
+    lines = [
+        "X11 a b sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6",
+        "X12 a b vss sky130_fd_pr__res_high_po_0p35 l=22",
+        "Cw0 a vss 1.2e-15",
+        "Rtie0 b a 1m",
+    ]
+    out = merge(HEAD + "\n".join(lines) + "\n" + TAIL, "qvco_core")
+    for line in lines:
+        assert line in out.splitlines()
+
+
+def test_multiplied_input_fails():
+    with pytest.raises(NetlistError):
+        merge(HEAD + "X0 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2\n" + TAIL, "qvco_core")
+    with pytest.raises(NetlistError):
+        merge(HEAD + "X0 g a vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=4\n" + TAIL, "qvco_core")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(NetlistError):
+        merge(HEAD + TAIL, "qvco_half")
+
+
+def test_missing_ends_fails():
+    with pytest.raises(NetlistError):
+        merge(HEAD + "X0 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n", "qvco_core")
+
+
+def test_garbled_transistor_fails():
+    with pytest.raises(NetlistError):
+        merge(HEAD + "X0 a g sky130_fd_pr__nfet_01v8 w=5 l=0.15\n" + TAIL, "qvco_core")
+    with pytest.raises(NetlistError):
+        merge(HEAD + "X0 a g b vss sky130_fd_pr__nfet_01v8 w=5\n" + TAIL, "qvco_core")
+    with pytest.raises(NetlistError):
+        merge(HEAD + "X0 a g b vss sky130_fd_pr__nfet_01v8 w=five l=0.15\n" + TAIL, "qvco_core")

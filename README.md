@@ -15,11 +15,11 @@ quad_lo is a 2.4 GHz quadrature LO macro on SKY130 (sky130A, 1.8 V devices) for 
                     cml_limiter ×2 ──► phase_detector ──► phase_p/n, lead
 ```
 
-Every block is on transistors and the whole macro runs at every corner and on every mismatch sample, but the specification is not met yet, and no layout is drawn. The rows still open, with their figures and reasons, are in `signoff/pending`.
+Every block is on transistors and the whole macro runs at every corner and on every mismatch sample, but the specification is not met yet. The core (two cores, varactors, bank, sources and coupling pair) is drawn in `layout/qvco_core.tcl` and matches its schematic, while the macro's rows are still judged on the schematic, because on the extracted core the mismatch row misses (design notes). The rows still open, with their figures and reasons, are in `signoff/pending`.
 
 ## Results
 
-Figures from the schematic netlists (no layout is drawn yet, and the varactor wells are an estimate of 100 fF on each tank node), from the sign-off run of commit 4b04438, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it, except ldo_phase_margin, lo_hold and start_up, which come from `signoff sim signoff/quad_lo.toml ldo_loop lo start` on commit 78c756e, after the regulator's Miller capacitor and the start bench changed (design notes). Each names its bench and worst corner.
+Figures from the schematic netlists (the varactor wells and the wiring are estimates in the core's schematic), from the sign-off run of commit 4b04438, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it, except ldo_phase_margin, lo_hold and start_up, which come from `signoff sim signoff/quad_lo.toml ldo_loop lo start` on commit 78c756e, after the regulator's Miller capacitor and the start bench changed (design notes). Each names its bench and worst corner.
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
@@ -37,6 +37,17 @@ Figures from the schematic netlists (no layout is drawn yet, and the varactor we
 | start_up | 524 ns | at most 1000 | slow_cold, start bench | met |
 | model_frequency, phase_noise | not built | | | pending |
 
+The drawn core is judged by `signoff run signoff/qvco_core.toml` on the tree of this commit:
+
+| item | figure | status |
+|---|---|---|
+| area | 204 by 204 um, 41616 um2 | |
+| LVS against the drawn schematic netlist | 450 devices and 14 ports match | met |
+| DRC, kit KLayout deck | no violation | met |
+| DRC, Magic's full rules | 440 licon.16 marks in signoff's drc item, all on varactor channels; no other mark (`make layout-drc`, which counts the same marks as 524 boxes) | open, a 'tool:' row in `signoff/pending` |
+| core_alone_quadrature, cores and inductors alone on the extracted core | 0.14 to 0.38 deg, worst at fast_hot | met (at most 3) |
+| core_alone frequency at the schematic's operating points | 2290 MHz | printed; the drawn core runs about 150 MHz below the schematic |
+
 The project's own rows for the design review (coupling_offset, lo_floor, core_ripple, ldo_ripple_rejection and the rest) are printed by the same run; the unmet ones are in `signoff/pending`. The datasheet gives the operating points, the test-mode formula and the start-up procedure.
 
 ## Use
@@ -48,21 +59,22 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make typical` | builds the netlists and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails when one of those rows is missed |
 | `make test` | runs the tests of the project's measurement code |
 
-`make signoff` runs the whole sign-off, and `make plots` redraws the datasheet's curves from its run folders. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
+`make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged for runs of the macro on the drawn core, and `make layout-plot` redraws `doc/layout.png`. `make signoff` runs the whole sign-off, and `make plots` redraws the datasheet's curves from its run folders. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
 
 ## Tools
 
-The project needs ngspice 45, xschem, python3 with numpy (and pytest and matplotlib, which the Makefile installs), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at every corner; its last line is the verdict, and only SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has rows still listed in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, python3 with numpy and KLayout's klayout module (and pytest and matplotlib, which the Makefile installs), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at every corner; its last line is the verdict, and only SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has rows still listed in `signoff/pending`.
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics: qvco_core, ldo, bias, cml_buffer, cml_limiter, phase_detector |
+| `layout/` | the core's layout, a Magic script over the PDK's device generators |
 | `spice/` | the top level (quad_lo.spice) and the tank inductor model |
 | `tb/` | ngspice benches and the mixer-input model |
-| `quad_lo/` | measurement code that the benches' post steps call |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `quad_lo/` | measurement code that the benches' post steps call, and the layout's netlist and DRC helpers |
+| `signoff/` | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
 | `crossings/` | the configuration of the crossings runs, outside CI |
