@@ -155,7 +155,7 @@ CI over its CPU budget
 Layout
 ------
 
-The core is drawn by layout/qvco_core.tcl, which places the kit's device generators in Magic and wires them with explicit rectangles and vias. ``signoff run signoff/qvco_core.toml`` judges it: Magic's and the kit's KLayout rules, LVS against the drawn schematic netlist, and the core_alone row on the extracted core. The macro's rows in signoff/quad_lo.toml are still judged on the schematic (last entry). The runs named below were made on the tree of this section's commit unless said otherwise.
+The core is drawn by layout/qvco_core.tcl, which places the kit's device generators in Magic and wires them with explicit rectangles and vias. ``signoff run signoff/qvco_core.toml`` judges it: Magic's and the kit's KLayout rules, LVS against the drawn schematic netlist, and the core_alone row on the extracted core. The macro's rows in signoff/quad_lo.toml are still judged on the schematic (last entry). The runs named below were made on working copies of the tree while the core was drawn, and the figures of the drawn core's own sign-off come from ``signoff run signoff/qvco_core.toml`` on commit 93ba195.
 
 The varactor generator's guard ring breaks varac.5
    cap_var_lvt drawn by the kit's generator with its guard ring leaves each finger's poly heads outside the n-well, which Magic's full rules report as varac.5 (n-well must enclose varactor poly by 0.15 um), and the ring sits too close for the well to be stretched. The rows are drawn with ``guard 0``, each finger's well is stretched to 3.1 um from the row's centre line, and substrate taps run down both sides of the array.

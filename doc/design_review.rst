@@ -189,7 +189,7 @@ A reading of the first cut's netlists, with a core-bench run at typical whose in
 Layout
 ------
 
-Cases found while drawing the core and reading its extraction. The runs are ``signoff run signoff/qvco_core.toml`` on the committed core, and the runs of the macro on the merged extraction that the design notes name.
+Cases found while drawing the core and reading its extraction. The runs are ``signoff run signoff/qvco_core.toml`` on commit 93ba195, and the runs of the macro on the merged extraction that the design notes name.
 
 .. list-table::
    :header-rows: 1

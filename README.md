@@ -37,7 +37,7 @@ Figures from the schematic netlists (the varactor wells and the wiring are estim
 | start_up | 524 ns | at most 1000 | slow_cold, start bench | met |
 | model_frequency, phase_noise | not built | | | pending |
 
-The drawn core is judged by `signoff run signoff/qvco_core.toml` on the tree of this commit:
+The drawn core is judged by `signoff run signoff/qvco_core.toml`; the figures come from its run on commit 93ba195:
 
 | item | figure | status |
 |---|---|---|
