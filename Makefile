@@ -10,8 +10,8 @@ all: netlists gds extracted
 netlists: $(netlists) build/netlist/qvco_core_drawn.spice
 
 # the core's schematic as drawn, for LVS: no wire or well estimates, varactors unit by unit
-build/netlist/qvco_core_drawn.spice: build/netlist/qvco_core.spice quad_lo/drawn.py
-	python3 -m quad_lo.drawn $< > $@.part
+build/netlist/qvco_core_drawn.spice: build/netlist/qvco_core.spice quad_lo/netlist.py
+	python3 -m quad_lo.netlist drawn $< > $@.part
 	mv $@.part $@
 
 # core layout; magic reads back any .mag left beside it, so the folder starts empty
@@ -31,9 +31,9 @@ layout-drc: build/gds/qvco_core.gds
 # the extracted core with its fingers and varactor units merged, for runs of the macro on the drawn core
 extracted: build/extracted/qvco_core_merged.spice
 
-build/extracted/qvco_core_merged.spice: build/gds/qvco_core.gds build/netlist/qvco_core_drawn.spice quad_lo/merge.py
+build/extracted/qvco_core_merged.spice: build/gds/qvco_core.gds build/netlist/qvco_core_drawn.spice quad_lo/netlist.py
 	signoff extract signoff/qvco_core.toml qvco_core
-	python3 -m quad_lo.merge build/extracted/qvco_core.spice qvco_core > $@.part
+	python3 -m quad_lo.netlist merge build/extracted/qvco_core.spice qvco_core > $@.part
 	mv $@.part $@
 
 build/netlist/%.spice: cells/%.sch cells/xschemrc | build/netlist

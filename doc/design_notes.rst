@@ -173,7 +173,7 @@ Bank capacitors drawn with the tank on the top plate
    In the schematic one bank capacitor of each bit had its top plate on the switch and the other on the tank, so the drawn bank would have put the bottom plate's wiring on the tank on one side only. Both capacitors of a bit now have the tank on the top plate and the switch on the bottom plate, which the MIM model, having no bottom-plate term, simulates the same.
 
 Varactor units too slow to simulate
-   The layout draws each varactor as 100 fingers of 5 by 0.25 um, Netgen adds parallel varactors' widths, and signoff's LVS multiplies only by m, so LVS needs the varactors unit by unit. Written so in the schematic (400 instances of VM = 1) or in Magic's extraction (814 devices in place of 56), neither the core_phase bench (15 s with VM = 100) nor the lo bench finished inside 30 minutes (``signoff sim`` at typical, fingers merged or not), and the lo bench's operating point alone fell back to a transient one that took 13 minutes. The schematic therefore keeps each varactor as one instance of VM = 100 for simulation, and build/netlist/qvco_core_drawn.spice, written from it by quad_lo.drawn, holds the drawn core for LVS: the varactors unit by unit and no wire or well estimates. For runs of the macro on the drawn core, ``make extracted`` writes Magic's extraction (from ``signoff extract``) with each group of fingers as one transistor of nf fingers and each group of varactor units as one cap_var_lvt of vm units (quad_lo.merge), which the model treats as vm parallel units with independent mismatch. Signoff's check of a project extraction multiplies only m, and m would give all units of a varactor one mismatch draw, so such runs go through the cell's netlist key. core_phase at typical on the merged netlist took 15 s.
+   The layout draws each varactor as 100 fingers of 5 by 0.25 um, Netgen adds parallel varactors' widths, and signoff's LVS multiplies only by m, so LVS needs the varactors unit by unit. Written so in the schematic (400 instances of VM = 1) or in Magic's extraction (814 devices in place of 56), neither the core_phase bench (15 s with VM = 100) nor the lo bench finished inside 30 minutes (``signoff sim`` at typical, fingers merged or not), and the lo bench's operating point alone fell back to a transient one that took 13 minutes. The schematic therefore keeps each varactor as one instance of VM = 100 for simulation, and build/netlist/qvco_core_drawn.spice, written from it by quad_lo.netlist, holds the drawn core for LVS: the varactors unit by unit and no wire or well estimates. For runs of the macro on the drawn core, ``make extracted`` writes Magic's extraction (from ``signoff extract``) with each group of fingers as one transistor of nf fingers and each group of varactor units as one cap_var_lvt of vm units (quad_lo.netlist), which the model treats as vm parallel units with independent mismatch. Signoff's check of a project extraction multiplies only m, and m would give all units of a varactor one mismatch draw, so such runs go through the cell's netlist key. core_phase at typical on the merged netlist took 15 s.
 
 The band fell 150 MHz after extraction
    The extraction adds about 90 fF from each tank node to ground (the varactor wells and the tank wiring, against the 110 fF that the schematic estimates), 90 fF across each tank (the fixed MIM's fringe, the rails of the pair and the varactor rows) and 66 fF from each tank node to its tune node. core_phase at typical, code 1, fell from 2423 MHz to 2270 MHz, and the top of code 0 at slow_cold came to 2344 MHz, under the band. With the fixed MIM at 18 um a side instead of 20.6 um (0.66 pF instead of 0.86 pF) the tune bench on the extracted core gave coverage margins of 61.5, 124.8 and 132.4 MHz at slow_cold, typical and fast_hot, and vtune = 0.93, 0.70 and 0.54 V (codes 0, 1 and 2) put the phase bench at 2444.8 to 2452.1 MHz. The committed core keeps 20.6 um, which matches the schematic that the macro's rows are judged on, and core_alone reads 2290 MHz at the schematic's operating points (``signoff run signoff/qvco_core.toml``).

@@ -229,5 +229,5 @@ Cases found while drawing the core and reading its extraction. The runs are ``si
      - Varactors drawn unit by unit must be 400 instances for LVS, and the macro's benches did not finish inside 30 minutes with them.
      - serious
      - the schematic keeps VM = 100 for simulation and an LVS netlist with the units is written from it; runs on the drawn core merge the units back into vm groups
-     - LVS (qvco_core.toml); tests of quad_lo.drawn and quad_lo.merge
+     - LVS (qvco_core.toml); tests of quad_lo.netlist
      - met: LVS matches; core_phase on the merged extraction 15 s

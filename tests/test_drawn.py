@@ -1,6 +1,6 @@
 import pytest
 
-from quad_lo.drawn import NetlistError, drawn
+from quad_lo.netlist import NetlistError, drawn
 
 HEAD = ".subckt qvco_core a b t vss\n"
 TAIL = ".ends\n"

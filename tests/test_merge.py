@@ -1,6 +1,6 @@
 import pytest
 
-from quad_lo.merge import NetlistError, merge
+from quad_lo.netlist import NetlistError, main, merge
 
 HEAD = "* qvco_core, extracted by Magic\n.subckt qvco_core a b g vss\n"
 TAIL = ".ends qvco_core\n"
@@ -87,3 +87,12 @@ def test_garbled_transistor_fails():
         merge(HEAD + "X0 a g b vss sky130_fd_pr__nfet_01v8 w=5\n" + TAIL, "qvco_core")
     with pytest.raises(NetlistError):
         merge(HEAD + "X0 a g b vss sky130_fd_pr__nfet_01v8 w=five l=0.15\n" + TAIL, "qvco_core")
+
+
+def test_command_line_needs_its_command_and_files(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(HEAD + "X0 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n" + TAIL)
+    assert main(["netlist", "merge", str(netlist), "qvco_core"]) == 0
+    assert main(["netlist", "merge", str(netlist)]) == 2
+    assert main(["netlist", "shuffle", str(netlist), "qvco_core"]) == 2
+    assert main(["netlist", "drawn", str(tmp_path / "none.spice")]) == 1

@@ -1,12 +1,18 @@
-"""The extracted core with parallel transistor fingers and varactor units merged.
+"""Netlists of the drawn core: the schematic as drawn, for LVS, and the extraction merged, for runs.
 
-Magic writes every finger and every varactor unit as a device of its own. Fingers that share
-all their nodes become one transistor of nf fingers, with its junction areas summed. Varactor
-units on the same three nodes become one cap_var_lvt of vm units: the model multiplies its charge
-and divides its series resistance and its mismatch by vm, exactly as for vm parallel units. It
-keeps one 0.15 fF well term on each terminal where the units had one each; Magic's extraction
-already holds the drawn wells, so the units' terms would count them again. A merged varactor is named after its gate and well nets (Xvar_tune_i_i_p), so that a
-bench can give its inner node a start for the operating point.
+The schematic carries estimates of the wiring and well capacitance as ideal capacitors, which the
+drawn core replaces with its own, and writes each varactor as one cap_var_lvt of VM units, which
+the layout draws unit by unit. Netgen adds parallel varactors' widths and signoff's LVS multiplies
+only by m, so ``drawn`` writes each varactor as VM units of VM = 1.
+
+Magic writes every finger and every varactor unit as a device of its own. ``merge`` writes fingers
+that share all their nodes as one transistor of nf fingers, with its junction areas summed, and
+varactor units on the same three nodes as one cap_var_lvt of vm units: the model multiplies its
+charge and divides its series resistance and its mismatch by vm, exactly as for vm parallel units.
+It keeps one 0.15 fF well term on each terminal where the units had one each; Magic's extraction
+already holds the drawn wells, so the units' terms would count them again. A merged varactor is
+named after its gate and well nets (Xvar_tune_i_i_p), so that a bench can give its inner node a
+start for the operating point.
 """
 
 import re
@@ -14,7 +20,8 @@ import sys
 from collections import OrderedDict
 
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
-VARACTOR = re.compile(r"sky130_fd_pr__cap_var(_lvt|_hvt)?")
+VARACTOR = re.compile(r"sky130_fd_pr__cap_var\w*")
+ESTIMATE = re.compile(r"^c\S*\s+\S+\s+\S+\s+[-+.\d]", re.I)
 AREAS = ("ad", "as", "pd", "ps")
 SCALES = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -96,16 +103,38 @@ def merge(text, cell):
     return "\n".join(lines[:start + 1] + merged + kept + lines[end:]) + "\n"
 
 
+def drawn(text):
+    lines = text.replace("\n+", " ").splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise NetlistError("no .subckt")
+    out = []
+    for line in lines:
+        if ESTIMATE.match(line):
+            continue
+        if VARACTOR.search(line):
+            match = re.search(r"\bVM=(\S+)", line, re.I)
+            if not match or not re.fullmatch(r"\d+", match[1]) or int(match[1]) < 1:
+                raise NetlistError(f"a varactor without a whole VM: '{line}'")
+            name, rest = line.split(None, 1)
+            rest = re.sub(r"\bVM=\S+", "VM=1", rest, flags=re.I)
+            out += [f"{name}_{unit} {rest}" for unit in range(int(match[1]))]
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m quad_lo.merge NETLIST CELL", file=sys.stderr)
+    commands = {"drawn": (drawn, 1), "merge": (merge, 2)}
+    if len(argv) < 2 or argv[1] not in commands or len(argv) != commands[argv[1]][1] + 2:
+        print("usage: python3 -m quad_lo.netlist drawn NETLIST | merge NETLIST CELL", file=sys.stderr)
         return 2
+    command, _ = commands[argv[1]]
     try:
-        with open(argv[1]) as handle:
+        with open(argv[2]) as handle:
             text = handle.read()
-        sys.stdout.write(merge(text, argv[2]))
+        sys.stdout.write(command(text, *argv[3:]))
     except (OSError, NetlistError) as error:
-        print(f"merge: {error}", file=sys.stderr)
+        print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0
 
