@@ -62,7 +62,7 @@ signoff: netlists
 
 plots:
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
-	python3 doc/plots.py build/signoff/quad_lo
+	python3 doc/plots.py build/signoff/quad_lo build/records/model
 
 crossing_corners := fast_hot_low,slow_hot_low,fast_cold_low,slow_cold_high,slow_passives_low,fast_passives_high
 crossing_benches := ldo_line ldo_loop ldo_ripple buffer detector varactor_cv core_phase tune
@@ -77,6 +77,15 @@ crossings: netlists
 		--out build/crossings/phase > build/crossings/phase.log 2>&1; phase=$$?; \
 	cat build/crossings/blocks.log build/crossings/phase.log; \
 	test $$blocks = 0 && test $$phase = 0
+
+# the model's curves at each corner: frequency against vtune for every code, phase error against
+# tank offset, phase noise against offset and frequency against supply, into record.json
+.PHONY: records
+records: netlists
+	mkdir -p build/records
+	signoff sim records/quad_lo_records.toml model_record --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
+		--out build/records/model > build/records/model.log 2>&1; status=$$?; \
+	cat build/records/model.log; test $$status = 0
 
 # picture of the drawn core for the datasheet
 .PHONY: layout-plot

@@ -152,6 +152,20 @@ Known-error case no longer a few degrees
 CI over its CPU budget
    The clean-clone run of .ci/run, once the hold benches took two runs each, took 2102 s of wall time and 246 CPU-minutes, against the budget of 180, so it would not end inside 120 minutes on a 2-core machine. The core bench now runs code 0 alone, the start bench stops at 1000 ns, and the benches run at the coarser steps above. ``make signoff`` of commit 4b04438 then took 1252 s of wall time and 157 CPU-minutes on 8 cores, with the start bench still at its old step (its three runs 1963 s of it, each over 10 minutes). The largest runs left are the lo bench's (518 to 543 s each, three runs of 124 ns at 2 ps in one deck) and the start bench's (382 to 406 s).
 
+Model
+-----
+
+The model (quad_lo.model) is run by the model bench at each corner and by ``make records``. Its figures here come from runs of the bench with ``signoff sim signoff/quad_lo.toml model`` on the schematic netlists.
+
+Small-signal capacitance put the model 1.6% high
+   The first model took the core's capacitance from an AC run at the operating point, where the cross-coupled pairs sit balanced, and gave 2487.7 MHz at typical against 2448.9 MHz from the transistors. The running core shows about 3% more capacitance, because the varactors and junctions average their C-V curves over the swing. The model now takes the capacitance from runs of the macro with both tanks driven by sines, at the amplitude where the core's conductance cancels the inductor's loss, and agrees within 0.08 to 0.12% at the three corners.
+
+Driven runs read before the tune nodes settled
+   Driven runs of 16 ns gave a net conductance that still moved by about 0.03 mS a nanosecond. The swing pumps charge through the varactors into the tune nodes, which return to vtune through their resistors over some 10 ns, and the coupling gates and centre taps follow. The runs last 44 ns at a 4 ps step and the last ten periods are read, where the capacitance moves by under 0.03% in 2 ns. A 2 ps step gave the same capacitance within 0.05%.
+
+Q drive started from a DC step
+   A sine source with a phase of -90 degrees starts at its negative peak, so the operating point put 0.8 V across the Q inductor (0.17 A), and the I and Q admittances differed by 0.5 mS for the first nanoseconds. The Q drive is delayed by its phase instead, so both drives start from zero.
+
 Layout
 ------
 

@@ -1,8 +1,10 @@
-"""Draws the datasheet's curves (doc/*.png) from the run folders of a sign-off run.
+"""Draws the datasheet's curves (doc/*.png) from the run folders of a sign-off run and of the
+model's records.
 
-    python3 doc/plots.py [build/signoff/quad_lo]
+    python3 doc/plots.py [build/signoff/quad_lo] [build/records/model]
 """
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -14,6 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/quad_lo") / "spec"
+records = Path(sys.argv[2] if len(sys.argv) > 2 else "build/records/model") / "spec" / "model_record"
 out = Path(__file__).parent
 corners = ["slow_cold", "typical", "fast_hot"]
 colours = {"slow_cold": "tab:blue", "typical": "tab:green", "fast_hot": "tab:red"}
@@ -29,19 +32,65 @@ def save(figure, name):
     plt.close(figure)
 
 
-# tuning: every code at both ends of the span
-figure, axes = plt.subplots(figsize=(6, 3.6))
-for corner in corners:
+def record(corner):
+    return json.loads((records / corner / "record.json").read_text())
+
+
+# tuning: the model's curve for every code, the tune bench's ends as points
+figure, panels = plt.subplots(1, 3, figsize=(9, 3.4), sharey=True)
+for axes, corner in zip(panels, corners):
     points = {(int(c), int(e)): float(f) for c, e, f in
               log_lines(runs / "tune" / corner / "run.log", r"frequency_code(\d)_end(\d)_mhz = (\S+)")}
-    for code in range(4):
-        axes.plot([0.2, 1.4], [points[code, 0], points[code, 1]], color=colours[corner],
-                  label=corner if code == 0 else None)
-        axes.annotate(str(code), (0.2, points[code, 0]), fontsize=7, ha="right")
-axes.axhspan(2400, 2483.5, color="0.85")
-axes.set(xlabel="vtune (V)", ylabel="frequency (MHz)", title="tune: each bank code at both ends of the span")
-axes.legend(fontsize=8)
+    for code, curve in record(corner)["tuning"].items():
+        curve = np.array(curve)
+        axes.plot(curve[:, 0], curve[:, 1], color=colours[corner])
+        axes.annotate(code, (curve[0, 0], curve[0, 1]), fontsize=7, ha="right")
+        axes.plot([0.2, 1.4], [points[int(code), 0], points[int(code), 1]], "o", ms=3, color="k")
+    axes.axhspan(2400, 2483.5, color="0.85")
+    axes.set(xlabel="vtune (V)", title=corner)
+panels[0].set(ylabel="frequency (MHz)")
+panels[0].plot([], [], "o", ms=3, color="k", label="tune bench")
+panels[0].plot([], [], color="0.3", label="model")
+panels[0].legend(fontsize=7)
 save(figure, "tuning.png")
+
+# phase error against the tank offset
+figure, axes = plt.subplots(figsize=(6, 3.2))
+for corner in corners:
+    curve = np.array(record(corner)["offset"])
+    axes.plot(100 * curve[:, 0], curve[:, 1], color=colours[corner], label=f"model, {corner}")
+offset = log_lines(runs / "phase" / "typical_skew_0.002" / "post.log", r"error_deg = (\S+)")
+axes.plot([0.2], [float(offset[-1][0])], "o", color="k", label="phase bench, typical")
+axes.axhline(3, color="0.5", lw=0.8)
+axes.set(xlabel="I tank capacitance above Q (%)", ylabel="phase error (deg)", title="phase error against tank offset")
+axes.legend(fontsize=8)
+save(figure, "offset.png")
+
+# phase noise estimate
+figure, axes = plt.subplots(figsize=(6, 3.2))
+for corner in corners:
+    curve = np.array(record(corner)["phase_noise"])
+    axes.semilogx(curve[:, 0], curve[:, 1], color=colours[corner], label=corner)
+axes.axhline(-110, color="0.5", lw=0.8)
+axes.set(xlabel="offset (Hz)", ylabel="dBc/Hz",
+         title="phase-noise estimate (Leeson, .noise at the operating point)")
+axes.legend(fontsize=8)
+save(figure, "phase_noise.png")
+
+# frequency against supply, the model and the push bench
+figure, axes = plt.subplots(figsize=(6, 3.2))
+for corner in corners:
+    curve = np.array(record(corner)["supply"])
+    axes.plot(curve[:, 0], curve[:, 1] - np.interp(1.8, curve[:, 0], curve[:, 1]),
+              color=colours[corner], label=f"model, {corner}")
+    push = dict(log_lines(runs / "push" / corner / "run.log", r"(\w+)_frequency_mhz = (\S+)"))
+    axes.plot([1.62, 1.98], [float(push["low_supply"]) - float(push["nominal"]),
+                             float(push["high_supply"]) - float(push["nominal"])], "o", ms=4,
+              color=colours[corner], mec="k")
+axes.set(xlabel="vdd (V)", ylabel="frequency change (MHz)",
+         title="pushing: model lines, push bench points (against 1.8 V)")
+axes.legend(fontsize=8)
+save(figure, "pushing.png")
 
 # small-signal tank frequency against vtune
 figure, axes = plt.subplots(figsize=(6, 3.6))

@@ -1,0 +1,202 @@
+import math
+
+import numpy as np
+import pytest
+
+from quad_lo import model
+from quad_lo.model import Inductor, ModelError
+
+KT300 = model.BOLTZMANN * 300.0
+
+
+# tank
+
+def test_inductor_from_its_own_admittance():
+    inductor = Inductor(4.6, 3e-9, 30e-15)
+    z_low = 1 / model.inductor_admittance(inductor, 10e6)
+    found = model.inductor_from_ac(10e6, z_low, 2.44e9, model.inductor_admittance(inductor, 2.44e9))
+    assert found.r == pytest.approx(4.6, rel=1e-3)
+    assert found.l == pytest.approx(3e-9, rel=1e-4)
+    assert found.c == pytest.approx(30e-15, rel=1e-3)
+
+
+def test_inductor_that_is_not_lossy_fails():
+    with pytest.raises(ModelError):
+        model.inductor_from_ac(10e6, complex(-1, 0.2), 2.44e9, complex(0, -0.01))
+
+
+def test_lossless_resonance():
+    # 1 nH with 1 pF resonates at 5.0329 GHz
+    assert model.resonance(Inductor(0.0, 1e-9, 0.0), 1e-12) == pytest.approx(5.0329e9, rel=1e-4)
+
+
+def test_lossy_resonance_and_winding_capacitance():
+    # w^2 = 1/(LC) - (R/L)^2 with C = 1.37 pF + 30 fF
+    inductor = Inductor(4.6, 3e-9, 30e-15)
+    c = 1.4e-12
+    expected = math.sqrt(1 / (3e-9 * c) - (4.6 / 3e-9) ** 2) / (2 * math.pi)
+    assert model.resonance(inductor, 1.37e-12) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(2.44366e9, rel=1e-5)
+    # the resonance is where the inductor's susceptance cancels the core's
+    y = model.inductor_admittance(inductor, expected) + 2j * math.pi * expected * 1.37e-12
+    assert abs(y.imag) < 1e-9
+
+
+def test_overdamped_tank_fails():
+    with pytest.raises(ModelError):
+        model.resonance(Inductor(1e3, 1e-9, 0.0), 1e-12)
+
+
+# core
+
+def _time(f, cycles=12, points=400):
+    return np.linspace(0, cycles / f, cycles * points + 1)
+
+
+def test_fundamental_of_cosine_and_sine():
+    f = 2.4e9
+    t = _time(f)
+    assert model.fundamental(t, 0.3 + 2 * np.cos(2 * np.pi * f * t), f) == pytest.approx(2, abs=1e-3)
+    assert model.fundamental(t, 2 * np.sin(2 * np.pi * f * t), f) == pytest.approx(-2j, abs=1e-3)
+    # a second harmonic does not leak into the fundamental
+    assert abs(model.fundamental(t, np.cos(4 * np.pi * f * t), f)) < 1e-3
+
+
+def test_fundamental_needs_periods():
+    f = 2.4e9
+    with pytest.raises(ModelError):
+        model.fundamental(_time(f, cycles=2), np.cos(2 * np.pi * f * _time(f, cycles=2)), f)
+
+
+def test_core_admittance_of_a_resistor_and_capacitor():
+    # a 1 kohm and 1 pF load beside the inductor: the drive's source current is minus the load's
+    inductor = Inductor(4.6, 3e-9, 30e-15)
+    f = 2.4e9
+    load = 1e-3 + 2j * math.pi * f * 1e-12
+    volts = 0.8 * np.exp(-0.5j)
+    amps = -volts * (load + model.inductor_admittance(inductor, f))
+    y = model.core_admittance(volts, amps, inductor, f)
+    assert y.real == pytest.approx(1e-3, rel=1e-9)
+    assert y.imag / (2 * math.pi * f) == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_balance_in_both_orders():
+    assert model.balance([0.4, 1.2], [-2e-3, 2e-3]) == pytest.approx(0.8)
+    assert model.balance([1.2, 0.4], [2e-3, -2e-3]) == pytest.approx(0.8)
+    assert model.balance([0.4, 0.8, 1.2], [-3e-3, -1e-3, 1e-3]) == pytest.approx(1.0)
+
+
+def test_balance_without_a_zero_fails():
+    with pytest.raises(ModelError):
+        model.balance([0.4, 1.2], [-2e-3, -1e-3])
+    with pytest.raises(ModelError):
+        model.balance([0.4, 1.2], [1e-3, 2e-3])
+
+
+# phase error, pushing
+
+def test_phase_error_of_a_known_offset():
+    # w dC / |S| = 2 pi 2.4 GHz * 2.8 fF / 0.6 mS = 0.0704 rad = 4.03 deg
+    assert model.phase_error_deg(2.4e9, 2.8e-15, 6e-4) == pytest.approx(4.0317, rel=1e-4)
+    assert model.phase_error_deg(2.4e9, 2.8e-15, -6e-4) == pytest.approx(4.0317, rel=1e-4)
+    assert model.phase_error_deg(2.4e9, 2.8e-15, 1.2e-3) == pytest.approx(2.0158, rel=1e-4)
+    with pytest.raises(ModelError):
+        model.phase_error_deg(2.4e9, 2.8e-15, 0.0)
+
+
+def test_injection_ratio():
+    assert model.injection_ratio(2e-3, -6e-4) == pytest.approx(0.15)
+
+
+def test_pushing():
+    # 1.4 pF moving by 1 fF/V at 2.44 GHz: 2.44e9 / 2.8e-12 * 1e-15 = 0.871 MHz/V
+    assert model.pushing_mhz_per_v(2.44e9, 1.4e-12, 1e-15) == pytest.approx(0.87143, rel=1e-4)
+    assert model.pushing_mhz_per_v(2.44e9, 1.4e-12, -1e-15) == pytest.approx(0.87143, rel=1e-4)
+
+
+# phase noise
+
+def test_leeson_known_case():
+    # F = 2, Ps = 1 mW, Q = 10, 2.4 GHz at 1 MHz: 10 log10(2*2*kT/1e-3 * (1 + 120^2)) = -126.22 dBc/Hz
+    f, g, q = 2.4e9, 2e-3, 10.0
+    c = q * g / (2 * math.pi * f)
+    amplitude = math.sqrt(2 * 1e-3 / g)
+    noise = 2 * 4 * KT300 * g
+    value, factor, found_q, power = model.leeson_dbc(1e6, f, amplitude, c, g, noise, 300 - 273.15)
+    assert value == pytest.approx(10 * math.log10(4 * KT300 / 1e-3 * (1 + 120 ** 2)), abs=1e-6)
+    assert value == pytest.approx(-126.22, abs=0.01)
+    assert (factor, found_q, power) == (pytest.approx(2), pytest.approx(10), pytest.approx(1e-3))
+    # the tank's 20 dB a decade, 3 dB for twice the noise, 6 dB for twice the amplitude
+    tenfold = 10 * math.log10(4 * KT300 / 1e-3 * (1 + 12 ** 2))
+    assert model.leeson_dbc(1e7, f, amplitude, c, g, noise, 26.85)[0] == pytest.approx(tenfold, abs=1e-6)
+    assert model.leeson_dbc(1e6, f, amplitude, c, g, 2 * noise, 26.85)[0] == pytest.approx(value + 3.01, abs=0.01)
+    assert model.leeson_dbc(1e6, f, 2 * amplitude, c, g, noise, 26.85)[0] == pytest.approx(value - 6.02, abs=0.01)
+
+
+def test_resistor_noise_check():
+    inductor = Inductor(4.6, 3e-9, 30e-15)
+    f = 2.45e9
+    expected = 4 * model.BOLTZMANN * 300.15 * model.inductor_admittance(inductor, f).real
+    each = math.sqrt(expected / 2)
+    noise = {"onoise_r.xdut.xtank_i.r1_thermal": each, "onoise_r.xdut.xtank_i.r2_thermal": each,
+             "onoise_r.xdut.xcore.xrc1.x0.rbody_thermal": 2e-15}
+    assert model.resistor_noise_check(noise, inductor, f, 27.0) == pytest.approx(1, rel=1e-3)
+    silent = dict(noise, **{"onoise_r.xdut.xcore.xrc1.x0.rbody_thermal": 0.0})
+    with pytest.raises(ModelError):
+        model.resistor_noise_check(silent, inductor, f, 27.0)
+    doubled = dict(noise, **{"onoise_r.xdut.xtank_i.r1_thermal": each * 2})
+    with pytest.raises(ModelError):
+        model.resistor_noise_check(doubled, inductor, f, 27.0)
+    with pytest.raises(ModelError):
+        model.resistor_noise_check({}, inductor, f, 27.0)
+
+
+# block results
+
+def test_figures_read():
+    log = "Circuit: x\nmodel: low_re = 0.25\nmodel: low_im = -1.5e-3\n"
+    assert model.figures(log, ["low_re", "low_im"]) == {"low_re": 0.25, "low_im": -1.5e-3}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ModelError):
+        model.figures("model: low_re = 0.25\n", ["low_re", "low_im"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ModelError):
+        model.figures("model: low_re = 0.2.5\n", ["low_re"])
+    with pytest.raises(ModelError):
+        model.figures("model: low_re = nan\n", ["low_re"])
+
+
+def test_bench_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["bench"]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_bench_with_missing_header_fails(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    for name, value in {"SIGNOFF_CORNER": "typical", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    assert model.main(["bench"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_failed_simulation_fails(monkeypatch, tmp_path, capsys):
+    # a header that ngspice cannot read: the first deck fails and so does the bench
+    header = tmp_path / "header.spice"
+    header.write_text(".include nokit_models.spice\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    for name, value in {"SIGNOFF_CORNER": "typical", "SIGNOFF_HEADER": str(header),
+                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    assert model.main(["bench"]) == 1
+    assert "error:" in capsys.readouterr().err

@@ -59,7 +59,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make typical` | builds the netlists and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails when one of those rows is missed |
 | `make test` | runs the tests of the project's measurement code |
 
-`make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged for runs of the macro on the drawn core, and `make layout-plot` redraws `doc/layout.png`. `make signoff` runs the whole sign-off, and `make plots` redraws the datasheet's curves from its run folders. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
+`make records` runs the Python model's long records at the three sign-off corners (frequency against vtune for every code, phase error against tank offset, the phase-noise estimate against offset, and frequency against supply) into build/records, and `make plots` draws the datasheet's curves from them and from the sign-off run. `make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged for runs of the macro on the drawn core, and `make layout-plot` redraws `doc/layout.png`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
 
 ## Tools
 
@@ -73,8 +73,9 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, python3 with numpy
 | `layout/` | the core's layout, a Magic script over the PDK's device generators |
 | `spice/` | the top level (quad_lo.spice) and the tank inductor model |
 | `tb/` | ngspice benches and the mixer-input model |
-| `quad_lo/` | measurement code that the benches' post steps call, and the layout's netlist and DRC helpers |
+| `quad_lo/` | the Python model (model.py), measurement code that the benches' post steps call, and the layout's netlist and DRC helpers |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
 | `crossings/` | the configuration of the crossings runs, outside CI |
+| `records/` | the configuration of the model's records, outside CI |
