@@ -3,7 +3,12 @@ quad_lo datasheet
 
 quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive mixers of a wireless microcontroller on SKY130. Two cross-coupled NMOS LC cores are fed from cascoded PMOS sources at their inductor centre taps and coupled there by a cross-coupled NMOS pair whose gates are AC coupled from the taps, so the cores' second harmonics lock in antiphase and their fundamentals in quadrature. Each core is tuned by back-to-back cap_var_lvt varactors on its own tune node and by a differential 2-bit MIM bank. An LDO supplies the cores at 1.35 V, CML buffers drive the mixers, and a production test mode gives the phase error as a DC voltage and the I/Q sequence on a CMOS pin.
 
-Every figure below comes from the schematic netlists, with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node, simulated by ngspice through ``signoff``, except those of the Layout section, which come from the drawn and extracted core. The run that made each figure is named beside it; "sign-off" is ``signoff run signoff/quad_lo.toml`` as CI runs it. The curves are drawn by doc/plots.py (``make plots``) from the runs that give the characteristics table.
+Operation
+---------
+
+The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 11 to 18% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
+
+Every figure comes from ngspice through ``signoff``. The source of each is given beside it: the schematic netlists (with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node), the Python model (quad_lo.model), or the drawn and extracted core (Layout section only). Unless a figure names another run, it comes from the sign-off run of commit 238a1af, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the same commit, and doc/plots.py (``make plots``) draws every curve from those two runs.
 
 Ports
 -----
@@ -45,7 +50,7 @@ Ports
 Operating points
 ----------------
 
-The whole-macro benches run each corner at the code and vtune below, which put it near 2.44 GHz. They were moved from the phase bench's frequency at the previous vtune along the tune bench's slope, are kept in the benches' operating-point file, and the frequencies below are the phase bench's at those points (sign-off run of commit 4b04438).
+The whole-macro benches run each corner at the code and vtune below, which put it near 2.44 GHz. They were moved from the phase bench's frequency at the previous vtune along the tune bench's slope, are kept in the benches' operating-point file, and the frequencies below are the phase bench's at those points (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +79,7 @@ The whole-macro benches run each corner at the code and vtune below, which put i
 Characteristics
 ---------------
 
-Figures from ``signoff run signoff/quad_lo.toml`` of commit 4b04438 (schematic netlists, each corner at its operating point), except the regulator, CPU-ripple and settling rows, which come from ``signoff sim signoff/quad_lo.toml ldo_loop ldo_line ldo_ripple lo start`` at the three corners on commit 78c756e, after the regulator's Miller capacitor and the start bench changed (design notes).
+The figures below are from the schematic netlists, each corner at its operating point, or from the model where the source column says so, in the sign-off run of commit 238a1af. The model's figures, and how it reaches them, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -85,119 +90,231 @@ Figures from ``signoff run signoff/quad_lo.toml`` of commit 4b04438 (schematic n
      - fast_hot
      - limit
      - bench
+     - source
    * - phase error
      - 0.000 deg
      - 0.011 deg
      - 0.000 deg
      - at most 3 deg
      - phase
+     - schematic
    * - phase error, worst of 16 mismatch samples
      - 3.96 deg
      -
      -
      - at most 5 deg
      - phase
+     - schematic
    * - frequency at the operating point
      - 2448.9 MHz
      - 2444.2 MHz
      - 2450.3 MHz
      - 2400 to 2483.5 MHz
      - phase
+     - schematic
    * - peak differential swing at the mixer inputs
      - 570 mV
      - 633 mV
      - 456 mV
      - at least 300 mV
      - phase
+     - schematic
    * - supply power, test mode off
      - 26.1 mW
      - 22.5 mW
      - 29.4 mW
      - at most 30 mW at typical
      - phase
+     - schematic
    * - pushing, 1.62 to 1.98 V
      - 0.12 MHz/V
      - 0.22 MHz/V
-     - 0.22 MHz/V
+     - 0.23 MHz/V
      - at most 2 MHz/V
      - push
+     - schematic
    * - hold under the CPU ripple, against the held run
      - 14.4 MHz/V
      - 42.5 MHz/V
      - 18.5 MHz/V
      - at most 2 MHz/V (not met)
      - lo
+     - schematic
    * - floor of the hold method (held run against a run without breakpoints)
      - 0.004 MHz/V
      - 0.017 MHz/V
      - 0.005 MHz/V
      - at most 0.2 MHz/V
      - lo
+     - schematic
    * - largest single-cycle error under the ripple
      - 0.009 deg
      - 0.051 deg
      - 0.003 deg
      - at most 3 deg
      - lo
+     - schematic
    * - core frequency per volt of a vreg ripple, code 0
      - 29.0 MHz/V
      - 31.5 MHz/V
      - 91.2 MHz/V
      - at most 1.5 MHz/V (not met)
      - core
+     - schematic
    * - error for a 0.2% offset of the I tank
      - 3.61 deg
      -
      -
      - at most 1.5 deg (not met)
      - phase
+     - schematic
+   * - phase-noise estimate at 1 MHz offset (model, Leeson from .noise)
+     - -120.6 dBc/Hz
+     - -121.1 dBc/Hz
+     - -119.5 dBc/Hz
+     - at most -110 dBc/Hz (stretch)
+     - model
+     - model
+   * - model frequency against the transistors
+     - 0.08%
+     - 0.11%
+     - 0.12%
+     - at most 1%
+     - model
+     - model
    * - regulator phase margin, no load
      - 68.1 deg
-     - 71.3 deg
+     - 71.2 deg
      - 67.5 deg
      - at least 55 deg
      - ldo_loop
+     - schematic
    * - regulator line regulation, full load
      - 67.8 dB
      - 64.9 dB
      - 62.2 dB
      - at least 60 dB
      - ldo_line
+     - schematic
    * - regulator rejection of the CPU ripple, full load
      - -2.8 dB
      - -2.5 dB
      - -2.9 dB
      - at least 20 dB (not met)
      - ldo_ripple
+     - schematic
    * - settling from a 100 ns supply ramp
      - 305 ns
      - 524 ns
      - 200 ns
      - at most 1000 ns
      - start
+     - schematic
    * - reading error for a known error of about 3.6 deg
      - 0.19 deg
      -
      -
      - at most 1 deg
      - testmode
+     - schematic
    * - reading error, worst of 16 mismatch samples
      - 1.55 deg
      -
      -
      - at most 1 deg (not met)
      - testmode
+     - schematic
    * - detector common mode, test_en high
      - 1.26 V
      - 1.13 V
      - 1.43 V
      - 1.0 to 1.6 V
      - testmode
+     - schematic
+
+Model against the transistors
+-----------------------------
+
+The Python model (quad_lo.model) predicts the oscillation frequency, the phase error that a tank offset gives, pushing and the phase noise from simulations of the macro's own cells at the same corner. The model bench runs it at every corner in sign-off and compares its frequency with a free-running transistor run of the whole macro at that corner's code and vtune (80 ns, frequency over the last 32 cycles).
+
+The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 3.3 to 4.3% lower than the running one and would put the frequency 1.6 to 2.1% high.
+
+The coupling is read from two more driven runs with Q at 88 and 92 degrees behind I. The difference of the two tanks' susceptances per radian, S, is what the coupling can set against a tank offset, so an offset dC gives a phase error of w dC / S. Pushing is the change of the small-signal capacitance between vdd = 1.62 and 1.98 V, with code and vtune held.
+
+The phase noise is an estimate. ngspice has no periodic noise analysis, so the model shorts both tanks at the operating point, takes the I tank's short-circuit noise current from .noise at the running frequency, and uses Leeson's formula, L = (2 F k T / Ps)(1 + (f0 / (2 Q df))^2), with Ps = A^2 g / 2 the power lost in the inductor, Q = w C / g, and F that noise against 4 k T g. The noise is taken with the pairs balanced, so the cores' switching, which lowers their noise, is left out, and so are flicker upconversion and the 3 dB that two coupled cores can give. The bench fails if a kit resistor is silent in .noise or the inductor's series resistance gives other than 4 k T Re(Y) within 10% (it gives 0.9996 at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - typical
+     - slow_cold
+     - fast_hot
+   * - frequency, model
+     - 2447.0 MHz
+     - 2441.4 MHz
+     - 2447.3 MHz
+   * - frequency, transistors (model bench's own run)
+     - 2448.9 MHz
+     - 2444.2 MHz
+     - 2450.3 MHz
+   * - frequency error (model_frequency, at most 1%)
+     - 0.08%
+     - 0.11%
+     - 0.12%
+   * - small-signal resonance at the operating point
+     - 2487.6 MHz
+     - 2494.8 MHz
+     - 2490.7 MHz
+   * - core capacitance, running and small-signal (differential)
+     - 1.366, 1.321 pF
+     - 1.373, 1.314 pF
+     - 1.366, 1.318 pF
+   * - running amplitude, model and transistors (peak, differential)
+     - 0.878, 0.839 V
+     - 0.832, 0.770 V
+     - 0.777, 0.741 V
+   * - inductor: L, series R, winding C, Q at f0
+     - 3.00 nH, 4.6 ohm, 30.3 fF, 10.0
+     - same
+     - same
+   * - coupling slope S, injection ratio S / 2g
+     - 0.62 mS/rad, 0.15
+     - 0.82 mS/rad, 0.19
+     - 0.40 mS/rad, 0.09
+   * - phase error for a 0.2% tank offset, model
+     - 3.96 deg
+     - 2.99 deg
+     - 6.21 deg
+   * - phase error for a 0.2% tank offset, phase bench
+     - 3.61 deg
+     -
+     -
+   * - pushing, model and push bench
+     - 0.07, 0.12 MHz/V
+     - 0.01, 0.22 MHz/V
+     - 0.13, 0.23 MHz/V
+   * - noise factor F, power lost in the tank
+     - 5.8, 825 uW
+     - 6.0, 745 uW
+     - 5.0, 646 uW
+   * - phase-noise estimate at 1 MHz (phase_noise, stretch, at most -110)
+     - -120.6 dBc/Hz
+     - -121.1 dBc/Hz
+     - -119.5 dBc/Hz
+
+The amplitudes differ by 5 to 8% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 10% above the phase bench's at typical. It gives half or less of the push bench's pushing, because a change of the swing with the supply, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity. The model's records show the offset error growing with the offset at 2.0 deg per 0.1% at typical, 1.5 at slow_cold and 3.1 at fast_hot, so the coupling is weakest at fast_hot, where the swing is smallest.
+
+.. image:: offset.png
+
+.. image:: phase_noise.png
+
+.. image:: pushing.png
 
 Tuning
 ------
 
-Each code's range over the tuning span, from the tune bench (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 4.2% apart at most at typical, 3.9% at fast_hot and 4.6% at slow_cold, against a target of 4%, and at every corner some code covers the band (sign-off run of commit 4b04438).
+Each code's range over the tuning span, from the tune bench on the schematic (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 4.2% apart at most at typical, 3.9% at fast_hot and 4.6% at slow_cold, against a target of 4%, and at every corner some code covers the band.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +346,8 @@ Each code's range over the tuning span, from the tune bench (frequency averaged 
 
 The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 1.06 V at typical, 1.22 V at slow_cold and 0.88 V at fast_hot.
 
+The curves are the model's, at five tune voltages for every code (``make records``), and the points are the tune bench's. The model lies within 0.55% of the tune bench at the 24 ends of the span (fast_hot, code 0, vtune 0.2 V, worst), and is mostly below it, as the tune bench's early window would make it.
+
 .. image:: tuning.png
 
 .. image:: varactor_cv.png
@@ -241,7 +360,7 @@ Output
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.5 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.5 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run (schematic), and its peak-to-peak per volt of ripple is lo_hold, 14.4 to 42.5 MHz/V against 2, not yet met.
 
 .. image:: hold.png
 
@@ -251,6 +370,11 @@ Regulator
 The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device. Its loop is broken between the divider tap and the amplifier input in the ldo_loop bench.
 
 .. image:: ldo_loop.png
+
+Start-up and the lead pin
+-------------------------
+
+Either sequence is stable, and start-up noise decides which one occurs, so it can change at every power-up. After every start-up or supply loss the receiver must raise test_en, wait 200 ns, store lead as its I/Q swap setting and lower test_en again. The start bench runs exactly this sequence after its 100 ns supply ramp (test_en high from 700 ns to 950 ns, lead read from 900 to 940 ns).
 
 Test mode
 ---------
@@ -262,11 +386,6 @@ With test_en high the limiters square the mixer-input signals, two Gilbert XOR c
 The scale of 155.77 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). It is 139 to 144 degrees at -40 C and 177 to 184 degrees at 85 C (detector bench at the crossings, design notes), so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
 
 The lead pin is driven by a CML flip-flop that samples limited Q on the rising edge of limited I. When I leads by 90 degrees Q is still low at that edge, so the pin is the inverse of the sampled bit: high when I leads.
-
-Start-up and the lead pin
--------------------------
-
-Either sequence is stable, and start-up noise decides which one occurs, so it can change at every power-up. After every start-up or supply loss the receiver must raise test_en, wait 200 ns, store lead as its I/Q swap setting and lower test_en again. The start bench runs exactly this sequence after its 100 ns supply ramp (test_en high from 700 ns to 950 ns, lead read from 900 to 940 ns).
 
 Layout
 ------
