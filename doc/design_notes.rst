@@ -167,7 +167,7 @@ Q drive started from a DC step
    A sine source with a phase of -90 degrees starts at its negative peak, so the operating point put 0.8 V across the Q inductor (0.17 A), and the I and Q admittances differed by 0.5 mS for the first nanoseconds. The Q drive is delayed by its phase instead, so both drives start from zero.
 
 Records
-   ``make records`` on commit 238a1af ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records, 15 minutes with the three corners side by side beside a sign-off run). Against the tune bench of the sign-off run of the same commit the model lies within 0.55% at the 24 ends of the span (fast_hot, code 0, vtune 0.2 V, worst), mostly below it, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.0 deg per 0.1% of offset at typical, 1.5 at slow_cold and 3.1 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is half or less of the push bench's 0.12 to 0.23 MHz/V, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner.
+   ``make records`` on commit 238a1af ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records, 15 minutes with the three corners side by side beside a sign-off run). Against the tune bench of the sign-off run of the same commit the model lies within 0.55% at the 24 ends of the span (fast_hot, code 0, vtune 0.2 V, worst), mostly below it, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.0 deg per 0.1% of offset at typical, 1.5 at slow_cold and 3.1 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is half or less of the push bench's 0.12 to 0.23 MHz/V, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner, and the clean-clone run of .ci/run on commit ae24e93, with an empty HOME, took 861 s of wall time and 83 CPU-minutes on 8 cores, 126 tests passing, quad_lo SIGNOFF OPEN with 32 of 37 rows met and both circuit faults caught.
 
 Planted fixed-MIM fault moves the model
    With tests/faults/fixed_mim_width_transposed.patch applied to a copy of commit 238a1af, ``signoff sim signoff/quad_lo.toml model --corner typical`` gave 2285.1 MHz from the model against 2287.6 MHz from the transistors (2447.0 and 2448.9 MHz without it), and a running core capacitance of 1.569 pF instead of 1.366 pF. The sign-off's fault check catches the patch by tuning_range, -158.3 MHz of margin at slow_cold.
