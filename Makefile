@@ -51,11 +51,16 @@ test:
 	python3 -c 'import pytest, numpy' 2>/dev/null || python3 -m pip install -q pytest numpy
 	python3 -m pytest -q tests
 
-# the macro at the typical point alone: no mismatch samples and no tank offset
+# the macro at the typical point alone: no mismatch samples and no tank offset; each of its rows
+# must print as met, so a missed row, a run that gave no value or a failed command stops here
+typical_rows := phase_error buffer_swing power phase_in_band
 typical: netlists
-	signoff sim signoff/quad_lo.toml phase --corner typical --samples 0 --at skew=0 --out build/typical > build/typical.log
-	grep -E '^phase typical' build/typical.log
-	! grep -E 'row (phase_error|buffer_swing|power|phase_in_band), missed|[Ee]rror' build/typical.log
+	signoff sim signoff/quad_lo.toml phase --corner typical --samples 0 --at skew=0 --out build/typical > build/typical.log 2>&1; \
+	status=$$?; grep -E '^(phase typical|row )' build/typical.log; \
+	if [ $$status != 0 ]; then echo "typical: signoff sim failed, see build/typical.log"; exit 1; fi; \
+	for row in $(typical_rows); do \
+		grep -q "^row $$row, met" build/typical.log || { echo "typical: $$row is not met"; exit 1; }; \
+	done
 
 signoff: netlists
 	signoff run signoff/quad_lo.toml -v

@@ -59,7 +59,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the netlists and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails when one of those rows is missed |
+| `make typical` | builds the netlists and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails unless phase_error, buffer_swing, power and phase_in_band each print as met, so a missed row or a run that gave no value fails it; CI runs it on every landing |
 | `make test` | runs the tests of the project's measurement code and of the model |
 
 `make records` runs the Python model's long records at the three sign-off corners (frequency against vtune for every code, phase error against tank offset, the phase-noise estimate against offset, and frequency against supply) into build/records, and `make plots` draws the datasheet's curves from them and from the sign-off run. `make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged for runs of the macro on the drawn core, and `make layout-plot` redraws `doc/layout.png`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
