@@ -92,6 +92,18 @@ records: netlists
 		--out build/records/model > build/records/model.log 2>&1; status=$$?; \
 	cat build/records/model.log; test $$status = 0
 
+# the phase bench's mismatch by its spread, 64 samples at typical and 32 at slow_cold and fast_hot;
+# designs are compared on these sigmas
+.PHONY: mismatch
+mismatch: netlists
+	mkdir -p build/mismatch
+	status=0; for run in typical:64 slow_cold:32 fast_hot:32; do \
+		corner=$${run%:*}; \
+		signoff sim records/quad_lo_mismatch.toml phase --corner $$corner --samples $${run#*:} --at skew=0 -j 8 \
+			--out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 || status=1; \
+		grep -E "^row mismatch_[a-z]+_$$corner," build/mismatch/$$corner.log; \
+	done; test $$status = 0
+
 # picture of the drawn core for the datasheet
 .PHONY: layout-plot
 layout-plot: build/gds/qvco_core.gds

@@ -363,30 +363,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1070 0 0 {name=Cc1
 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1040 0 1 {name=l119 sig_type=std_logic lab=ct_i}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l120 sig_type=std_logic lab=gate_i}
-T {0.5 pf, 2.5x the gate; corner near 250 mhz keeps the pair from relaxing the taps} 760 1130 0 0 0.2 0.2 {}
+T {0.5 pf, 2.5x the gate; corner near 1 ghz with the gate resistor} 760 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1070 0 0 {name=Cc2
 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 1040 0 1 {name=l121 sig_type=std_logic lab=ct_q}
 C {devices/lab_pin.sym} 1160 1100 0 1 {name=l122 sig_type=std_logic lab=gate_q}
-T {0.5 pf, 2.5x the gate; corner near 250 mhz keeps the pair from relaxing the taps} 1100 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1500 1070 0 0 {name=Rc1
+T {0.5 pf, 2.5x the gate; corner near 1 ghz with the gate resistor} 1100 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 1070 0 0 {name=Rc1
 L=1.52
-model=res_high_po_0p69
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 1040 0 1 {name=l123 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1500 1100 0 1 {name=l124 sig_type=std_logic lab=gate_i}
 C {devices/lab_pin.sym} 1480 1070 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {about 1.2 k, 0.69 um wide for the legal 0.5 um length; with cc1 passes 2f only} 1440 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 140 1330 0 0 {name=Rc2
+T {about 320 ohm, 2.85 um wide; 1.2 k and 630 ohm let the taps relax at slow_cold} 1440 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 140 1330 0 0 {name=Rc2
 L=1.52
-model=res_high_po_0p69
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 140 1300 0 1 {name=l126 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 140 1360 0 1 {name=l127 sig_type=std_logic lab=gate_q}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {about 1.2 k, 0.69 um wide for the legal 0.5 um length; with cc2 passes 2f only} 80 1390 0 0 0.2 0.2 {}
+T {about 320 ohm, 2.85 um wide; 1.2 k and 630 ohm let the taps relax at slow_cold} 80 1390 0 0 0.2 0.2 {}
 T {bank drivers on vreg} 40 1530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 1640 0 0 {name=Md01
 L=0.15

@@ -544,7 +544,7 @@ proc centre {x y} {
 
     # gate resistors and coupling capacitors
     foreach side {0 1} res {Rc1 Rc2} cap {Cc1 Cc2} {
-        device $res sky130_fd_pr__res_high_po_0p69 [centre_x $x $side 24] $ym l 1.52
+        device $res sky130_fd_pr__res_high_po_2p85 [centre_x $x $side 24.5] $ym l 1.52
         device $cap sky130_fd_pr__cap_mim_m3_1 [centre_x $x $side 16.5] [expr {$y + 11.5}] w 15.6 l 15.6
         # sideways turns the cap about its bounding box, which is wider than its abutment box
         if {$side} {

@@ -265,6 +265,32 @@ def lead_pin(volts, vdd):
     raise MeasureError(f"the lead pin sits at {volts:.3f} V, neither high nor low")
 
 
+def kick_decay(time, lo, ct_i, ct_q, at, settle=10e-9, span=10e-9):
+    """Antiphase deviation of the centre taps, averaged over one LO period so that the LO and its
+    second harmonic drop out, from settle to settle + span after a kick at `at`, against its peak
+    in the first 3 ns after the kick. A decay under one is a stable low-frequency loop."""
+    edges = crossings(time, lo, rising=True)
+    before = edges[edges < at]
+    if len(before) < 9:
+        raise MeasureError(f"{len(before)} LO periods before the kick, fewer than 9")
+    period = float(np.median(np.diff(before[-9:])))
+    if time[-1] < at + settle + span:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before {at + settle + span:g} s")
+    step = period / 64
+    grid = np.arange(at - 2 * period, at + settle + span, step)
+    deviation = np.interp(grid, time, ct_i - ct_q)
+    mean = np.convolve(deviation, np.ones(64) / 64, mode="valid")
+    middle = grid[32:32 + len(mean)]
+    reference = np.median(mean[middle < at])
+    early = np.abs(mean[(middle >= at) & (middle <= at + 3e-9)] - reference)
+    late = np.abs(mean[middle >= at + settle] - reference)
+    if not len(early) or not len(late):
+        raise MeasureError("no samples in the windows after the kick")
+    if early.max() <= 0:
+        raise MeasureError("the kick moved the taps by nothing")
+    return float(late.max() / early.max()), float(early.max())
+
+
 def _print(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -342,6 +368,9 @@ def main(argv=None):
     pin.add_argument("--log", required=True)
     pin.add_argument("--vdd", type=float, required=True)
     pin.add_argument("--cycles", type=int, default=16)
+    kick = verbs.add_parser("kick", help="file with time, LO, ct_i, ct_q around an antiphase kick of the taps: its decay")
+    kick.add_argument("file")
+    kick.add_argument("--at", type=float, required=True, help="time of the kick (s)")
     cv = verbs.add_parser("transition", help="log with 'cv VTUNE MHZ' lines: middle of the C-V step")
     cv.add_argument("file")
     arguments = parser.parse_args(argv)
@@ -374,6 +403,10 @@ def main(argv=None):
         elif arguments.verb == "transition":
             points = cv_points(arguments.file)
             figures = {"transition_vtune_v": transition(points[:, 0], points[:, 1])}
+        elif arguments.verb == "kick":
+            data = load(arguments.file, ["lo", "ct_i", "ct_q"])
+            decay, peak = kick_decay(data["time"], data["lo"], data["ct_i"], data["ct_q"], arguments.at)
+            figures = {"kick_decay": decay, "kick_peak_mv": 1e3 * peak}
         elif arguments.verb == "settle":
             data = load(arguments.file, ["i", "q"])
             figures = {"settle_ns": 1e9 * settle(data["time"], data["i"], data["q"], arguments.error, arguments.swing)}

@@ -34,7 +34,13 @@ spresettle vtune_source vtune presettle_control 0 presettle_switch
 * operating point by source stepping in 100 steps from a start near the running macro: newton and
 * gmin steps, and source stepping in fewer steps, overflow the varactor model's cosh at the
 * varactors' inner nodes on some corners and mismatch samples, and rshunt, which cures that, moves
-* the oscillation frequency (design notes)
+* the oscillation frequency (design notes).
+* An op of a deck gets there, but before a transient the source stepping stops on a singular
+* matrix at a varactor's inner node and ngspice falls back to its transient operating point. That
+* point lies within 0.9 mV of the op on every node outside the test mode at the three corners, and
+* the test mode's tail nodes, which carry no current while it is off, within 0.13 V; the benches
+* judge the lo after a kicked start and the lead pin after a start-up sequence, so neither depends
+* on it (design notes).
 .option noopiter gminsteps=0 srcsteps=100
 * a start for the operating point near the running macro, so the first newton steps stay inside
 * the varactor model's range; a bank node sits at vreg while its bit is low and at 0 while high

@@ -431,3 +431,50 @@ def test_stopped_q_reports_the_largest_error():
     q[time > 10 / F_LO] = 0.01
     found = measure.phase(time, i, q)
     assert (found["signed_error_deg"], found["locked"]) == (90.0, 0)
+
+
+# antiphase kick of the centre taps
+
+def kicked_taps(tau, at=20e-9, end=45e-9, relax=300e6, step=4e-12):
+    time = np.arange(0, end, step)
+    lo = 0.4 * np.sin(2 * np.pi * F_LO * time)
+    after = np.clip(time - at, 0, None)
+    deviation = np.where(time >= at, 0.1 * np.exp(-after / tau) * np.cos(2 * np.pi * relax * after), 0.0)
+    second = 0.05 * np.sin(4 * np.pi * F_LO * time)
+    return time, lo, 0.8 + second + deviation / 2, 0.8 - second - deviation / 2
+
+
+@pytest.mark.parametrize("tau, expected", [(5e-9, math.exp(-2)), (10e-9, math.exp(-1))])
+def test_kick_decay_of_a_known_loop(tau, expected):
+    time, lo, ct_i, ct_q = kicked_taps(tau)
+    # the period average lowers the early peak by some 10%
+    decay, peak = measure.kick_decay(time, lo, ct_i, ct_q, 20e-9)
+    assert decay == pytest.approx(expected, rel=0.15)
+    assert peak == pytest.approx(0.1, rel=0.15)
+
+
+def test_kick_decay_ignores_the_taps_order():
+    time, lo, ct_i, ct_q = kicked_taps(5e-9)
+    assert measure.kick_decay(time, lo, ct_q, ct_i, 20e-9)[0] == pytest.approx(
+        measure.kick_decay(time, lo, ct_i, ct_q, 20e-9)[0], rel=1e-9)
+
+
+def test_growing_taps_decay_over_one():
+    time, lo, ct_i, ct_q = kicked_taps(-8e-9)
+    assert measure.kick_decay(time, lo, ct_i, ct_q, 20e-9)[0] > 2
+
+
+def test_kick_record_too_short_fails():
+    time, lo, ct_i, ct_q = kicked_taps(5e-9, end=35e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_decay(time, lo, ct_i, ct_q, 20e-9)
+
+
+def test_kick_without_lo_fails():
+    time, lo, ct_i, ct_q = kicked_taps(5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_decay(time, np.ones_like(lo), ct_i, ct_q, 20e-9)
+
+
+def test_kick_file_missing_fails(tmp_path):
+    assert measure.main(["kick", str(tmp_path / "taps.txt"), "--at", "50e-9"]) == 1
