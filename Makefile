@@ -104,6 +104,14 @@ mismatch: netlists
 		grep -E "^row mismatch_[a-z]+_$$corner," build/mismatch/$$corner.log; \
 	done; test $$status = 0
 
+# each device group's share of the phase error at typical, from one-sigma moves of every device
+.PHONY: contributions
+contributions: netlists
+	mkdir -p build/contribution
+	signoff sim records/quad_lo_mismatch.toml contribution --corner typical --samples 0 \
+		--out build/contribution/run > build/contribution/run.log 2>&1; status=$$?; \
+	cat build/contribution/run/spec/contribution/typical/contribution.txt; test $$status = 0
+
 # picture of the drawn core for the datasheet
 .PHONY: layout-plot
 layout-plot: build/gds/qvco_core.gds

@@ -8,7 +8,7 @@ Operation
 
 The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 11 to 18% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
 
-Every figure comes from ngspice through ``signoff``. The source of each is given beside it: the schematic netlists (with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node), the Python model (quad_lo.model), or the drawn and extracted core (Layout section only). Unless a figure names another run, it comes from the sign-off run of commit 238a1af, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the same commit, and doc/plots.py (``make plots``) draws every curve from those two runs.
+Every figure comes from ngspice through ``signoff``. The source of each is given beside it: the schematic netlists (with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node), the Python model (quad_lo.model), or the drawn and extracted core (Layout section only). Unless a figure names another run, it comes from the sign-off run of commit 29f731f, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the same commit, and doc/plots.py (``make plots``) draws every curve from those two runs.
 
 Ports
 -----
@@ -64,22 +64,22 @@ The whole-macro benches run each corner at the code and vtune below, which put i
      - tt, 1.80 V, 27 C
      - 1
      - 0.72 V
-     - 2448.9 MHz
+     - 2450.7 MHz
    * - slow_cold
      - ss, 1.62 V, -40 C, res and cap high
      - 0
      - 0.95 V
-     - 2444.2 MHz
+     - 2446.7 MHz
    * - fast_hot
      - ff, 1.98 V, 85 C, res and cap low
      - 2
      - 0.60 V
-     - 2450.3 MHz
+     - 2451.7 MHz
 
 Characteristics
 ---------------
 
-The figures below are from the schematic netlists, each corner at its operating point, or from the model where the source column says so, in the sign-off run of commit 238a1af. The model's figures, and how it reaches them, are in the next section.
+The figures below are from the schematic netlists, each corner at its operating point, or from the model where the source column says so, in the sign-off run of commit 29f731f. The model's figures, and how it reaches them, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -92,30 +92,37 @@ The figures below are from the schematic netlists, each corner at its operating 
      - bench
      - source
    * - phase error
-     - 0.000 deg
+     - 0.001 deg
      - 0.011 deg
      - 0.000 deg
      - at most 3 deg
      - phase
      - schematic
    * - phase error, worst of 16 mismatch samples
-     - 3.96 deg
+     - 4.33 deg
      -
      -
      - at most 5 deg
      - phase
      - schematic
+   * - phase error, three sigma of 16 mismatch samples about their mean (upper, lower)
+     -
+     - 5.30, -6.43 deg
+     -
+     - at most 5 deg (not met)
+     - phase
+     - schematic
    * - frequency at the operating point
-     - 2448.9 MHz
-     - 2444.2 MHz
-     - 2450.3 MHz
+     - 2450.7 MHz
+     - 2446.7 MHz
+     - 2451.7 MHz
      - 2400 to 2483.5 MHz
      - phase
      - schematic
    * - peak differential swing at the mixer inputs
-     - 570 mV
-     - 633 mV
-     - 456 mV
+     - 567 mV
+     - 629 mV
+     - 454 mV
      - at least 300 mV
      - phase
      - schematic
@@ -127,58 +134,65 @@ The figures below are from the schematic netlists, each corner at its operating 
      - phase
      - schematic
    * - pushing, 1.62 to 1.98 V
-     - 0.12 MHz/V
-     - 0.22 MHz/V
-     - 0.23 MHz/V
+     - 0.11 MHz/V
+     - 0.14 MHz/V
+     - 0.20 MHz/V
      - at most 2 MHz/V
      - push
      - schematic
    * - hold under the CPU ripple, against the held run
-     - 14.4 MHz/V
-     - 42.5 MHz/V
-     - 18.5 MHz/V
+     - 12.8 MHz/V
+     - 36.1 MHz/V
+     - 16.6 MHz/V
      - at most 2 MHz/V (not met)
      - lo
      - schematic
    * - floor of the hold method (held run against a run without breakpoints)
-     - 0.004 MHz/V
-     - 0.017 MHz/V
+     - 0.005 MHz/V
+     - 0.006 MHz/V
      - 0.005 MHz/V
      - at most 0.2 MHz/V
      - lo
      - schematic
    * - largest single-cycle error under the ripple
-     - 0.009 deg
-     - 0.051 deg
-     - 0.003 deg
+     - 0.007 deg
+     - 0.028 deg
+     - 0.004 deg
      - at most 3 deg
      - lo
      - schematic
    * - core frequency per volt of a vreg ripple, code 0
-     - 29.0 MHz/V
-     - 31.5 MHz/V
-     - 91.2 MHz/V
+     - 28.8 MHz/V
+     - 26.8 MHz/V
+     - 88.9 MHz/V
      - at most 1.5 MHz/V (not met)
      - core
      - schematic
    * - error for a 0.2% offset of the I tank
-     - 3.61 deg
+     - 3.78 deg
      -
      -
      - at most 1.5 deg (not met)
      - phase
      - schematic
-   * - phase-noise estimate at 1 MHz offset (model, Leeson from .noise)
+   * - centre taps' antiphase decay 10 to 20 ns after a kick
+     - 0.011
+     - 0.016
+     - 0.010
+     - at most 0.1
+     - tap_kick
+     - schematic
+   * - phase-noise estimate at 1 MHz offset (Leeson from .noise)
      - -120.6 dBc/Hz
-     - -121.1 dBc/Hz
-     - -119.5 dBc/Hz
+     - -121.0 dBc/Hz
+     - -119.4 dBc/Hz
      - at most -110 dBc/Hz (stretch)
      - model
      - model
    * - model frequency against the transistors
-     - 0.08%
-     - 0.11%
-     - 0.12%
+     - 0.09%
+     - 0.13%
+     - 0.13%
      - at most 1%
      - model
      - model
@@ -204,13 +218,13 @@ The figures below are from the schematic netlists, each corner at its operating 
      - ldo_ripple
      - schematic
    * - settling from a 100 ns supply ramp
-     - 305 ns
-     - 524 ns
-     - 200 ns
+     - 306 ns
+     - 526 ns
+     - 203 ns
      - at most 1000 ns
      - start
      - schematic
-   * - reading error for a known error of about 3.6 deg
+   * - reading error for a known error of about 3.8 deg
      - 0.19 deg
      -
      -
@@ -218,7 +232,7 @@ The figures below are from the schematic netlists, each corner at its operating 
      - testmode
      - schematic
    * - reading error, worst of 16 mismatch samples
-     - 1.55 deg
+     - 1.57 deg
      -
      -
      - at most 1 deg (not met)
@@ -232,12 +246,14 @@ The figures below are from the schematic netlists, each corner at its operating 
      - testmode
      - schematic
 
+The 16 mismatch samples of the sign-off meet the phase_error_mismatch limit by their draw. Over 64 samples at typical the signed error has a mean of -0.28 deg and a sigma of 2.82 deg, and 5 samples exceed 5 deg; 32 samples give 2.53 deg at slow_cold and 3.77 deg at fast_hot (``make mismatch`` on commit 29f731f). The varactors carry 85% of that variance (``make contributions``, design notes). A production part therefore misses the 5 deg limit with a probability of some 8% at typical until the coupling is made stronger or the varactors' share of the tank smaller.
+
 Model against the transistors
 -----------------------------
 
 The Python model (quad_lo.model) predicts the oscillation frequency, the phase error that a tank offset gives, pushing and the phase noise from simulations of the macro's own cells at the same corner. The model bench runs it at every corner in sign-off and compares its frequency with a free-running transistor run of the whole macro at that corner's code and vtune (80 ns, frequency over the last 32 cycles).
 
-The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 3.3 to 4.3% lower than the running one and would put the frequency 1.6 to 2.1% high.
+The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 3.2 to 4.1% lower than the running one and would put the frequency 1.5 to 2.0% high.
 
 The coupling is read from two more driven runs with Q at 88 and 92 degrees behind I. The difference of the two tanks' susceptances per radian, S, is what the coupling can set against a tank offset, so an offset dC gives a phase error of w dC / S. Pushing is the change of the small-signal capacitance between vdd = 1.62 and 1.98 V, with code and vtune held.
 
@@ -251,59 +267,59 @@ The phase noise is an estimate. ngspice has no periodic noise analysis, so the m
      - slow_cold
      - fast_hot
    * - frequency, model
-     - 2447.0 MHz
-     - 2441.4 MHz
-     - 2447.3 MHz
+     - 2448.4 MHz
+     - 2443.4 MHz
+     - 2448.4 MHz
    * - frequency, transistors (model bench's own run)
-     - 2448.9 MHz
-     - 2444.2 MHz
-     - 2450.3 MHz
+     - 2450.6 MHz
+     - 2446.6 MHz
+     - 2451.7 MHz
    * - frequency error (model_frequency, at most 1%)
-     - 0.08%
-     - 0.11%
-     - 0.12%
+     - 0.09%
+     - 0.13%
+     - 0.13%
    * - small-signal resonance at the operating point
      - 2487.6 MHz
      - 2494.8 MHz
      - 2490.7 MHz
    * - core capacitance, running and small-signal (differential)
-     - 1.366, 1.321 pF
-     - 1.373, 1.314 pF
-     - 1.366, 1.318 pF
+     - 1.365, 1.321 pF
+     - 1.370, 1.314 pF
+     - 1.365, 1.318 pF
    * - running amplitude, model and transistors (peak, differential)
-     - 0.878, 0.839 V
-     - 0.832, 0.770 V
-     - 0.777, 0.741 V
+     - 0.872, 0.835 V
+     - 0.823, 0.765 V
+     - 0.772, 0.737 V
    * - inductor: L, series R, winding C, Q at f0
      - 3.00 nH, 4.6 ohm, 30.3 fF, 10.0
      - same
      - same
    * - coupling slope S, injection ratio S / 2g
-     - 0.62 mS/rad, 0.15
-     - 0.82 mS/rad, 0.19
-     - 0.40 mS/rad, 0.09
+     - 0.55 mS/rad, 0.13
+     - 0.76 mS/rad, 0.18
+     - 0.33 mS/rad, 0.08
    * - phase error for a 0.2% tank offset, model
-     - 3.96 deg
-     - 2.99 deg
-     - 6.21 deg
+     - 4.49 deg
+     - 3.25 deg
+     - 7.41 deg
    * - phase error for a 0.2% tank offset, phase bench
-     - 3.61 deg
+     - 3.78 deg
      -
      -
    * - pushing, model and push bench
-     - 0.07, 0.12 MHz/V
-     - 0.01, 0.22 MHz/V
-     - 0.13, 0.23 MHz/V
+     - 0.07, 0.11 MHz/V
+     - 0.01, 0.14 MHz/V
+     - 0.13, 0.20 MHz/V
    * - noise factor F, power lost in the tank
-     - 5.8, 825 uW
-     - 6.0, 745 uW
-     - 5.0, 646 uW
+     - 5.8, 814 uW
+     - 6.0, 727 uW
+     - 5.0, 637 uW
    * - phase-noise estimate at 1 MHz (phase_noise, stretch, at most -110)
      - -120.6 dBc/Hz
-     - -121.1 dBc/Hz
-     - -119.5 dBc/Hz
+     - -121.0 dBc/Hz
+     - -119.4 dBc/Hz
 
-The amplitudes differ by 5 to 8% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 10% above the phase bench's at typical. It gives half or less of the push bench's pushing, because a change of the swing with the supply, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity. The model's records show the offset error growing with the offset at 2.0 deg per 0.1% at typical, 1.5 at slow_cold and 3.1 at fast_hot, so the coupling is weakest at fast_hot, where the swing is smallest.
+The amplitudes differ by 4 to 8% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 19% above the phase bench's at typical. Its pushing is below the push bench's at every corner, a tenth of it at slow_cold, because a change of the swing with the supply, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity. The model's records show the offset error growing with the offset at 2.2 deg per 0.1% at typical, 1.6 at slow_cold and 3.7 at fast_hot, so the coupling is weakest at fast_hot, where the swing is smallest.
 
 .. image:: offset.png
 
@@ -324,29 +340,29 @@ Each code's range over the tuning span, from the tune bench on the schematic (fr
      - slow_cold
      - fast_hot
    * - 0
-     - 2285 to 2623 MHz
-     - 2271 to 2533 MHz
+     - 2285 to 2624 MHz
+     - 2272 to 2534 MHz
      - 2289 to 2713 MHz
    * - 1
-     - 2210 to 2517 MHz
-     - 2191 to 2422 MHz
+     - 2210 to 2518 MHz
+     - 2192 to 2423 MHz
      - 2222 to 2611 MHz
    * - 2
-     - 2142 to 2421 MHz
-     - 2119 to 2324 MHz
-     - 2159 to 2517 MHz
+     - 2142 to 2422 MHz
+     - 2120 to 2324 MHz
+     - 2159 to 2518 MHz
    * - 3
-     - 2079 to 2334 MHz
+     - 2079 to 2335 MHz
      - 2053 to 2235 MHz
-     - 2101 to 2433 MHz
+     - 2101 to 2434 MHz
    * - band margin
-     - 114.9 MHz
-     - 49.8 MHz
-     - 127.0 MHz
+     - 114.5 MHz
+     - 50.6 MHz
+     - 127.8 MHz
 
 The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 1.06 V at typical, 1.22 V at slow_cold and 0.88 V at fast_hot.
 
-The curves are the model's, at five tune voltages for every code (``make records``), and the points are the tune bench's. The model lies within 0.55% of the tune bench at the 24 ends of the span (fast_hot, code 0, vtune 0.2 V, worst), and is mostly below it, as the tune bench's early window would make it.
+The curves are the model's, at five tune voltages for every code (``make records``), and the points are the tune bench's. The model lies within 0.55% of the tune bench at the 24 ends of the span (slow_cold, code 3, vtune 1.4 V, worst), and below it at 18 of them, as the tune bench's early window would make it. At slow_cold the driven run of code 2 at vtune 0.5 V stopped on the varactor model's cosh overflow in its operating point, so that curve has four points.
 
 .. image:: tuning.png
 
@@ -360,7 +376,7 @@ Output
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.5 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run (schematic), and its peak-to-peak per volt of ripple is lo_hold, 14.4 to 42.5 MHz/V against 2, not yet met.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.5 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run (schematic), and its peak-to-peak per volt of ripple is lo_hold, 12.8 to 36.1 MHz/V against 2, not yet met.
 
 .. image:: hold.png
 

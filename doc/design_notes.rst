@@ -78,6 +78,50 @@ Detector offset is not the limiter's input offset
 Mismatch run past its limit with the ripple fixes
    The sign-off run of the design with the bias fixes, the 2.5 pF varactor gate ties, the 100 fF well estimate and 30% more core current gave a worst mismatch sample of 6.11 deg against the 5 deg limit (samples 2 and 6, sigma about 2.9 deg, against 4.21 deg worst for the first cut), although the 0.2% tank offset gave 3.8 deg against 3.4. The same design without the gate ties gave 5.67 deg worst, with the first cut's core current as well 6.40 deg, and with vtune at 0.8 V instead of 0.72 V 7.40 deg (phase bench, 16 samples, typical). The cause was not traced. The first cut's bias with the same well estimate later gave 4.96 deg worst (phase bench, 16 samples, typical), so the rise to 6.1 to 6.4 deg came with the bias changes, not with the wells alone. The core and bias were put back to the first cut, with only the legal coupling resistors kept, so the hold rows stay at the first cut's figures, and the ripple fixes above are recorded as attempts at lo_hold.
 
+Coupling loop relaxed the taps at slow_cold
+   The tap_kick bench drives 0.2 mA for 0.5 ns from one centre tap into the other at 50 ns, with the cores running at the corner's operating point, and compares the taps' antiphase deviation 10 to 20 ns later with its first peak. With the 1.24 kohm gate resistors the deviation grew at slow_cold to 0.8 V (a decay of 7.6), and a kick ten times smaller grew from 8 to 77 mV in 28 ns, while typical and fast_hot decayed within 2 ns. The coupling pair's low-frequency loop was unstable at slow_cold even without mismatch. 32 samples of the phase bench at slow_cold (``signoff sim records/quad_lo_mismatch.toml phase``, the run that ``make mismatch`` makes, on the circuit of commit 30bd1cd) gave a signed-error sigma of 23.9 deg, 10 samples over 5 deg and sample 17 unlocked. In sample 28 the coupling gates' mean rose from 0.80 to 0.89 V over the first 24 ns, and the taps then swung 1.6 V peak to peak in antiphase at a few tens of MHz while the LO fell to 2313 MHz. Gate resistors of 760 ohm (0.69 um wide at 0.5 um) or 630 ohm (1.41 um wide) damped the nominal kick, but with 630 ohm 32 samples at slow_cold still gave 7 relaxed samples (sigma 14.5 deg, worst 49 deg). Smaller coupling capacitors (0.24 pF) damped it too, at the cost of 4.20 deg against 3.61 deg for the 0.2% offset. The gate resistors are now 2.85 um wide, about 320 ohm, which with the 0.5 pF capacitors puts the high-pass corner near 1 GHz. The four worst samples of the 630 ohm run then ran at 2455 to 2467 MHz, the kick decays to 0.010 to 0.016 at the three corners (tap_kick_decay), 32 samples at slow_cold gave a sigma of 2.53 deg, worst 7.22 deg and 2 over 5 deg with none relaxed or unlocked, and the 0.2% offset gives 3.78 deg at typical. The wider resistor's p-well overlapped the current sources' n-well by 0.12 um in the layout, so each resistor sits 0.5 um nearer the axis. A 0.5 um resistor was not an option, because the kit's generator draws a 0.02 um xhrpoly sliver at that length, which Magic reports as P+poly.1a.
+
+Where the phase error comes from
+   ``make contributions`` on commit 29f731f moved each device of the cores, the coupling network and the I buffer's inputs by one sigma of the kit's mismatch at typical, one device a run, and read the phase bench's signed error against the unmoved run (quad_lo.contribution). A transistor is moved by a source in series with its gate (its threshold sigma from the kit's coefficients, 1.55 mV for a pair device), a MIM by its width (0.02 to 0.1%) and a varactor by its unit count. The varactor's sigma, 1.08% of its 0.33 pF at the tank's bias, comes from 64 copies in one deck with the kit's mismatch on. The groups add as variances:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - group
+        - devices
+        - one-sigma error
+        - share of the variance
+      * - varactors
+        - 4
+        - 3.01 deg
+        - 84.6%
+      * - coupling pair and its gate capacitors
+        - 4
+        - 0.97 deg
+        - 8.9%
+      * - cross-coupled pairs
+        - 4
+        - 0.63 deg
+        - 3.8%
+      * - centre-tap sources and cascodes
+        - 4
+        - 0.42 deg
+        - 1.7%
+      * - fixed MIM
+        - 2
+        - 0.34 deg
+        - 1.1%
+      * - bank units
+        - 8
+        - 0.06 deg
+        - 0.0%
+      * - buffer inputs (I buffer)
+        - 4
+        - 0.01 deg
+        - 0.0%
+
+   The root sum of squares, 3.27 deg, lies 16% above the 2.82 deg of the 64-sample run. The varactor's sigma is taken at its bias with no swing, and whether the capacitance averaged over the swing varies less was not checked. The varactors carry the error. Their relative sigma falls only as the square root of their area, and their area is set by the capacitance that the tuning range needs, so larger varactors cannot help. What can is a smaller share of varactor in each tank (a narrower span per code with more bank steps) or a stronger coupling, each by the factor of about 2.3 that separates 2.82 deg from 1.25 deg. Neither has been tried yet.
+
 Regulator
 ---------
 
@@ -152,6 +196,74 @@ Known-error case no longer a few degrees
 CI over its CPU budget
    The clean-clone run of .ci/run, once the hold benches took two runs each, took 2102 s of wall time and 246 CPU-minutes, against the budget of 180, so it would not end inside 120 minutes on a 2-core machine. The core bench now runs code 0 alone, the start bench stops at 1000 ns, and the benches run at the coarser steps above. ``make signoff`` of commit 4b04438 then took 1252 s of wall time and 157 CPU-minutes on 8 cores, with the start bench still at its old step (its three runs 1963 s of it, each over 10 minutes). The largest runs left are the lo bench's (518 to 543 s each, three runs of 124 ns at 2 ps in one deck) and the start bench's (382 to 406 s).
 
+Mismatch by sigma
+   The 16 samples of phase_error_mismatch say little about a design change, because the draws follow the netlist's device order and a changed netlist draws afresh. ``make mismatch`` runs the phase bench's mismatch with 64 samples at typical and 32 at slow_cold and fast_hot (records/quad_lo_mismatch.toml), and designs are compared on the sigma of the signed error. The specification's limit of 5 deg on every one of 16 samples needs a systematic error under 0.5 deg and a sigma of at most 1.25 deg. The runs so far, on the schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - circuit
+        - corner, samples
+        - sigma
+        - mean
+        - worst (sample)
+        - over 5 deg
+        - unlocked
+      * - gate resistors 1.24 kohm (commit 30bd1cd)
+        - typical, 64
+        - 2.70 deg
+        - -0.25 deg
+        - 8.62 deg (57)
+        - 4
+        - 0
+      * - gate resistors 1.24 kohm (commit 30bd1cd)
+        - slow_cold, 32
+        - 23.85 deg
+        -
+        - 90 deg (17)
+        - 10
+        - 1
+      * - gate resistors 1.24 kohm (commit 30bd1cd)
+        - fast_hot, 32
+        - 3.49 deg
+        -
+        - 8.50 deg (17)
+        - 6
+        - 0
+      * - gate resistors 630 ohm (working copy)
+        - slow_cold, 32
+        - 14.47 deg
+        -
+        - 49.0 deg (28)
+        - 7
+        - 0
+      * - gate resistors 320 ohm (commit 29f731f)
+        - typical, 64
+        - 2.82 deg
+        - -0.28 deg
+        - 9.12 deg (57)
+        - 5
+        - 0
+      * - gate resistors 320 ohm (commit 29f731f)
+        - slow_cold, 32
+        - 2.53 deg
+        -
+        - 7.22 deg (28)
+        - 2
+        - 0
+      * - gate resistors 320 ohm (commit 29f731f)
+        - fast_hot, 32
+        - 3.77 deg
+        -
+        - 9.13 deg (17)
+        - 7
+        - 0
+
+   With the relaxation gone, every corner sits at a sigma of 2.5 to 3.8 deg, two to three times the 1.25 deg that the limit needs. The sign-off's 16 samples at typical give 4.33 deg worst, inside the limit by the draw, and phase_spread_slow_cold (three sigma about the mean of 16 samples at slow_cold) gives 5.30 deg against 5. The coupling is 5% weaker with the 320 ohm resistors (3.78 against 3.61 deg for the 0.2% offset), which shows in the typical sigma.
+
+Operating point by the transient fallback
+   signoff notes on six whole-macro benches that the operating point converged only by ngspice's transient fallback. Before a transient, source stepping stops on a singular matrix at a varactor's inner node (xdut.xcore.xcq1.p2), while an ``op`` of the same deck converges by source stepping. The two points were compared node by node at the three corners (652 nodes). Outside the test mode they agree within 0.28, 0.86 and 0.54 mV (typical, slow_cold, fast_hot), and the test mode's tail and XOR nodes, which carry no current while test_en is low, within 0.13 V. The benches judge the LO after a kicked start and the lead pin after a start-up sequence, so the fallback is kept and tb/fixture.spice says so.
+
 Model
 -----
 
@@ -167,7 +279,7 @@ Q drive started from a DC step
    A sine source with a phase of -90 degrees starts at its negative peak, so the operating point put 0.8 V across the Q inductor (0.17 A), and the I and Q admittances differed by 0.5 mS for the first nanoseconds. The Q drive is delayed by its phase instead, so both drives start from zero.
 
 Records
-   ``make records`` on commit 238a1af ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records, 15 minutes with the three corners side by side beside a sign-off run). Against the tune bench of the sign-off run of the same commit the model lies within 0.55% at the 24 ends of the span (fast_hot, code 0, vtune 0.2 V, worst), mostly below it, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.0 deg per 0.1% of offset at typical, 1.5 at slow_cold and 3.1 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is half or less of the push bench's 0.12 to 0.23 MHz/V, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner, and the clean-clone run of .ci/run on commit ae24e93, with an empty HOME, took 861 s of wall time and 83 CPU-minutes on 8 cores, 126 tests passing, quad_lo SIGNOFF OPEN with 32 of 37 rows met and both circuit faults caught.
+   ``make records`` ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records). Its first run, on commit 238a1af, took 15 minutes with the three corners side by side. The datasheet's curves come from its run on the tree of commit 29f731f, where the slow_cold corner stopped at code 2 and vtune 0.5 V on the varactor model's cosh overflow in a driven run's operating point. The record now lists such a point and fails once the other points are done, and slow_cold was run again alone (``signoff sim records/quad_lo_records.toml model_record --corner slow_cold``) with the same result, so its code 2 curve has four points. Against the tune bench of the sign-off run of commit 29f731f the model lies within 0.55% at the 24 ends of the span (slow_cold, code 3, vtune 1.4 V, worst), below it at 18 of them, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.2 deg per 0.1% of offset at typical, 1.6 at slow_cold and 3.7 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is below the push bench's 0.11 to 0.20 MHz/V at every corner, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner, and the clean-clone run of .ci/run on commit ae24e93, with an empty HOME, took 861 s of wall time and 83 CPU-minutes on 8 cores, 126 tests passing, quad_lo SIGNOFF OPEN with 32 of 37 rows met and both circuit faults caught.
 
 Planted fixed-MIM fault moves the model
    With tests/faults/fixed_mim_width_transposed.patch applied to a copy of commit 238a1af, ``signoff sim signoff/quad_lo.toml model --corner typical`` gave 2285.1 MHz from the model against 2287.6 MHz from the transistors (2447.0 and 2448.9 MHz without it), and a running core capacitance of 1.569 pF instead of 1.366 pF. The sign-off's fault check catches the patch by tuning_range, -158.3 MHz of margin at slow_cold.

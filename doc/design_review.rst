@@ -21,7 +21,7 @@ Plan review
      - serious
      - at least 9% a code at the code and corner with the most capacitance, steps of at most 4%, typical inside one code
      - tune bench (tuning_range) prints every code's range and the largest step
-     - met: band margin 48.8 to 140.8 MHz, largest step 4.0 to 4.7% against a target of 4% (sign-off run, schematic)
+     - met: band margin 50.6 to 127.8 MHz, largest step 3.9 to 4.6% against a target of 4% (sign-off run of commit 29f731f, schematic)
    * - 2
      - Varactor gates on the tank and wells on vtune put the C-V transition at vtune 0.3 to 0.45 V, so the upper span barely tunes.
      - serious
@@ -39,13 +39,13 @@ Plan review
      - serious
      - varactors float with the common mode, differential bank, AC-coupled and biased coupling gates, injection ratio of 0.3 or more
      - coupling_offset row (0.2% tank offset, phase bench); phase_error_mismatch
-     - mismatch row met (4.11 deg worst of 16); the 0.2% offset gives 3.4 deg against 1.5 (pending)
+     - mismatch row met (4.33 deg worst of 16, but a sigma of 2.82 deg over 64 samples); the 0.2% offset gives 3.78 deg against 1.5 (pending; sign-off run of commit 29f731f)
    * - 5
      - Above the loop bandwidth the LDO passes the CPU ripple to vreg, and a core with 20 MHz/V of vreg sensitivity would give about 19 MHz/V of hold.
      - serious
      - no credit for the LDO at 16 MHz; cascoded core sources with vbp held to vreg
      - core_ripple bench; lo_hold
-     - not met: core_ripple 15 to 84 MHz/V, lo_hold 19 to 36 MHz/V (pending)
+     - not met: core_ripple 26.8 to 88.9 MHz/V, lo_hold 12.8 to 36.1 MHz/V (pending; sign-off run of commit 29f731f)
    * - 6
      - A ripple centred on 1.62 V leaves the supply range and the pass device's dropout.
      - serious
@@ -57,7 +57,7 @@ Plan review
      - serious
      - 0.5 ps maximum step over compared cycles, identical settings, a floor run with the ripple held
      - lo_floor row; push uses one step for all its runs
-     - lo_floor 0.85 to 6.6 MHz/V against 0.2 (pending); push uses one step for all its runs
+     - met: lo_floor 0.005 to 0.006 MHz/V against 0.2 (sign-off run of commit 29f731f); push uses one step for all its runs
    * - 8
      - An XOR measures the separation folded into 0 to 180 degrees, so with Q leading the direct error had the opposite sign of the reading.
      - serious
@@ -97,6 +97,7 @@ A second reading of the plan found the cases below.
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 24 20 14
+
    * - #
      - failing case
      - severity
@@ -231,3 +232,67 @@ Cases found while drawing the core and reading its extraction. The runs are ``si
      - the schematic keeps VM = 100 for simulation and an LVS netlist with the units is written from it; runs on the drawn core merge the units back into vm groups
      - LVS (qvco_core.toml); tests of quad_lo.netlist
      - met: LVS matches; core_phase on the merged extraction 15 s
+
+Review of the drawn core and the mismatch
+-----------------------------------------
+
+Cases from a review of commit 39ae758 on a clean clone, numbered as in that review. The runs named in the status column are recorded in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 24 16 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 29
+     - The 16-sample row passes by the draw: 64 samples at typical gave a signed-error sigma of 2.7 deg, worst 8.62 deg and 4 over 5 deg, while the 16 of CI gave 3.96 deg worst.
+     - serious
+     - systematic error plus 3.6 sigma within 5 deg: sigma at most 1.25 deg on the extracted core
+     - make mismatch (64 samples at typical, 32 at slow_cold and fast_hot), recorded in the design notes
+     - not met: sigma 2.82, 2.53 and 3.77 deg at typical, slow_cold and fast_hot (make mismatch on commit 29f731f); 4.33 deg worst of the sign-off's 16
+   * - 30
+     - Mismatch draws follow the netlist's device order, so a changed netlist draws afresh and worst-of-16 comparisons mislead.
+     - serious
+     - designs compared by the sigma of 64 samples or more
+     - make mismatch
+     - in use: the gate-resistor change was judged on the sigmas of make mismatch (design notes)
+   * - 31
+     - No run showed which devices' mismatch moves the quadrature.
+     - serious
+     - each device group's share measured, area where the share is
+     - make contributions: one-sigma moves of every device, tabled in the design notes
+     - run at typical on commit 29f731f (design notes); no area moved yet
+   * - 32
+     - The drawn core ran at 2290 MHz at the schematic's operating points, out of band, and its centre taps carry about 300 fF against the schematic's 8 fF, so the macro's rows were met on a core that was not drawn.
+     - serious
+     - one core: the drawing carries the in-band bank and fixed MIM, the estimates come from the extraction, and the macro simulates the extraction
+     - qvco_core's layout and extracted keys in signoff/quad_lo.toml; core_alone in band
+     - not done: the macro is still judged on the schematic (layout row in signoff/pending)
+   * - 33
+     - Six whole-macro benches reach their operating point only by ngspice's transient fallback, while the fixture said source stepping finds it.
+     - minor
+     - the fixture says what happens and why the start is sound
+     - op against the transient's operating point at the three corners (design notes)
+     - done: within 0.9 mV outside the test mode, within 0.13 V on the idle test-mode tails; tb/fixture.spice says so
+   * - 34
+     - Status cells of this table gave first-cut figures (items 1, 4, 5 and 7).
+     - minor
+     - status cells from the last sign-off run, naming it
+     - this table
+     - done for items 1, 4, 5 and 7 from the sign-off run of commit 29f731f
+   * - 37
+     - The phase-error budget does not close: 1 deg systematic with 1.67 deg sigma fails some 13% of 16-sample redraws, and 300 fF on a tap cuts the injection ratio from about 0.3 to 0.18.
+     - serious
+     - systematic under 0.5 deg and sigma at most 1.25 deg for the whole macro on the extracted core
+     - make mismatch; the model bench's injection ratio
+     - not met: mean -0.28 deg and sigma 2.82 deg at typical on the schematic; the model gives an injection ratio of 0.08 to 0.18 (sign-off run of commit 29f731f)
+   * - 39
+     - At slow_cold the coupling pair relaxed the taps under mismatch: 10 of 32 samples over 5 deg, six at 25 to 54 deg, one unlocked, with the taps in antiphase at a few tens to 300 MHz and the LO near 2315 MHz.
+     - serious
+     - no loop gain where the taps relax: gate resistors of about 320 ohm put the gates' high-pass corner near 1 GHz
+     - tap_kick bench (tap_kick_decay, every corner); phase_spread_slow_cold (16 samples in CI); make mismatch at slow_cold and fast_hot
+     - tap_kick_decay 0.010 to 0.016 against 0.1 (sign-off run of commit 29f731f); 32 samples at slow_cold with none relaxed or unlocked, sigma 2.53 deg; phase_spread_slow_cold 5.30 deg against 5, pending

@@ -409,14 +409,19 @@ def record_corner(corner, codes=(0, 1, 2, 3), tunes=(0.2, 0.5, 0.8, 1.1, 1.4),
     inductor = state["inductor"]
     curves = {"figures": result}
 
-    tuning = {}
+    # a point whose run fails is listed in the record and fails the command once the rest is done
+    tuning, failed = {}, []
     for code in codes:
         for tune in tunes:
             alter = {"code": code, "vtune": tune}
-            amplitude, c_core = tank_capacitance(corner, state["f_drive"], inductor, state["amplitude"], 0.3,
-                                                 f"tune_{code}_{tune:g}", alter)
+            try:
+                amplitude, c_core = tank_capacitance(corner, state["f_drive"], inductor, state["amplitude"], 0.3,
+                                                     f"tune_{code}_{tune:g}", alter)
+            except (ModelError, measure.MeasureError) as error:
+                failed.append(f"code {code}, vtune {tune:g}: {error}")
+                continue
             tuning.setdefault(str(code), []).append([tune, resonance(inductor, c_core) / 1e6, amplitude])
-    curves["tuning"] = tuning
+    curves["tuning"], curves["failed"] = tuning, failed
 
     curves["offset"] = [[offset, phase_error_deg(state["f"], offset * state["c_tank"], state["slope"])]
                         for offset in offsets]
@@ -448,6 +453,8 @@ def main(argv=None):
             curves = record_corner(corner)
             (corner.folder / "record.json").write_text(json.dumps(curves, indent=1))
             result = curves["figures"]
+            if curves["failed"]:
+                raise ModelError("tune points that gave no value: " + "; ".join(curves["failed"]))
     except (ModelError, measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

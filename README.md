@@ -19,24 +19,24 @@ Every block is on transistors and the whole macro runs at every corner and on ev
 
 ## Results
 
-Figures from the sign-off run of commit 238a1af, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it, on the schematic netlists (the varactor wells and the wiring are estimates in the core's schematic), except the two model rows, which come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
+Figures from the sign-off run of commit 29f731f, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it, on the schematic netlists (the varactor wells and the wiring are estimates in the core's schematic), except the two model rows, which come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
-| frequency at the operating point | 2444.2 to 2450.3 MHz | 2400 to 2483.5 MHz | phase bench | met |
-| tuning_range | 49.8 MHz of margin (114.9 typical, 127.0 fast_hot) | at least 0 | slow_cold, tune bench | met on the schematic |
+| frequency at the operating point | 2446.7 to 2451.7 MHz | 2400 to 2483.5 MHz | phase bench | met |
+| tuning_range | 50.6 MHz of margin (114.5 typical, 127.8 fast_hot) | at least 0 | slow_cold, tune bench | met on the schematic |
 | phase_error | 0.011 deg | at most 3 | slow_cold, phase bench | met |
-| phase_error_mismatch | 3.96 deg, worst of 16 samples | at most 5 | typical, phase bench | met |
-| buffer_swing | 456.4 mV | at least 300 | fast_hot, phase bench | met |
-| pushing | 0.23 MHz/V | at most 2 | fast_hot, push bench | met |
+| phase_error_mismatch | 4.33 deg, worst of 16 samples; 64 samples give a sigma of 2.82 deg and 5 over the limit (make mismatch) | at most 5 | typical, phase bench | met by the 16 samples, not by the spread |
+| buffer_swing | 453.9 mV | at least 300 | fast_hot, phase bench | met |
+| pushing | 0.20 MHz/V | at most 2 | fast_hot, push bench | met |
 | ldo_phase_margin | 67.5 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
-| test_mode_agreement | 1.55 deg on mismatch sample 1, every sample gives a value | at most 1 | typical, testmode bench | pending |
+| test_mode_agreement | 1.57 deg on mismatch sample 1, every sample gives a value | at most 1 | typical, testmode bench | pending |
 | power | 26.1 mW | at most 30 | typical, phase bench | met |
-| lo_typical | 0.002 deg | at most 3 | typical, lo bench | met |
-| lo_hold | 14.4 to 42.5 MHz/V | at most 2 | slow_cold, lo bench | pending |
-| start_up | 524 ns | at most 1000 | slow_cold, start bench | met |
-| model_frequency | 0.08 to 0.12% (model 2441.4 to 2447.3 MHz against the transistors' 2444.2 to 2450.3 MHz) | at most 1% | fast_hot, model bench | met |
-| phase_noise (stretch) | -119.5 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
+| lo_typical | 0.001 deg | at most 3 | typical, lo bench | met |
+| lo_hold | 12.8 to 36.1 MHz/V | at most 2 | slow_cold, lo bench | pending |
+| start_up | 526 ns | at most 1000 | slow_cold, start bench | met |
+| model_frequency | 0.09 to 0.13% (model 2443.4 to 2448.4 MHz against the transistors' 2446.6 to 2451.7 MHz) | at most 1% | fast_hot, model bench | met |
+| phase_noise (stretch) | -119.4 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
 
 The drawn core is judged by `signoff run signoff/qvco_core.toml`; the figures come from its run on commit 93ba195:
 
@@ -49,7 +49,7 @@ The drawn core is judged by `signoff run signoff/qvco_core.toml`; the figures co
 | core_alone_quadrature, cores and inductors alone on the extracted core | 0.14 to 0.38 deg, worst at fast_hot | met (at most 3) |
 | core_alone frequency at the schematic's operating points | 2290 MHz | printed; the drawn core runs about 150 MHz below the schematic |
 
-Three planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the I coupling device drawing from its own centre tap (caught by core_quadrature), the tanks' fixed MIM entered 26.0 um wide in place of 20.6 um (caught by tuning_range, -158 MHz of margin at slow_cold in the sign-off run of commit 238a1af, and the model bench's frequency moves with it), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml).
+Three planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the I coupling device drawing from its own centre tap (caught by core_quadrature), the tanks' fixed MIM entered 26.0 um wide in place of 20.6 um (caught by tuning_range, -157.7 MHz of margin at slow_cold in the sign-off run of commit 29f731f, and the model bench's frequency moves with it), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml).
 
 The project's own rows for the design review (coupling_offset, lo_floor, core_ripple, ldo_ripple_rejection and the rest) are printed by the same run; the unmet ones are in `signoff/pending`. The datasheet gives the operating points, the test-mode formula and the start-up procedure.
 
@@ -62,7 +62,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make typical` | builds the netlists and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails unless phase_error, buffer_swing, power and phase_in_band each print as met, so a missed row or a run that gave no value fails it; CI runs it on every landing |
 | `make test` | runs the tests of the project's measurement code and of the model |
 
-`make records` runs the Python model's long records at the three sign-off corners (frequency against vtune for every code, phase error against tank offset, the phase-noise estimate against offset, and frequency against supply) into build/records, and `make plots` draws the datasheet's curves from them and from the sign-off run. `make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged for runs of the macro on the drawn core, and `make layout-plot` redraws `doc/layout.png`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
+`make mismatch` runs the phase bench's mismatch with 64 samples at typical and 32 at slow_cold and fast_hot and prints the sigma, mean, worst sample and lock of each (records/quad_lo_mismatch.toml); designs are compared on those sigmas. `make contributions` moves every device of the cores, the coupling network and the buffers' inputs by one sigma of the kit's mismatch, one run each, and prints each group's share of the phase error. `make records` runs the Python model's long records at the three sign-off corners (frequency against vtune for every code, phase error against tank offset, the phase-noise estimate against offset, and frequency against supply) into build/records, and `make plots` draws the datasheet's curves from them and from the sign-off run. `make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged for runs of the macro on the drawn core, and `make layout-plot` redraws `doc/layout.png`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
 
 ## Tools
 
