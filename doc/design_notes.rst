@@ -81,6 +81,9 @@ Mismatch run past its limit with the ripple fixes
 Coupling loop relaxed the taps at slow_cold
    The tap_kick bench drives 0.2 mA for 0.5 ns from one centre tap into the other at 50 ns, with the cores running at the corner's operating point, and compares the taps' antiphase deviation 10 to 20 ns later with its first peak. With the 1.24 kohm gate resistors the deviation grew at slow_cold to 0.8 V (a decay of 7.6), and a kick ten times smaller grew from 8 to 77 mV in 28 ns, while typical and fast_hot decayed within 2 ns. The coupling pair's low-frequency loop was unstable at slow_cold even without mismatch. 32 samples of the phase bench at slow_cold (``signoff sim records/quad_lo_mismatch.toml phase``, the run that ``make mismatch`` makes, on the circuit of commit 30bd1cd) gave a signed-error sigma of 23.9 deg, 10 samples over 5 deg and sample 17 unlocked. In sample 28 the coupling gates' mean rose from 0.80 to 0.89 V over the first 24 ns, and the taps then swung 1.6 V peak to peak in antiphase at a few tens of MHz while the LO fell to 2313 MHz. Gate resistors of 760 ohm (0.69 um wide at 0.5 um) or 630 ohm (1.41 um wide) damped the nominal kick, but with 630 ohm 32 samples at slow_cold still gave 7 relaxed samples (sigma 14.5 deg, worst 49 deg). Smaller coupling capacitors (0.24 pF) damped it too, at the cost of 4.20 deg against 3.61 deg for the 0.2% offset. The gate resistors are now 2.85 um wide, about 320 ohm, which with the 0.5 pF capacitors puts the high-pass corner near 1 GHz. The four worst samples of the 630 ohm run then ran at 2455 to 2467 MHz, the kick decays to 0.010 to 0.016 at the three corners (tap_kick_decay), 32 samples at slow_cold gave a sigma of 2.53 deg, worst 7.22 deg and 2 over 5 deg with none relaxed or unlocked, and the 0.2% offset gives 3.78 deg at typical. The wider resistor's p-well overlapped the current sources' n-well by 0.12 um in the layout, so each resistor sits 0.5 um nearer the axis. A 0.5 um resistor was not an option, because the kit's generator draws a 0.02 um xhrpoly sliver at that length, which Magic reports as P+poly.1a.
 
+Coupling strength after the relaxation fix
+   With the 320 ohm gate resistors the coupling pair no longer relaxes the taps, so the levers that the relaxation had ruled out were tried again on the netlists of commit 29f731f (phase bench at typical with the 0.2% offset, tap_kick at slow_cold, working copies). Coupling devices of 192 um instead of 128 um gave 4.21 deg against 3.78 deg, 453 mV of swing instead of 565 mV, and a kick that no longer decayed at slow_cold (1.0); at 256 um the cores stopped. The wider pair draws its current from the centre taps that feed the cores, and the swing fell with it. Coupling capacitors of 20 um (0.8 pF) instead of 15.6 um gave 3.57 deg with the kick still decaying (0.011). None of these comes near the factor of about 2.3 that the mismatch sigma needs (Mismatch by sigma, below), and none was kept.
+
 Where the phase error comes from
    ``make contributions`` on commit 29f731f moved each device of the cores, the coupling network and the I buffer's inputs by one sigma of the kit's mismatch at typical, one device a run, and read the phase bench's signed error against the unmoved run (quad_lo.contribution). A transistor is moved by a source in series with its gate (its threshold sigma from the kit's coefficients, 1.55 mV for a pair device), a MIM by its width (0.02 to 0.1%) and a varactor by its unit count. The varactor's sigma, 1.08% of its 0.33 pF at the tank's bias, comes from 64 copies in one deck with the kit's mismatch on. The groups add as variances:
 
@@ -279,7 +282,7 @@ Q drive started from a DC step
    A sine source with a phase of -90 degrees starts at its negative peak, so the operating point put 0.8 V across the Q inductor (0.17 A), and the I and Q admittances differed by 0.5 mS for the first nanoseconds. The Q drive is delayed by its phase instead, so both drives start from zero.
 
 Records
-   ``make records`` ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records). Its first run, on commit 238a1af, took 15 minutes with the three corners side by side. The datasheet's curves come from its run on the tree of commit 29f731f, where the slow_cold corner stopped at code 2 and vtune 0.5 V on the varactor model's cosh overflow in a driven run's operating point. The record now lists such a point and fails once the other points are done, and slow_cold was run again alone (``signoff sim records/quad_lo_records.toml model_record --corner slow_cold``) with the same result, so its code 2 curve has four points. Against the tune bench of the sign-off run of commit 29f731f the model lies within 0.55% at the 24 ends of the span (slow_cold, code 3, vtune 1.4 V, worst), below it at 18 of them, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.2 deg per 0.1% of offset at typical, 1.6 at slow_cold and 3.7 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is below the push bench's 0.11 to 0.20 MHz/V at every corner, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner, and the clean-clone run of .ci/run on commit ae24e93, with an empty HOME, took 861 s of wall time and 83 CPU-minutes on 8 cores, 126 tests passing, quad_lo SIGNOFF OPEN with 32 of 37 rows met and both circuit faults caught.
+   ``make records`` ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records). Its first run, on commit 238a1af, took 15 minutes with the three corners side by side. The datasheet's curves come from its run on the tree of commit 29f731f, where the slow_cold corner stopped at code 2 and vtune 0.5 V on the varactor model's cosh overflow in a driven run's operating point. The record now lists such a point and fails once the other points are done, and slow_cold was run again alone (``signoff sim records/quad_lo_records.toml model_record --corner slow_cold``) with the same result, so its code 2 curve has four points. Against the tune bench of the sign-off run of commit 29f731f the model lies within 0.55% at the 24 ends of the span (slow_cold, code 3, vtune 1.4 V, worst), below it at 18 of them, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.2 deg per 0.1% of offset at typical, 1.6 at slow_cold and 3.7 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is below the push bench's 0.11 to 0.20 MHz/V at every corner, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner. The clean-clone run of .ci/run with an empty HOME took 861 s of wall time and 83 CPU-minutes on 8 cores on commit ae24e93 (126 tests, quad_lo SIGNOFF OPEN with 32 of 37 rows met, both circuit faults caught), and 1006 s and 96 CPU-minutes on commit 008ea9f, with the tap_kick bench, the 16 slow_cold mismatch samples and make typical added (144 tests, 33 of 39 rows met).
 
 Planted fixed-MIM fault moves the model
    With tests/faults/fixed_mim_width_transposed.patch applied to a copy of commit 238a1af, ``signoff sim signoff/quad_lo.toml model --corner typical`` gave 2285.1 MHz from the model against 2287.6 MHz from the transistors (2447.0 and 2448.9 MHz without it), and a running core capacitance of 1.569 pF instead of 1.366 pF. The sign-off's fault check catches the patch by tuning_range, -158.3 MHz of margin at slow_cold.
