@@ -411,7 +411,7 @@ Layout
 
 The core is 204 by 204 um (41616 um2), drawn by layout/qvco_core.tcl from the PDK's device generators (``make gds``; picture by ``make layout-plot``). The I core on the left and the Q core on the right are one cell placed twice, the second mirrored. Each core has its two tank spines on metal3 at the outer edge, the cross-coupled pair (dummy, a, b, b, a, dummy) at the bottom, the fixed and bank MIMs in a column beside the spines with the bank switches and bias resistors to their right, and 10 rows of varactors (20 fingers of 5 by 0.25 um a row, i_p and i_n rows alternating) at the top. The current sources of both cores form one cross-quad in the centre column, each with its cascode beside it, and the coupling pair, its capacitors and gate resistors sit below them on the axis. The bank control (inverters, filter resistors and MOS capacitors) runs along the bottom. The tank nodes and centre taps reach the outer edges on metal5, where the inductors connect; vreg, vbp, vbpc and vbc leave at the top edge, vtune on metal4 at the top, band0, band1 and vss at the bottom.
 
-The figures below come from ``signoff run signoff/qvco_core.toml`` on commit 93ba195 (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the wire and well estimates).
+The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-clone run of .ci/run on commit b0943e1 (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the wire and well estimates).
 
 .. list-table::
    :header-rows: 1
@@ -429,16 +429,16 @@ The figures below come from ``signoff run signoff/qvco_core.toml`` on commit 93b
      - 440 licon.16 marks, all on varactor channels, which the kit's Magic rules count as taps; no other mark
      - open ('tool:' row)
    * - extracted wiring
-     - 3840 fF in all
+     - 3841 fF in all
      -
    * - core_alone_quadrature (cores and inductors alone, extracted)
-     - 0.14 to 0.38 deg, worst at fast_hot
+     - 0.14 to 0.44 deg, worst at fast_hot
      - met (at most 3 deg)
    * - core_alone frequency at the schematic's operating points
-     - 2290 MHz at every corner
+     - 2289.5 to 2291.6 MHz
      - printed
 
-The drawn core carries more capacitance than the schematic's estimates, so it runs about 150 MHz below the schematic at the same code and vtune, and a fixed MIM of 18 um a side instead of 20.6 um recentres it. On the extracted core the mismatch run misses phase_error_mismatch (7.78 deg against 5), so the characteristics above stay on the schematic until the coupling is restored (design notes).
+The drawn core carries more capacitance than the schematic's estimates, so it runs about 150 MHz below the schematic at the same code and vtune, and a fixed MIM of 18 um a side instead of 20.6 um recentres it. On the extracted core, with the earlier 1.24 kohm gate resistors, the mismatch run missed phase_error_mismatch (7.78 deg against 5), so the characteristics above stay on the schematic until the coupling is restored (design notes).
 
 Open items
 ----------

@@ -322,7 +322,7 @@ Coupling weaker on the extracted core
 Crossings
 ---------
 
-``make crossings`` runs the block benches (ldo_line, ldo_loop, ldo_ripple, buffer, detector, varactor_cv, core_phase, tune) and the phase bench once at six crossings of the specification's ranges that CI does not run, from the configuration in ``crossings/``. The figures below come from its run on the tree of commit 4b04438, with the crossings' operating points chosen from a tune bench run at each crossing. Every bench gave a value at every crossing. The regulator rows were run again after its Miller capacitor was enlarged (below), with ``signoff sim crossings/quad_lo_crossings.toml ldo_line ldo_loop ldo_ripple`` at the nine corners, and the table gives those.
+``make crossings`` runs the block benches (ldo_line, ldo_loop, ldo_ripple, buffer, detector, varactor_cv, core_phase, tune) and the phase bench once at six crossings of the specification's ranges that CI does not run, from the configuration in ``crossings/``. The figures below come from its run on the tree of commit 4b04438, with the crossings' operating points chosen from a tune bench run at each crossing. Every bench gave a value at every crossing. The regulator rows were run again after its Miller capacitor was enlarged (below), with ``signoff sim crossings/quad_lo_crossings.toml ldo_line ldo_loop ldo_ripple`` at the nine corners, and the table gives those. The crossings were not run again after the coupling gate resistors went from 1.24 kohm to 320 ohm (commit 29f731f), so core_phase, tune and phase at the crossings are still those of the earlier resistors.
 
 .. list-table::
    :header-rows: 1

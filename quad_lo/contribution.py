@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from quad_lo import measure
-from quad_lo.model import Corner, ModelError
+from quad_lo.model import Corner, ModelError, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -153,17 +153,6 @@ def table(rows):
 
 # runs
 
-def run_deck(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise ModelError(f"{folder}: ngspice failed")
-    return log
-
-
 def varactor_sigma(corner, line, folder, count=64):
     """Relative sigma of one varactor instance's capacitance at the tank's bias, from count
     copies in one deck with the kit's mismatch switched on."""
@@ -178,7 +167,8 @@ def varactor_sigma(corner, line, folder, count=64):
     lines += [".control", "ac lin 1 2.44e9 2.44e9"]
     lines += [f"let c{k} = imag(-i(vw{k}))/(2*pi*2.44e9)" for k in range(count)]
     lines += [f"echo cap {k} $&c{k}" for k in range(count)] + [".endc", ".end", ""]
-    log = run_deck(folder, "\n".join(lines))
+    folder.mkdir(parents=True, exist_ok=True)
+    log = ngspice(folder, "run", "\n".join(lines))
     values = np.array([float(v) for v in re.findall(r"^cap \d+ (\S+)", log, re.MULTILINE)])
     if len(values) != count or not np.all(values > 0):
         raise ModelError(f"{folder}: {len(values)} varactor capacitances of {count}")
@@ -220,7 +210,7 @@ def contributions(corner, workers=8):
         where.mkdir(parents=True, exist_ok=True)
         (where / "cells.spice").write_text(cells)
         (where / "quad_lo.spice").write_text(top)
-        run_deck(where, phase_deck(corner, where))
+        ngspice(where, "run", phase_deck(corner, where), timeout=1200)
         return signed_error(where)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -246,13 +236,12 @@ def main(argv=None):
             out.write(f"{label:24s} {group:36s} sigma {sigma:.4g} error {delta:+.4f} deg\n")
         for group, count, value, share in groups:
             out.write(f"group {group:36s} {count:2d} devices {value:.3f} deg {share:5.1f}%\n")
+    figures = {}
     for group, count, value, share in groups:
         key = re.sub(r"\W+", "_", group).strip("_")
-        print(f"{key}_deg = {value:.6g}")
-        print(f"{key}_share_pct = {share:.6g}")
-    print(f"nominal_error_deg = {nominal:.6g}")
-    print(f"varactor_sigma_pct = {100 * varactor:.6g}")
-    print(f"predicted_sigma_deg = {predicted:.6g}")
+        figures[f"{key}_deg"], figures[f"{key}_share_pct"] = value, share
+    figures.update(nominal_error_deg=nominal, varactor_sigma_pct=100 * varactor, predicted_sigma_deg=predicted)
+    measure.print_figures(figures)
     return 0
 
 

@@ -291,7 +291,7 @@ def kick_decay(time, lo, ct_i, ct_q, at, settle=10e-9, span=10e-9):
     return float(late.max() / early.max()), float(early.max())
 
 
-def _print(figures):
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -428,7 +428,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    _print(figures)
+    print_figures(figures)
     return 0
 
 

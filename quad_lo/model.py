@@ -180,21 +180,26 @@ def figures(log, names):
     return found
 
 
+def ngspice(folder, name, deck, timeout=900):
+    """Runs deck as folder/name.sp in batch, its log beside it; the log's text. Any error line,
+    an aborted simulation or a non-zero exit fails."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|.*simulation\(s\) aborted)", line)]
+    if done.returncode != 0 or errors:
+        raise ModelError(f"{path}: ngspice failed: " + (errors[0].strip() if errors else f"exit {done.returncode}"))
+    return log
+
+
 def spice(corner, name, body, params, control):
     """Runs one deck in the corner's folder through its header and netlist; the log's text."""
     lines = [f"* model {name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".param {key}={value:.9g}" for key, value in params.items()]
     lines += [f".include {TB / body}", ".control", "set num_threads=1", *control, ".endc", ".end", ""]
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True,
-                          text=True, timeout=900)
-    log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|.*simulation\(s\) aborted)", line)]
-    if done.returncode != 0 or errors:
-        raise ModelError(f"{deck}: ngspice failed: " + (errors[0].strip() if errors else f"exit {done.returncode}"))
-    return log
+    return ngspice(corner.folder, name, "\n".join(lines))
 
 
 def tank_run(corner, f_high):
@@ -458,8 +463,7 @@ def main(argv=None):
     except (ModelError, measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(result)
     return 0
 
 

@@ -38,7 +38,7 @@ Figures from the sign-off run of commit 29f731f, `signoff run signoff/quad_lo.to
 | model_frequency | 0.09 to 0.13% (model 2443.4 to 2448.4 MHz against the transistors' 2446.6 to 2451.7 MHz) | at most 1% | fast_hot, model bench | met |
 | phase_noise (stretch) | -119.4 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
 
-The drawn core is judged by `signoff run signoff/qvco_core.toml`; the figures come from its run on commit 93ba195:
+The drawn core is judged by `signoff run signoff/qvco_core.toml`; the figures come from its run in the clean-clone `.ci/run` of commit b0943e1, with the 320 ohm coupling gate resistors drawn:
 
 | item | figure | status |
 |---|---|---|
@@ -46,8 +46,8 @@ The drawn core is judged by `signoff run signoff/qvco_core.toml`; the figures co
 | LVS against the drawn schematic netlist | 450 devices and 14 ports match | met |
 | DRC, kit KLayout deck | no violation | met |
 | DRC, Magic's full rules | 440 licon.16 marks in signoff's drc item, all on varactor channels; no other mark (`make layout-drc`, which counts the same marks as 524 boxes) | open, a 'tool:' row in `signoff/pending` |
-| core_alone_quadrature, cores and inductors alone on the extracted core | 0.14 to 0.38 deg, worst at fast_hot | met (at most 3) |
-| core_alone frequency at the schematic's operating points | 2290 MHz | printed; the drawn core runs about 150 MHz below the schematic |
+| core_alone_quadrature, cores and inductors alone on the extracted core | 0.14 to 0.44 deg, worst at fast_hot | met (at most 3) |
+| core_alone frequency at the schematic's operating points | 2289.5 to 2291.6 MHz | printed; the drawn core runs about 150 MHz below the schematic |
 
 Three planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the I coupling device drawing from its own centre tap (caught by core_quadrature), the tanks' fixed MIM entered 26.0 um wide in place of 20.6 um (caught by tuning_range, -157.7 MHz of margin at slow_cold in the sign-off run of commit 29f731f, and the model bench's frequency moves with it), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml).
 
