@@ -36,6 +36,12 @@ build/extracted/qvco_core_merged.spice: build/gds/qvco_core.gds build/netlist/qv
 	python3 -m quad_lo.netlist merge build/extracted/qvco_core.spice qvco_core > $@.part
 	mv $@.part $@
 
+# the core schematic's extracted loads, taken again from the drawn core after a layout change
+.PHONY: estimates
+estimates: build/extracted/qvco_core_merged.spice
+	python3 -m quad_lo.netlist estimates cells/qvco_core.sch $< > build/qvco_core.sch.part
+	mv build/qvco_core.sch.part cells/qvco_core.sch
+
 build/netlist/%.spice: cells/%.sch cells/xschemrc | build/netlist
 	$(XSCHEM) $<
 	@test -s $@

@@ -21,8 +21,8 @@ C {devices/iopin.sym} 40 -1480 0 0 {name=p14 lab=ct_q}
 T {i core} 40 -1320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -1210 0 0 {name=Mi1
 L=0.15
-W=60
-nf=12
+W=160
+nf=20
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 160 -1210 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 80 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -1210 0 0 {name=Mi2
 L=0.15
-W=60
-nf=12
+W=160
+nf=20
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -68,14 +68,14 @@ C {devices/lab_pin.sym} 1180 -1240 0 1 {name=l15 sig_type=std_logic lab=mid_i}
 C {devices/lab_pin.sym} 1180 -1210 0 1 {name=l16 sig_type=std_logic lab=vreg}
 T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v} 1100 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1500 -1210 0 0 {name=Ci1
-model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
+model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 1500 -1240 0 1 {name=l17 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 1500 -1180 0 1 {name=l18 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 1460 -1190 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {0.55 pf swing a side; short gate for q near 10} 1440 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 140 -950 0 0 {name=Ci2
-model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
+model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 140 -980 0 1 {name=l20 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 140 -920 0 1 {name=l21 sig_type=std_logic lab=i_n}
@@ -91,10 +91,10 @@ C {devices/lab_pin.sym} 480 -920 0 1 {name=l24 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 460 -950 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -950 0 0 {name=Ci3
-model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -980 0 1 {name=l26 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 820 -920 0 1 {name=l27 sig_type=std_logic lab=i_n}
-T {fixed 0.85 pf across the tank, 50 ff less for the varactor wells} 760 -890 0 0 0.2 0.2 {}
+T {fixed 0.66 pf across the tank, the drawn wiring and wells add the rest} 760 -890 0 0 0.2 0.2 {}
 T {i bank} 40 -750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -640 0 0 {name=Ci4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -179,8 +179,8 @@ T {about 20 k, far above the mim reactance} 1440 -320 0 0 0.2 0.2 {}
 T {q core} 40 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -70 0 0 {name=Mq1
 L=0.15
-W=60
-nf=12
+W=160
+nf=20
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -191,8 +191,8 @@ C {devices/lab_pin.sym} 160 -70 0 1 {name=l59 sig_type=std_logic lab=vss}
 T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 80 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -70 0 0 {name=Mq2
 L=0.15
-W=60
-nf=12
+W=160
+nf=20
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -226,14 +226,14 @@ C {devices/lab_pin.sym} 1180 -100 0 1 {name=l70 sig_type=std_logic lab=mid_q}
 C {devices/lab_pin.sym} 1180 -70 0 1 {name=l71 sig_type=std_logic lab=vreg}
 T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v} 1100 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1500 -70 0 0 {name=Cq1
-model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
+model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 1500 -100 0 1 {name=l72 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 1500 -40 0 1 {name=l73 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 1460 -50 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {0.55 pf swing a side; short gate for q near 10} 1440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 140 190 0 0 {name=Cq2
-model=cap_var_lvt W=5 L=0.25 VM=100 spiceprefix=X
+model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 140 160 0 1 {name=l75 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 140 220 0 1 {name=l76 sig_type=std_logic lab=q_n}
@@ -249,10 +249,10 @@ C {devices/lab_pin.sym} 480 220 0 1 {name=l79 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 190 0 0 {name=Cq3
-model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l81 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l82 sig_type=std_logic lab=q_n}
-T {fixed 0.85 pf across the tank, 50 ff less for the varactor wells} 760 250 0 0 0.2 0.2 {}
+T {fixed 0.66 pf across the tank, the drawn wiring and wells add the rest} 760 250 0 0 0.2 0.2 {}
 T {q bank} 40 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 500 0 0 {name=Cq4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -526,116 +526,319 @@ C {devices/lab_pin.sym} 460 2160 0 0 {name=l172 sig_type=std_logic lab=off1_filt
 C {devices/lab_pin.sym} 500 2190 0 1 {name=l173 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 2160 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {about 8 pf, 6x the bank mims it must hold} 420 2220 0 0 0.2 0.2 {}
-T {wire loads} 40 2360 0 0 0.4 0.4 {}
-C {devices/capa.sym} 140 2470 0 0 {name=cwire1
+T {extracted loads, every net pair of 15 ff or more in the drawn core} 40 2360 0 0 0.4 0.4 {}
+C {devices/capa.sym} 140 2470 0 0 {name=cpar1
 m=1
-value=10f
+value=467.2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 2440 0 1 {name=l175 sig_type=std_logic lab=i_p}
-C {devices/lab_pin.sym} 140 2500 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {tank to bank and buffer} 80 2530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 480 2470 0 0 {name=cwire2
+C {devices/lab_pin.sym} 140 2440 0 1 {name=l2000 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 140 2500 0 1 {name=l2001 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 480 2470 0 0 {name=cpar2
 m=1
-value=10f
+value=191.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2440 0 1 {name=l177 sig_type=std_logic lab=i_n}
-C {devices/lab_pin.sym} 480 2500 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {tank to bank and buffer} 420 2530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 2470 0 0 {name=cwire3
+C {devices/lab_pin.sym} 480 2440 0 1 {name=l2002 sig_type=std_logic lab=mid_i}
+C {devices/lab_pin.sym} 480 2500 0 1 {name=l2003 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 820 2470 0 0 {name=cpar3
 m=1
-value=10f
+value=187.7f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 2440 0 1 {name=l179 sig_type=std_logic lab=q_p}
-C {devices/lab_pin.sym} 820 2500 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {tank to bank and buffer} 760 2530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 2470 0 0 {name=cwire4
+C {devices/lab_pin.sym} 820 2440 0 1 {name=l2004 sig_type=std_logic lab=mid_q}
+C {devices/lab_pin.sym} 820 2500 0 1 {name=l2005 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 1160 2470 0 0 {name=cpar4
 m=1
-value=10f
+value=169.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 2440 0 1 {name=l181 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 1160 2500 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {tank to bank and buffer} 1100 2530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 2470 0 0 {name=cwire5
+C {devices/lab_pin.sym} 1160 2440 0 1 {name=l2006 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 1160 2500 0 1 {name=l2007 sig_type=std_logic lab=mid_q}
+C {devices/capa.sym} 1500 2470 0 0 {name=cpar5
 m=1
-value=8f
+value=168.9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 2440 0 1 {name=l183 sig_type=std_logic lab=ct_i}
-C {devices/lab_pin.sym} 1500 2500 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {centre tap to coupling pair on the axis} 1440 2530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 140 2730 0 0 {name=cwire6
+C {devices/lab_pin.sym} 1500 2440 0 1 {name=l2008 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 1500 2500 0 1 {name=l2009 sig_type=std_logic lab=mid_i}
+C {devices/capa.sym} 140 2730 0 0 {name=cpar6
 m=1
-value=8f
+value=164.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 2700 0 1 {name=l185 sig_type=std_logic lab=ct_q}
-C {devices/lab_pin.sym} 140 2760 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {centre tap to coupling pair on the axis} 80 2790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 480 2730 0 0 {name=cwire7
+C {devices/lab_pin.sym} 140 2700 0 1 {name=l2010 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 2760 0 1 {name=l2011 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 480 2730 0 0 {name=cpar7
 m=1
-value=5f
+value=164.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2700 0 1 {name=l187 sig_type=std_logic lab=on0}
-C {devices/lab_pin.sym} 480 2760 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {driver to both banks} 420 2790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 2730 0 0 {name=cwire8
+C {devices/lab_pin.sym} 480 2700 0 1 {name=l2012 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 480 2760 0 1 {name=l2013 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 2730 0 0 {name=cpar8
 m=1
-value=5f
+value=164.0f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 2700 0 1 {name=l189 sig_type=std_logic lab=on1}
-C {devices/lab_pin.sym} 820 2760 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {driver to both banks} 760 2790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 2730 0 0 {name=cwire9
+C {devices/lab_pin.sym} 820 2700 0 1 {name=l2014 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 820 2760 0 1 {name=l2015 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1160 2730 0 0 {name=cpar9
 m=1
-value=5f
+value=164.0f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 2700 0 1 {name=l191 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1160 2760 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {bias line} 1100 2790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 2730 0 0 {name=cwire10
+C {devices/lab_pin.sym} 1160 2700 0 1 {name=l2016 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1160 2760 0 1 {name=l2017 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1500 2730 0 0 {name=cpar10
 m=1
-value=5f
+value=123.5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 2700 0 1 {name=l193 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1500 2760 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {bias line} 1440 2790 0 0 0.2 0.2 {}
-T {varactor wells} 40 2860 0 0 0.4 0.4 {}
-C {devices/capa.sym} 140 2970 0 0 {name=cwell1
+C {devices/lab_pin.sym} 1500 2700 0 1 {name=l2018 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1500 2760 0 1 {name=l2019 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 140 2990 0 0 {name=cpar11
 m=1
-value=100f
+value=81.9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 2940 0 1 {name=l195 sig_type=std_logic lab=i_p}
-C {devices/lab_pin.sym} 140 3000 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {n-well of 100 units, 600 um2 at about 0.12 ff/um2 with its 230 um edge} 80 3030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 480 2970 0 0 {name=cwell2
+C {devices/lab_pin.sym} 140 2960 0 1 {name=l2020 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 140 3020 0 1 {name=l2021 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 480 2990 0 0 {name=cpar12
 m=1
-value=100f
+value=77.6f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2940 0 1 {name=l197 sig_type=std_logic lab=i_n}
-C {devices/lab_pin.sym} 480 3000 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {n-well of 100 units, 600 um2 at about 0.12 ff/um2 with its 230 um edge} 420 3030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 2970 0 0 {name=cwell3
+C {devices/lab_pin.sym} 480 2960 0 1 {name=l2022 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 480 3020 0 1 {name=l2023 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 2990 0 0 {name=cpar13
 m=1
-value=100f
+value=75.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 2940 0 1 {name=l199 sig_type=std_logic lab=q_p}
-C {devices/lab_pin.sym} 820 3000 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {n-well of 100 units, 600 um2 at about 0.12 ff/um2 with its 230 um edge} 760 3030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 2970 0 0 {name=cwell4
+C {devices/lab_pin.sym} 820 2960 0 1 {name=l2024 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 820 3020 0 1 {name=l2025 sig_type=std_logic lab=i_p}
+C {devices/capa.sym} 1160 2990 0 0 {name=cpar14
 m=1
-value=100f
+value=75.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 2940 0 1 {name=l201 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 1160 3000 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 2960 0 1 {name=l2026 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1160 3020 0 1 {name=l2027 sig_type=std_logic lab=q_p}
+C {devices/capa.sym} 1500 2990 0 0 {name=cpar15
+m=1
+value=47.2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 2960 0 1 {name=l2028 sig_type=std_logic lab=mid_i}
+C {devices/lab_pin.sym} 1500 3020 0 1 {name=l2029 sig_type=std_logic lab=vbp}
+C {devices/capa.sym} 140 3250 0 0 {name=cpar16
+m=1
+value=46.9f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 3220 0 1 {name=l2030 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 140 3280 0 1 {name=l2031 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 480 3250 0 0 {name=cpar17
+m=1
+value=46.9f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 3220 0 1 {name=l2032 sig_type=std_logic lab=mid_q}
+C {devices/lab_pin.sym} 480 3280 0 1 {name=l2033 sig_type=std_logic lab=vbp}
+C {devices/capa.sym} 820 3250 0 0 {name=cpar18
+m=1
+value=46.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 3220 0 1 {name=l2034 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 820 3280 0 1 {name=l2035 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1160 3250 0 0 {name=cpar19
+m=1
+value=39.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 3220 0 1 {name=l2036 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 1160 3280 0 1 {name=l2037 sig_type=std_logic lab=tune_i}
+C {devices/capa.sym} 1500 3250 0 0 {name=cpar20
+m=1
+value=39.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 3220 0 1 {name=l2038 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1500 3280 0 1 {name=l2039 sig_type=std_logic lab=tune_q}
+C {devices/capa.sym} 140 3510 0 0 {name=cpar21
+m=1
+value=39.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 3480 0 1 {name=l2040 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 3540 0 1 {name=l2041 sig_type=std_logic lab=tune_i}
+C {devices/capa.sym} 480 3510 0 0 {name=cpar22
+m=1
+value=39.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 3480 0 1 {name=l2042 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 480 3540 0 1 {name=l2043 sig_type=std_logic lab=tune_q}
+C {devices/capa.sym} 820 3510 0 0 {name=cpar23
+m=1
+value=39.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 3480 0 1 {name=l2044 sig_type=std_logic lab=tune_i}
+C {devices/lab_pin.sym} 820 3540 0 1 {name=l2045 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1160 3510 0 0 {name=cpar24
+m=1
+value=39.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 3480 0 1 {name=l2046 sig_type=std_logic lab=tune_q}
+C {devices/lab_pin.sym} 1160 3540 0 1 {name=l2047 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1500 3510 0 0 {name=cpar25
+m=1
+value=35.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 3480 0 1 {name=l2048 sig_type=std_logic lab=mid_i}
+C {devices/lab_pin.sym} 1500 3540 0 1 {name=l2049 sig_type=std_logic lab=vbpc}
+C {devices/capa.sym} 140 3770 0 0 {name=cpar26
+m=1
+value=35.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 3740 0 1 {name=l2050 sig_type=std_logic lab=mid_q}
+C {devices/lab_pin.sym} 140 3800 0 1 {name=l2051 sig_type=std_logic lab=vbpc}
+C {devices/capa.sym} 480 3770 0 0 {name=cpar27
+m=1
+value=34.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 3740 0 1 {name=l2052 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 480 3800 0 1 {name=l2053 sig_type=std_logic lab=vbpc}
+C {devices/capa.sym} 820 3770 0 0 {name=cpar28
+m=1
+value=34.3f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 3740 0 1 {name=l2054 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 820 3800 0 1 {name=l2055 sig_type=std_logic lab=vbpc}
+C {devices/capa.sym} 1160 3770 0 0 {name=cpar29
+m=1
+value=25.2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 3740 0 1 {name=l2056 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 1160 3800 0 1 {name=l2057 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1500 3770 0 0 {name=cpar30
+m=1
+value=24.1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 3740 0 1 {name=l2058 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1500 3800 0 1 {name=l2059 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 140 4030 0 0 {name=cpar31
+m=1
+value=22.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 4000 0 1 {name=l2060 sig_type=std_logic lab=ai1}
+C {devices/lab_pin.sym} 140 4060 0 1 {name=l2061 sig_type=std_logic lab=bi1}
+C {devices/capa.sym} 480 4030 0 0 {name=cpar32
+m=1
+value=22.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 4000 0 1 {name=l2062 sig_type=std_logic lab=aq1}
+C {devices/lab_pin.sym} 480 4060 0 1 {name=l2063 sig_type=std_logic lab=bq1}
+C {devices/capa.sym} 820 4030 0 0 {name=cpar33
+m=1
+value=22.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 4000 0 1 {name=l2064 sig_type=std_logic lab=bi1}
+C {devices/lab_pin.sym} 820 4060 0 1 {name=l2065 sig_type=std_logic lab=i_n}
+C {devices/capa.sym} 1160 4030 0 0 {name=cpar34
+m=1
+value=22.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 4000 0 1 {name=l2066 sig_type=std_logic lab=bq1}
+C {devices/lab_pin.sym} 1160 4060 0 1 {name=l2067 sig_type=std_logic lab=q_n}
+C {devices/capa.sym} 1500 4030 0 0 {name=cpar35
+m=1
+value=22.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 4000 0 1 {name=l2068 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 1500 4060 0 1 {name=l2069 sig_type=std_logic lab=gate_i}
+C {devices/capa.sym} 140 4290 0 0 {name=cpar36
+m=1
+value=22.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 4260 0 1 {name=l2070 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 140 4320 0 1 {name=l2071 sig_type=std_logic lab=gate_q}
+C {devices/capa.sym} 480 4290 0 0 {name=cpar37
+m=1
+value=22.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 4260 0 1 {name=l2072 sig_type=std_logic lab=ai1}
+C {devices/lab_pin.sym} 480 4320 0 1 {name=l2073 sig_type=std_logic lab=i_p}
+C {devices/capa.sym} 820 4290 0 0 {name=cpar38
+m=1
+value=22.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 4260 0 1 {name=l2074 sig_type=std_logic lab=aq1}
+C {devices/lab_pin.sym} 820 4320 0 1 {name=l2075 sig_type=std_logic lab=q_p}
+C {devices/capa.sym} 1160 4290 0 0 {name=cpar39
+m=1
+value=20.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 4260 0 1 {name=l2076 sig_type=std_logic lab=gate_i}
+C {devices/lab_pin.sym} 1160 4320 0 1 {name=l2077 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1500 4290 0 0 {name=cpar40
+m=1
+value=20.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 4260 0 1 {name=l2078 sig_type=std_logic lab=gate_q}
+C {devices/lab_pin.sym} 1500 4320 0 1 {name=l2079 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 140 4550 0 0 {name=cpar41
+m=1
+value=20.2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 4520 0 1 {name=l2080 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 140 4580 0 1 {name=l2081 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 480 4550 0 0 {name=cpar42
+m=1
+value=19.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 4520 0 1 {name=l2082 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 480 4580 0 1 {name=l2083 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 820 4550 0 0 {name=cpar43
+m=1
+value=19.0f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 4520 0 1 {name=l2084 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 820 4580 0 1 {name=l2085 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1160 4550 0 0 {name=cpar44
+m=1
+value=18.3f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 4520 0 1 {name=l2086 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 1160 4580 0 1 {name=l2087 sig_type=std_logic lab=off1_filtered}
+C {devices/capa.sym} 1500 4550 0 0 {name=cpar45
+m=1
+value=17.7f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 4520 0 1 {name=l2088 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 1500 4580 0 1 {name=l2089 sig_type=std_logic lab=on1}

@@ -72,10 +72,11 @@ proc gate_tap {x ybar y} {
     }
 }
 
-# cross-coupled pair: dummy, a, b, b, a, dummy in one row about y, w = 5 um fingers
+# cross-coupled pair: dummy, a, b, b, a, dummy in one row about y, w = 8 um fingers
 # rails on metal2: drains of b above the sources, drains of a below
 proc pair {prefix x y} {
-    set units [list dummy 2 a 6 b 6 b 6 a 6 dummy 2]
+    set finger 8
+    set units [list dummy 2 a 10 b 10 b 10 a 10 dummy 2]
     set centres {}
     set at $x
     set last 0
@@ -86,11 +87,11 @@ proc pair {prefix x y} {
         lappend centres $kind $nf $at
     }
     set right [expr {$at + $last}]
-    set top [expr {$y + 2.5}]
-    set bottom [expr {$y - 2.5}]
+    set top [expr {$y + $finger / 2.0}]
+    set bottom [expr {$y - $finger / 2.0}]
     set n 0
     foreach {kind nf cx} $centres {
-        nmos ${prefix}_$n $cx $y 5 $nf
+        nmos ${prefix}_$n $cx $y $finger $nf
         switch $kind {
             dummy {
                 tap_strips $cx $nf 0.48 0 [expr {$y - 0.6}] [expr {$y + 0.6}]
@@ -260,7 +261,7 @@ proc core {} {
     }
 
     # varactors and the tune resistor
-    varactors 13 86.5 10 $spine_p $spine_n 71
+    varactors 13 116.9 6 $spine_p $spine_n 71
     rect metal1 71 157.5 71.5 159.2
     device tune sky130_fd_pr__res_high_po_0p35 71.25 162 l 2.2
     stack 71.05 163.3 71.45 164.9
@@ -584,7 +585,7 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # fixed tank capacitor side, um
-set fixed 20.6
+set fixed 18
 
 load qvco_half
 core

@@ -13,6 +13,10 @@ It keeps one 0.15 fF well term on each terminal where the units had one each; Ma
 already holds the drawn wells, so the units' terms would count them again. A merged varactor is
 named after its gate and well nets (Xvar_tune_i_i_p), so that a bench can give its inner node a
 start for the operating point.
+
+``estimates`` rewrites the extracted-load section of the core's schematic (from its heading to the
+end of the file) with one capacitor for every pair of nets that the extraction joins by at least
+15 fF, so that runs on the schematic see the drawn core's wiring and wells.
 """
 
 import re
@@ -123,16 +127,56 @@ def drawn(text):
     return "\n".join(out) + "\n"
 
 
+LOADS_HEADING = "T {extracted loads, every net pair of 15 ff or more in the drawn core}"
+LOADS_SMALLEST = 15e-15
+
+
+def loads(extraction):
+    """Capacitance between each pair of nets of an extraction, summed, largest first."""
+    total = OrderedDict()
+    for line in extraction.splitlines():
+        words = line.split()
+        if len(words) < 4 or not re.fullmatch(r"c\S*", words[0], re.I):
+            continue
+        pair = tuple(sorted(words[1:3]))
+        total[pair] = total.get(pair, 0.0) + number(words[3])
+    if not total:
+        raise NetlistError("no capacitors in the extraction")
+    return sorted(total.items(), key=lambda item: -item[1])
+
+
+def estimates(schematic, extraction):
+    lines = schematic.splitlines()
+    start = next((n for n, line in enumerate(lines) if line.startswith(LOADS_HEADING)), None)
+    if start is None:
+        raise NetlistError("no extracted-load section in the schematic")
+    kept = lines[:start]
+    out = [lines[start]]
+    pairs = [(pair, value) for pair, value in loads(extraction) if value >= LOADS_SMALLEST]
+    for n, ((a, b), value) in enumerate(pairs):
+        x, y = 140 + 340 * (n % 5), 2470 + 260 * (n // 5)
+        top, bottom = (b, a) if a == "vss" else (a, b)
+        out.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=cpar{n + 1}\nm=1\nvalue={value * 1e15:.1f}f\n"
+                   f"footprint=1206\ndevice=\"ceramic capacitor\"}}")
+        out.append(f"C {{devices/lab_pin.sym}} {x} {y - 30} 0 1 {{name=l{2000 + 2 * n} sig_type=std_logic lab={top}}}")
+        out.append(f"C {{devices/lab_pin.sym}} {x} {y + 30} 0 1 {{name=l{2001 + 2 * n} sig_type=std_logic lab={bottom}}}")
+    return "\n".join(kept + out) + "\n"
+
+
 def main(argv):
-    commands = {"drawn": (drawn, 1), "merge": (merge, 2)}
+    commands = {"drawn": (drawn, 1), "merge": (merge, 2), "estimates": (estimates, 2)}
     if len(argv) < 2 or argv[1] not in commands or len(argv) != commands[argv[1]][1] + 2:
-        print("usage: python3 -m quad_lo.netlist drawn NETLIST | merge NETLIST CELL", file=sys.stderr)
+        print("usage: python3 -m quad_lo.netlist drawn NETLIST | merge NETLIST CELL | estimates SCHEMATIC EXTRACTION", file=sys.stderr)
         return 2
     command, _ = commands[argv[1]]
     try:
         with open(argv[2]) as handle:
             text = handle.read()
-        sys.stdout.write(command(text, *argv[3:]))
+        if argv[1] == "estimates":
+            with open(argv[3]) as handle:
+                sys.stdout.write(command(text, handle.read()))
+        else:
+            sys.stdout.write(command(text, *argv[3:]))
     except (OSError, NetlistError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -35,24 +35,32 @@ spresettle vtune_source vtune presettle_control 0 presettle_switch
 * gmin steps, and source stepping in fewer steps, overflow the varactor model's cosh at the
 * varactors' inner nodes on some corners and mismatch samples, and rshunt, which cures that, moves
 * the oscillation frequency (design notes).
-* An op of a deck gets there, but before a transient the source stepping stops on a singular
-* matrix at a varactor's inner node and ngspice falls back to its transient operating point. That
-* point lies within 0.9 mV of the op on every node outside the test mode at the three corners, and
-* the test mode's tail nodes, which carry no current while it is off, within 0.13 V; the benches
-* judge the lo after a kicked start and the lead pin after a start-up sequence, so neither depends
-* on it (design notes).
+* Before a transient the source stepping stops on a singular matrix at a varactor's inner node, and
+* ngspice falls back to its transient operating point. The tanks are shorted across until 10 ps so
+* that this pseudo-transient cannot start the cores: a running core made it last up to ten
+* minutes and ended on a snapshot of the swing. At DC the inductor already ties the two sides of a
+* tank, so the point found is the op's, within 0.2 mV on the core's nodes (design notes).
 .option noopiter gminsteps=0 srcsteps=100
 * a start for the operating point near the running macro, so the first newton steps stay inside
 * the varactor model's range; a bank node sits at vreg while its bit is low and at 0 while high
 .nodeset v(xdut.tank_i_p)=0.8 v(xdut.tank_i_n)=0.8 v(xdut.tank_q_p)=0.8 v(xdut.tank_q_n)=0.8
 .nodeset v(xdut.ct_i)=0.8 v(xdut.ct_q)=0.8 v(xdut.vreg)=1.35
 .nodeset v(xdut.xcore.tune_i)={vtune} v(xdut.xcore.tune_q)={vtune}
+* the varactors' inner nodes, as named in the schematic and in the merged extraction
 .nodeset v(xdut.xcore.xci1.p2)=0.8 v(xdut.xcore.xci2.p2)=0.8 v(xdut.xcore.xcq1.p2)=0.8 v(xdut.xcore.xcq2.p2)=0.8
+.nodeset v(xdut.xcore.xvar_tune_i_i_p.p2)=0.8 v(xdut.xcore.xvar_tune_i_i_n.p2)=0.8
+.nodeset v(xdut.xcore.xvar_tune_q_q_p.p2)=0.8 v(xdut.xcore.xvar_tune_q_q_n.p2)=0.8
 .nodeset v(xdut.xcore.off0_filtered)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.off1_filtered)={band1_level > 0 ? 0 : 1.35}
 .nodeset v(xdut.xcore.ai0)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.bi0)={band0_level > 0 ? 0 : 1.35}
 .nodeset v(xdut.xcore.aq0)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.bq0)={band0_level > 0 ? 0 : 1.35}
 .nodeset v(xdut.xcore.ai1)={band1_level > 0 ? 0 : 1.35} v(xdut.xcore.bi1)={band1_level > 0 ? 0 : 1.35}
 .nodeset v(xdut.xcore.aq1)={band1_level > 0 ? 0 : 1.35} v(xdut.xcore.bq1)={band1_level > 0 ? 0 : 1.35}
+
+* tanks held across for the operating point only
+vhold hold_control 0 pwl(0 1 5p 1 10p 0)
+shold_i xdut.tank_i_p xdut.tank_i_n hold_control 0 hold_switch
+shold_q xdut.tank_q_p xdut.tank_q_n hold_control 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * logic pins
 vband1 band1_source 0 pwl(0 {band1_level*powered} {ramp} {band1_level})

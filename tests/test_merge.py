@@ -96,3 +96,27 @@ def test_command_line_needs_its_command_and_files(tmp_path):
     assert main(["netlist", "merge", str(netlist)]) == 2
     assert main(["netlist", "shuffle", str(netlist), "qvco_core"]) == 2
     assert main(["netlist", "drawn", str(tmp_path / "none.spice")]) == 1
+
+
+SCHEMATIC = "v {xschem version=3.4.5}\nC {devices/res.sym} 0 0 0 0 {name=r1}\nT {extracted loads, every net pair of 15 ff or more in the drawn core} 40 2360 0 0 0.4 0.4 {}\nC {devices/capa.sym} 140 2470 0 0 {name=cpar1\nm=1\nvalue=1f}\n"
+
+
+def test_estimates_sum_each_pair_of_nets_and_drop_small_ones():
+    from quad_lo.netlist import estimates
+    extraction = HEAD + "C0 a vss 10f\nC1 vss a 12f\nC2 a b 16f\nC3 b g 14.9f\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n" + TAIL
+    out = estimates(SCHEMATIC, extraction)
+    assert "{name=r1}" in out and "value=1f" not in out
+    values = [line for line in out.splitlines() if line.startswith("value=")]
+    assert values == ["value=22.0f", "value=16.0f"]
+    assert "lab=a}" in out and "lab=vss}" in out and "lab=g}" not in out
+    # vss goes on the lower pin
+    pins = [line for line in out.splitlines() if "lab_pin" in line]
+    assert pins[0].endswith("lab=a}") and pins[1].endswith("lab=vss}")
+
+
+def test_estimates_need_the_section_and_some_capacitance():
+    from quad_lo.netlist import estimates
+    with pytest.raises(NetlistError):
+        estimates(SCHEMATIC.replace("extracted loads", "wire loads"), HEAD + "C0 a vss 20f\n" + TAIL)
+    with pytest.raises(NetlistError):
+        estimates(SCHEMATIC, HEAD + TAIL)
