@@ -290,7 +290,7 @@ Planted fixed-MIM fault moves the model
 Layout
 ------
 
-The core is drawn by layout/qvco_core.tcl, which places the kit's device generators in Magic and wires them with explicit rectangles and vias. ``signoff run signoff/qvco_core.toml`` judges it: Magic's and the kit's KLayout rules, LVS against the drawn schematic netlist, and the core_alone row on the extracted core. The macro's rows in signoff/quad_lo.toml are still judged on the schematic (last entry). The runs named below were made on working copies of the tree while the core was drawn, and the figures of the drawn core's own sign-off come from ``signoff run signoff/qvco_core.toml`` on commit 93ba195.
+The core is drawn by layout/qvco_core.tcl, which places the kit's device generators in Magic and wires them with explicit rectangles and vias. ``signoff run signoff/qvco_core.toml`` judges it: Magic's and the kit's KLayout rules, LVS against the drawn schematic netlist, and the core_alone row on the extracted core. Since commit ac36c04 every bench of signoff/quad_lo.toml simulates the extracted core as well (Macro on the extracted core, below). The runs named below were made on working copies of the tree while the core was drawn, and the figures of the drawn core's own sign-off come from ``signoff run signoff/qvco_core.toml`` on commit 93ba195.
 
 The varactor generator's guard ring breaks varac.5
    cap_var_lvt drawn by the kit's generator with its guard ring leaves each finger's poly heads outside the n-well, which Magic's full rules report as varac.5 (n-well must enclose varactor poly by 0.15 um), and the ring sits too close for the well to be stretched. The rows are drawn with ``guard 0``, each finger's well is stretched to 3.1 um from the row's centre line, and substrate taps run down both sides of the array.
@@ -311,13 +311,65 @@ Varactor units too slow to simulate
    The layout draws each varactor as 100 fingers of 5 by 0.25 um, Netgen adds parallel varactors' widths, and signoff's LVS multiplies only by m, so LVS needs the varactors unit by unit. Written so in the schematic (400 instances of VM = 1) or in Magic's extraction (814 devices in place of 56), neither the core_phase bench (15 s with VM = 100) nor the lo bench finished inside 30 minutes (``signoff sim`` at typical, fingers merged or not), and the lo bench's operating point alone fell back to a transient one that took 13 minutes. The schematic therefore keeps each varactor as one instance of VM = 100 for simulation, and build/netlist/qvco_core_drawn.spice, written from it by quad_lo.netlist, holds the drawn core for LVS: the varactors unit by unit and no wire or well estimates. For runs of the macro on the drawn core, ``make extracted`` writes Magic's extraction (from ``signoff extract``) with each group of fingers as one transistor of nf fingers and each group of varactor units as one cap_var_lvt of vm units (quad_lo.netlist), which the model treats as vm parallel units with independent mismatch. Signoff's check of a project extraction multiplies only m, and m would give all units of a varactor one mismatch draw, so such runs go through the cell's netlist key. core_phase at typical on the merged netlist took 15 s.
 
 The band fell 150 MHz after extraction
-   The extraction adds about 90 fF from each tank node to ground (the varactor wells and the tank wiring, against the 110 fF that the schematic estimates), 90 fF across each tank (the fixed MIM's fringe, the rails of the pair and the varactor rows) and 66 fF from each tank node to its tune node. core_phase at typical, code 1, fell from 2423 MHz to 2270 MHz, and the top of code 0 at slow_cold came to 2344 MHz, under the band. With the fixed MIM at 18 um a side instead of 20.6 um (0.66 pF instead of 0.86 pF) the tune bench on the extracted core gave coverage margins of 61.5, 124.8 and 132.4 MHz at slow_cold, typical and fast_hot, and vtune = 0.93, 0.70 and 0.54 V (codes 0, 1 and 2) put the phase bench at 2444.8 to 2452.1 MHz. The committed core keeps 20.6 um, which matches the schematic that the macro's rows are judged on, and core_alone reads 2290 MHz at the schematic's operating points (``signoff run signoff/qvco_core.toml``).
+   The extraction adds about 90 fF from each tank node to ground (the varactor wells and the tank wiring, against the 110 fF that the schematic estimates), 90 fF across each tank (the fixed MIM's fringe, the rails of the pair and the varactor rows) and 66 fF from each tank node to its tune node. core_phase at typical, code 1, fell from 2423 MHz to 2270 MHz, and the top of code 0 at slow_cold came to 2344 MHz, under the band. With the fixed MIM at 18 um a side instead of 20.6 um (0.66 pF instead of 0.86 pF) the tune bench on the extracted core gave coverage margins of 61.5, 124.8 and 132.4 MHz at slow_cold, typical and fast_hot, and vtune = 0.93, 0.70 and 0.54 V (codes 0, 1 and 2) put the phase bench at 2444.8 to 2452.1 MHz. The core kept 20.6 um while the macro was judged on the schematic, and core_alone then read 2290 MHz at the schematic's operating points (``signoff run signoff/qvco_core.toml``). The fixed MIM is now 18 um in both (Macro on the extracted core).
 
 Source stepping stopped at the varactors' inner nodes
    On the merged extraction, the fixture's start named the schematic's varactor instances, and source stepping stopped on a singular matrix at a varactor's inner node, falling back to a transient operating point. Naming each merged varactor after its gate and well nets (Xvar_tune_i_i_p) and starting those inner nodes did not remove the fallback in the transient's operating point, although an ``op`` of the same deck converged. Allowing gmin stepping first avoided it, but 5 of 16 mismatch samples then stopped on the varactor model's cosh overflow. The fallback gave a value on every run.
 
 Coupling weaker on the extracted core
-   A whole ``signoff run signoff/quad_lo.toml`` on the merged extraction with the 18 um fixed MIM met every row that the schematic meets but phase_error_mismatch, 7.78 deg worst of 16 against 5 (3.96 on the schematic). Of the rows unmet on the schematic, coupling_offset went to 5.78 deg (3.61), test_mode_agreement to 1.95 deg (1.55), lo_hold to 17.4 to 49.3 MHz/V (14.4 to 42.5) and core_ripple to 21.2 to 74.4 MHz/V (29.0 to 91.2); tuning_range was 61.5 MHz, power 26.3 mW and buffer_swing 475.6 mV. The centre taps carry about 300 fF on the drawn core against 8 fF estimated (169 fF of it to the cascode's source node, inside the 1050 um devices), and what-ifs with the extracted capacitors removed gave 4.79 deg for the offset case without those on the centre taps, coupling gates and cascode sources, and 5.29 deg without those on the tank nodes. Attempts on the mismatch run (``signoff sim signoff/quad_lo.toml phase --corner typical`` on the merged extraction): a bias diode of 8 um instead of 10 (about 20% more core current, 28.9 mW at typical) gave 5.76 deg, and without the varactor units' duplicated well terms as well 5.52 deg, sample 12 the worst each time; a lower tune voltage at typical (fixed MIM 18.5 um, vtune 0.6 V) gave 7.43 deg with the larger current and 8.92 deg without it, and code 0 at 0.95 V 8.69 deg. phase_error_mismatch was met on the schematic, so quad_lo stays on the schematic until the coupling is restored on the drawn core, which is listed in signoff/pending.
+   A whole ``signoff run signoff/quad_lo.toml`` on the merged extraction with the 18 um fixed MIM met every row that the schematic meets but phase_error_mismatch, 7.78 deg worst of 16 against 5 (3.96 on the schematic). Of the rows unmet on the schematic, coupling_offset went to 5.78 deg (3.61), test_mode_agreement to 1.95 deg (1.55), lo_hold to 17.4 to 49.3 MHz/V (14.4 to 42.5) and core_ripple to 21.2 to 74.4 MHz/V (29.0 to 91.2); tuning_range was 61.5 MHz, power 26.3 mW and buffer_swing 475.6 mV. The centre taps carry about 300 fF on the drawn core against 8 fF estimated (169 fF of it to the cascode's source node, inside the 1050 um devices), and what-ifs with the extracted capacitors removed gave 4.79 deg for the offset case without those on the centre taps, coupling gates and cascode sources, and 5.29 deg without those on the tank nodes. Attempts on the mismatch run (``signoff sim signoff/quad_lo.toml phase --corner typical`` on the merged extraction): a bias diode of 8 um instead of 10 (about 20% more core current, 28.9 mW at typical) gave 5.76 deg, and without the varactor units' duplicated well terms as well 5.52 deg, sample 12 the worst each time; a lower tune voltage at typical (fixed MIM 18.5 um, vtune 0.6 V) gave 7.43 deg with the larger current and 8.92 deg without it, and code 0 at 0.95 V 8.69 deg. phase_error_mismatch was met on the schematic, so quad_lo stayed on the schematic until the sizing below.
+
+Macro on the extracted core
+   qvco_core's entry in signoff/quad_lo.toml carries the layout and the merged extraction (``make extracted``) as ``extracted``, so every bench of the macro, the model bench and the records and crossings configurations that include it simulate the drawn core. signoff accepts the merged varactors against the schematic's instances of VM units. The core's schematic now carries the extraction's own loads in place of its estimates: ``make estimates`` writes one capacitor for every pair of nets that Magic's extraction joins by 15 fF or more (45 pairs, quad_lo.netlist), and the drawn netlist for LVS leaves them out. With them the schematic gave 5.67 deg for the 0.2% offset case against 5.69 deg on the extraction (phase bench, typical, the core of commit 3bb4f6a with the 18 um fixed MIM), so the schematic stands in for the drawn core where a run needs device names, as ``make contributions`` does.
+
+Transient operating point ran the cores
+   On the extraction, 64 mismatch samples of the phase bench took 30 s each or about 600 s each, and a slow sample spent its time before the first time step. Source stepping stops on a singular matrix at a varactor's inner node before every transient (the op alone converges), and ngspice's transient operating point then runs for up to 10 us. When mismatch made the cores start during that pseudo-transient, it followed the oscillation at picosecond steps and ended on a snapshot of the swing (tank_i_p at 0.466 V and tune_i at 0.713 V in sample 1, against 0.812 V and 0.700 V at the op). The fixture now shorts each tank across through a 1 ohm switch until 10 ps. The inductor ties both sides of a tank at DC already, so the point is the op's (within 0.11 mV on vreg, the centre taps, the tank nodes and the tune nodes in sample 1), and the slow samples take 30 s. Sample 1 then read 1.28 deg and 2450.9 MHz against 1.24 deg and 2452.2 MHz from the snapshot.
+
+Matching on the drawn core
+   On the extraction of the core of commit 3bb4f6a with the 18 um fixed MIM, 64 samples of the phase bench at typical (``signoff sim records/quad_lo_mismatch.toml phase --corner typical --samples 64``) gave a sigma of 3.33 deg, a mean of -0.63 deg, 8.28 deg worst (sample 52) and 9 samples over 5 deg, and the first 16, which the sign-off runs, 7.39 deg worst (sample 12). phase_error_mismatch would have been missed. The 0.2% offset case gave 5.69 deg. Single runs on the schematic with the extraction's loads (phase bench, typical, 0.2% offset) sorted the levers:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - offset error
+        - frequency
+      * - none
+        - 5.67 deg
+        - 2465.8 MHz
+      * - no extracted load on the centre taps at all
+        - 5.07 deg
+        - 2470.3 MHz
+      * - no load between tap and cascode source
+        - 5.37 deg
+        - 2468.3 MHz
+      * - cascodes halved to 525 um
+        - 5.85 deg
+        - 2486.9 MHz (23.5 mW, current starved)
+      * - coupling MIMs of 19 um (0.75 pF)
+        - 5.43 deg
+        - 2465.1 MHz
+      * - bias diode of 9 um (27.3 mW)
+        - 5.33 deg
+        - 2463.7 MHz
+      * - coupling devices of 96 um
+        - 6.68 deg
+        - 2462.8 MHz
+      * - cross-coupled pairs of 45, 80, 100, 120, 160 um
+        - 7.31, 4.74, 4.27, 3.98, 3.66 deg
+        - 2493 to 2347 MHz
+      * - pairs of 160 um, fixed MIM 16 um
+        - 4.13 deg
+        - 2454.5 MHz
+
+   The centre-tap loads that the drawing adds cost about 0.6 deg, and a narrower cascode lost headroom. The cross-coupled pairs set the coupling: the injected second harmonic moves the phase through the pairs' switching, and wider pairs give it more hold at the same frequency. Three attempts were run on the mismatch (64 samples at typical each; the extraction draws afresh whenever the drawing changes, so the samples of two attempts are not the same draws):
+
+   1. Cross-coupled pairs of 160 um (20 fingers of 8 um) and a 16 um fixed MIM, on the schematic with the extraction's loads: the sigma fell to 0.707 of the 60 um pairs' on the same draws (3.31 against 4.24 deg, correlation 0.91), worst 10.8 deg.
+   2. The same pairs drawn, and varactors of 60 units instead of 100 (six rows in the layout) with the fixed MIM at 18 um, because each code spanned some 330 MHz against the 83.5 MHz of the band. On the extraction: tuning margins of 24.7, 26.8 and 44.7 MHz (typical, slow_cold, fast_hot), 4.48 deg for the 0.2% offset case, and a sigma of 3.05 deg, mean 0.49 deg, 8.48 deg worst (sample 40), 7 of 64 over 5 deg, and 4.23 deg worst of the first 16 (sample 11).
+   3. The varactors nearer their minimum capacitance, where the kit's mismatch per unit is about a quarter of that at its maximum: fixed MIM 18.7 um and tune voltages of 0.75, 0.40 and 0.35 V. Sigma 2.87 deg, mean 0.55 deg, 6.25 deg worst, 5 over 5 deg, but 5.84 deg worst of the first 16, 5.40 deg for the 0.2% offset and a tuning margin of 2.18 MHz at slow_cold. Not kept.
+
+   The second attempt is the committed core. phase_error_mismatch is met on it at 4.23 deg, but 7 of 64 samples (11%) exceed 5 deg, so the 16 samples of the sign-off pass by the draw, and the sigma is 2.4 times the 1.25 deg that the limit needs. ``make contributions`` on it (schematic with the extraction's loads) puts 97.6% of the variance on the varactors (next section).
+
 
 Crossings
 ---------

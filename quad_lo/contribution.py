@@ -6,6 +6,9 @@ the unmoved run. A transistor is moved by a source in series with its gate (its 
 sigma), a MIM by its width and a varactor by its unit count (its capacitance's sigma, from a
 Monte Carlo of the kit's model). The shares add as variances, so their root sum of squares
 predicts the sigma of a Monte Carlo run of the whole macro.
+
+The extracted core names its devices after Magic's order, so the runs take the core's schematic
+(--core), which carries the extraction's loads between its nets.
 """
 
 import argparse
@@ -195,8 +198,20 @@ def signed_error(folder):
     return measure.phase(data["time"], data["i"], data["q"])["signed_error_deg"]
 
 
-def contributions(corner, workers=8):
+def with_core(text, core_text):
+    """The netlist with its qvco_core replaced by the one in core_text."""
+    old, new = subckts(text).get("qvco_core"), subckts(core_text).get("qvco_core")
+    if not old or not new:
+        raise ModelError("no qvco_core to replace")
+    lines = text.replace("\n+", " ").splitlines()
+    start = lines.index(old[0])
+    return "\n".join(lines[:start] + new + lines[start + len(old):]) + "\n"
+
+
+def contributions(corner, workers=8, core_netlist=None):
     text = corner.netlist.read_text()
+    if core_netlist:
+        text = with_core(text, Path(core_netlist).read_text())
     core = subckts(text).get("qvco_core")
     if not core:
         raise ModelError("no qvco_core in the netlist")
@@ -223,10 +238,11 @@ def contributions(corner, workers=8):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quad_lo.contribution")
     parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--core", help="a netlist whose qvco_core takes the place of the one simulated")
     arguments = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        nominal, varactor, rows = contributions(corner, arguments.workers)
+        nominal, varactor, rows = contributions(corner, arguments.workers, arguments.core)
         groups, predicted = table(rows)
     except (ModelError, measure.MeasureError, OSError, StopIteration, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

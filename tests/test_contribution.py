@@ -96,3 +96,14 @@ def test_table_without_any_move_fails():
 def test_bench_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert contribution.main([]) == 1
+
+
+def test_with_core_replaces_only_the_core():
+    from quad_lo.contribution import with_core
+    text = ".subckt bias a b\nr1 a b 1k\n.ends\n.subckt qvco_core a b\nX1 a b c d sky130_fd_pr__nfet_01v8 w=1\n.ends\n"
+    core = ".subckt qvco_core a b\nXMi1 a b\n+ vss vss sky130_fd_pr__nfet_01v8 w=2\n.ends\n"
+    out = with_core(text, core)
+    assert "r1 a b 1k" in out and "X1 a b" not in out
+    assert any(line.split() == "XMi1 a b vss vss sky130_fd_pr__nfet_01v8 w=2".split() for line in out.splitlines())
+    with pytest.raises(ModelError):
+        with_core(text, ".subckt bias a b\n.ends\n")
