@@ -60,7 +60,7 @@ test:
 # the macro at the typical point alone: no mismatch samples and no tank offset; each of its rows
 # must print as met, so a missed row, a run that gave no value or a failed command stops here
 typical_rows := phase_error buffer_swing power phase_in_band
-typical: netlists
+typical: netlists extracted
 	signoff sim signoff/quad_lo.toml phase --corner typical --samples 0 --at skew=0 --out build/typical > build/typical.log 2>&1; \
 	status=$$?; grep -E '^(phase typical|row )' build/typical.log; \
 	if [ $$status != 0 ]; then echo "typical: signoff sim failed, see build/typical.log"; exit 1; fi; \
@@ -68,7 +68,7 @@ typical: netlists
 		grep -q "^row $$row, met" build/typical.log || { echo "typical: $$row is not met"; exit 1; }; \
 	done
 
-signoff: netlists
+signoff: netlists extracted
 	signoff run signoff/quad_lo.toml -v
 
 plots:
@@ -80,7 +80,7 @@ crossing_benches := ldo_line ldo_loop ldo_ripple buffer detector varactor_cv cor
 
 # skew=0 keeps the typical-only coupling_offset run out of the crossings
 .PHONY: crossings
-crossings: netlists
+crossings: netlists extracted
 	mkdir -p build/crossings
 	signoff sim crossings/quad_lo_crossings.toml $(crossing_benches) --corner $(crossing_corners) --samples 0 -j 6 \
 		--out build/crossings/blocks > build/crossings/blocks.log 2>&1; blocks=$$?; \
@@ -92,7 +92,7 @@ crossings: netlists
 # the model's curves at each corner: frequency against vtune for every code, phase error against
 # tank offset, phase noise against offset and frequency against supply, into record.json
 .PHONY: records
-records: netlists
+records: netlists extracted
 	mkdir -p build/records
 	signoff sim records/quad_lo_records.toml model_record --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
 		--out build/records/model > build/records/model.log 2>&1; status=$$?; \
@@ -101,7 +101,7 @@ records: netlists
 # the phase bench's mismatch by its spread, 64 samples at typical and 32 at slow_cold and fast_hot;
 # designs are compared on these sigmas
 .PHONY: mismatch
-mismatch: netlists
+mismatch: netlists extracted
 	mkdir -p build/mismatch
 	status=0; for run in typical:64 slow_cold:32 fast_hot:32; do \
 		corner=$${run%:*}; \
@@ -112,7 +112,7 @@ mismatch: netlists
 
 # each device group's share of the phase error at typical, from one-sigma moves of every device
 .PHONY: contributions
-contributions: netlists
+contributions: netlists extracted
 	mkdir -p build/contribution
 	signoff sim records/quad_lo_mismatch.toml contribution --corner typical --samples 0 \
 		--out build/contribution/run > build/contribution/run.log 2>&1; status=$$?; \
