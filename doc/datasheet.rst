@@ -8,7 +8,7 @@ Operation
 
 The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 11 to 18% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
 
-Every figure comes from ngspice through ``signoff``. The source of each is given beside it: the schematic netlists (with junction areas, estimated wire loads and an estimate of 100 fF for the varactor wells on each tank node), the Python model (quad_lo.model), or the drawn and extracted core (Layout section only). Unless a figure names another run, it comes from the sign-off run of commit 29f731f, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the same commit, and doc/plots.py (``make plots``) draws every curve from those two runs.
+Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from the clean-clone CI run of commit d19fb23, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on commit d19fb23, and doc/plots.py (``make plots``) draws every curve from those two runs.
 
 Ports
 -----
@@ -50,7 +50,7 @@ Ports
 Operating points
 ----------------
 
-The whole-macro benches run each corner at the code and vtune below, which put it near 2.44 GHz. They were moved from the phase bench's frequency at the previous vtune along the tune bench's slope, are kept in the benches' operating-point file, and the frequencies below are the phase bench's at those points (schematic).
+The whole-macro benches run each corner at the code and vtune below, which put it near 2.44 GHz. They were moved from the phase bench's frequency at the previous vtune along the tune bench's slope, are kept in the benches' operating-point file, and the frequencies below are the phase bench's at those points.
 
 .. list-table::
    :header-rows: 1
@@ -63,23 +63,23 @@ The whole-macro benches run each corner at the code and vtune below, which put i
    * - typical
      - tt, 1.80 V, 27 C
      - 1
-     - 0.72 V
-     - 2450.7 MHz
+     - 0.70 V
+     - 2451.0 MHz
    * - slow_cold
      - ss, 1.62 V, -40 C, res and cap high
      - 0
-     - 0.95 V
-     - 2446.7 MHz
+     - 0.97 V
+     - 2449.1 MHz
    * - fast_hot
      - ff, 1.98 V, 85 C, res and cap low
      - 2
-     - 0.60 V
-     - 2451.7 MHz
+     - 0.54 V
+     - 2444.8 MHz
 
 Characteristics
 ---------------
 
-The figures below are from the schematic netlists, each corner at its operating point, or from the model where the source column says so, in the sign-off run of commit 29f731f. The model's figures, and how it reaches them, are in the next section.
+The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in the clean-clone CI run of commit d19fb23. The model's figures, and how it reaches them, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -92,107 +92,107 @@ The figures below are from the schematic netlists, each corner at its operating 
      - bench
      - source
    * - phase error
-     - 0.001 deg
-     - 0.011 deg
-     - 0.000 deg
+     - 0.006 deg
+     - 0.004 deg
+     - 0.004 deg
      - at most 3 deg
      - phase
-     - schematic
+     - transistors
    * - phase error, worst of 16 mismatch samples
-     - 4.33 deg
+     - 4.23 deg
      -
      -
      - at most 5 deg
      - phase
-     - schematic
+     - transistors
    * - phase error, three sigma of 16 mismatch samples about their mean (upper, lower)
      -
-     - 5.30, -6.43 deg
+     - 10.12, -9.41 deg
      -
      - at most 5 deg (not met)
      - phase
-     - schematic
+     - transistors
    * - frequency at the operating point
-     - 2450.7 MHz
-     - 2446.7 MHz
-     - 2451.7 MHz
+     - 2451.0 MHz
+     - 2449.1 MHz
+     - 2444.8 MHz
      - 2400 to 2483.5 MHz
      - phase
-     - schematic
+     - transistors
    * - peak differential swing at the mixer inputs
-     - 567 mV
-     - 629 mV
-     - 454 mV
+     - 610 mV
+     - 685 mV
+     - 509 mV
      - at least 300 mV
      - phase
-     - schematic
+     - transistors
    * - supply power, test mode off
-     - 26.1 mW
-     - 22.5 mW
-     - 29.4 mW
+     - 26.6 mW
+     - 23.0 mW
+     - 30.0 mW
      - at most 30 mW at typical
      - phase
-     - schematic
+     - transistors
    * - pushing, 1.62 to 1.98 V
-     - 0.11 MHz/V
-     - 0.14 MHz/V
-     - 0.20 MHz/V
+     - 0.12 MHz/V
+     - 0.35 MHz/V
+     - 0.03 MHz/V
      - at most 2 MHz/V
      - push
-     - schematic
+     - transistors
    * - hold under the CPU ripple, against the held run
-     - 12.8 MHz/V
-     - 36.1 MHz/V
-     - 16.6 MHz/V
+     - 4.09 MHz/V
+     - 16.80 MHz/V
+     - 2.24 MHz/V
      - at most 2 MHz/V (not met)
      - lo
-     - schematic
+     - transistors
    * - floor of the hold method (held run against a run without breakpoints)
+     - 0.004 MHz/V
      - 0.005 MHz/V
-     - 0.006 MHz/V
      - 0.005 MHz/V
      - at most 0.2 MHz/V
      - lo
-     - schematic
+     - transistors
    * - largest single-cycle error under the ripple
-     - 0.007 deg
-     - 0.028 deg
-     - 0.004 deg
+     - 0.013 deg
+     - 0.019 deg
+     - 0.003 deg
      - at most 3 deg
      - lo
-     - schematic
+     - transistors
    * - core frequency per volt of a vreg ripple, code 0
-     - 28.8 MHz/V
-     - 26.8 MHz/V
-     - 88.9 MHz/V
+     - 8.8 MHz/V
+     - 10.5 MHz/V
+     - 19.3 MHz/V
      - at most 1.5 MHz/V (not met)
      - core
-     - schematic
+     - transistors
    * - error for a 0.2% offset of the I tank
-     - 3.78 deg
+     - 4.48 deg
      -
      -
      - at most 1.5 deg (not met)
      - phase
-     - schematic
+     - transistors
    * - centre taps' antiphase decay 10 to 20 ns after a kick
-     - 0.011
-     - 0.016
-     - 0.010
+     - 0.002
+     - 0.004
+     - 0.002
      - at most 0.1
      - tap_kick
-     - schematic
+     - transistors
    * - phase-noise estimate at 1 MHz offset (Leeson from .noise)
-     - -120.6 dBc/Hz
-     - -121.0 dBc/Hz
-     - -119.4 dBc/Hz
+     - -120.8 dBc/Hz
+     - -121.4 dBc/Hz
+     - -119.9 dBc/Hz
      - at most -110 dBc/Hz (stretch)
      - model
      - model
    * - model frequency against the transistors
-     - 0.09%
-     - 0.13%
-     - 0.13%
+     - 0.01%
+     - 0.26%
+     - 0.06%
      - at most 1%
      - model
      - model
@@ -202,51 +202,51 @@ The figures below are from the schematic netlists, each corner at its operating 
      - 67.5 deg
      - at least 55 deg
      - ldo_loop
-     - schematic
+     - transistors
    * - regulator line regulation, full load
      - 67.8 dB
      - 64.9 dB
      - 62.2 dB
      - at least 60 dB
      - ldo_line
-     - schematic
+     - transistors
    * - regulator rejection of the CPU ripple, full load
      - -2.8 dB
      - -2.5 dB
      - -2.9 dB
      - at least 20 dB (not met)
      - ldo_ripple
-     - schematic
+     - transistors
    * - settling from a 100 ns supply ramp
-     - 306 ns
-     - 526 ns
-     - 203 ns
+     - 287 ns
+     - 506 ns
+     - 165 ns
      - at most 1000 ns
      - start
-     - schematic
-   * - reading error for a known error of about 3.8 deg
-     - 0.19 deg
+     - transistors
+   * - reading error for a known error of about 4.5 deg
+     - 0.27 deg
      -
      -
      - at most 1 deg
      - testmode
-     - schematic
+     - transistors
    * - reading error, worst of 16 mismatch samples
-     - 1.57 deg
+     - 1.91 deg
      -
      -
      - at most 1 deg (not met)
      - testmode
-     - schematic
+     - transistors
    * - detector common mode, test_en high
-     - 1.26 V
+     - 1.27 V
      - 1.13 V
      - 1.43 V
      - 1.0 to 1.6 V
      - testmode
-     - schematic
+     - transistors
 
-The 16 mismatch samples of the sign-off meet the phase_error_mismatch limit by their draw. Over 64 samples at typical the signed error has a mean of -0.28 deg and a sigma of 2.82 deg, and 5 samples exceed 5 deg; 32 samples give 2.53 deg at slow_cold and 3.77 deg at fast_hot (``make mismatch`` on commit 29f731f). The varactors carry 85% of that variance (``make contributions``, design notes). A production part therefore misses the 5 deg limit with a probability of some 8% at typical until the coupling is made stronger or the varactors' share of the tank smaller.
+The 16 mismatch samples of the sign-off meet the phase_error_mismatch limit by their draw. Over 64 samples at typical the signed error has a mean of 0.49 deg and a sigma of 3.05 deg, and 7 samples exceed 5 deg (``make mismatch`` on commit ac36c04); 32 samples give 3.90 deg at slow_cold (commit 6c0a586) and 2.95 deg at fast_hot (commit ac36c04), and no sample loses lock. The varactors carry 97.6% of that variance (``make contributions``, design notes). A production part therefore misses the 5 deg limit with a probability of some 11% at typical.
 
 Model against the transistors
 -----------------------------
@@ -267,59 +267,59 @@ The phase noise is an estimate. ngspice has no periodic noise analysis, so the m
      - slow_cold
      - fast_hot
    * - frequency, model
-     - 2448.4 MHz
-     - 2443.4 MHz
-     - 2448.4 MHz
+     - 2451.2 MHz
+     - 2455.3 MHz
+     - 2443.2 MHz
    * - frequency, transistors (model bench's own run)
-     - 2450.6 MHz
-     - 2446.6 MHz
-     - 2451.7 MHz
+     - 2451.0 MHz
+     - 2449.1 MHz
+     - 2444.7 MHz
    * - frequency error (model_frequency, at most 1%)
-     - 0.09%
-     - 0.13%
-     - 0.13%
+     - 0.01%
+     - 0.26%
+     - 0.06%
    * - small-signal resonance at the operating point
-     - 2487.6 MHz
-     - 2494.8 MHz
-     - 2490.7 MHz
+     - 2478.1 MHz
+     - 2488.5 MHz
+     - 2475.0 MHz
    * - core capacitance, running and small-signal (differential)
-     - 1.365, 1.321 pF
-     - 1.370, 1.314 pF
-     - 1.365, 1.318 pF
+     - 1.361, 1.332 pF
+     - 1.357, 1.321 pF
+     - 1.371, 1.335 pF
    * - running amplitude, model and transistors (peak, differential)
-     - 0.872, 0.835 V
-     - 0.823, 0.765 V
-     - 0.772, 0.737 V
+     - 0.945, 0.936 V
+     - 0.912, 0.893 V
+     - 0.896, 0.885 V
    * - inductor: L, series R, winding C, Q at f0
      - 3.00 nH, 4.6 ohm, 30.3 fF, 10.0
      - same
      - same
    * - coupling slope S, injection ratio S / 2g
-     - 0.55 mS/rad, 0.13
-     - 0.76 mS/rad, 0.18
-     - 0.33 mS/rad, 0.08
+     - 0.53 mS/rad, 0.12
+     - 0.60 mS/rad, 0.14
+     - 0.40 mS/rad, 0.09
    * - phase error for a 0.2% tank offset, model
-     - 4.49 deg
-     - 3.25 deg
-     - 7.41 deg
+     - 4.66 deg
+     - 4.11 deg
+     - 6.09 deg
    * - phase error for a 0.2% tank offset, phase bench
-     - 3.78 deg
+     - 4.48 deg
      -
      -
    * - pushing, model and push bench
-     - 0.07, 0.11 MHz/V
-     - 0.01, 0.14 MHz/V
-     - 0.13, 0.20 MHz/V
+     - 0.07, 0.12 MHz/V
+     - 0.01, 0.35 MHz/V
+     - 0.13, 0.03 MHz/V
    * - noise factor F, power lost in the tank
-     - 5.8, 814 uW
-     - 6.0, 727 uW
-     - 5.0, 637 uW
+     - 6.5, 954 uW
+     - 6.7, 885 uW
+     - 5.9, 863 uW
    * - phase-noise estimate at 1 MHz (phase_noise, stretch, at most -110)
-     - -120.6 dBc/Hz
-     - -121.0 dBc/Hz
-     - -119.4 dBc/Hz
+     - -120.8 dBc/Hz
+     - -121.4 dBc/Hz
+     - -119.9 dBc/Hz
 
-The amplitudes differ by 4 to 8% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 19% above the phase bench's at typical. Its pushing is below the push bench's at every corner, a tenth of it at slow_cold, because a change of the swing with the supply, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity. The model's records show the offset error growing with the offset at 2.2 deg per 0.1% at typical, 1.6 at slow_cold and 3.7 at fast_hot, so the coupling is weakest at fast_hot, where the swing is smallest.
+The amplitudes differ by 1 to 2% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 4% above the phase bench's at typical. Its pushing is below the push bench's at typical and slow_cold, and above it at fast_hot, because a change of the swing with the supply, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity. The model's records show the offset error growing with the offset at 2.3 deg per 0.1% at typical, 2.1 at slow_cold and 3.0 at fast_hot, so the coupling is weakest at fast_hot, where the swing is smallest.
 
 .. image:: offset.png
 
@@ -330,7 +330,7 @@ The amplitudes differ by 4 to 8% because the transistor figure is half the peak-
 Tuning
 ------
 
-Each code's range over the tuning span, from the tune bench on the schematic (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 4.2% apart at most at typical, 3.9% at fast_hot and 4.6% at slow_cold, against a target of 4%, and at every corner some code covers the band.
+Each code's range over the tuning span, from the tune bench on the extracted core (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 3.7% apart at most at typical, 3.3% at fast_hot and 4.1% at slow_cold, against a target of 4%, and at every corner some code covers the band.
 
 .. list-table::
    :header-rows: 1
@@ -340,29 +340,29 @@ Each code's range over the tuning span, from the tune bench on the schematic (fr
      - slow_cold
      - fast_hot
    * - 0
-     - 2285 to 2624 MHz
-     - 2272 to 2534 MHz
-     - 2289 to 2713 MHz
+     - 2401 to 2600 MHz
+     - 2373 to 2539 MHz
+     - 2425 to 2665 MHz
    * - 1
-     - 2210 to 2518 MHz
-     - 2192 to 2423 MHz
-     - 2222 to 2611 MHz
+     - 2322 to 2508 MHz
+     - 2283 to 2438 MHz
+     - 2355 to 2579 MHz
    * - 2
-     - 2142 to 2422 MHz
-     - 2120 to 2324 MHz
-     - 2159 to 2518 MHz
+     - 2247 to 2421 MHz
+     - 2200 to 2344 MHz
+     - 2288 to 2497 MHz
    * - 3
-     - 2079 to 2335 MHz
-     - 2053 to 2235 MHz
-     - 2101 to 2434 MHz
+     - 2181 to 2343 MHz
+     - 2127 to 2260 MHz
+     - 2228 to 2424 MHz
    * - band margin
-     - 114.5 MHz
-     - 50.6 MHz
-     - 127.8 MHz
+     - 24.7 MHz
+     - 26.8 MHz
+     - 44.7 MHz
 
-The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 1.06 V at typical, 1.22 V at slow_cold and 0.88 V at fast_hot.
+The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 0.99 V at typical, 1.17 V at slow_cold and 0.81 V at fast_hot.
 
-The curves are the model's, at five tune voltages for every code (``make records``), and the points are the tune bench's. The model lies within 0.55% of the tune bench at the 24 ends of the span (slow_cold, code 3, vtune 1.4 V, worst), and below it at 18 of them, as the tune bench's early window would make it. At slow_cold the driven run of code 2 at vtune 0.5 V stopped on the varactor model's cosh overflow in its operating point, so that curve has four points.
+The curves are the model's, at five tune voltages for every code (``make records``), and the points are the tune bench's. The model lies within 0.81% of the tune bench at the 24 ends of the span (fast_hot, code 0, vtune 0.2 V, worst), and below it at 18 of them, as the tune bench's early window would make it. Every point of the records ran.
 
 .. image:: tuning.png
 
@@ -376,7 +376,7 @@ Output
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.5 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run (schematic), and its peak-to-peak per volt of ripple is lo_hold, 12.8 to 36.1 MHz/V against 2, not yet met.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.5 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold, 2.24 to 16.80 MHz/V against 2, not yet met.
 
 .. image:: hold.png
 
@@ -409,9 +409,9 @@ Layout
 .. image:: layout.png
    :width: 400
 
-The core is 204 by 204 um (41616 um2), drawn by layout/qvco_core.tcl from the PDK's device generators (``make gds``; picture by ``make layout-plot``). The I core on the left and the Q core on the right are one cell placed twice, the second mirrored. Each core has its two tank spines on metal3 at the outer edge, the cross-coupled pair (dummy, a, b, b, a, dummy) at the bottom, the fixed and bank MIMs in a column beside the spines with the bank switches and bias resistors to their right, and 10 rows of varactors (20 fingers of 5 by 0.25 um a row, i_p and i_n rows alternating) at the top. The current sources of both cores form one cross-quad in the centre column, each with its cascode beside it, and the coupling pair, its capacitors and gate resistors sit below them on the axis. The bank control (inverters, filter resistors and MOS capacitors) runs along the bottom. The tank nodes and centre taps reach the outer edges on metal5, where the inductors connect; vreg, vbp, vbpc and vbc leave at the top edge, vtune on metal4 at the top, band0, band1 and vss at the bottom.
+The core is 204 by 204 um (41616 um2), drawn by layout/qvco_core.tcl from the PDK's device generators (``make gds``; picture by ``make layout-plot``). The I core on the left and the Q core on the right are one cell placed twice, the second mirrored. Each core has its two tank spines on metal3 at the outer edge, the cross-coupled pair (dummy, a, b, b, a, dummy, 20 fingers of 8 um a device) at the bottom, the fixed and bank MIMs in a column beside the spines with the bank switches and bias resistors to their right, and 6 rows of varactors (20 fingers of 5 by 0.25 um a row, i_p and i_n rows alternating) at the top. The current sources of both cores form one cross-quad in the centre column, each with its cascode beside it, and the coupling pair, its capacitors and gate resistors sit below them on the axis. The bank control (inverters, filter resistors and MOS capacitors) runs along the bottom. The tank nodes and centre taps reach the outer edges on metal5, where the inductors connect; vreg, vbp, vbpc and vbc leave at the top edge, vtune on metal4 at the top, band0, band1 and vss at the bottom.
 
-The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-clone run of .ci/run on commit b0943e1 (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the wire and well estimates).
+The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-clone CI run of commit d19fb23 (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the extraction's loads, which the schematic carries for runs that need its device names).
 
 .. list-table::
    :header-rows: 1
@@ -420,25 +420,25 @@ The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-
      - figure
      - status
    * - LVS
-     - 450 devices and 14 ports match
+     - 290 devices and 14 ports match
      - met
    * - DRC, kit KLayout deck
      - no violation
      - met
    * - DRC, Magic's full rules
-     - 440 licon.16 marks, all on varactor channels, which the kit's Magic rules count as taps; no other mark
+     - 280 licon.16 marks, all on varactor channels, which the kit's Magic rules count as taps; no other mark
      - open ('tool:' row)
    * - extracted wiring
-     - 3841 fF in all
+     - 3508 fF in all
      -
    * - core_alone_quadrature (cores and inductors alone, extracted)
-     - 0.14 to 0.44 deg, worst at fast_hot
+     - 0.004 to 0.070 deg, worst at slow_cold
      - met (at most 3 deg)
-   * - core_alone frequency at the schematic's operating points
-     - 2289.5 to 2291.6 MHz
+   * - core_alone frequency at the macro's operating points
+     - 2443.9, 2454.9 and 2437.7 MHz (typical, slow_cold, fast_hot)
      - printed
 
-The drawn core carries more capacitance than the schematic's estimates, so it runs about 150 MHz below the schematic at the same code and vtune, and a fixed MIM of 18 um a side instead of 20.6 um recentres it. On the extracted core, with the earlier 1.24 kohm gate resistors, the mismatch run missed phase_error_mismatch (7.78 deg against 5), so the characteristics above stay on the schematic until the coupling is restored (design notes).
+The drawn core carries 3.5 pF of extracted wiring and well capacitance, where the first schematic estimated 0.48 pF (the 45 net pairs of 15 fF or more are now copied into the core's schematic by ``make estimates``), and its fixed MIM is 18 um a side so that it runs in band with them. The macro's characteristics above are all on this extraction.
 
 Open items
 ----------

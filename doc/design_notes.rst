@@ -123,7 +123,47 @@ Where the phase error comes from
         - 0.01 deg
         - 0.0%
 
-   The root sum of squares, 3.27 deg, lies 16% above the 2.82 deg of the 64-sample run. The varactor's sigma is taken at its bias with no swing, and whether the capacitance averaged over the swing varies less was not checked. The varactors carry the error. Their relative sigma falls only as the square root of their area, and their area is set by the capacitance that the tuning range needs, so larger varactors cannot help. What can is a smaller share of varactor in each tank (a narrower span per code with more bank steps) or a stronger coupling, each by the factor of about 2.3 that separates 2.82 deg from 1.25 deg. Neither has been tried yet.
+   On the drawn core of commit ac36c04 (160 um pairs, 60-unit varactors), ``make contributions`` ran on the core's schematic with the extraction's loads (``--core build/netlist/qvco_core.spice``), because the extraction's device names follow Magic's order. The varactor's sigma is 1.39% of its capacitance with 60 units:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - group
+        - devices
+        - one-sigma error
+        - share of the variance
+      * - varactors
+        - 4
+        - 3.57 deg
+        - 97.6%
+      * - fixed MIM
+        - 2
+        - 0.37 deg
+        - 1.1%
+      * - cross-coupled pairs
+        - 4
+        - 0.30 deg
+        - 0.7%
+      * - coupling pair and its gate capacitors
+        - 4
+        - 0.26 deg
+        - 0.5%
+      * - centre-tap sources and cascodes
+        - 4
+        - 0.08 deg
+        - 0.1%
+      * - bank units
+        - 8
+        - 0.08 deg
+        - 0.0%
+      * - buffer inputs (I buffer)
+        - 4
+        - 0.01 deg
+        - 0.0%
+
+   The predicted 3.61 deg lies 18% above the 3.05 deg of the 64 samples on the extraction. The wider pairs took the pairs' and the coupling pair's shares down, and what is left is the varactors: 1.79 deg for one sigma of one varactor. Of the figure of 1.25 deg, the varactors alone would need their error cut by a factor of 2.9. Their span per code is now 166 to 240 MHz against the 83.5 MHz of the band and the corner spread, so fewer units would lose the band at some corner, and by the kit's mismatch coefficients (hand calculation from its model file, at equal tuning span) a longer or high-threshold varactor has 10 to 44% less mismatch at its maximum capacitance but under 25% less at its minimum, and a longer varactor loses Q. Stronger coupling is the remaining lever.
+
+   The root sum of squares of the first table, 3.27 deg, lies 16% above the 2.82 deg of the 64-sample run. The varactor's sigma is taken at its bias with no swing, and whether the capacitance averaged over the swing varies less was not checked. The varactors carry the error. Their relative sigma falls only as the square root of their area, and their area is set by the capacitance that the tuning range needs, so larger varactors cannot help. What can is a smaller share of varactor in each tank (a narrower span per code with more bank steps) or a stronger coupling, each by the factor of about 2.3 that separates 2.82 deg from 1.25 deg. Neither has been tried yet.
 
 Regulator
 ---------
@@ -261,11 +301,49 @@ Mismatch by sigma
         - 9.13 deg (17)
         - 7
         - 0
+      * - extracted core, 60 um pairs, 100-unit varactors (commit 3bb4f6a, fixed MIM 18 um)
+        - typical, 64
+        - 3.33 deg
+        - -0.63 deg
+        - 8.28 deg (52)
+        - 9
+        - 0
+      * - extracted core, 160 um pairs, 60-unit varactors (commit ac36c04)
+        - typical, 64
+        - 3.05 deg
+        - 0.49 deg
+        - 8.48 deg (40)
+        - 7
+        - 0
+      * - extracted core (commit ac36c04, slow_cold vtune 0.93 V)
+        - slow_cold, 32
+        - 3.51 deg
+        -
+        - 9.06 deg (19)
+        - 5
+        - 0
+      * - extracted core (commit 6c0a586, slow_cold vtune 0.97 V)
+        - slow_cold, 32
+        - 3.90 deg
+        - 0.71 deg
+        - 9.79 deg (19)
+        - 6
+        - 0
+      * - extracted core (commit ac36c04)
+        - fast_hot, 32
+        - 2.95 deg
+        -
+        - 9.40 deg (19)
+        - 2
+        - 0
 
-   With the relaxation gone, every corner sits at a sigma of 2.5 to 3.8 deg, two to three times the 1.25 deg that the limit needs. The sign-off's 16 samples at typical give 4.33 deg worst, inside the limit by the draw, and phase_spread_slow_cold (three sigma about the mean of 16 samples at slow_cold) gives 5.30 deg against 5. The coupling is 5% weaker with the 320 ohm resistors (3.78 against 3.61 deg for the 0.2% offset), which shows in the typical sigma.
+   With the relaxation gone, every corner sits at a sigma of 2.5 to 3.8 deg, two to three times the 1.25 deg that the limit needs. The sign-off's 16 samples at typical give 4.33 deg worst, inside the limit by the draw, and phase_spread_slow_cold (three sigma about the mean of 16 samples at slow_cold) gives 5.30 deg against 5. The coupling is 5% weaker with the 320 ohm resistors (3.78 against 3.61 deg for the 0.2% offset), which shows in the typical sigma. On the extracted core the runs are those of ``make mismatch`` on commit ac36c04 and, for slow_cold after its tune voltage was moved from 0.93 to 0.97 V to keep push_at_centre off its 2460 MHz edge (2459.95 MHz before, 2450.1 MHz after), ``signoff sim records/quad_lo_mismatch.toml phase --corner slow_cold --samples 32`` on commit 6c0a586. The extracted core sits at 2.9 to 3.9 deg at every corner, and no sample lost lock. The sign-off's 16 samples at typical give 4.23 deg worst on it, and phase_spread_slow_cold 10.12 deg above the mean and -9.41 deg below it (clean-clone CI run of commit d19fb23).
+
+Amplitude collapsed on one slow_cold sample
+   In the slow_cold run of commit ac36c04 (vtune 0.93 V), sample 27 read 0.02 deg and 2467.9 MHz but only 160 mV of swing. Both outputs collapsed together from about 1.5 V to 0.4 V peak to peak and recovered about every 40 ns, while its signed error stayed small. No other sample of that run or of the fast_hot run fell under 470 mV, and in the run at 0.97 V the lowest was 356 mV (sample 25). The cause was not traced, and buffer_swing judges the unmismatched runs only.
 
 Operating point by the transient fallback
-   signoff notes on six whole-macro benches that the operating point converged only by ngspice's transient fallback. Before a transient, source stepping stops on a singular matrix at a varactor's inner node (xdut.xcore.xcq1.p2), while an ``op`` of the same deck converges by source stepping. The two points were compared node by node at the three corners (652 nodes). Outside the test mode they agree within 0.28, 0.86 and 0.54 mV (typical, slow_cold, fast_hot), and the test mode's tail and XOR nodes, which carry no current while test_en is low, within 0.13 V. The benches judge the LO after a kicked start and the lead pin after a start-up sequence, so the fallback is kept and tb/fixture.spice says so.
+   signoff notes on six whole-macro benches that the operating point converged only by ngspice's transient fallback. Before a transient, source stepping stops on a singular matrix at a varactor's inner node (xdut.xcore.xcq1.p2), while an ``op`` of the same deck converges by source stepping. The two points were compared node by node at the three corners (652 nodes). Outside the test mode they agree within 0.28, 0.86 and 0.54 mV (typical, slow_cold, fast_hot), and the test mode's tail and XOR nodes, which carry no current while test_en is low, within 0.13 V. The benches judge the LO after a kicked start and the lead pin after a start-up sequence, so the fallback is kept and tb/fixture.spice says so. On the extracted core the fallback could run the cores, and the fixture now holds the tanks while it runs (Transient operating point ran the cores, under Layout).
 
 Model
 -----
@@ -282,10 +360,13 @@ Q drive started from a DC step
    A sine source with a phase of -90 degrees starts at its negative peak, so the operating point put 0.8 V across the Q inductor (0.17 A), and the I and Q admittances differed by 0.5 mS for the first nanoseconds. The Q drive is delayed by its phase instead, so both drives start from zero.
 
 Records
-   ``make records`` ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records). Its first run, on commit 238a1af, took 15 minutes with the three corners side by side. The datasheet's curves come from its run on the tree of commit 29f731f, where the slow_cold corner stopped at code 2 and vtune 0.5 V on the varactor model's cosh overflow in a driven run's operating point. The record now lists such a point and fails once the other points are done, and slow_cold was run again alone (``signoff sim records/quad_lo_records.toml model_record --corner slow_cold``) with the same result, so its code 2 curve has four points. Against the tune bench of the sign-off run of commit 29f731f the model lies within 0.55% at the 24 ends of the span (slow_cold, code 3, vtune 1.4 V, worst), below it at 18 of them, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.2 deg per 0.1% of offset at typical, 1.6 at slow_cold and 3.7 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is below the push bench's 0.11 to 0.20 MHz/V at every corner, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner. The clean-clone run of .ci/run with an empty HOME took 861 s of wall time and 83 CPU-minutes on 8 cores on commit ae24e93 (126 tests, quad_lo SIGNOFF OPEN with 32 of 37 rows met, both circuit faults caught), and 1006 s and 96 CPU-minutes on commit 008ea9f, with the tap_kick bench, the 16 slow_cold mismatch samples and make typical added (144 tests, 33 of 39 rows met).
+   ``make records`` ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records). Its first run, on commit 238a1af, took 15 minutes with the three corners side by side. The datasheet's curves come from its run on the tree of commit 29f731f, where the slow_cold corner stopped at code 2 and vtune 0.5 V on the varactor model's cosh overflow in a driven run's operating point. The record now lists such a point and fails once the other points are done, and slow_cold was run again alone (``signoff sim records/quad_lo_records.toml model_record --corner slow_cold``) with the same result, so its code 2 curve had four points. On the extracted core of commit d19fb23 every point ran, in 13 minutes with the three corners side by side, and the model lies within 0.81% of that commit's tune bench at the 24 ends of the span. Against the tune bench of the sign-off run of commit 29f731f the model lies within 0.55% at the 24 ends of the span (slow_cold, code 3, vtune 1.4 V, worst), below it at 18 of them, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.2 deg per 0.1% of offset at typical, 1.6 at slow_cold and 3.7 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is below the push bench's 0.11 to 0.20 MHz/V at every corner, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner. The clean-clone run of .ci/run with an empty HOME took 861 s of wall time and 83 CPU-minutes on 8 cores on commit ae24e93 (126 tests, quad_lo SIGNOFF OPEN with 32 of 37 rows met, both circuit faults caught), and 1006 s and 96 CPU-minutes on commit 008ea9f, with the tap_kick bench, the 16 slow_cold mismatch samples and make typical added (144 tests, 33 of 39 rows met).
 
 Planted fixed-MIM fault moves the model
-   With tests/faults/fixed_mim_width_transposed.patch applied to a copy of commit 238a1af, ``signoff sim signoff/quad_lo.toml model --corner typical`` gave 2285.1 MHz from the model against 2287.6 MHz from the transistors (2447.0 and 2448.9 MHz without it), and a running core capacitance of 1.569 pF instead of 1.366 pF. The sign-off's fault check catches the patch by tuning_range, -158.3 MHz of margin at slow_cold.
+   With tests/faults/fixed_mim_width_transposed.patch applied to a copy of commit 238a1af, ``signoff sim signoff/quad_lo.toml model --corner typical`` gave 2285.1 MHz from the model against 2287.6 MHz from the transistors (2447.0 and 2448.9 MHz without it), and a running core capacitance of 1.569 pF instead of 1.366 pF. The sign-off's fault check caught the patch by tuning_range, -158.3 MHz of margin at slow_cold.
+
+Planted faults on the drawn core
+   Once the macro ran on the extracted core, both circuit faults changed only the schematic, so signoff refused the extraction as no longer matching it and the fault check found an error instead of a failed row. The fixed-MIM fault now draws and enters the fixed MIM at 20.6 um, its size before the drawn core's wiring and wells were counted (tests/faults/fixed_mim_stale_width.patch, built with ``make netlists gds extracted``). The clean-clone CI run of commit d19fb23 caught it by tuning_range, -138.1 MHz of margin at slow_cold, and on a copy of commit 6c0a586 with the patch the model bench at typical gave 2292.2 MHz from the model against 2289.9 MHz from the transistors (2451.2 and 2451.0 MHz without it) and a running core capacitance of 1.559 pF instead of 1.361 pF. The coupling fault (the I coupling device on its own tap) would need the drawing changed too, and it was replaced by a top-level slip that the drawn core does not see: the Q inductor's centre tap wired to the I core's tap (tests/faults/q_inductor_tap_on_i_core.patch). The Q core then gets no current through its tank and stops, and the same run caught it by phase_error, 90 deg at typical.
 
 Layout
 ------
@@ -320,7 +401,7 @@ Coupling weaker on the extracted core
    A whole ``signoff run signoff/quad_lo.toml`` on the merged extraction with the 18 um fixed MIM met every row that the schematic meets but phase_error_mismatch, 7.78 deg worst of 16 against 5 (3.96 on the schematic). Of the rows unmet on the schematic, coupling_offset went to 5.78 deg (3.61), test_mode_agreement to 1.95 deg (1.55), lo_hold to 17.4 to 49.3 MHz/V (14.4 to 42.5) and core_ripple to 21.2 to 74.4 MHz/V (29.0 to 91.2); tuning_range was 61.5 MHz, power 26.3 mW and buffer_swing 475.6 mV. The centre taps carry about 300 fF on the drawn core against 8 fF estimated (169 fF of it to the cascode's source node, inside the 1050 um devices), and what-ifs with the extracted capacitors removed gave 4.79 deg for the offset case without those on the centre taps, coupling gates and cascode sources, and 5.29 deg without those on the tank nodes. Attempts on the mismatch run (``signoff sim signoff/quad_lo.toml phase --corner typical`` on the merged extraction): a bias diode of 8 um instead of 10 (about 20% more core current, 28.9 mW at typical) gave 5.76 deg, and without the varactor units' duplicated well terms as well 5.52 deg, sample 12 the worst each time; a lower tune voltage at typical (fixed MIM 18.5 um, vtune 0.6 V) gave 7.43 deg with the larger current and 8.92 deg without it, and code 0 at 0.95 V 8.69 deg. phase_error_mismatch was met on the schematic, so quad_lo stayed on the schematic until the sizing below.
 
 Macro on the extracted core
-   qvco_core's entry in signoff/quad_lo.toml carries the layout and the merged extraction (``make extracted``) as ``extracted``, so every bench of the macro, the model bench and the records and crossings configurations that include it simulate the drawn core. signoff accepts the merged varactors against the schematic's instances of VM units. The core's schematic now carries the extraction's own loads in place of its estimates: ``make estimates`` writes one capacitor for every pair of nets that Magic's extraction joins by 15 fF or more (45 pairs, quad_lo.netlist), and the drawn netlist for LVS leaves them out. With them the schematic gave 5.67 deg for the 0.2% offset case against 5.69 deg on the extraction (phase bench, typical, the core of commit 3bb4f6a with the 18 um fixed MIM), so the schematic stands in for the drawn core where a run needs device names, as ``make contributions`` does.
+   qvco_core's entry in signoff/quad_lo.toml carries the layout and the merged extraction (``make extracted``) as ``extracted``, so every bench of the macro, the model bench and the records and crossings configurations that include it simulate the drawn core. signoff accepts the merged varactors against the schematic's instances of VM units. The core's schematic now carries the extraction's own loads in place of its estimates: ``make estimates`` writes one capacitor for every pair of nets that Magic's extraction joins by 15 fF or more (45 pairs, quad_lo.netlist), and the drawn netlist for LVS leaves them out. With them the schematic gave 5.67 deg for the 0.2% offset case against 5.69 deg on the extraction (phase bench, typical, the core of commit 3bb4f6a with the 18 um fixed MIM), so the schematic stands in for the drawn core where a run needs device names, as ``make contributions`` does. The clean-clone run of .ci/run on commit d19fb23, with every bench of the macro on the extraction, took 1125 s of wall time and 102 CPU-minutes on 8 cores (147 tests, quad_lo SIGNOFF OPEN with 33 of 39 rows met, both circuit faults caught); its longest runs, the start and lo benches, took 4.2 to 4.7 minutes each.
 
 Transient operating point ran the cores
    On the extraction, 64 mismatch samples of the phase bench took 30 s each or about 600 s each, and a slow sample spent its time before the first time step. Source stepping stops on a singular matrix at a varactor's inner node before every transient (the op alone converges), and ngspice's transient operating point then runs for up to 10 us. When mismatch made the cores start during that pseudo-transient, it followed the oscillation at picosecond steps and ended on a snapshot of the swing (tank_i_p at 0.466 V and tune_i at 0.713 V in sample 1, against 0.812 V and 0.700 V at the op). The fixture now shorts each tank across through a 1 ohm switch until 10 ps. The inductor ties both sides of a tank at DC already, so the point is the op's (within 0.11 mV on vreg, the centre taps, the tank nodes and the tune nodes in sample 1), and the slow samples take 30 s. Sample 1 then read 1.28 deg and 2450.9 MHz against 1.24 deg and 2452.2 MHz from the snapshot.
@@ -362,13 +443,13 @@ Matching on the drawn core
         - 4.13 deg
         - 2454.5 MHz
 
-   The centre-tap loads that the drawing adds cost about 0.6 deg, and a narrower cascode lost headroom. The cross-coupled pairs set the coupling: the injected second harmonic moves the phase through the pairs' switching, and wider pairs give it more hold at the same frequency. Three attempts were run on the mismatch (64 samples at typical each; the extraction draws afresh whenever the drawing changes, so the samples of two attempts are not the same draws):
+   The centre-tap loads that the drawing adds cost about 0.6 deg, and a narrower cascode lost headroom. Wider cross-coupled pairs gave the largest gain at the same frequency, for a reason that was not traced. Three attempts were run on the mismatch (64 samples at typical each; the extraction draws afresh whenever the drawing changes, so the samples of two attempts are not the same draws):
 
    1. Cross-coupled pairs of 160 um (20 fingers of 8 um) and a 16 um fixed MIM, on the schematic with the extraction's loads: the sigma fell to 0.707 of the 60 um pairs' on the same draws (3.31 against 4.24 deg, correlation 0.91), worst 10.8 deg.
    2. The same pairs drawn, and varactors of 60 units instead of 100 (six rows in the layout) with the fixed MIM at 18 um, because each code spanned some 330 MHz against the 83.5 MHz of the band. On the extraction: tuning margins of 24.7, 26.8 and 44.7 MHz (typical, slow_cold, fast_hot), 4.48 deg for the 0.2% offset case, and a sigma of 3.05 deg, mean 0.49 deg, 8.48 deg worst (sample 40), 7 of 64 over 5 deg, and 4.23 deg worst of the first 16 (sample 11).
-   3. The varactors nearer their minimum capacitance, where the kit's mismatch per unit is about a quarter of that at its maximum: fixed MIM 18.7 um and tune voltages of 0.75, 0.40 and 0.35 V. Sigma 2.87 deg, mean 0.55 deg, 6.25 deg worst, 5 over 5 deg, but 5.84 deg worst of the first 16, 5.40 deg for the 0.2% offset and a tuning margin of 2.18 MHz at slow_cold. Not kept.
+   3. The varactors nearer their minimum capacitance, where the kit's absolute mismatch is about a quarter of that at its maximum (hand calculation from its model file): fixed MIM 18.7 um and tune voltages of 0.75, 0.40 and 0.35 V. Sigma 2.87 deg, mean 0.55 deg, 6.25 deg worst, 5 over 5 deg, but 5.84 deg worst of the first 16, 5.40 deg for the 0.2% offset and a tuning margin of 2.18 MHz at slow_cold. Not kept.
 
-   The second attempt is the committed core. phase_error_mismatch is met on it at 4.23 deg, but 7 of 64 samples (11%) exceed 5 deg, so the 16 samples of the sign-off pass by the draw, and the sigma is 2.4 times the 1.25 deg that the limit needs. ``make contributions`` on it (schematic with the extraction's loads) puts 97.6% of the variance on the varactors (next section).
+   The second attempt is the committed core. phase_error_mismatch is met on it at 4.23 deg, but 7 of 64 samples (11%) exceed 5 deg, so the 16 samples of the sign-off pass by the draw, and the sigma is 2.4 times the 1.25 deg that the limit needs. ``make contributions`` on it (schematic with the extraction's loads) puts 97.6% of the variance on the varactors (Where the phase error comes from, under Core).
 
 
 Crossings

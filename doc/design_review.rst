@@ -21,31 +21,31 @@ Plan review
      - serious
      - at least 9% a code at the code and corner with the most capacitance, steps of at most 4%, typical inside one code
      - tune bench (tuning_range) prints every code's range and the largest step
-     - met: band margin 50.6 to 127.8 MHz, largest step 3.9 to 4.6% against a target of 4% (sign-off run of commit 29f731f, schematic)
+     - met: band margin 24.7 to 44.7 MHz, largest step 3.3 to 4.1% against a target of 4% (CI run of commit d19fb23, extracted core)
    * - 2
      - Varactor gates on the tank and wells on vtune put the C-V transition at vtune 0.3 to 0.45 V, so the upper span barely tunes.
      - serious
      - wells on the tank, gates on a per-core tune node behind a poly resistor
      - varactor_cv bench (varactor_transition row) at every corner
-     - met: C-V step at vtune 0.87 to 1.21 V (varactor_cv, every corner)
+     - met: C-V step at vtune 0.81 to 1.17 V (varactor_cv, every corner, CI run of commit d19fb23)
    * - 3
      - The MIM corners move the capacitance by about +12.5% / -12%, not 11.5% between corners, and the varactor has its own corners.
      - serious
      - code coverage sized for a 9% centre spread
      - tune at slow_cold and fast_hot; the passive crossings are a manual run
-     - tune meets the band at slow_cold and fast_hot; the crossings have not been run on the core (signoff/pending)
+     - tune meets the band at slow_cold and fast_hot on the extracted core (CI run of commit d19fb23); the crossings have not been run on it (signoff/pending)
    * - 4
      - The centre tap's 2f impedance was set by the whole tank capacitance in common mode, so the injection ratio was 0.03 to 0.2 and 0.1% of tank mismatch gave up to 8 degrees.
      - serious
      - varactors float with the common mode, differential bank, AC-coupled and biased coupling gates, injection ratio of 0.3 or more
      - coupling_offset row (0.2% tank offset, phase bench); phase_error_mismatch
-     - mismatch row met (4.33 deg worst of 16, but a sigma of 2.82 deg over 64 samples); the 0.2% offset gives 3.78 deg against 1.5 (pending; sign-off run of commit 29f731f)
+     - mismatch row met on the extracted core (4.23 deg worst of 16, CI run of commit d19fb23), but a sigma of 3.05 deg over 64 samples (make mismatch on commit ac36c04); the 0.2% offset gives 4.48 deg against 1.5 (pending)
    * - 5
      - Above the loop bandwidth the LDO passes the CPU ripple to vreg, and a core with 20 MHz/V of vreg sensitivity would give about 19 MHz/V of hold.
      - serious
      - no credit for the LDO at 16 MHz; cascoded core sources with vbp held to vreg
      - core_ripple bench; lo_hold
-     - not met: core_ripple 26.8 to 88.9 MHz/V, lo_hold 12.8 to 36.1 MHz/V (pending; sign-off run of commit 29f731f)
+     - not met: core_ripple 8.8 to 19.3 MHz/V, lo_hold 2.24 to 16.80 MHz/V (pending; CI run of commit d19fb23)
    * - 6
      - A ripple centred on 1.62 V leaves the supply range and the pass device's dropout.
      - serious
@@ -57,13 +57,13 @@ Plan review
      - serious
      - 0.5 ps maximum step over compared cycles, identical settings, a floor run with the ripple held
      - lo_floor row; push uses one step for all its runs
-     - met: lo_floor 0.005 to 0.006 MHz/V against 0.2 (sign-off run of commit 29f731f); push uses one step for all its runs
+     - met: lo_floor 0.004 to 0.005 MHz/V against 0.2 (CI run of commit d19fb23); push uses one step for all its runs
    * - 8
      - An XOR measures the separation folded into 0 to 180 degrees, so with Q leading the direct error had the opposite sign of the reading.
      - serious
      - signed error is the separation minus 90 degrees everywhere
      - testmode row; measurement tests with I leading and Q leading
-     - met: test_mode_known_error 0.26 deg; measurement tests pass
+     - met: test_mode_known_error 0.27 deg (CI run of commit d19fb23); measurement tests pass
    * - 9
      - A signed error of -6 degrees passes a max-only 5 degree row.
      - serious
@@ -75,7 +75,7 @@ Plan review
      - serious
      - the testmode bench prints the pins' common mode; a case with a known error
      - detector_common_mode and test_mode_known_error rows
-     - met: detector common mode 1.12 to 1.55 V with test_en high; known-error case 0.26 deg
+     - met: detector common mode 1.13 to 1.43 V with test_en high; known-error case 0.27 deg (CI run of commit d19fb23)
    * - 11
      - Start-up noise sets the sequence, so a per-corner lead report is wrong on about half of power-ups.
      - serious
@@ -87,7 +87,7 @@ Plan review
      - minor
      - a CPU budget a bench, shorter runs from the operating point
      - .ci/run prints its wall time
-     - whole sign-off run about 33 minutes on 8 cores with other work running; .ci/run prints its wall time
+     - the clean-clone CI run of commit d19fb23 took 1125 s and 102 CPU-minutes on 8 cores; .ci/run prints its wall time and CPU time
 
 Second review
 -------------
@@ -121,7 +121,7 @@ A second reading of the plan found the cases below.
      - serious
      - the lo bench reports the largest single-cycle error over a whole ripple period with both edges
      - lo_worst_cycle row
-     - met: largest single-cycle error 0.005 to 0.042 deg
+     - met: largest single-cycle error 0.003 to 0.019 deg (CI run of commit d19fb23)
    * - 16
      - The whole-macro benches ran at one code and vtune, which puts slow_cold and fast_hot outside the band.
      - serious
@@ -155,37 +155,37 @@ A reading of the first cut's netlists, with a core-bench run at typical whose in
      - serious
      - tried: long bias sinks, about 40 pF from vbp and vbpc to vreg, a cascoded coupling bias source, each cascode in its own well, 2.5 pF from each tune node to its centre tap (core_ripple 2.7 to 26 MHz/V, lo_hold 4.3 to 11 MHz/V), withdrawn because the mismatch run then failed; a regulator bench and row for the rejection of the cpu ripple, four regulator designs tried
      - core bench (core_ripple), lo bench (lo_hold), ldo_ripple bench (ldo_ripple_rejection)
-     - not met: lo_hold 14.4 to 42.5 MHz/V, ldo_ripple_rejection -2.5 to -2.9 dB (signoff sim on commit 78c756e), core_ripple 29.0 to 91.2 MHz/V (sign-off run of commit 4b04438), all pending
+     - not met: lo_hold 2.24 to 16.80 MHz/V, ldo_ripple_rejection -2.5 to -2.9 dB, core_ripple 8.8 to 19.3 MHz/V (CI run of commit d19fb23), all pending
    * - 19
      - With the ripple held the frequency drifted 0.25 MHz over 100 ns after the start from the operating point, so lo_floor measured start-up drift and the hold figure counted it.
      - serious
      - the hold figure is the difference against a held run in the same deck; lo_floor is the same method on the held run against a run without ripple breakpoints
      - lo bench (lo_hold, lo_floor); measurement tests of the difference with drift in both runs
-     - met: lo_floor 0.017 MHz/V or less at every corner (signoff sim lo on commit 78c756e); measurement tests pass
+     - met: lo_floor 0.005 MHz/V or less at every corner (CI run of commit d19fb23); measurement tests pass
    * - 20
      - Two of 16 testmode samples gave no value (varactor model overflow in the first Newton steps), the reading divided by a gain 15% off in the macro, and the limiter's W = 4, L = 0.15 input pair gave about 0.8 deg a sigma.
      - serious
      - the reading divides the pins' difference by their summed drop below the vdd pin (ratiometric, 155.77 deg); nodesets on the tune, bank and varactor inner nodes and source stepping in 100 steps; four times the area in the limiter and level-shifter poly loads
      - testmode bench on 16 samples (test_mode_agreement), known-error case (test_mode_known_error), phase bench on 16 samples
-     - every sample gives a value; test_mode_known_error met (0.19 deg); test_mode_agreement 1.55 deg on sample 1, pending (sign-off run of commit 4b04438)
+     - every sample gives a value; test_mode_known_error met (0.27 deg); test_mode_agreement 1.91 deg on sample 16, pending (CI run of commit d19fb23)
    * - 21
      - The buffer's 32 fF input MIM in series with a gate of about the same capacitance passed half the tank swing: 312.8 mV at fast_hot against 300.
      - serious
      - 4.8 by 4.8 um coupling MIM (about 4 fF more on each tank node)
      - phase bench (buffer_swing) at every corner; buffer bench (buffer_pulling, buffer_pulling_vreg)
-     - met: buffer_swing 456.4 mV at fast_hot, buffer_pulling_vreg 0.25 MHz/V at slow_cold (sign-off run of commit 4b04438)
+     - met: buffer_swing 509.3 mV at fast_hot, buffer_pulling_vreg 0.25 MHz/V at slow_cold (CI run of commit d19fb23)
    * - 22
      - The coupling gate resistors were res_high_po_0p35 at L = 0.28 um, under the kit's 0.50 um minimum.
      - serious
      - res_high_po_0p69 at L = 1.52 um, 1.24 kohm as before
      - core_quadrature, phase_error and the mismatch run with the new device
-     - built; core_quadrature and phase_error met (sign-off run of commit 4b04438)
+     - built; core_quadrature and phase_error met (CI run of commit d19fb23)
    * - 23
      - The drawn varactor wells add about 100 fF on each tank node that the kit's model leaves out. With that estimate in the schematic (and the ripple fixes of 18) the 0.2% tank offset gave 3.8 deg and the worst of 16 mismatch samples 6.1 deg against 5; with the first cut's bias it gave 4.96 deg, 0.8% inside the limit.
      - serious
      - 100 fF on each tank node in the schematic (cwell1 to cwell4) with the fixed MIM cut to 20.6 um; about 30% more core current, which strengthens the coupling (the 0.2% offset case from 4.09 to 3.32 deg at the same vtune)
      - phase bench, 16 samples, with the estimate in the schematic (phase_error_mismatch); tune bench (tuning_range)
-     - met: phase_error_mismatch 3.96 deg, tuning_range 49.8 MHz at slow_cold (sign-off run of commit 4b04438)
+     - met: phase_error_mismatch 4.23 deg, tuning_range 24.7 MHz at typical (CI run of commit d19fb23, extracted core)
 
 Layout
 ------
@@ -207,31 +207,31 @@ Cases found while drawing the core and reading its extraction. The runs are ``si
      - serious
      - the Q core is the I core's cell placed mirrored; the current sources of both cores form one cross-quad; the coupling pair sits on the axis as mirror images, and the two crossing wires take mirrored paths (one crossing on metal4, the other on metal5, so their lengths are equal and their resistances are not)
      - LVS and the extraction (qvco_core.toml); core_alone_quadrature on the extracted core
-     - met: LVS matches, core_alone_quadrature 0.14 to 0.38 deg
+     - met: LVS matches (290 devices), core_alone_quadrature 0.004 to 0.070 deg (CI run of commit d19fb23)
    * - 25
      - The drawn centre taps and tank nodes carry far more capacitance than the schematic's estimates (about 300 fF on each centre tap against 8 fF, and 200 fF from each tank node to ground against 110 fF), which weakens the second-harmonic coupling.
      - serious
      - not fixed: more core current and no duplicated varactor well terms gave 5.52 deg worst of 16 at best; the macro's rows stay on the schematic
      - phase bench on the merged extraction, 16 samples (design notes)
-     - not met on the extracted core: phase_error_mismatch 7.78 deg against 5 (3.96 on the schematic), pending
+     - met on the extracted core after three attempts (design notes): phase_error_mismatch 4.23 deg (CI run of commit d19fb23), from 7.78 deg; the spread stays in signoff/pending
    * - 26
      - The extraction lowers the band by about 150 MHz, so the top of code 0 at slow_cold came to 2344 MHz, under the band.
      - serious
      - fixed MIM of 18 um instead of 20.6 um and new operating points, once the macro moves to the extracted core
      - tune bench on the merged extraction at every corner
-     - met with 18 um: tuning_range 61.5 MHz at slow_cold; the committed core keeps 20.6 um, which matches the schematic, and core_alone reads 2290 MHz
+     - met with 18 um in the drawing and the schematic: tuning_range 24.7 MHz at typical on the extracted core, core_alone 2437.7 to 2454.9 MHz (CI run of commit d19fb23)
    * - 27
      - The kit's varactor generator with its guard ring leaves the poly heads outside the n-well (varac.5), and Magic's rules mark every varactor gate as an uncontacted tap (licon.16).
      - serious
      - varactor rows drawn without the generator's ring, wells stretched over the poly, taps beside the array; licon.16 left as a 'tool:' row with Magic's other rules checked by make layout-drc
      - drc item of qvco_core.toml; make layout-drc; KLayout deck
-     - varac.5 fixed; 440 licon.16 marks, all on varactor channels, open on the tool row; KLayout deck clean
+     - varac.5 fixed; 280 licon.16 marks, all on varactor channels, open on the tool row; KLayout deck clean (CI run of commit d19fb23)
    * - 28
      - Varactors drawn unit by unit must be 400 instances for LVS, and the macro's benches did not finish inside 30 minutes with them.
      - serious
      - the schematic keeps VM = 100 for simulation and an LVS netlist with the units is written from it; runs on the drawn core merge the units back into vm groups
      - LVS (qvco_core.toml); tests of quad_lo.netlist
-     - met: LVS matches; core_phase on the merged extraction 15 s
+     - met: LVS matches; every bench of the macro runs on the merged extraction (CI run of commit d19fb23)
 
 Review of the drawn core and the mismatch
 -----------------------------------------
@@ -253,7 +253,7 @@ Cases from a review of commit 39ae758 on a clean clone, numbered as in that revi
      - serious
      - systematic error plus 3.6 sigma within 5 deg: sigma at most 1.25 deg on the extracted core
      - make mismatch (64 samples at typical, 32 at slow_cold and fast_hot), recorded in the design notes
-     - not met: sigma 2.82, 2.53 and 3.77 deg at typical, slow_cold and fast_hot (make mismatch on commit 29f731f); 4.33 deg worst of the sign-off's 16
+     - not met: sigma 3.05, 3.90 and 2.95 deg at typical, slow_cold and fast_hot on the extracted core (make mismatch on commit ac36c04, slow_cold on 6c0a586); 4.23 deg worst of the sign-off's 16 (CI run of commit d19fb23)
    * - 30
      - Mismatch draws follow the netlist's device order, so a changed netlist draws afresh and worst-of-16 comparisons mislead.
      - serious
@@ -265,34 +265,34 @@ Cases from a review of commit 39ae758 on a clean clone, numbered as in that revi
      - serious
      - each device group's share measured, area where the share is
      - make contributions: one-sigma moves of every device, tabled in the design notes
-     - run at typical on commit 29f731f (design notes); no area moved yet
+     - run at typical on commit ac36c04 (design notes): varactors 97.6%; the cross-coupled pairs went from 60 to 160 um and the varactors from 100 to 60 units
    * - 32
      - The drawn core ran at 2290 MHz at the schematic's operating points, out of band, and its centre taps carry about 300 fF against the schematic's 8 fF, so the macro's rows were met on a core that was not drawn.
      - serious
      - one core: the drawing carries the in-band bank and fixed MIM, the estimates come from the extraction, and the macro simulates the extraction
      - qvco_core's layout and extracted keys in signoff/quad_lo.toml; core_alone in band
-     - not done: the macro is still judged on the schematic (layout row in signoff/pending)
+     - done: every bench of quad_lo simulates the extracted core and core_alone runs in band (CI run of commit d19fb23); the layout row is off signoff/pending
    * - 33
      - Six whole-macro benches reach their operating point only by ngspice's transient fallback, while the fixture said source stepping finds it.
      - minor
      - the fixture says what happens and why the start is sound
      - op against the transient's operating point at the three corners (design notes)
-     - done: within 0.9 mV outside the test mode, within 0.13 V on the idle test-mode tails; tb/fixture.spice says so
+     - done: the tanks are held across until 10 ps, so the transient operating point is the op's within 0.11 mV on the core's nodes; tb/fixture.spice says so
    * - 34
      - Status cells of this table gave first-cut figures (items 1, 4, 5 and 7).
      - minor
      - status cells from the last sign-off run, naming it
      - this table
-     - done for items 1, 4, 5 and 7 from the sign-off run of commit 29f731f
+     - done: every status cell with a figure names its run, the CI run of commit d19fb23 where the figure is a sign-off row
    * - 37
      - The phase-error budget does not close: 1 deg systematic with 1.67 deg sigma fails some 13% of 16-sample redraws, and 300 fF on a tap cuts the injection ratio from about 0.3 to 0.18.
      - serious
      - systematic under 0.5 deg and sigma at most 1.25 deg for the whole macro on the extracted core
      - make mismatch; the model bench's injection ratio
-     - not met: mean -0.28 deg and sigma 2.82 deg at typical on the schematic; the model gives an injection ratio of 0.08 to 0.18 (sign-off run of commit 29f731f)
+     - not met: mean 0.49 deg and sigma 3.05 deg at typical on the extracted core (make mismatch on commit ac36c04); the model gives an injection ratio of 0.09 to 0.14 (CI run of commit d19fb23)
    * - 39
      - At slow_cold the coupling pair relaxed the taps under mismatch: 10 of 32 samples over 5 deg, six at 25 to 54 deg, one unlocked, with the taps in antiphase at a few tens to 300 MHz and the LO near 2315 MHz.
      - serious
      - no loop gain where the taps relax: gate resistors of about 320 ohm put the gates' high-pass corner near 1 GHz
      - tap_kick bench (tap_kick_decay, every corner); phase_spread_slow_cold (16 samples in CI); make mismatch at slow_cold and fast_hot
-     - tap_kick_decay 0.010 to 0.016 against 0.1 (sign-off run of commit 29f731f); 32 samples at slow_cold with none relaxed or unlocked, sigma 2.53 deg; phase_spread_slow_cold 5.30 deg against 5, pending
+     - tap_kick_decay 0.002 to 0.004 against 0.1 (CI run of commit d19fb23); 32 samples at slow_cold with none unlocked, sigma 3.90 deg (commit 6c0a586); phase_spread_slow_cold 10.12 deg against 5, pending

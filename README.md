@@ -15,41 +15,43 @@ quad_lo is a 2.4 GHz quadrature LO macro on SKY130 (sky130A, 1.8 V devices) for 
                     cml_limiter ×2 ──► phase_detector ──► phase_p/n, lead
 ```
 
-Every block is on transistors and the whole macro runs at every corner and on every mismatch sample, but the specification is not met yet. The core (two cores, varactors, bank, sources and coupling pair) is drawn in `layout/qvco_core.tcl` and matches its schematic, while the macro's rows are still judged on the schematic, because on the extracted core the mismatch row misses (design notes). The rows still open, with their figures and reasons, are in `signoff/pending`.
+Every block is on transistors and the whole macro runs at every corner and on every mismatch sample, but the specification is not met yet. The core (two cores, varactors, bank, sources and coupling pair) is drawn in `layout/qvco_core.tcl`, matches its schematic, and every bench of the macro simulates its extraction. The rows still open, with their figures and reasons, are in `signoff/pending`.
 
 ## Results
 
-Figures from the sign-off run of commit 29f731f, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it, on the schematic netlists (the varactor wells and the wiring are estimates in the core's schematic), except the two model rows, which come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
+Figures from the clean-clone CI run of commit d19fb23, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
-| frequency at the operating point | 2446.7 to 2451.7 MHz | 2400 to 2483.5 MHz | phase bench | met |
-| tuning_range | 50.6 MHz of margin (114.5 typical, 127.8 fast_hot) | at least 0 | slow_cold, tune bench | met on the schematic |
-| phase_error | 0.011 deg | at most 3 | slow_cold, phase bench | met |
-| phase_error_mismatch | 4.33 deg, worst of 16 samples; 64 samples give a sigma of 2.82 deg and 5 over the limit (make mismatch) | at most 5 | typical, phase bench | met by the 16 samples, not by the spread |
-| buffer_swing | 453.9 mV | at least 300 | fast_hot, phase bench | met |
-| pushing | 0.20 MHz/V | at most 2 | fast_hot, push bench | met |
+| frequency at the operating point | 2444.8 to 2451.0 MHz | 2400 to 2483.5 MHz | phase bench | met |
+| tuning_range | 24.7 MHz of margin (26.8 slow_cold, 44.7 fast_hot) | at least 0 | typical, tune bench | met on the extracted core |
+| phase_error | 0.006 deg | at most 3 | typical, phase bench | met |
+| phase_error_mismatch | 4.23 deg, worst of 16 samples; 64 samples give a sigma of 3.05 deg and 7 over the limit (make mismatch on commit ac36c04) | at most 5 | typical, phase bench | met by the 16 samples, not by the spread |
+| buffer_swing | 509.3 mV | at least 300 | fast_hot, phase bench | met |
+| pushing | 0.35 MHz/V | at most 2 | slow_cold, push bench | met |
 | ldo_phase_margin | 67.5 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
-| test_mode_agreement | 1.57 deg on mismatch sample 1, every sample gives a value | at most 1 | typical, testmode bench | pending |
-| power | 26.1 mW | at most 30 | typical, phase bench | met |
-| lo_typical | 0.001 deg | at most 3 | typical, lo bench | met |
-| lo_hold | 12.8 to 36.1 MHz/V | at most 2 | slow_cold, lo bench | pending |
-| start_up | 526 ns | at most 1000 | slow_cold, start bench | met |
-| model_frequency | 0.09 to 0.13% (model 2443.4 to 2448.4 MHz against the transistors' 2446.6 to 2451.7 MHz) | at most 1% | fast_hot, model bench | met |
-| phase_noise (stretch) | -119.4 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
+| test_mode_agreement | 1.91 deg on mismatch sample 16, every sample gives a value | at most 1 | typical, testmode bench | pending |
+| power | 26.6 mW | at most 30 | typical, phase bench | met |
+| lo_typical | 0.003 deg | at most 3 | typical, lo bench | met |
+| lo_hold | 2.24 to 16.80 MHz/V | at most 2 | slow_cold, lo bench | pending |
+| start_up | 506 ns | at most 1000 | slow_cold, start bench | met |
+| model_frequency | 0.01 to 0.26% (model 2443.2 to 2455.3 MHz against the transistors' 2444.7 to 2451.0 MHz) | at most 1% | slow_cold, model bench | met |
+| phase_noise (stretch) | -119.9 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
 
-The drawn core is judged by `signoff run signoff/qvco_core.toml`; the figures come from its run in the clean-clone `.ci/run` of commit b0943e1, with the 320 ohm coupling gate resistors drawn:
+The drawn core is judged on its own by `signoff run signoff/qvco_core.toml`, in the same CI run:
 
 | item | figure | status |
 |---|---|---|
 | area | 204 by 204 um, 41616 um2 | |
-| LVS against the drawn schematic netlist | 450 devices and 14 ports match | met |
+| LVS against the drawn schematic netlist | 290 devices and 14 ports match | met |
 | DRC, kit KLayout deck | no violation | met |
-| DRC, Magic's full rules | 440 licon.16 marks in signoff's drc item, all on varactor channels; no other mark (`make layout-drc`, which counts the same marks as 524 boxes) | open, a 'tool:' row in `signoff/pending` |
-| core_alone_quadrature, cores and inductors alone on the extracted core | 0.14 to 0.44 deg, worst at fast_hot | met (at most 3) |
-| core_alone frequency at the schematic's operating points | 2289.5 to 2291.6 MHz | printed; the drawn core runs about 150 MHz below the schematic |
+| DRC, Magic's full rules | 280 licon.16 marks in signoff's drc item, all on varactor channels; no other mark (`make layout-drc`, which counts the same marks as 316 boxes) | open, a 'tool:' row in `signoff/pending` |
+| core_alone_quadrature, cores and inductors alone on the extracted core | 0.004 to 0.070 deg, worst at slow_cold | met (at most 3) |
+| core_alone frequency at the macro's operating points | 2443.9 MHz at typical | printed |
 
-Three planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the I coupling device drawing from its own centre tap (caught by core_quadrature), the tanks' fixed MIM entered 26.0 um wide in place of 20.6 um (caught by tuning_range, -157.7 MHz of margin at slow_cold in the sign-off run of commit 29f731f, and the model bench's frequency moves with it), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml).
+The core's schematic carries the extraction's loads between its nets (`make estimates`), so runs that need the schematic's device names, such as `make contributions`, see the drawn core's wiring and wells. On the extraction the mismatch of the phase error is carried by the varactors (97.6% of the variance), and its sigma of 3.05 deg is 2.4 times the 1.25 deg that the mismatch limit needs on every part; the design notes record the three attempts on the drawn core.
+
+Three planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the Q inductor's centre tap wired to the I core's tap at the top level (caught by phase_error, 90 deg), the tanks' fixed MIM drawn and entered at 20.6 um, its size before the extraction's loads were counted, in place of 18 um (caught by tuning_range, -138.1 MHz of margin at slow_cold, and the model bench's frequency moves with it), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml).
 
 The project's own rows for the design review (coupling_offset, lo_floor, core_ripple, ldo_ripple_rejection and the rest) are printed by the same run; the unmet ones are in `signoff/pending`. The datasheet gives the operating points, the test-mode formula and the start-up procedure.
 
@@ -59,10 +61,10 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the netlists and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails unless phase_error, buffer_swing, power and phase_in_band each print as met, so a missed row or a run that gave no value fails it; CI runs it on every landing |
+| `make typical` | builds the netlists and the extracted core and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails unless phase_error, buffer_swing, power and phase_in_band each print as met, so a missed row or a run that gave no value fails it; CI runs it on every landing |
 | `make test` | runs the tests of the project's measurement code and of the model |
 
-`make mismatch` runs the phase bench's mismatch with 64 samples at typical and 32 at slow_cold and fast_hot and prints the sigma, mean, worst sample and lock of each (records/quad_lo_mismatch.toml); designs are compared on those sigmas. `make contributions` moves every device of the cores, the coupling network and the buffers' inputs by one sigma of the kit's mismatch, one run each, and prints each group's share of the phase error. `make records` runs the Python model's long records at the three sign-off corners (frequency against vtune for every code, phase error against tank offset, the phase-noise estimate against offset, and frequency against supply) into build/records, and `make plots` draws the datasheet's curves from them and from the sign-off run. `make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged for runs of the macro on the drawn core, and `make layout-plot` redraws `doc/layout.png`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
+`make mismatch` runs the phase bench's mismatch with 64 samples at typical and 32 at slow_cold and fast_hot and prints the sigma, mean, worst sample and lock of each (records/quad_lo_mismatch.toml); designs are compared on those sigmas. `make contributions` moves every device of the cores, the coupling network and the buffers' inputs by one sigma of the kit's mismatch, one run each, on the core's schematic with the extraction's loads, and prints each group's share of the phase error. `make records` runs the Python model's long records at the three sign-off corners (frequency against vtune for every code, phase error against tank offset, the phase-noise estimate against offset, and frequency against supply) into build/records, and `make plots` draws the datasheet's curves from them and from the sign-off run. `make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged, which every run of the macro simulates, `make estimates` copies the extraction's loads into the core's schematic after a layout change, and `make layout-plot` redraws `doc/layout.png`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
 
 ## Tools
 
