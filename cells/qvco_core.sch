@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 160 -1240 0 1 {name=l1 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 120 -1210 0 0 {name=l2 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 160 -1180 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 -1210 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 80 -1150 0 0 0.2 0.2 {}
+T {wide for the coupling: 4.1 deg for a 0.2% offset against 5.7 at 60 um; low vgs keeps the centre tap near 0.8 v} 80 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -1210 0 0 {name=Mi2
 L=0.15
 W=160
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 500 -1240 0 1 {name=l5 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 460 -1210 0 0 {name=l6 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 500 -1180 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -1210 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 420 -1150 0 0 0.2 0.2 {}
+T {wide for the coupling: 4.1 deg for a 0.2% offset against 5.7 at 60 um; low vgs keeps the centre tap near 0.8 v} 420 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -1210 0 0 {name=Mi3
 L=0.5
 W=1050
@@ -73,14 +73,14 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 1500 -1240 0 1 {name=l17 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 1500 -1180 0 1 {name=l18 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 1460 -1190 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {0.55 pf swing a side; short gate for q near 10} 1440 -1150 0 0 0.2 0.2 {}
+T {60 units, about 0.53 pf of swing a side, 6 to 10% a code; short gate for q} 1440 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 140 -950 0 0 {name=Ci2
 model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 140 -980 0 1 {name=l20 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 140 -920 0 1 {name=l21 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 100 -930 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {0.55 pf swing a side; short gate for q near 10} 80 -890 0 0 0.2 0.2 {}
+T {60 units, about 0.53 pf of swing a side, 6 to 10% a code; short gate for q} 80 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -950 0 0 {name=Ri1
 L=2.2
 model=res_high_po_0p35
@@ -89,7 +89,7 @@ mult=1}
 C {devices/lab_pin.sym} 480 -980 0 1 {name=l23 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 480 -920 0 1 {name=l24 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 460 -950 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 -890 0 0 0.2 0.2 {}
+T {about 2 k, some 50x the varactors at 2f; settles in 2 ns} 420 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -950 0 0 {name=Ci3
 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -980 0 1 {name=l26 sig_type=std_logic lab=i_p}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 160 -100 0 1 {name=l56 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l57 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 160 -40 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 -70 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 80 -10 0 0 0.2 0.2 {}
+T {wide for the coupling: 4.1 deg for a 0.2% offset against 5.7 at 60 um; low vgs keeps the centre tap near 0.8 v} 80 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -70 0 0 {name=Mq2
 L=0.15
 W=160
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 500 -100 0 1 {name=l60 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 460 -70 0 0 {name=l61 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 500 -40 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -70 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {gm 3x the tank loss at 1.7 ma; low vgs keeps the centre tap under 0.85 v} 420 -10 0 0 0.2 0.2 {}
+T {wide for the coupling: 4.1 deg for a 0.2% offset against 5.7 at 60 um; low vgs keeps the centre tap near 0.8 v} 420 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -70 0 0 {name=Mq3
 L=0.5
 W=1050
@@ -231,14 +231,14 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 1500 -100 0 1 {name=l72 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 1500 -40 0 1 {name=l73 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 1460 -50 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {0.55 pf swing a side; short gate for q near 10} 1440 -10 0 0 0.2 0.2 {}
+T {60 units, about 0.53 pf of swing a side, 6 to 10% a code; short gate for q} 1440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 140 190 0 0 {name=Cq2
 model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 140 160 0 1 {name=l75 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 140 220 0 1 {name=l76 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 100 210 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {0.55 pf swing a side; short gate for q near 10} 80 250 0 0 0.2 0.2 {}
+T {60 units, about 0.53 pf of swing a side, 6 to 10% a code; short gate for q} 80 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 190 0 0 {name=Rq1
 L=2.2
 model=res_high_po_0p35
@@ -247,7 +247,7 @@ mult=1}
 C {devices/lab_pin.sym} 480 160 0 1 {name=l78 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 480 220 0 1 {name=l79 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {about 2 k, 30x the varactors at 2f; settles in 3 ns} 420 250 0 0 0.2 0.2 {}
+T {about 2 k, some 50x the varactors at 2f; settles in 2 ns} 420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 190 0 0 {name=Cq3
 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l81 sig_type=std_logic lab=q_p}

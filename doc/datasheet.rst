@@ -6,7 +6,7 @@ quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive
 Operation
 ---------
 
-The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 11 to 18% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
+The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.3 to 9.9% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
 
 Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from the clean-clone CI run of commit d19fb23, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on commit d19fb23, and doc/plots.py (``make plots``) draws every curve from those two runs.
 
@@ -253,7 +253,7 @@ Model against the transistors
 
 The Python model (quad_lo.model) predicts the oscillation frequency, the phase error that a tank offset gives, pushing and the phase noise from simulations of the macro's own cells at the same corner. The model bench runs it at every corner in sign-off and compares its frequency with a free-running transistor run of the whole macro at that corner's code and vtune (80 ns, frequency over the last 32 cycles).
 
-The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 3.2 to 4.1% lower than the running one and would put the frequency 1.5 to 2.0% high.
+The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 2.2 to 2.7% lower than the running one and would put the frequency 1.1 to 1.4% high.
 
 The coupling is read from two more driven runs with Q at 88 and 92 degrees behind I. The difference of the two tanks' susceptances per radian, S, is what the coupling can set against a tank offset, so an offset dC gives a phase error of w dC / S. Pushing is the change of the small-signal capacitance between vdd = 1.62 and 1.98 V, with code and vtune held.
 

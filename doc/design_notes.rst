@@ -161,9 +161,9 @@ Where the phase error comes from
         - 0.01 deg
         - 0.0%
 
-   The predicted 3.61 deg lies 18% above the 3.05 deg of the 64 samples on the extraction. The wider pairs took the pairs' and the coupling pair's shares down, and what is left is the varactors: 1.79 deg for one sigma of one varactor. Of the figure of 1.25 deg, the varactors alone would need their error cut by a factor of 2.9. Their span per code is now 166 to 240 MHz against the 83.5 MHz of the band and the corner spread, so fewer units would lose the band at some corner, and by the kit's mismatch coefficients (hand calculation from its model file, at equal tuning span) a longer or high-threshold varactor has 10 to 44% less mismatch at its maximum capacitance but under 25% less at its minimum, and a longer varactor loses Q. Stronger coupling is the remaining lever.
+   The predicted 3.61 deg lies 18% above the 3.05 deg of the 64 samples on the extraction. The wider pairs took the pairs' and the coupling pair's shares down, and what is left is the varactors: 1.79 deg for one sigma of one varactor. Of the figure of 1.25 deg, the varactors alone would need their error cut by a factor of 2.9. Their span per code is now 133 to 240 MHz against the 83.5 MHz of the band and the corner spread, so fewer units would lose the band at some corner, and by the kit's mismatch coefficients (hand calculation from its model file, at equal tuning span) a longer or high-threshold varactor has 10 to 44% less mismatch at its maximum capacitance but under 25% less at its minimum, and a longer varactor loses Q. Stronger coupling is the remaining lever.
 
-   The root sum of squares of the first table, 3.27 deg, lies 16% above the 2.82 deg of the 64-sample run. The varactor's sigma is taken at its bias with no swing, and whether the capacitance averaged over the swing varies less was not checked. The varactors carry the error. Their relative sigma falls only as the square root of their area, and their area is set by the capacitance that the tuning range needs, so larger varactors cannot help. What can is a smaller share of varactor in each tank (a narrower span per code with more bank steps) or a stronger coupling, each by the factor of about 2.3 that separates 2.82 deg from 1.25 deg. Neither has been tried yet.
+   The root sum of squares of the first table, 3.27 deg, lies 16% above the 2.82 deg of the 64-sample run. The varactor's sigma is taken at its bias with no swing, and whether the capacitance averaged over the swing varies less was not checked. The varactors carry the error. Their relative sigma falls only as the square root of their area, and their area is set by the capacitance that the tuning range needs, so larger varactors cannot help. What can is a smaller share of varactor in each tank (a narrower span per code with more bank steps) or a stronger coupling, each by the factor of about 2.3 that separates 2.82 deg from 1.25 deg. Both were tried afterwards on the drawn core (Matching on the drawn core, under Layout).
 
 Regulator
 ---------
@@ -337,7 +337,7 @@ Mismatch by sigma
         - 2
         - 0
 
-   With the relaxation gone, every corner sits at a sigma of 2.5 to 3.8 deg, two to three times the 1.25 deg that the limit needs. The sign-off's 16 samples at typical give 4.33 deg worst, inside the limit by the draw, and phase_spread_slow_cold (three sigma about the mean of 16 samples at slow_cold) gives 5.30 deg against 5. The coupling is 5% weaker with the 320 ohm resistors (3.78 against 3.61 deg for the 0.2% offset), which shows in the typical sigma. On the extracted core the runs are those of ``make mismatch`` on commit ac36c04 and, for slow_cold after its tune voltage was moved from 0.93 to 0.97 V to keep push_at_centre off its 2460 MHz edge (2459.95 MHz before, 2450.1 MHz after), ``signoff sim records/quad_lo_mismatch.toml phase --corner slow_cold --samples 32`` on commit 6c0a586. The extracted core sits at 2.9 to 3.9 deg at every corner, and no sample lost lock. The sign-off's 16 samples at typical give 4.23 deg worst on it, and phase_spread_slow_cold 10.12 deg above the mean and -9.41 deg below it (clean-clone CI run of commit d19fb23).
+   With the relaxation gone, every corner sits at a sigma of 2.5 to 3.8 deg, two to three times the 1.25 deg that the limit needs. The sign-off's 16 samples at typical give 4.33 deg worst, inside the limit by the draw, and phase_spread_slow_cold (three sigma about the mean of 16 samples at slow_cold) gives 5.30 deg against 5. The coupling is 5% weaker with the 320 ohm resistors (3.78 against 3.61 deg for the 0.2% offset), which shows in the typical sigma. On the extracted core the runs are those of ``make mismatch`` on commit ac36c04 and, for slow_cold after its tune voltage was moved from 0.93 to 0.97 V to keep push_at_centre off its 2460 MHz edge (2459.95 MHz before, 2450.1 MHz after), ``signoff sim records/quad_lo_mismatch.toml phase --corner slow_cold --samples 32`` on commit 6c0a586. The two slow_cold runs, 3.51 and 3.90 deg, do not tell the tune voltages apart, because the sigma of 32 samples scatters by about 13% and the extraction draws afresh. The extracted core sits at 2.9 to 3.9 deg at every corner, and no sample lost lock. The sign-off's 16 samples at typical give 4.23 deg worst on it, and phase_spread_slow_cold 10.12 deg above the mean and -9.41 deg below it (clean-clone CI run of commit d19fb23).
 
 Amplitude collapsed on one slow_cold sample
    In the slow_cold run of commit ac36c04 (vtune 0.93 V), sample 27 read 0.02 deg and 2467.9 MHz but only 160 mV of swing. Both outputs collapsed together from about 1.5 V to 0.4 V peak to peak and recovered about every 40 ns, while its signed error stayed small. No other sample of that run or of the fast_hot run fell under 470 mV, and in the run at 0.97 V the lowest was 356 mV (sample 25). The cause was not traced, and buffer_swing judges the unmismatched runs only.
@@ -405,6 +405,12 @@ Macro on the extracted core
 
 Transient operating point ran the cores
    On the extraction, 64 mismatch samples of the phase bench took 30 s each or about 600 s each, and a slow sample spent its time before the first time step. Source stepping stops on a singular matrix at a varactor's inner node before every transient (the op alone converges), and ngspice's transient operating point then runs for up to 10 us. When mismatch made the cores start during that pseudo-transient, it followed the oscillation at picosecond steps and ended on a snapshot of the swing (tank_i_p at 0.466 V and tune_i at 0.713 V in sample 1, against 0.812 V and 0.700 V at the op). The fixture now shorts each tank across through a 1 ohm switch until 10 ps. The inductor ties both sides of a tank at DC already, so the point is the op's (within 0.11 mV on vreg, the centre taps, the tank nodes and the tune nodes in sample 1), and the slow samples take 30 s. Sample 1 then read 1.28 deg and 2450.9 MHz against 1.24 deg and 2452.2 MHz from the snapshot.
+
+Schematic runs lost their varactor starts
+   When the fixture's starts for the varactors' inner nodes were renamed to the merged extraction's names, runs of the macro on the schematic with the extraction's loads stopped on the varactor model's cosh overflow in their operating point once a centre-tap load was removed, because the schematic's inner nodes had no start. The fixture now names both the schematic's and the extraction's inner nodes, and ngspice warns about those that a netlist lacks.
+
+CI did not build the extraction
+   Once the macro took its core from build/extracted, .ci/run still built only the netlists and the GDS, so a clean clone would have found no extraction to simulate. The clean-clone run of commit 6c0a586 was stopped when this was seen. .ci/run and every make target that runs the macro (typical, signoff, mismatch, contributions, records, crossings) now build the extraction first, and the run of commit d19fb23 did.
 
 Matching on the drawn core
    On the extraction of the core of commit 3bb4f6a with the 18 um fixed MIM, 64 samples of the phase bench at typical (``signoff sim records/quad_lo_mismatch.toml phase --corner typical --samples 64``) gave a sigma of 3.33 deg, a mean of -0.63 deg, 8.28 deg worst (sample 52) and 9 samples over 5 deg, and the first 16, which the sign-off runs, 7.39 deg worst (sample 12). phase_error_mismatch would have been missed. The 0.2% offset case gave 5.69 deg. Single runs on the schematic with the extraction's loads (phase bench, typical, 0.2% offset) sorted the levers:

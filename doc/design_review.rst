@@ -21,7 +21,7 @@ Plan review
      - serious
      - at least 9% a code at the code and corner with the most capacitance, steps of at most 4%, typical inside one code
      - tune bench (tuning_range) prints every code's range and the largest step
-     - met: band margin 24.7 to 44.7 MHz, largest step 3.3 to 4.1% against a target of 4% (CI run of commit d19fb23, extracted core)
+     - band covered: margin 24.7 to 44.7 MHz on the extracted core (CI run of commit d19fb23); with 60 varactor units a code spans 6.3 to 9.9%, under the 9% that the fix named everywhere but codes 0 to 2 at fast_hot, and the largest step is 3.3 to 4.1% against a target of 4%
    * - 2
      - Varactor gates on the tank and wells on vtune put the C-V transition at vtune 0.3 to 0.45 V, so the upper span barely tunes.
      - serious

@@ -163,25 +163,26 @@ def estimates(schematic, extraction):
     return "\n".join(kept + out) + "\n"
 
 
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
 def main(argv):
-    commands = {"drawn": (drawn, 1), "merge": (merge, 2), "estimates": (estimates, 2)}
-    if len(argv) < 2 or argv[1] not in commands or len(argv) != commands[argv[1]][1] + 2:
-        print("usage: python3 -m quad_lo.netlist drawn NETLIST | merge NETLIST CELL | estimates SCHEMATIC EXTRACTION", file=sys.stderr)
+    # each command: its function and how each argument after the first netlist is read
+    commands = {"drawn": (drawn, []), "merge": (merge, [str]), "estimates": (estimates, [read])}
+    if len(argv) < 3 or argv[1] not in commands or len(argv) != len(commands[argv[1]][1]) + 3:
+        print("usage: python3 -m quad_lo.netlist drawn NETLIST | merge NETLIST CELL | estimates SCHEMATIC EXTRACTION",
+              file=sys.stderr)
         return 2
-    command, _ = commands[argv[1]]
+    command, readers = commands[argv[1]]
     try:
-        with open(argv[2]) as handle:
-            text = handle.read()
-        if argv[1] == "estimates":
-            with open(argv[3]) as handle:
-                sys.stdout.write(command(text, handle.read()))
-        else:
-            sys.stdout.write(command(text, *argv[3:]))
+        extra = [reader(argument) for reader, argument in zip(readers, argv[3:])]
+        sys.stdout.write(command(read(argv[2]), *extra))
     except (OSError, NetlistError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

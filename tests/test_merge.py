@@ -120,3 +120,12 @@ def test_estimates_need_the_section_and_some_capacitance():
         estimates(SCHEMATIC.replace("extracted loads", "wire loads"), HEAD + "C0 a vss 20f\n" + TAIL)
     with pytest.raises(NetlistError):
         estimates(SCHEMATIC, HEAD + TAIL)
+
+
+def test_estimates_from_the_command_line(tmp_path):
+    schematic, extraction = tmp_path / "core.sch", tmp_path / "core.spice"
+    schematic.write_text(SCHEMATIC)
+    extraction.write_text(HEAD + "C0 a vss 20f\n" + TAIL)
+    assert main(["netlist", "estimates", str(schematic), str(extraction)]) == 0
+    assert main(["netlist", "estimates", str(schematic), str(tmp_path / "none.spice")]) == 1
+    assert main(["netlist", "estimates", str(schematic)]) == 2
