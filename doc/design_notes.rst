@@ -169,7 +169,7 @@ Regulator
 ---------
 
 Regulator amplified the cpu ripple
-   The lo bench at typical showed vreg moving 141 mV p-p for the 100 mV ripple on vdd, and the regulator alone gives -2.7 to -3.2 dB of rejection (ldo_ripple bench, every corner). Above the loop's crossover of 1.4 to 1.8 MHz the Miller branch ties the pass gate to vreg, so the pass device, 0.11 S of gm in weak inversion, acts as a diode from vdd, and the loop needs some 90 ns to pull vreg back. Four designs were tried in exploration decks of the regulator alone, none of which kept every other regulator row, so cells/ldo.sch is unchanged and ldo_ripple_rejection stays pending:
+   The lo bench at typical showed vreg moving 141 mV p-p for the 100 mV ripple on vdd, and the regulator alone gives -2.7 to -3.2 dB of rejection (ldo_ripple bench, every corner). Above the loop's crossover of 1.4 to 1.8 MHz the Miller branch ties the pass gate to vreg, so the pass device, 0.11 S of gm in weak inversion, acts as a diode from vdd, and the loop needs some 90 ns to pull vreg back. Four designs were tried in exploration decks of the regulator alone, none of which kept every other regulator row, so cells/ldo.sch was left unchanged at the time (the entries below give the design that replaced it):
 
    1. Pass device 30000 by 1 um, 680 pF of decoupling, 80 pF from the gate to vdd, Miller 20 pF with 7.4 kohm, 0.8 mA standing load: 21.5, 19.3 and 22.4 dB (typical, slow_cold, fast_hot), no-load margin 55.2, 54.8 and 52.8 deg, and vreg never rose within 3 us because the large gate followed vdd up the ramp and the pair pulled it down only at its tail current.
    2. Pass device 15700 by 0.7 um, 680 pF, pair 4/8, Miller about 10 pF, 0.8 mA standing load: 18.1, 16.4 and 18.6 dB with 62 deg or more of margin, but 2.7 us of start-up.
@@ -198,6 +198,18 @@ Second unity-gain crossing at 10 to 20 MHz
 
 Slow start-up
    vreg can only rise at the tail current over the Miller capacitor, which took 1.7 us. A 30 uA tail, a pair in strong inversion and the smaller Miller capacitor bring it to 306 to 585 ns after the 100 ns supply ramp.
+
+Regulator rejection from the gate ratio
+   The regulator now rejects the CPU ripple by holding the pass device's gate-source voltage through each edge instead of relying on the loop, whose crossover is 0.4 to 0.8 MHz. The pass device is pfet_01v8_lvt, 25000 by 2 um, so its own gate capacitance (about 200 pF at full load, 123 pF with the standing current alone) ties the gate to vdd, and the long channel keeps its output conductance low. The nulling resistor isolates the Miller capacitor from the gate above about 1 MHz, and 1.08 nF of MOS decoupling (nfet_01v8, 14000 by 10 um) turns the residual current into a small ramp. Exploration decks of the regulator alone (build/lx, not kept) gave these steps at slow_cold, the worst corner: a 30000 by 1 um pfet_01v8 pass device 19.9 dB at typical but line regulation of 23 to 34 dB, because its gate had to reach 0.43 V and the input pair left saturation; the lvt pass device at 1 um 17.8 dB (output conductance 2.3 mS); 40000 by 2 um lvt 20.5 dB; 0.85 nF instead of 1.2 nF of decoupling 19.5 dB. Wider pass devices gave less, not more (60000 um: 18.3 dB), because their drain overlap grows with the width. The committed sizes give 21.7, 25.6 and 27.4 dB (slow_cold, typical, fast_hot) and 21.7 to 23.8 dB at the six crossings.
+
+Regulator margin at no load
+   With 0.85 nF of decoupling and the 20 pF Miller capacitor the no-load margin fell to 37 to 39 deg at typical and fast_hot. A larger nulling resistor made it worse (25 deg at 7 kohm), and a larger Miller capacitor with a smaller resistor recovered it. A 1 mA bleed (res_high_po_5p73, 24 um) keeps the pass device's gm at 17 mS with no core load. The Miller capacitor is 170 by 170 um (58 pF) with 2.4 kohm, and the tail is 20 uA, which gives 70.8 deg or more at no load on every corner and crossing. The mirror is pfet_01v8_lvt like the pass device; with pfet_01v8 the two drains sat 0.35 V apart at slow_cold and vreg settled 33 mV high.
+
+Start-up of the large gate
+   On the supply ramp the 200 pF gate rises with vdd and the 20 uA tail cannot bring it down: vreg had not passed 0.8 V after 1.5 us at any corner. A pull-down from a thresholded copy of the error, fed straight to the gate, took vreg to 1.78 V at fast_hot and rang, because the aid pulled the gate past its final value and the 20 uA tail could not pull it back. The committed aid is a tail that grows with the error: a small sensing pair (16 by 1 um, 10 uA) drives two current comparators, each of which passes four times its branch current less 24 uA, so nothing flows within about 40 mV of balance, and each excess is mirrored twenty times into the main tail. The main pair steers the boost, so it pulls the gate down while vreg is low and up through the mirror while vreg is high. The input pair is 200 by 1 um and the mirror 200 by 2 um so that they carry the boost. A stronger boost (forty times) overshot to 1.80 V, a weaker one (twelve times) left slow_cold short of 1.32 V after 1.5 us, and a lead network on the sensing pair's input made the operating point singular in the line sweep. On the whole macro the start bench settles in 276 ns at typical, 416 ns at slow_cold and 213 ns at fast_hot, with vreg peaking at 1.39, 1.36 and 1.44 V (signoff sim signoff/quad_lo.toml start, each corner, on the working tree before commit).
+
+The buffers carry the ripple to the mixers
+   With the new regulator the lo bench gave lo_hold 3.36, 10.1 and 0.43 MHz/V (typical, slow_cold, fast_hot). What-ifs on the slow_cold deck, each block's vdd pin moved to a clean source at the ripple's mean: the buffers on the clean source 0.38 MHz/V, the regulator 9.7, the bias 10.1, the test mode 10.1. With the buffers clean the figure is 0.11 at typical and 0.07 at fast_hot, so the cores and the regulator now hold the frequency well inside the limit, and the rest is the buffers. Measured at the tank instead of the mixer inputs the figure is 1.75 MHz/V at slow_cold (0.38 with clean buffers), and with the mixer model replaced by fixed capacitors 1.69 MHz/V at the mixer inputs. The buffers' loads on vdd move the mixer inputs' common mode with the ripple, the mixer switches' gate capacitance changes with it near their threshold at slow_cold, and the buffer's delay moves by 0.62 ps per 100 mV (16.32 against 15.70 ps from tank to mixer input with the buffers' supply 50 mV above and below the mean), which the 8-cycle windows read as a frequency spike at each edge. Cascodes on the buffer pair (gates on vreg, input common mode 1.0 V) gave 8.7 MHz/V, and a tail current that follows vdd through a capacitor, meant to hold the output common mode, gave 36 to 106 MHz/V. Holding the buffers' output common mode needs their loads on a regulated rail, which changes the architecture and must be reviewed before it is built, so lo_hold stays pending (design review, the buffers' supply).
 
 Benches and measurements
 ------------------------

@@ -20,7 +20,7 @@ iload vreg 0 {full_load}
 
 .control
 set num_threads=1
-save v(vreg) @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat]
+save v(vreg) @m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * the corner's own supply
 op
@@ -31,7 +31,7 @@ echo vreg_v = $&vreg_v
 alter vsupply dc=1.62
 op
 let vreg_low_supply_v = v(vreg)
-let pass_margin_v = abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat])
+let pass_margin_v = abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo vreg_low_supply_v = $&vreg_low_supply_v
 echo pass_margin_v = $&pass_margin_v
 

@@ -15,9 +15,15 @@ inoise_q 0 xdut.tank_q_p trrandom(2 40p 0 0.65u 0)
 
 .control
 set num_threads=1
-save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(lead)
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(lead) v(xdut.vreg)
 run
 meas tran lead_v avg v(lead) from=900n to=940n
+
+* the regulator's overshoot, beside the settling that the post prints
+meas tran vreg_peak max v(xdut.vreg)
+meas tran vreg_end avg v(xdut.vreg) from=950n to=1000n
+echo vreg_peak_v = $&vreg_peak
+echo vreg_end_v = $&vreg_end
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
