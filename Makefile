@@ -1,4 +1,4 @@
-cells := qvco_core ldo bias cml_buffer cml_limiter phase_detector
+cells := qvco_core ldo bias cml_buffer cml_limiter xor_cell cml_flip_flop lead_output detector_load
 netlists := $(cells:%=build/netlist/%.spice)
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc -o build/netlist
@@ -117,6 +117,23 @@ contributions: netlists extracted
 	signoff sim records/quad_lo_mismatch.toml contribution --corner typical --samples 0 \
 		--out build/contribution/run > build/contribution/run.log 2>&1; status=$$?; \
 	cat build/contribution/run/spec/contribution/typical/contribution.txt; test $$status = 0
+
+# the test-mode reading's spread over 64 samples at typical, then the limiters' and the detector's
+# shares, each run with the mismatch taken off the other test-mode cells
+testmode_cells := cml_limiter xor_cell cml_flip_flop lead_output detector_load
+
+.PHONY: testmode-shares
+testmode-shares: netlists extracted
+	mkdir -p build/shares/quiet
+	for cell in $(testmode_cells); do \
+		python3 -m quad_lo.netlist quiet build/netlist/$$cell.spice > build/shares/quiet/$$cell.spice || exit 1; \
+	done
+	status=0; for part in all limiters detector; do \
+		config=records/quad_lo_testmode_$$part.toml; test $$part = all && config=records/quad_lo_testmode.toml; \
+		signoff sim $$config testmode --corner typical --samples 64 -j 8 \
+			--out build/shares/$$part > build/shares/$$part.log 2>&1 || status=1; \
+		grep -E "^row testmode_" build/shares/$$part.log; \
+	done; test $$status = 0
 
 # picture of the drawn core for the datasheet
 .PHONY: layout-plot

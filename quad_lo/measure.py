@@ -424,6 +424,7 @@ def main(argv=None):
             value = reading(data["time"], data["phase_p"], data["phase_n"], data["vdd"],
                             1e6 * found["frequency_mhz"], arguments.scale, found["t_to"])
             figures = {"reading_deg": value, "signed_error_deg": found["signed_error_deg"],
+                       "reading_error_deg": value - found["signed_error_deg"],
                        "agreement_deg": abs(value - found["signed_error_deg"]), "lead_measured": found["lead"]}
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -14,6 +14,11 @@ already holds the drawn wells, so the units' terms would count them again. A mer
 named after its gate and well nets (Xvar_tune_i_i_p), so that a bench can give its inner node a
 start for the operating point.
 
+``quiet`` writes a cell's netlist with the kit's mismatch taken off every kit device, so that a
+mismatch run draws only for the cells left as they are. The kit scales each device's mismatch by
+1/sqrt(mult) and uses mult for nothing else, so mult=1e12 leaves the device's nominal behaviour and
+its place in the draw order as they were.
+
 ``estimates`` rewrites the extracted-load section of the core's schematic (from its heading to the
 end of the file) with one capacitor for every pair of nets that the extraction joins by at least
 15 fF, so that runs on the schematic see the drawn core's wiring and wells.
@@ -27,6 +32,8 @@ TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 VARACTOR = re.compile(r"sky130_fd_pr__cap_var\w*")
 ESTIMATE = re.compile(r"^c\S*\s+\S+\s+\S+\s+[-+.\d]", re.I)
 AREAS = ("ad", "as", "pd", "ps")
+# kit devices whose mismatch the model divides by sqrt(mult), and which use mult for nothing else
+QUIETED = re.compile(r"sky130_fd_pr__([np]fet_01v8(_lvt)?|res_(x)?high_po_\w+|cap_mim_m3_[12])\b")
 SCALES = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -163,6 +170,26 @@ def estimates(schematic, extraction):
     return "\n".join(kept + out) + "\n"
 
 
+def quiet(text):
+    devices = 0
+    lines = []
+    for line in text.replace("\n+", "\0").split("\n"):
+        if line[:1].upper() == "X" and "sky130_fd_pr__" in line:
+            flat = line.replace("\0", " ")
+            found = len(re.findall(r"(?<=\s)mult=1(?=\s|$)", flat))
+            if found == 1:
+                line = re.sub(r"(?<=\s)mult=1(?=\s|$)", "mult=1e12", line)
+            elif found == 0 and re.search(r"\smult=", flat) is None and QUIETED.search(flat):
+                line = line.rstrip() + " mult=1e12"
+            else:
+                raise NetlistError(f"{line.split()[0]}: no plain mult=1 on a device whose model scales its mismatch by mult")
+            devices += 1
+        lines.append(line)
+    if not devices:
+        raise NetlistError("no kit device")
+    return "\n".join(lines).replace("\0", "\n+")
+
+
 def read(path):
     with open(path) as handle:
         return handle.read()
@@ -170,9 +197,9 @@ def read(path):
 
 def main(argv):
     # each command: its function and how each argument after the first netlist is read
-    commands = {"drawn": (drawn, []), "merge": (merge, [str]), "estimates": (estimates, [read])}
+    commands = {"drawn": (drawn, []), "quiet": (quiet, []), "merge": (merge, [str]), "estimates": (estimates, [read])}
     if len(argv) < 3 or argv[1] not in commands or len(argv) != len(commands[argv[1]][1]) + 3:
-        print("usage: python3 -m quad_lo.netlist drawn NETLIST | merge NETLIST CELL | estimates SCHEMATIC EXTRACTION",
+        print("usage: python3 -m quad_lo.netlist drawn NETLIST | quiet NETLIST | merge NETLIST CELL | estimates SCHEMATIC EXTRACTION",
               file=sys.stderr)
         return 2
     command, readers = commands[argv[1]]

@@ -4,11 +4,15 @@ test-mode phase detector with its two limiters
 .param lo_cm={vdd-0.3} lo_pk=0.27 ramp=1n
 .param phase_i={-(1-ilead)*(90+error)}
 .param phase_q={-ilead*(90+error)}
-.param design_scale=155.77
+.param design_scale=131.63
 .param tstop=120n tstart={tstop-48/flo} tmid={tstop-24/flo}
 .csparam flo={flo} tstop={tstop} tstart={tstart} tmid={tmid} design_scale={design_scale}
 .include ../build/netlist/cml_limiter.spice
-.include ../build/netlist/phase_detector.spice
+.include ../build/netlist/xor_cell.spice
+.include ../build/netlist/cml_flip_flop.spice
+.include ../build/netlist/lead_output.spice
+.include ../build/netlist/detector_load.spice
+.include ../spice/phase_detector.spice
 .include mixer_load.spice
 
 * supply

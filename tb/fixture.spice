@@ -2,6 +2,7 @@
 
 .include ../spice/quad_lo.spice
 .include ../spice/tank_inductor.spice
+.include ../spice/phase_detector.spice
 .include mixer_load.spice
 .include operating_point.spice
 

@@ -224,6 +224,16 @@ def test_reading_command(tmp_path, capsys):
     assert float(printed["reading_deg"]) == pytest.approx(2.5, abs=0.01)
     assert float(printed["signed_error_deg"]) == pytest.approx(2.0, abs=0.02)
     assert float(printed["agreement_deg"]) == pytest.approx(0.5, abs=0.03)
+    assert float(printed["reading_error_deg"]) == pytest.approx(0.5, abs=0.03)
+
+
+def test_reading_error_keeps_its_sign(tmp_path, capsys):
+    path = _reading_file(tmp_path, error=1.5, delay=92)
+    scale = 90.0 * (575.0 + 2 * 75.0) / 575.0
+    assert measure.main(["reading", str(path), "--scale", str(scale)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["reading_error_deg"]) == pytest.approx(-0.5, abs=0.03)
+    assert float(printed["agreement_deg"]) == pytest.approx(0.5, abs=0.03)
 
 
 def test_reading_command_fails_on_missing_or_garbled_input(tmp_path):

@@ -129,3 +129,39 @@ def test_estimates_from_the_command_line(tmp_path):
     assert main(["netlist", "estimates", str(schematic), str(extraction)]) == 0
     assert main(["netlist", "estimates", str(schematic), str(tmp_path / "none.spice")]) == 1
     assert main(["netlist", "estimates", str(schematic)]) == 2
+
+
+CELL = ".subckt cell a b vss\n"
+
+
+def test_quiet_takes_the_mismatch_off_every_kit_device_and_nothing_else():
+    from quad_lo.netlist import quiet
+    text = (CELL + "XM1 a b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29'\n"
+            "+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' sa=0 mult=1 m=1\n"
+            "XR1 a b vss sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1 m=1\n"
+            "XC1 a vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1\n"
+            "cwire1 a vss 10f m=1\n.ends\n")
+    out = quiet(text)
+    assert out.count("mult=1e12") == 3
+    assert "mult=1 " not in out and "cwire1 a vss 10f m=1" in out
+    assert "+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' sa=0 mult=1e12 m=1" in out
+    assert out.replace("mult=1e12", "mult=1").replace("MF=1 m=1 mult=1", "MF=1 m=1") == text
+
+
+def test_quiet_refuses_a_device_it_cannot_quiet():
+    from quad_lo.netlist import quiet
+    with pytest.raises(NetlistError):
+        quiet(CELL + "XM1 a b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 mult=2 m=1\n.ends\n")
+    with pytest.raises(NetlistError):
+        quiet(CELL + "Xvar a b vss sky130_fd_pr__cap_var_lvt W=5 L=0.25 VM=60\n.ends\n")
+    with pytest.raises(NetlistError):
+        quiet(CELL + "cwire1 a vss 10f m=1\n.ends\n")
+
+
+def test_quiet_command_line(tmp_path, capsys):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(CELL + "XR1 a b vss sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1 m=1\n.ends\n")
+    assert main(["netlist", "quiet", str(netlist)]) == 0
+    assert "mult=1e12" in capsys.readouterr().out
+    assert main(["netlist", "quiet", str(tmp_path / "none.spice")]) == 1
+    assert main(["netlist", "quiet"]) == 2

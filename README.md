@@ -74,9 +74,9 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, python3 with numpy
 
 | path | contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics: qvco_core, ldo, bias, cml_buffer, cml_limiter, phase_detector |
+| `cells/` | leaf cells as xschem schematics: qvco_core, ldo, bias, cml_buffer, cml_limiter, and the detector's xor_cell, cml_flip_flop, lead_output and detector_load |
 | `layout/` | the core's layout, a Magic script over the PDK's device generators |
-| `spice/` | the top level (quad_lo.spice) and the tank inductor model |
+| `spice/` | the top level (quad_lo.spice), the phase detector built from its leaf cells, and the tank inductor model |
 | `tb/` | ngspice benches and the mixer-input model |
 | `quad_lo/` | the Python model (model.py), measurement code that the benches' post steps call, and the layout's netlist and DRC helpers |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
