@@ -197,30 +197,30 @@ The figures below are from the transistors, each corner at its operating point, 
      - model
      - model
    * - regulator phase margin, no load
-     - 68.1 deg
-     - 71.2 deg
-     - 67.5 deg
+     - 75.2 deg
+     - 80.2 deg
+     - 70.8 deg
      - at least 55 deg
      - ldo_loop
      - transistors
    * - regulator line regulation, full load
-     - 67.8 dB
-     - 64.9 dB
-     - 62.2 dB
+     - 62.9 dB
+     - 62.4 dB
+     - 62.3 dB
      - at least 60 dB
      - ldo_line
      - transistors
    * - regulator rejection of the CPU ripple, full load
-     - -2.8 dB
-     - -2.5 dB
-     - -2.9 dB
-     - at least 20 dB (not met)
+     - 25.6 dB
+     - 21.7 dB
+     - 27.4 dB
+     - at least 20 dB
      - ldo_ripple
      - transistors
-   * - settling from a 100 ns supply ramp
-     - 287 ns
-     - 506 ns
-     - 165 ns
+   * - settling from a 100 ns supply ramp (signoff sim on commit e362aa8)
+     - 276 ns
+     - 416 ns
+     - 213 ns
      - at most 1000 ns
      - start
      - transistors
@@ -376,14 +376,14 @@ Output
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator passes the ripple to vreg with 2.5 to 2.9 dB of gain (ldo_ripple bench), so the cores see more ripple than the supply carries. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold, 2.24 to 16.80 MHz/V against 2, not yet met.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 21.7 to 27.4 dB (ldo_ripple bench). The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run (clean-clone CI run of commit d19fb23, with the former regulator). With the present regulator lo_hold is 3.36, 10.1 and 0.43 MHz/V at typical, slow_cold and fast_hot (signoff sim of the lo bench on commit e362aa8), against 2, not yet met. Nearly all of it comes through the buffers, whose loads on vdd move the mixer inputs' common mode and with it the buffers' delay into the mixer switches: with the buffers on a clean supply the same runs give 0.11, 0.38 and 0.07 MHz/V.
 
 .. image:: hold.png
 
 Regulator
 ---------
 
-The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device. Its loop is broken between the divider tap and the amplifier input in the ldo_loop bench.
+The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device (pfet_01v8_lvt, 25000 by 2 um). Its loop is broken between the divider tap and the amplifier input in the ldo_loop bench. The crossover is 0.4 to 0.8 MHz, with a Miller capacitor of 58 pF, a gate capacitance of about 200 pF at full load (123 pF at no load) and 1.08 nF of decoupling on vreg. Above the crossover the pass device's own gate capacitance holds its gate-source voltage through each supply edge, so the CPU ripple's rejection comes from that capacitance against the drain overlap and from the decoupling, not from the loop. A 1 mA bleed keeps the margin at no load, and a tail that grows with the error slews the gate at start-up. The decoupling (nfet_01v8 MOS capacitor, 14000 by 10 um) covers 0.14 mm2, the Miller MIM (170 by 170 um) can sit above it, and the pass device covers about 0.05 mm2. The regulator figures in the table come from signoff sim runs of the regulator benches on commit e362aa8, which also meet every regulator row at the six crossings.
 
 .. image:: ldo_loop.png
 
@@ -397,9 +397,9 @@ Test mode
 
 With test_en high the limiters square the mixer-input signals, two Gilbert XOR cells with the I and Q roles exchanged compare them, and a two-section RC filter brings the result to phase_p and phase_n. The two cells' load currents sum to the tail current, so the tester reads the pins against their drop below vdd, which does not depend on the tail current or the load resistance. It averages V(phase_p), V(phase_n) and V(vdd) at the macro's vdd pin over the same whole number of LO cycles (at least 64) and computes
 
-   reading (degrees) = 155.77 * (V(phase_p) - V(phase_n)) / (2 V(vdd) - V(phase_p) - V(phase_n))
+   reading (degrees) = 131.63 * (V(phase_p) - V(phase_n)) / (2 V(vdd) - V(phase_p) - V(phase_n))
 
-The scale of 155.77 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). It is 139 to 144 degrees at -40 C and 177 to 184 degrees at 85 C (detector bench at the crossings, design notes), so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
+The scale of 131.63 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). Its gain differs from that value by 10.2% at slow_cold and 10.5% at fast_hot (detector bench on commit 83706b9), so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
 
 The lead pin is driven by a CML flip-flop that samples limited Q on the rising edge of limited I. When I leads by 90 degrees Q is still low at that edge, so the pin is the inverse of the sampled bit: high when I leads.
 

@@ -69,6 +69,12 @@ Hold figure counted the start-up
 Regulator bench load below the macro's draw
    tb/ldo_loop.sp and tb/ldo_line.sp loaded vreg with 6.0 and 6.2 mA, but the macro draws 6.4 mA at slow_cold, 7.0 at typical and 7.4 at fast_hot (phase bench, pass device current less the divider). The regulator benches now take 6.6, 7.2 and 7.6 mA by the corner's supply.
 
+Detector offset from the xor cells' own offset
+   On the detector bench at exact quadrature (ideal sources, limiters and detector, 64 mismatch samples at typical) the reading's sigma was 0.563 deg. Runs with the kit's mismatch taken off every other device (quad_lo.netlist quiet, which sets mult=1e12, so only the kept devices draw) gave the limiters 0.135 deg and the detector 0.535 deg, and within the detector the xor quads 0.484 deg, the shared loads 0.23 deg, the level shifters 0.035 deg and the flip-flops 0.019 deg. Each xor cell alone read 58.7 deg, because its upper quad switches directly on the limiter while its lower pair follows a level shift. A stage of the same kind on each cell's upper input took one cell's own offset to 29.1 deg, and then the tails' share to 0.07 deg, but the sigma only to 0.535 deg, because the quads' threshold offsets shift one input's edges as a whole (57 deg times the offset over the drive's amplitude). The committed detector has that stage at twice the current (0.8 mA, 625 ohm, faster edges on the quads), quads of 24 um instead of 12, and loads of four times the area. The detector bench's sigma is 0.385 deg. Quads of 48 um gave 0.381 deg, regular-threshold quads 0.409 deg, and the stage alone 0.435 deg. The new cells change the detector's characteristic, so its design scale is 131.63 deg (detector bench, typical) instead of 155.77.
+
+Test-mode reading under mismatch
+   make testmode-shares on commit 83706b9 (testmode bench, 64 samples at typical on the extracted core): the reading less the signed error has a mean of 0.02 deg and a sigma of 0.278 deg. With mismatch on the limiters alone among the test-mode cells the sigma is 0.179 deg (share 0.35), and on the detector's cells alone 0.270 deg (share 0.3); the cores, regulator, bias and buffers keep their mismatch in both runs. The first 16 samples give 0.596 deg worst, so test_mode_agreement is met, but sample 58 reads 1.05 deg and the make target fails on it: about 1 part in 64 would miss the row, which the shares' root sum, 0.33 deg, puts at 3 sigma. Before the change the 16 samples gave 1.34 deg worst with a reading sigma near 0.5 deg.
+
 Test-mode gain 15% off in the macro
    The reading divided the pins' difference by the detector bench's 6.384 mV/deg, but in the macro the detector's loads dropped about 1.0 V against 0.94 V on the bench, because the test-mode tails take their current from a copy whose mirrors run at other drain voltages. Sample 1 read 1.5 times its error. The two XOR cells' load currents sum to the tail current, so the tester now divides the pins' difference by their summed drop below the vdd pin and multiplies by 155.77 deg (detector bench, typical), which does not depend on the tail current or the load resistance.
 

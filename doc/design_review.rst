@@ -284,15 +284,39 @@ Cases from a review of commit 39ae758 on a clean clone, numbered as in that revi
      - status cells from the last sign-off run, naming it
      - this table
      - done: every status cell with a figure names its run, the CI run of commit d19fb23 where the figure is a sign-off row
+   * - 35
+     - Rejection against the no-load margin: the local loop of the pass device and its Miller branch has its pole near gm2 Cc / (C2 (C1 + Cc)), and at no load gm2 falls some 20 times.
+     - serious
+     - a 1 mA bleed keeps gm2 at 17 mS with no core load; Cc 58 pF, C1 about 200 pF at full load and 123 pF at no load, C2 1.08 nF, crossover 0.4 to 0.8 MHz
+     - ldo_loop at no load, a tenth and full load, at the three corners and six crossings
+     - met: 70.8 deg or more at no load at the corners and 74.8 deg at the crossings, with 21.7 to 27.4 dB of rejection (signoff sim on commit e362aa8, design notes)
+   * - 36
+     - Start-up overshoot: a gate of about 100 pF that rises with vdd on the ramp cannot come back through a slow first stage, so a pull-down that lets go leaves vreg near vdd.
+     - serious
+     - a tail that grows with the error, on both sides of balance, so the main pair pulls the gate down while vreg is low and up through its mirror while vreg is high
+     - start bench at three corners printing vreg_peak_v beside settle_ns
+     - met: settles in 213 to 416 ns with vreg peaking at 1.36 to 1.44 V (signoff sim on commit e362aa8)
    * - 37
      - The phase-error budget does not close: 1 deg systematic with 1.67 deg sigma fails some 13% of 16-sample redraws, and 300 fF on a tap cuts the injection ratio from about 0.3 to 0.18.
      - serious
      - systematic under 0.5 deg and sigma at most 1.25 deg for the whole macro on the extracted core
      - make mismatch; the model bench's injection ratio
      - not met: mean 0.49 deg and sigma 3.05 deg at typical on the extracted core (make mismatch on commit ac36c04); the model gives an injection ratio of 0.09 to 0.14 (CI run of commit d19fb23)
+   * - 38
+     - The test-mode budget left out the delay mismatch between the I and Q limiters, which exchanging I and Q inside the xor cells cannot cancel.
+     - serious
+     - shares of 0.3 deg for the detector and 0.35 deg for the limiters
+     - make testmode-shares: testmode bench with mismatch on the limiters alone and on the detector's cells alone
+     - limiters 0.179 deg, detector 0.270 deg, whole reading 0.278 deg (make testmode-shares on commit 83706b9)
    * - 39
      - At slow_cold the coupling pair relaxed the taps under mismatch: 10 of 32 samples over 5 deg, six at 25 to 54 deg, one unlocked, with the taps in antiphase at a few tens to 300 MHz and the LO near 2315 MHz.
      - serious
      - no loop gain where the taps relax: gate resistors of about 320 ohm put the gates' high-pass corner near 1 GHz
      - tap_kick bench (tap_kick_decay, every corner); phase_spread_slow_cold (16 samples in CI); make mismatch at slow_cold and fast_hot
      - tap_kick_decay 0.002 to 0.004 against 0.1 (CI run of commit d19fb23); 32 samples at slow_cold with none unlocked, sigma 3.90 deg (commit 6c0a586); phase_spread_slow_cold 10.12 deg against 5, pending
+   * - 40
+     - The buffers' loads on vdd carry the cpu ripple to the mixer inputs' common mode, where the mixer switches' gate capacitance moves the buffer delay by 0.62 ps per 100 mV at slow_cold; the 8-cycle windows read 10.1 MHz/V, against 0.38 with the buffers on a clean supply.
+     - serious
+     - loads on a regulated rail or an output common mode held against vdd; this changes the architecture and is to be reviewed before it is built
+     - lo bench what-ifs with each block's vdd pin on a clean source (design notes)
+     - open: lo_hold 3.36, 10.1 and 0.43 MHz/V (signoff sim on commit e362aa8), pending
