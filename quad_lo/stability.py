@@ -44,7 +44,9 @@ def load(path):
 
 
 def margin(frequency, loop):
-    """Figures at the first unity-gain crossing, interpolated in log frequency."""
+    """The smallest phase margin over every unity-gain crossing, each interpolated in log frequency,
+    and the first crossing's frequency. A loop gain that comes back above unity after its crossover
+    is judged at every crossing, because any of them can be the one that rings."""
     magnitude = np.abs(loop)
     if np.any(magnitude == 0):
         raise StabilityError("loop gain is exactly zero somewhere")
@@ -55,16 +57,18 @@ def margin(frequency, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if level[0] <= 0:
         raise StabilityError("loop gain is below unity at the lowest frequency")
-    below = np.nonzero(level < 0)[0]
-    if not len(below):
+    changes = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    if not len(changes):
         raise StabilityError(f"no unity-gain crossing up to {frequency[-1]:.4g} Hz")
 
-    k = below[0]
-    share = level[k - 1] / (level[k - 1] - level[k])
-    log_crossing = math.log10(frequency[k - 1]) + share * (math.log10(frequency[k]) - math.log10(frequency[k - 1]))
-    phase_at_crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return {"phase_margin_deg": 180 + phase_at_crossing,
-            "unity_gain_mhz": 10 ** log_crossing / 1e6,
+    crossings = []
+    for k in changes:
+        share = level[k] / (level[k] - level[k + 1])
+        log_crossing = math.log10(frequency[k]) + share * (math.log10(frequency[k + 1]) - math.log10(frequency[k]))
+        crossings.append((10 ** log_crossing, 180 + phase[k] + share * (phase[k + 1] - phase[k])))
+    return {"phase_margin_deg": min(margin for _, margin in crossings),
+            "unity_gain_mhz": crossings[0][0] / 1e6,
+            "unity_crossings": len(crossings),
             "dc_gain_db": level[0]}
 
 

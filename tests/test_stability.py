@@ -44,26 +44,52 @@ def test_margin_moves_with_the_second_pole():
     assert high - low > 10
 
 
-def zero_pair_loop(frequency):
-    """Unity near 1.15 MHz, back above unity from the zero pair at 3 MHz, down again above the poles at 30 MHz."""
+def rational_loop(frequency, zeros, poles, gain=1000):
+    """gain times the product of (1 + s/z) over that of (1 + s/p), all real and in the left half plane."""
     s = 2j * math.pi * frequency
-    return 1000 * (1 + s / (2 * math.pi * 3e6)) ** 2 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 30e6)) ** 2)
+    loop = gain * np.ones_like(s)
+    for zero in zeros:
+        loop = loop * (1 + s / (2 * math.pi * zero))
+    for pole in poles:
+        loop = loop / (1 + s / (2 * math.pi * pole))
+    return loop
 
 
-def test_first_crossing_is_taken():
-    loop = zero_pair_loop(FREQUENCY)
-    level = 20 * np.log10(np.abs(loop))
-    assert np.count_nonzero((level[:-1] >= 0) & (level[1:] < 0)) == 2
+def rational_margins(zeros, poles, gain=1000):
+    """Every unity-gain crossing by bisection, and its phase margin from the factors' own angles."""
+    def level(f):
+        return abs(rational_loop(np.array([f]), zeros, poles, gain)[0]) - 1
+    grid = np.logspace(0, 9, 9001)
+    values = [level(f) for f in grid]
+    found = []
+    for low, high, a, b in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if (a > 0) != (b > 0):
+            for _ in range(60):
+                middle = math.sqrt(low * high)
+                low, high = (middle, high) if (level(middle) > 0) == (a > 0) else (low, middle)
+            phase = sum(math.degrees(math.atan(low / z)) for z in zeros) - sum(math.degrees(math.atan(low / p)) for p in poles)
+            found.append((low, 180 + phase))
+    return found
 
-    low, high = 0.5e6, 2e6
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(zero_pair_loop(np.array([middle]))[0]) > 1 else (low, middle)
-    expected_phase = math.degrees(np.angle(zero_pair_loop(np.array([low]))[0]))
 
-    figures = stability.margin(FREQUENCY, loop)
-    assert figures["unity_gain_mhz"] == pytest.approx(low / 1e6, rel=0.01)
-    assert figures["phase_margin_deg"] == pytest.approx(180 + expected_phase, abs=0.5)
+def test_every_crossing_is_judged_when_a_later_one_is_worst():
+    # back above unity from the zero pair at 3 MHz, down again above the poles at 30 MHz
+    zeros, poles = [3e6, 3e6], [1e3, 30e6, 30e6]
+    found = rational_margins(zeros, poles)
+    assert len(found) == 3 and found[-1][1] < found[0][1] - 2
+    figures = stability.margin(FREQUENCY, rational_loop(FREQUENCY, zeros, poles))
+    assert figures["unity_crossings"] == 3
+    assert figures["unity_gain_mhz"] == pytest.approx(found[0][0] / 1e6, rel=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(min(margin for _, margin in found), abs=0.5)
+
+
+def test_every_crossing_is_judged_when_the_first_is_worst():
+    zeros, poles = [3e6] * 3, [1e3, 1e6] + [100e6] * 3
+    found = rational_margins(zeros, poles)
+    assert len(found) == 3 and found[0][1] < min(margin for _, margin in found[1:]) - 2
+    figures = stability.margin(FREQUENCY, rational_loop(FREQUENCY, zeros, poles))
+    assert figures["unity_crossings"] == 3
+    assert figures["phase_margin_deg"] == pytest.approx(found[0][1], abs=0.5)
 
 
 def test_unstable_loop_gives_negative_margin():
@@ -76,11 +102,11 @@ def test_unstable_loop_gives_negative_margin():
     assert figures["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(ratio)), abs=0.5)
 
 
-def test_command_prints_three_figures(tmp_path, capsys):
+def test_command_prints_four_figures(tmp_path, capsys):
     path = write(tmp_path / "loop.txt", FREQUENCY, two_pole(1000, 1e3, 1e6))
     assert stability.main(["margin", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert sorted(printed) == ["dc_gain_db", "phase_margin_deg", "unity_gain_mhz"]
+    assert sorted(printed) == ["dc_gain_db", "phase_margin_deg", "unity_crossings", "unity_gain_mhz"]
     assert float(printed["phase_margin_deg"]) == pytest.approx(two_pole_crossing(1000, 1e3, 1e6)[1], abs=0.5)
 
 
