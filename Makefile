@@ -128,11 +128,10 @@ testmode-shares: netlists extracted
 	for cell in $(testmode_cells); do \
 		python3 -m quad_lo.netlist quiet build/netlist/$$cell.spice > build/shares/quiet/$$cell.spice || exit 1; \
 	done
-	status=0; for part in all limiters detector; do \
-		config=records/quad_lo_testmode_$$part.toml; test $$part = all && config=records/quad_lo_testmode.toml; \
-		signoff sim $$config testmode --corner typical --samples 64 -j 8 \
-			--out build/shares/$$part > build/shares/$$part.log 2>&1 || status=1; \
-		grep -E "^row testmode_" build/shares/$$part.log; \
+	status=0; for config in testmode testmode_limiters testmode_detector; do \
+		signoff sim records/quad_lo_$$config.toml testmode --corner typical --samples 64 -j 8 \
+			--out build/shares/$$config > build/shares/$$config.log 2>&1 || status=1; \
+		grep -E "^row testmode_" build/shares/$$config.log; \
 	done; test $$status = 0
 
 # picture of the drawn core for the datasheet

@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 160 390 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 420 0 0 {name=l113 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 450 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 420 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {1.2 nf, rejects the cpu ripple with the gate ratio} 80 480 0 0 0.2 0.2 {}
+T {1.08 nf, rejects the cpu ripple with the gate ratio} 80 480 0 0 0.2 0.2 {}
 T {wire loads} 40 610 0 0 0.4 0.4 {}
 C {devices/capa.sym} 140 720 0 0 {name=cwire1
 m=1

@@ -8,7 +8,7 @@ Operation
 
 The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.3 to 9.9% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
 
-Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from the clean-clone CI run of commit d19fb23, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on commit d19fb23, and doc/plots.py (``make plots``) draws every curve from those two runs.
+Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from the clean-clone CI run of commit 0bfbac8, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the circuits and benches of that commit (the commits after it change no circuit or bench), and doc/plots.py (``make plots``) draws every curve from those two runs.
 
 Ports
 -----
@@ -79,7 +79,7 @@ The whole-macro benches run each corner at the code and vtune below, which put i
 Characteristics
 ---------------
 
-The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in the clean-clone CI run of commit d19fb23. The model's figures, and how it reaches them, are in the next section.
+The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in the clean-clone CI run of commit 0bfbac8. The model's figures, and how it reaches them, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -92,14 +92,14 @@ The figures below are from the transistors, each corner at its operating point, 
      - bench
      - source
    * - phase error
-     - 0.006 deg
+     - 0.005 deg
      - 0.004 deg
      - 0.004 deg
      - at most 3 deg
      - phase
      - transistors
    * - phase error, worst of 16 mismatch samples
-     - 4.23 deg
+     - 4.88 deg
      -
      -
      - at most 5 deg
@@ -107,57 +107,57 @@ The figures below are from the transistors, each corner at its operating point, 
      - transistors
    * - phase error, three sigma of 16 mismatch samples about their mean (upper, lower)
      -
-     - 10.12, -9.41 deg
+     - 14.08, -15.38 deg
      -
      - at most 5 deg (not met)
      - phase
      - transistors
    * - frequency at the operating point
      - 2451.0 MHz
-     - 2449.1 MHz
+     - 2448.9 MHz
      - 2444.8 MHz
      - 2400 to 2483.5 MHz
      - phase
      - transistors
    * - peak differential swing at the mixer inputs
-     - 610 mV
-     - 685 mV
-     - 509 mV
+     - 608 mV
+     - 681 mV
+     - 508 mV
      - at least 300 mV
      - phase
      - transistors
    * - supply power, test mode off
-     - 26.6 mW
-     - 23.0 mW
-     - 30.0 mW
+     - 28.0 mW
+     - 24.2 mW
+     - 31.8 mW
      - at most 30 mW at typical
      - phase
      - transistors
    * - pushing, 1.62 to 1.98 V
-     - 0.12 MHz/V
-     - 0.35 MHz/V
+     - 0.11 MHz/V
+     - 0.33 MHz/V
      - 0.03 MHz/V
      - at most 2 MHz/V
      - push
      - transistors
    * - hold under the CPU ripple, against the held run
-     - 4.09 MHz/V
-     - 16.80 MHz/V
-     - 2.24 MHz/V
+     - 3.36 MHz/V
+     - 10.13 MHz/V
+     - 0.43 MHz/V
      - at most 2 MHz/V (not met)
      - lo
      - transistors
    * - floor of the hold method (held run against a run without breakpoints)
      - 0.004 MHz/V
-     - 0.005 MHz/V
+     - 0.004 MHz/V
      - 0.005 MHz/V
      - at most 0.2 MHz/V
      - lo
      - transistors
    * - largest single-cycle error under the ripple
-     - 0.013 deg
-     - 0.019 deg
-     - 0.003 deg
+     - 0.012 deg
+     - 0.018 deg
+     - 0.004 deg
      - at most 3 deg
      - lo
      - transistors
@@ -169,7 +169,7 @@ The figures below are from the transistors, each corner at its operating point, 
      - core
      - transistors
    * - error for a 0.2% offset of the I tank
-     - 4.48 deg
+     - 4.52 deg
      -
      -
      - at most 1.5 deg (not met)
@@ -217,7 +217,7 @@ The figures below are from the transistors, each corner at its operating point, 
      - at least 20 dB
      - ldo_ripple
      - transistors
-   * - settling from a 100 ns supply ramp (signoff sim on commit e362aa8)
+   * - settling from a 100 ns supply ramp
      - 276 ns
      - 416 ns
      - 213 ns
@@ -225,23 +225,23 @@ The figures below are from the transistors, each corner at its operating point, 
      - start
      - transistors
    * - reading error for a known error of about 4.5 deg
-     - 0.27 deg
+     - 0.15 deg
      -
      -
      - at most 1 deg
      - testmode
      - transistors
    * - reading error, worst of 16 mismatch samples
-     - 1.91 deg
+     - 0.60 deg
      -
      -
-     - at most 1 deg (not met)
+     - at most 1 deg
      - testmode
      - transistors
    * - detector common mode, test_en high
-     - 1.27 V
-     - 1.13 V
-     - 1.43 V
+     - 1.28 V
+     - 1.14 V
+     - 1.44 V
      - 1.0 to 1.6 V
      - testmode
      - transistors
@@ -376,14 +376,14 @@ Output
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 21.7 to 27.4 dB (ldo_ripple bench). The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run (clean-clone CI run of commit d19fb23, with the former regulator). With the present regulator lo_hold is 3.36, 10.1 and 0.43 MHz/V at typical, slow_cold and fast_hot (signoff sim of the lo bench on commit e362aa8), against 2, not yet met. Nearly all of it comes through the buffers, whose loads on vdd move the mixer inputs' common mode and with it the buffers' delay into the mixer switches: with the buffers on a clean supply the same runs give 0.11, 0.38 and 0.07 MHz/V.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 21.7 to 27.4 dB (ldo_ripple bench). The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold, 3.36, 10.13 and 0.43 MHz/V at typical, slow_cold and fast_hot against 2, not yet met. Nearly all of it comes through the buffers, whose loads on vdd move the mixer inputs' common mode and with it the buffers' delay into the mixer switches: with the buffers on a clean supply the same decks give 0.11, 0.38 and 0.07 MHz/V (lo bench decks of commit e362aa8 with the buffers' vdd pin moved, design notes).
 
 .. image:: hold.png
 
 Regulator
 ---------
 
-The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device (pfet_01v8_lvt, 25000 by 2 um). Its loop is broken between the divider tap and the amplifier input in the ldo_loop bench. The crossover is 0.4 to 0.8 MHz, with a Miller capacitor of 58 pF, a gate capacitance of about 200 pF at full load (123 pF at no load) and 1.08 nF of decoupling on vreg. Above the crossover the pass device's own gate capacitance holds its gate-source voltage through each supply edge, so the CPU ripple's rejection comes from that capacitance against the drain overlap and from the decoupling, not from the loop. A 1 mA bleed keeps the margin at no load, and a tail that grows with the error slews the gate at start-up. The decoupling (nfet_01v8 MOS capacitor, 14000 by 10 um) covers 0.14 mm2, the Miller MIM (170 by 170 um) can sit above it, and the pass device covers about 0.05 mm2. The regulator figures in the table come from signoff sim runs of the regulator benches on commit e362aa8, which also meet every regulator row at the six crossings.
+The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device (pfet_01v8_lvt, 25000 by 2 um). Its loop is broken between the divider tap and the amplifier input in the ldo_loop bench. The crossover is 0.4 to 0.8 MHz, with a Miller capacitor of 58 pF, a gate capacitance of about 200 pF at full load (123 pF at no load) and 1.08 nF of decoupling on vreg. Above the crossover the pass device's own gate capacitance holds its gate-source voltage through each supply edge, so the CPU ripple's rejection comes from that capacitance against the drain overlap and from the decoupling, not from the loop. A 1 mA bleed keeps the margin at no load, and a tail that grows with the error slews the gate at start-up. The decoupling (nfet_01v8 MOS capacitor, 14000 by 10 um) covers 0.14 mm2, the Miller MIM (170 by 170 um) can sit above it, and the pass device covers about 0.05 mm2. The regulator benches also meet every regulator row at the six crossings (signoff sim of crossings/quad_lo_crossings.toml on commit e362aa8).
 
 .. image:: ldo_loop.png
 
@@ -395,11 +395,11 @@ Either sequence is stable, and start-up noise decides which one occurs, so it ca
 Test mode
 ---------
 
-With test_en high the limiters square the mixer-input signals, two Gilbert XOR cells with the I and Q roles exchanged compare them, and a two-section RC filter brings the result to phase_p and phase_n. The two cells' load currents sum to the tail current, so the tester reads the pins against their drop below vdd, which does not depend on the tail current or the load resistance. It averages V(phase_p), V(phase_n) and V(vdd) at the macro's vdd pin over the same whole number of LO cycles (at least 64) and computes
+With test_en high the limiters square the mixer-input signals, two Gilbert XOR cells with the I and Q roles exchanged compare them (each cell drives its lower pair through a level shift and its upper quad through a stage of the same delay), and a two-section RC filter brings the result to phase_p and phase_n. The two cells' load currents sum to the tail current, so the tester reads the pins against their drop below vdd, which does not depend on the tail current or the load resistance. It averages V(phase_p), V(phase_n) and V(vdd) at the macro's vdd pin over the same whole number of LO cycles (at least 64) and computes
 
    reading (degrees) = 131.63 * (V(phase_p) - V(phase_n)) / (2 V(vdd) - V(phase_p) - V(phase_n))
 
-The scale of 131.63 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). Its gain differs from that value by 10.2% at slow_cold and 10.5% at fast_hot (detector bench on commit 83706b9), so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
+The scale of 131.63 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). Its gain differs from that value by 10.2% at slow_cold and 10.5% at fast_hot (detector bench), so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
 
 The lead pin is driven by a CML flip-flop that samples limited Q on the rising edge of limited I. When I leads by 90 degrees Q is still low at that edge, so the pin is the inverse of the sampled bit: high when I leads.
 
@@ -411,7 +411,7 @@ Layout
 
 The core is 204 by 204 um (41616 um2), drawn by layout/qvco_core.tcl from the PDK's device generators (``make gds``; picture by ``make layout-plot``). The I core on the left and the Q core on the right are one cell placed twice, the second mirrored. Each core has its two tank spines on metal3 at the outer edge, the cross-coupled pair (dummy, a, b, b, a, dummy, 20 fingers of 8 um a device) at the bottom, the fixed and bank MIMs in a column beside the spines with the bank switches and bias resistors to their right, and 6 rows of varactors (20 fingers of 5 by 0.25 um a row, i_p and i_n rows alternating) at the top. The current sources of both cores form one cross-quad in the centre column, each with its cascode beside it, and the coupling pair, its capacitors and gate resistors sit below them on the axis. The bank control (inverters, filter resistors and MOS capacitors) runs along the bottom. The tank nodes and centre taps reach the outer edges on metal5, where the inductors connect; vreg, vbp, vbpc and vbc leave at the top edge, vtune on metal4 at the top, band0, band1 and vss at the bottom.
 
-The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-clone CI run of commit d19fb23 (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the extraction's loads, which the schematic carries for runs that need its device names).
+The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-clone CI run of commit 0bfbac8 (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the extraction's loads, which the schematic carries for runs that need its device names).
 
 .. list-table::
    :header-rows: 1

@@ -73,7 +73,7 @@ Detector offset from the xor cells' own offset
    On the detector bench at exact quadrature (ideal sources, limiters and detector, 64 mismatch samples at typical) the reading's sigma was 0.563 deg. Runs with the kit's mismatch taken off every other device (quad_lo.netlist quiet, which sets mult=1e12, so only the kept devices draw) gave the limiters 0.135 deg and the detector 0.535 deg, and within the detector the xor quads 0.484 deg, the shared loads 0.23 deg, the level shifters 0.035 deg and the flip-flops 0.019 deg. Each xor cell alone read 58.7 deg, because its upper quad switches directly on the limiter while its lower pair follows a level shift. A stage of the same kind on each cell's upper input took one cell's own offset to 29.1 deg, and then the tails' share to 0.07 deg, but the sigma only to 0.535 deg, because the quads' threshold offsets shift one input's edges as a whole (57 deg times the offset over the drive's amplitude). The committed detector has that stage at twice the current (0.8 mA, 625 ohm, faster edges on the quads), quads of 24 um instead of 12, and loads of four times the area. The detector bench's sigma is 0.385 deg. Quads of 48 um gave 0.381 deg, regular-threshold quads 0.409 deg, and the stage alone 0.435 deg. The new cells change the detector's characteristic, so its design scale is 131.63 deg (detector bench, typical) instead of 155.77.
 
 Test-mode reading under mismatch
-   make testmode-shares on commit 83706b9 (testmode bench, 64 samples at typical on the extracted core): the reading less the signed error has a mean of 0.02 deg and a sigma of 0.278 deg. With mismatch on the limiters alone among the test-mode cells the sigma is 0.179 deg (share 0.35), and on the detector's cells alone 0.270 deg (share 0.3); the cores, regulator, bias and buffers keep their mismatch in both runs. The first 16 samples give 0.596 deg worst, so test_mode_agreement is met, but sample 58 reads 1.05 deg and the make target fails on it: about 1 part in 64 would miss the row, which the shares' root sum, 0.33 deg, puts at 3 sigma. Before the change the 16 samples gave 1.34 deg worst with a reading sigma near 0.5 deg.
+   make testmode-shares on commit 83706b9 (testmode bench, 64 samples at typical on the extracted core): the reading less the signed error has a mean of 0.02 deg and a sigma of 0.278 deg. With mismatch on the limiters alone among the test-mode cells the sigma is 0.179 deg (share 0.35), and on the detector's cells alone 0.270 deg (share 0.3); the cores, regulator, bias and buffers keep their mismatch in both runs. The first 16 samples give 0.596 deg worst, so test_mode_agreement is met, but sample 58 reads 1.05 deg and the make target fails on it: about 1 part in 64 would miss the row, which the shares' root sum, 0.33 deg, puts at 3 sigma. With the former detector and the present regulator the same bench gave 1.34 deg worst of 16 samples, with an rms reading error of 0.55 deg over those 16 (signoff sim signoff/quad_lo.toml testmode --samples 16 on commit e362aa8).
 
 Test-mode gain 15% off in the macro
    The reading divided the pins' difference by the detector bench's 6.384 mV/deg, but in the macro the detector's loads dropped about 1.0 V against 0.94 V on the bench, because the test-mode tails take their current from a copy whose mirrors run at other drain voltages. Sample 1 read 1.5 times its error. The two XOR cells' load currents sum to the tail current, so the tester now divides the pins' difference by their summed drop below the vdd pin and multiplies by 155.77 deg (detector bench, typical), which does not depend on the tail current or the load resistance.
@@ -210,6 +210,9 @@ Regulator rejection from the gate ratio
 
 Regulator margin at no load
    With 0.85 nF of decoupling and the 20 pF Miller capacitor the no-load margin fell to 37 to 39 deg at typical and fast_hot. A larger nulling resistor made it worse (25 deg at 7 kohm), and a larger Miller capacitor with a smaller resistor recovered it. A 1 mA bleed (res_high_po_5p73, 24 um) keeps the pass device's gm at 17 mS with no core load. The Miller capacitor is 170 by 170 um (58 pF) with 2.4 kohm, and the tail is 20 uA, which gives 70.8 deg or more at no load on every corner and crossing. The mirror is pfet_01v8_lvt like the pass device; with pfet_01v8 the two drains sat 0.35 V apart at slow_cold and vreg settled 33 mV high.
+
+Loop gain back above unity at full load
+   The regulator's loop gain at full load falls through unity near 0.7 to 0.9 MHz, and at slow_cold and at the slow_cold_high crossing it rises above unity again by up to 2.6 dB between 1.6 and 2 MHz, where the local loop of the pass device and its Miller branch peaks. quad_lo.stability judged only the first crossing, so it reported 115.2 deg at slow_cold full load, where the last crossing has 82.6 deg (clean-clone CI run of commit 0bfbac8). The margin is now the smallest over every unity-gain crossing, with the number of crossings printed beside it. The regulator was not changed: every crossing keeps 74.3 deg or more at the corners and crossings, and the worst case is still the no-load margin at fast_hot, 70.8 deg.
 
 Start-up of the large gate
    On the supply ramp the 200 pF gate rises with vdd and the 20 uA tail cannot bring it down: vreg had not passed 0.8 V after 1.5 us at any corner. A pull-down from a thresholded copy of the error, fed straight to the gate, took vreg to 1.78 V at fast_hot and rang, because the aid pulled the gate past its final value and the 20 uA tail could not pull it back. The committed aid is a tail that grows with the error: a small sensing pair (16 by 1 um, 10 uA) drives two current comparators, each of which passes four times its branch current less 24 uA, so nothing flows within about 40 mV of balance, and each excess is mirrored twenty times into the main tail. The main pair steers the boost, so it pulls the gate down while vreg is low and up through the mirror while vreg is high. The input pair is 200 by 1 um and the mirror 200 by 2 um so that they carry the boost. A stronger boost (forty times) overshot to 1.80 V, a weaker one (twelve times) left slow_cold short of 1.32 V after 1.5 us, and a lead network on the sensing pair's input made the operating point singular in the line sweep. On the whole macro the start bench settles in 276 ns at typical, 416 ns at slow_cold and 213 ns at fast_hot, with vreg peaking at 1.39, 1.36 and 1.44 V (signoff sim signoff/quad_lo.toml start, each corner, on the working tree before commit).

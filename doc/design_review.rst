@@ -289,7 +289,7 @@ Cases from a review of commit 39ae758 on a clean clone, numbered as in that revi
      - serious
      - a 1 mA bleed keeps gm2 at 17 mS with no core load; Cc 58 pF, C1 about 200 pF at full load and 123 pF at no load, C2 1.08 nF, crossover 0.4 to 0.8 MHz
      - ldo_loop at no load, a tenth and full load, at the three corners and six crossings
-     - met: 70.8 deg or more at no load at the corners and 74.8 deg at the crossings, with 21.7 to 27.4 dB of rejection (signoff sim on commit e362aa8, design notes)
+     - met: 70.8 deg or more at no load at the corners and 74.3 deg at the crossings, judged at every unity-gain crossing, with 21.7 to 27.4 dB of rejection (signoff sim on commit e362aa8, design notes)
    * - 36
      - Start-up overshoot: a gate of about 100 pF that rises with vdd on the ramp cannot come back through a slow first stage, so a pull-down that lets go leaves vreg near vdd.
      - serious

@@ -1,5 +1,4 @@
-* test-mode phase detector: two xor cells with i and q exchanged into shared loads,
-* q sampled on the rising edge of i, and the lead output
+* test-mode phase detector
 
 .subckt phase_detector vdd vss vbnt test_en i_p i_n q_p q_n phase_p phase_n lead
 

@@ -19,23 +19,23 @@ Every block is on transistors and the whole macro runs at every corner and on ev
 
 ## Results
 
-Figures from the clean-clone CI run of commit d19fb23, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
+Figures from the clean-clone CI run of commit 0bfbac8, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
 | frequency at the operating point | 2444.8 to 2451.0 MHz | 2400 to 2483.5 MHz | phase bench | met |
-| tuning_range | 24.7 MHz of margin (26.8 slow_cold, 44.7 fast_hot) | at least 0 | typical, tune bench | met on the extracted core |
-| phase_error | 0.006 deg | at most 3 | typical, phase bench | met |
-| phase_error_mismatch | 4.23 deg, worst of 16 samples; 64 samples give a sigma of 3.05 deg and 7 over the limit (make mismatch on commit ac36c04) | at most 5 | typical, phase bench | met by the 16 samples, not by the spread |
-| buffer_swing | 509.3 mV | at least 300 | fast_hot, phase bench | met |
-| pushing | 0.35 MHz/V | at most 2 | slow_cold, push bench | met |
-| ldo_phase_margin | 67.5 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
-| test_mode_agreement | 1.91 deg on mismatch sample 16, every sample gives a value | at most 1 | typical, testmode bench | pending |
-| power | 26.6 mW | at most 30 | typical, phase bench | met |
+| tuning_range | 24.8 MHz of margin (26.9 slow_cold, 44.7 fast_hot) | at least 0 | typical, tune bench | met on the extracted core |
+| phase_error | 0.005 deg | at most 3 | typical, phase bench | met |
+| phase_error_mismatch | 4.88 deg, worst of 16 samples; 64 samples give a sigma of 3.05 deg and 7 over the limit (make mismatch on commit ac36c04, before the present regulator, which draws the samples afresh) | at most 5 | typical, phase bench | met by the 16 samples, not by the spread |
+| buffer_swing | 507.8 mV | at least 300 | fast_hot, phase bench | met |
+| pushing | 0.33 MHz/V | at most 2 | slow_cold, push bench | met |
+| ldo_phase_margin | 70.8 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
+| test_mode_agreement | 0.60 deg, worst of 16 samples, every sample gives a value; 64 samples give a sigma of 0.28 deg and 1 over the limit (make testmode-shares on commit 83706b9) | at most 1 | typical, testmode bench | met by the 16 samples; the 64-sample spread is in `signoff/pending` |
+| power | 28.0 mW | at most 30 | typical, phase bench | met |
 | lo_typical | 0.003 deg | at most 3 | typical, lo bench | met |
-| lo_hold | 2.24 to 16.80 MHz/V | at most 2 | slow_cold, lo bench | pending |
-| start_up | 506 ns | at most 1000 | slow_cold, start bench | met |
-| model_frequency | 0.01 to 0.26% (model 2443.2 to 2455.3 MHz against the transistors' 2444.7 to 2451.0 MHz) | at most 1% | slow_cold, model bench | met |
+| lo_hold | 0.43 to 10.13 MHz/V; 0.07 to 0.38 MHz/V with the buffers on a clean supply (design notes) | at most 2 | slow_cold, lo bench | pending |
+| start_up | 416 ns, vreg peaking at 1.36 V | at most 1000 | slow_cold, start bench | met |
+| model_frequency | 0.01 to 0.26% (model 2443.2 to 2455.3 MHz against the transistors' 2444.8 to 2451.0 MHz) | at most 1% | slow_cold, model bench | met |
 | phase_noise (stretch) | -119.9 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
 
 The drawn core is judged on its own by `signoff run signoff/qvco_core.toml`, in the same CI run:
