@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 40 -2000 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -1960 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -1920 0 0 {name=p3 lab=vreg}
 C {devices/ipin.sym} 40 -1880 0 0 {name=p4 lab=vbn}
@@ -41,23 +40,23 @@ C {devices/lab_pin.sym} 1140 -1700 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {corner far below the lo} 1100 -1640 0 0 0.2 0.2 {}
 T {gate bias} 40 -1350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 140 -1240 0 0 {name=R3
-L=20
+L=39
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 140 -1270 0 1 {name=l11 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 140 -1210 0 1 {name=l12 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 120 -1240 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {vcm 1.24 v, 0.92 of vreg} 80 -1180 0 0 0.2 0.2 {}
+T {vcm 1.15 v, 0.85 of vreg} 80 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -1240 0 0 {name=R4
-L=240
+L=221
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 -1270 0 1 {name=l14 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 480 -1210 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 -1240 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {vcm 1.24 v, 0.92 of vreg} 420 -1180 0 0 0.2 0.2 {}
+T {vcm 1.15 v, 0.85 of vreg} 420 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -1240 0 0 {name=M4
 L=8
 W=60
@@ -96,7 +95,7 @@ C {devices/lab_pin.sym} 160 -810 0 1 {name=l21 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 120 -780 0 0 {name=l22 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 160 -750 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 160 -780 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {switches 3 ma on the coupled swing} 80 -720 0 0 0.2 0.2 {}
+T {switches 2.5 ma on the coupled swing} 80 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -780 0 0 {name=M2
 L=0.15
 W=32
@@ -115,11 +114,11 @@ C {devices/lab_pin.sym} 500 -810 0 1 {name=l25 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 460 -780 0 0 {name=l26 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 500 -750 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 500 -780 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {switches 3 ma on the coupled swing} 420 -720 0 0 0.2 0.2 {}
+T {switches 2.5 ma on the coupled swing} 420 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -780 0 0 {name=M3
 L=0.5
-W=632
-nf=316
+W=526
+nf=263
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -134,13 +133,13 @@ C {devices/lab_pin.sym} 840 -810 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 800 -780 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 840 -750 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 -780 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {3 ma, 5 ua/um plus 5% for its lower vds} 760 -720 0 0 0.2 0.2 {}
+T {2.5 ma, 5 ua/um plus 5% for its lower vds} 760 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1160 -780 0 0 {name=R5
 L=5.8
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1160 -810 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1160 -810 0 1 {name=l33 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1160 -750 0 1 {name=l34 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1140 -780 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {two in parallel make 200 ohm} 1100 -720 0 0 0.2 0.2 {}
@@ -149,7 +148,7 @@ L=5.8
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1500 -810 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1500 -810 0 1 {name=l36 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1500 -750 0 1 {name=l37 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1480 -780 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {two in parallel make 200 ohm} 1440 -720 0 0 0.2 0.2 {}
@@ -158,7 +157,7 @@ L=5.8
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1840 -810 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1840 -810 0 1 {name=l39 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1840 -750 0 1 {name=l40 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1820 -780 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {two in parallel make 200 ohm} 1780 -720 0 0 0.2 0.2 {}
@@ -167,7 +166,7 @@ L=5.8
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 140 -510 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 140 -510 0 1 {name=l42 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 140 -450 0 1 {name=l43 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 120 -480 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {two in parallel make 200 ohm} 80 -420 0 0 0.2 0.2 {}

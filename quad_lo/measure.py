@@ -147,6 +147,15 @@ def swing(time, signals, t_from, t_to):
     return min(0.5 * np.ptp(signal[inside]) for signal in signals)
 
 
+def overdrive(time, lines, t_from, t_to):
+    """Gate overdrive of each switch at its LO peak, the largest of v(gate) - v(source) - vth over
+    the window, and the smallest of those over the lines, in volts."""
+    inside = (time >= t_from) & (time <= t_to)
+    if inside.sum() < 20:
+        raise MeasureError("fewer than 20 samples in the overdrive window")
+    return min(float(line[inside].max()) for line in lines)
+
+
 def windowed_frequency(time, signal, window=8, t_from=0.0, t_to=math.inf):
     """Frequency over every run of `window` cycles between rising crossings in [t_from, t_to],
     and the middle of each run."""
@@ -371,6 +380,11 @@ def main(argv=None):
     kick = verbs.add_parser("kick", help="file with time, LO, ct_i, ct_q around an antiphase kick of the taps: its decay")
     kick.add_argument("file")
     kick.add_argument("--at", type=float, required=True, help="time of the kick (s)")
+    drive = verbs.add_parser("overdrive", help="file with time and each mixer line's gate overdrive: the smallest peak")
+    drive.add_argument("file")
+    drive.add_argument("--lines", type=int, default=4)
+    drive.add_argument("--from", dest="start", type=float, required=True)
+    drive.add_argument("--to", dest="stop", type=float, default=math.inf)
     cv = verbs.add_parser("transition", help="log with 'cv VTUNE MHZ' lines: middle of the C-V step")
     cv.add_argument("file")
     arguments = parser.parse_args(argv)
@@ -403,6 +417,11 @@ def main(argv=None):
         elif arguments.verb == "transition":
             points = cv_points(arguments.file)
             figures = {"transition_vtune_v": transition(points[:, 0], points[:, 1])}
+        elif arguments.verb == "overdrive":
+            names = [f"line{index}" for index in range(arguments.lines)]
+            data = load(arguments.file, names)
+            figures = {"switch_overdrive_v": overdrive(data["time"], [data[name] for name in names],
+                                                       arguments.start, arguments.stop)}
         elif arguments.verb == "kick":
             data = load(arguments.file, ["lo", "ct_i", "ct_q"])
             decay, peak = kick_decay(data["time"], data["lo"], data["ct_i"], data["ct_q"], arguments.at)

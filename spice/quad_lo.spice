@@ -12,8 +12,8 @@ xtank_i tank_i_p tank_i_n ct_i tank_inductor
 xtank_q tank_q_p tank_q_n ct_q tank_inductor
 
 * lo buffers
-xbuffer_i vdd vss vreg vbn tank_i_p tank_i_n lo_i_p lo_i_n cml_buffer
-xbuffer_q vdd vss vreg vbn tank_q_p tank_q_n lo_q_p lo_q_n cml_buffer
+xbuffer_i vss vreg vbn tank_i_p tank_i_n lo_i_p lo_i_n cml_buffer
+xbuffer_q vss vreg vbn tank_q_p tank_q_n lo_q_p lo_q_n cml_buffer
 
 * production test mode
 xlimiter_i vdd vss vbnt lo_i_p lo_i_n limited_i_p limited_i_n cml_limiter

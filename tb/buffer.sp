@@ -24,7 +24,7 @@ rinp srcp senp 100
 rinn srcn inn 100
 vsense senp inp 0
 
-xdut vdd 0 vreg vbn inp inn lop lon cml_buffer
+xdut 0 vreg vbn inp inn lop lon cml_buffer
 xmix lop lon mixer_load
 
 * limiter as the next stage, test mode off
@@ -38,7 +38,9 @@ vinn2 srcn2 0 sin({vin_cm} {vin_pk/2} {flo} 0 0 180)
 rinp2 srcp2 senp2 100
 rinn2 srcn2 inn2 100
 vsense2 senp2 inp2 0
-xdut2 vdd2 0 vreg vbn inp2 inn2 lop2 lon2 cml_buffer
+vregsrc2 regsrc2 0 1.35
+rreg2 regsrc2 vreg2 0.5
+xdut2 0 vreg2 vbn inp2 inn2 lop2 lon2 cml_buffer
 xmix2 lop2 lon2 mixer_load
 xlimiter2 vdd2 0 0 lop2 lon2 limited2_p limited2_n cml_limiter
 
@@ -52,7 +54,7 @@ rinn3 srcn3 inn3 100
 vsense3 senp3 inp3 0
 vsupply3 supply3 0 {vdd}
 rsupply3 supply3 vdd3 0.5
-xdut3 vdd3 0 vreg3 vbn inp3 inn3 lop3 lon3 cml_buffer
+xdut3 0 vreg3 vbn inp3 inn3 lop3 lon3 cml_buffer
 xmix3 lop3 lon3 mixer_load
 xlimiter3 vdd3 0 0 lop3 lon3 limited3_p limited3_n cml_limiter
 
@@ -76,21 +78,26 @@ bic3 ic3 0 v=i(vsense3)*cos(2*pi*flo*time)
 
 .control
 set num_threads=1
-save din dout i(vsupply) vs1 vc1 is1 ic1 vs2 vc2 is2 ic2 vs3 vc3 is3 ic3
+save din dout i(vregsrc) v(xdut.tail) @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat] vs1 vc1 is1 ic1 vs2 vc2 is2 ic2 vs3 vc3 is3 ic3
 tran 0.5p $&tstop 0 1p
 
 * eight whole cycles after the bias network has settled
 meas tran outmax max v(dout) from=$&tstart to=$&tstop
 meas tran outmin min v(dout) from=$&tstart to=$&tstop
-meas tran isupply avg i(vsupply) from=$&tstart to=$&tstop
+meas tran isupply avg i(vregsrc) from=$&tstart to=$&tstop
 meas tran tin when v(din)=0 rise=1 from=$&tstart
 meas tran tout when v(dout)=0 rise=1 from=$&tin
 let swing_mv = 500*(outmax - outmin)
-let current_ma = -1000*isupply - 0.02
+let current_ma = -1000*isupply
 let delay_ps = 1e12*(tout - tin)
 echo swing_mv = $&swing_mv
 echo current_ma = $&current_ma
 echo delay_ps = $&delay_ps
+
+* tail headroom, its vds beyond vdsat at the lowest point of the window
+let tail_headroom = v(xdut.tail) - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran tail_margin min tail_headroom from=$&tstart to=$&tstop
+echo tail_margin_v = $&tail_margin
 
 * input capacitance from the fundamental, then the pulling of one tank side
 let omega = 2*pi*flo

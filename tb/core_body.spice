@@ -30,8 +30,8 @@ xbias vdd 0 vreg iref 0 vbp vbpc vbc vbn vbnt bias
 xcore vreg 0 vbp vbpc vbc vtune band1 band0 tank_i_p tank_i_n ct_i tank_q_p tank_q_n ct_q qvco_core
 xtank_i tank_i_p tank_i_n ct_i tank_inductor
 xtank_q tank_q_p tank_q_n ct_q tank_inductor
-xbuffer_i vdd 0 vreg vbn tank_i_p tank_i_n lo_i_p lo_i_n cml_buffer
-xbuffer_q vdd 0 vreg vbn tank_q_p tank_q_n lo_q_p lo_q_n cml_buffer
+xbuffer_i 0 vreg vbn tank_i_p tank_i_n lo_i_p lo_i_n cml_buffer
+xbuffer_q 0 vreg vbn tank_q_p tank_q_n lo_q_p lo_q_n cml_buffer
 xmixer_i lo_i_p lo_i_n mixer_load
 xmixer_q lo_q_p lo_q_n mixer_load
 

@@ -1,7 +1,7 @@
 test-mode phase detector with its two limiters
 
 .param flo=2.44e9 error=0 ilead=1 test=1 late=0
-.param lo_cm={vdd-0.3} lo_pk=0.27 ramp=1n
+.param lo_cm=1.1 lo_pk=0.25 ramp=1n
 .param phase_i={-(1-ilead)*(90+error)}
 .param phase_q={-ilead*(90+error)}
 .param design_scale=131.63

@@ -92,6 +92,40 @@ def test_swing_takes_the_smaller(small, large):
     assert measure.swing(time, [i / 0.45 * small, q / 0.45 * large], 0, time[-1]) == pytest.approx(min(small, large), rel=1e-3)
 
 
+# mixer switch overdrive
+
+def drive_lines(peaks, bias=-0.1, step=0.5e-12):
+    """Overdrive waveforms of LO lines, each a sinusoid about the bias reaching its own peak."""
+    time = np.arange(0.0, 16 / F_LO, step)
+    return time, [bias + (peak - bias) * np.sin(2 * math.pi * F_LO * time + k) for k, peak in enumerate(peaks)]
+
+
+@pytest.mark.parametrize("peaks", [(0.35, 0.2, 0.3, 0.4), (0.4, 0.3, 0.35, 0.2)])
+def test_overdrive_takes_the_weakest_line(peaks):
+    time, lines = drive_lines(peaks)
+    assert measure.overdrive(time, lines, 0, time[-1]) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_overdrive_is_the_peak_not_the_trough():
+    time, lines = drive_lines([0.3] * 4, bias=-0.1)
+    assert measure.overdrive(time, lines, 0, time[-1]) == pytest.approx(0.3, abs=1e-3)
+    assert measure.overdrive(time, [-line for line in lines], 0, time[-1]) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_overdrive_command(tmp_path, capsys):
+    time, lines = drive_lines((0.31, 0.45, 0.5, 0.6))
+    path = write(tmp_path / "overdrive.txt", time, *lines)
+    assert measure.main(["overdrive", str(path), "--from", "0"]) == 0
+    assert "switch_overdrive_v = 0.31" in capsys.readouterr().out
+    assert measure.main(["overdrive", str(tmp_path / "absent.txt"), "--from", "0"]) == 1
+    three = write(tmp_path / "three.txt", time, *lines[:3])
+    assert measure.main(["overdrive", str(three), "--from", "0"]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("e-", "x-", 5))
+    assert measure.main(["overdrive", str(garbled), "--from", "0"]) == 1
+    assert measure.main(["overdrive", str(path), "--from", "1"]) == 1
+
+
 # frequency hold
 
 def stepped(frequencies, cycles_each=40, step=0.5e-12):
