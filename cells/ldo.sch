@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 1420 -1580 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {lvt like the pass; carries the boost up} 1340 -1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 -1580 0 0 {name=M5
 L=0.5
-W=4
-nf=2
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1840 -1610 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1800 -1580 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1840 -1550 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 -1580 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {20 ua, sets the small-signal gm} 1760 -1520 0 0 0.2 0.2 {}
+T {60 ua, sets the small-signal gm} 1760 -1520 0 0 0.2 0.2 {}
 T {slew aid: tail that grows with the error} 40 -1390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -1280 0 0 {name=M8
 L=1
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 1420 -1080 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {takes only the excess} 1340 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 -1080 0 0 {name=M15
 L=1
-W=40
+W=44
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1840 -1110 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1800 -1080 0 0 {name=l50 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 1840 -1050 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 -1080 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {excess times 20 into the tail} 1760 -1020 0 0 0.2 0.2 {}
+T {excess times 22 into the tail} 1760 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -880 0 0 {name=M16
 L=1
 W=4
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 1420 -880 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {takes only the excess} 1340 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 -880 0 0 {name=M20
 L=1
-W=40
+W=44
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -354,12 +354,12 @@ C {devices/lab_pin.sym} 1840 -910 0 1 {name=l69 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1800 -880 0 0 {name=l70 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1840 -850 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 -880 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {excess times 20 into the tail} 1760 -820 0 0 0.2 0.2 {}
+T {excess times 22 into the tail} 1760 -820 0 0 0.2 0.2 {}
 T {pass device and compensation} 40 -690 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -580 0 0 {name=M6
 L=2
-W=25000
-nf=500
+W=46000
+nf=920
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -374,20 +374,20 @@ C {devices/lab_pin.sym} 160 -610 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -580 0 0 {name=l74 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 160 -550 0 1 {name=l75 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 -580 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {long for low gds; its gate follows vdd above crossover} 80 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -580 0 0 {name=C1 model=cap_mim_m3_1 W=170 L=170 MF=1 spiceprefix=X}
+T {long for low gds, wide for headroom at 1.62 v; its gate follows vdd above crossover} 80 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -580 0 0 {name=C1 model=cap_mim_m3_1 W=280 L=280 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -610 0 1 {name=l77 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 560 -550 0 1 {name=l78 sig_type=std_logic lab=zero}
-T {58 pf, over 70 deg at no load} 500 -520 0 0 0.2 0.2 {}
+T {157 pf, over 64 deg at no load} 500 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 980 -580 0 0 {name=R1
-L=10
+L=3
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 980 -610 0 1 {name=l79 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 980 -550 0 1 {name=l80 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 960 -580 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {2.4 kohm, lhp zero} 920 -520 0 0 0.2 0.2 {}
+T {0.97 kohm, lhp zero, damps the full-load peak} 920 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -580 0 0 {name=R11
 L=24
 model=res_high_po_5p73
@@ -482,8 +482,8 @@ T {eight units below fb give 1.2 v} 1340 80 0 0 0.2 0.2 {}
 T {decoupling} 40 310 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 420 0 0 {name=M7
 L=10
-W=14000
-nf=700
+W=26000
+nf=1300
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 160 390 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 420 0 0 {name=l113 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 160 450 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 420 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {1.08 nf, rejects the cpu ripple with the gate ratio} 80 480 0 0 0.2 0.2 {}
+T {2.0 nf, rejects the cpu ripple with the gate ratio} 80 480 0 0 0.2 0.2 {}
 T {wire loads} 40 610 0 0 0.4 0.4 {}
 C {devices/capa.sym} 140 720 0 0 {name=cwire1
 m=1

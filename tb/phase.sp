@@ -17,10 +17,16 @@ save v(xmixer_i.gate_p) v(xmixer_i.gate_n) v(xmixer_q.gate_p) v(xmixer_q.gate_n)
 save v(xmixer_i.s1) v(xmixer_i.s3) v(xmixer_q.s1) v(xmixer_q.s3)
 save @m.xmixer_i.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xmixer_i.xm3.msky130_fd_pr__nfet_01v8[vth]
 save @m.xmixer_q.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xmixer_q.xm3.msky130_fd_pr__nfet_01v8[vth]
+save @m.xdut.xldo.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
 run
 meas tran supply_current avg i(vsupply) from=60n to=80n
 let power_mw = -1000*supply_current*supply_v
 echo power_mw = $&power_mw
+
+* the regulator's pass current, divider and bleed included, for the regulator benches' full load
+meas tran pass_current avg @m.xdut.xldo.xm6.msky130_fd_pr__pfet_01v8_lvt[id] from=60n to=80n
+let pass_current_ma = abs(1000*pass_current)
+echo pass_current_ma = $&pass_current_ma
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
