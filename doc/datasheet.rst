@@ -1,7 +1,7 @@
 quad_lo datasheet
 =================
 
-quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive mixers of a wireless microcontroller on SKY130. Two cross-coupled NMOS LC cores are fed from cascoded PMOS sources at their inductor centre taps and coupled there by a cross-coupled NMOS pair whose gates are AC coupled from the taps, so the cores' second harmonics lock in antiphase and their fundamentals in quadrature. Each core is tuned by back-to-back cap_var_lvt varactors on its own tune node and by a differential 2-bit MIM bank. An LDO supplies the cores at 1.35 V, CML buffers drive the mixers, and a production test mode gives the phase error as a DC voltage and the I/Q sequence on a CMOS pin.
+quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive mixers of a wireless microcontroller on SKY130. Two cross-coupled NMOS LC cores are fed from cascoded PMOS sources at their inductor centre taps and coupled there by a cross-coupled NMOS pair whose gates are AC coupled from the taps, so the cores' second harmonics lock in antiphase and their fundamentals in quadrature. Each core is tuned by back-to-back cap_var_lvt varactors on its own tune node and by a differential 2-bit MIM bank. An LDO supplies the cores and the CML buffers at 1.35 V, the buffers drive the mixers through an AC-coupled interface, and a production test mode gives the phase error as a DC voltage and the I/Q sequence on a CMOS pin.
 
 Operation
 ---------
@@ -39,7 +39,7 @@ Ports
      - CMOS at vdd, high for the test mode
    * - lo_i_p, lo_i_n, lo_q_p, lo_q_n
      - output
-     - CML into the mixer-input model
+     - CML from vreg, common mode about 1.1 V, AC coupled into the mixer (Mixer interface)
    * - phase_p, phase_n
      - output
      - DC, valid while test_en is high
@@ -373,6 +373,29 @@ Output
 
 .. image:: lo.png
 
+Mixer interface
+---------------
+
+Each buffer's loads (200 ohm a side) sit on vreg, so the LO's common mode is vreg less half the tail current times the load, about 1.1 V, and its high level is about 1.35 V. The receiver must not bias its switches from that common mode. Each LO line drives the switch gates through about 1 pF, and the gates are biased through 10 kohm from a replica of the switch whose source sits at the switches' source and drain level, so the gates rest near the switches' own threshold. The mixer-input model (tb/mixer_load.spice) is this interface as every bench sees it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - value
+   * - switches on each LO line
+     - two nfet_01v8, W = 16 um, L = 0.15 um, nf = 4, sources and drains at 0.6 V through 50 ohm
+   * - coupling capacitor on each line
+     - 1 pF
+   * - gate bias
+     - nfet_01v8 replica, W = 1 um, L = 0.15 um, diode connected at 25 uA, source at 0.6 V, decoupled by 10 pF
+   * - bias resistor to each gate line
+     - 10 kohm
+   * - wire on each line
+     - 30 fF
+
+The mixer_switch_overdrive row holds the switches' overdrive at the LO peak, v(gate) - v(source) - vth of the weakest of the four lines, to at least 0.25 V at every corner. With the former DC-coupled model the switches never turned on at slow_cold (-0.16 V, design notes). The coupling capacitor's bottom plate is not in the model, because the kit's MIM model has none.
+
 CPU ripple
 ----------
 
@@ -383,7 +406,7 @@ The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square rip
 Regulator
 ---------
 
-The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device (pfet_01v8_lvt, 25000 by 2 um). Its loop is broken between the divider tap and the amplifier input in the ldo_loop bench. The crossover is 0.4 to 0.8 MHz, with a Miller capacitor of 58 pF, a gate capacitance of about 200 pF at full load (123 pF at no load) and 1.08 nF of decoupling on vreg. Above the crossover the pass device's own gate capacitance holds its gate-source voltage through each supply edge, so the CPU ripple's rejection comes from that capacitance against the drain overlap and from the decoupling, not from the loop. A 1 mA bleed keeps the margin at no load, and a tail that grows with the error slews the gate at start-up. The decoupling (nfet_01v8 MOS capacitor, 14000 by 10 um) covers 0.14 mm2, the Miller MIM (170 by 170 um) can sit above it, and the pass device covers about 0.05 mm2. The regulator benches also meet every regulator row at the six crossings (signoff sim of crossings/quad_lo_crossings.toml on commit e362aa8).
+The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device (pfet_01v8_lvt, 46000 by 2 um). It feeds the cores and both buffers: the pass device carries 14.0, 14.5 and 15.0 mA on the phase bench at slow_cold, typical and fast_hot, its own divider and 1 mA bleed included, and the regulator benches load vreg with those currents plus 0.2 mA. Its loop is broken between the divider tap and the amplifier input in the ldo_loop bench. The crossover is 0.48 to 1.17 MHz, with a Miller capacitor of 157 pF and a nulling resistor of 0.97 kohm, and 2.0 nF of decoupling on vreg. Above the crossover the pass device's own gate capacitance holds its gate-source voltage through each supply edge, so the CPU ripple's rejection comes from that capacitance against the drain overlap and from the decoupling, not from the loop. The bleed keeps the margin at no load, and a tail that grows with the error slews the gate at start-up. The decoupling (nfet_01v8 MOS capacitor, 26000 by 10 um) covers 0.26 mm2, the Miller MIM (280 by 280 um, 0.078 mm2) can sit above it, and the pass device's gates cover 0.092 mm2. The regulator benches meet every regulator row at the six crossings too (signoff sim of crossings/quad_lo_crossings.toml on commit a13efc1: 66.4 deg, 21.7 dB, 66.8 dB and 0.060 V of dropout margin at the worst).
 
 .. image:: ldo_loop.png
 

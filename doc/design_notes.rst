@@ -220,6 +220,28 @@ Start-up of the large gate
 The buffers carry the ripple to the mixers
    With the new regulator the lo bench gave lo_hold 3.36, 10.1 and 0.43 MHz/V (typical, slow_cold, fast_hot). What-ifs on the slow_cold deck, each block's vdd pin moved to a clean source at the ripple's mean: the buffers on the clean source 0.38 MHz/V, the regulator 9.7, the bias 10.1, the test mode 10.1. With the buffers clean the figure is 0.11 at typical and 0.07 at fast_hot, so the cores and the regulator now hold the frequency well inside the limit, and the rest is the buffers. Measured at the tank instead of the mixer inputs the figure is 1.75 MHz/V at slow_cold (0.38 with clean buffers), and with the mixer model replaced by fixed capacitors 1.69 MHz/V at the mixer inputs. The buffers' loads on vdd move the mixer inputs' common mode with the ripple, the mixer switches' gate capacitance changes with it near their threshold at slow_cold, and the buffer's delay moves by 0.62 ps per 100 mV (16.32 against 15.70 ps from tank to mixer input with the buffers' supply 50 mV above and below the mean), which the 8-cycle windows read as a frequency spike at each edge. Cascodes on the buffer pair (gates on vreg, input common mode 1.0 V) gave 8.7 MHz/V, and a tail current that follows vdd through a capacitor, meant to hold the output common mode, gave 36 to 106 MHz/V. Holding the buffers' output common mode needs their loads on a regulated rail, which changes the architecture and must be reviewed before it is built, so lo_hold stays pending (design review, the buffers' supply).
 
+Regulator for the buffers' load
+   With the buffers on vreg the pass device carries 14.0, 14.5 and 15.0 mA on the phase bench (slow_cold, typical, fast_hot), and the regulator benches now load vreg with 14.2, 14.7 and 15.2 mA. The former sizes gave 16.5 dB of rejection at fast_hot_low, 58.4 dB of line regulation and 6 mV of dropout margin at a draft load of 13.4 to 14.4 mA. The figures below are the worst over the three corners and six crossings at that draft load, as phase margin and rejection, from exploration runs of the regulator benches (build/reg_*, not kept):
+
+   1. Pass device 40000 um and 1.8 nF: 53.6 deg and 19.1 dB, 0.053 V of dropout margin. One change at a time on it: nulling resistor of L = 14 or 7 um 44.7 and 52.5 deg; Miller MIM 200 um 66.7 deg but 15.3 dB; a 1.5 mA bleed 60.6 deg and 19.2 dB; 2.16 nF 49.6 deg and 20.2 dB; pass device 36000 um 18.1 dB and 0.043 V.
+   2. A 10 uA tail: 66.2 deg and 19.1 dB, but 59.95 dB of line regulation. Smaller Miller MIMs (120 to 150 um) gave 43 to 53 deg, and pass devices of 50000 to 56000 um (L = 2 or 2.5 um) 19.4 to 20.3 dB.
+   3. A grid of tails (30 to 50 uA), Miller MIMs (220 to 280 um) and nulling resistors (L = 3 to 6 um): a large resistor with a large capacitor loses the margin abruptly (33 to 52 deg), and the best, 50 uA, 250 um and 3 um, gave 62.1 deg and 21.2 dB. On it 1.8 nF left 20.9 dB at the worst crossing, and 2.0 nF with a 280 um Miller MIM and a 60 uA tail gave 64.2 deg and 22.0 dB.
+
+   The committed sizes are that last design: pass device 46000 by 2 um, 2.0 nF of decoupling (nfet_01v8, 26000 by 10 um), Miller MIM 280 by 280 um (157 pF) with 0.97 kohm (res_high_po_1p41, 3 um), 60 uA tail. At the committed load they give 64.2 deg or more of margin (fast_hot, no load), 22.1 dB or more of rejection (slow_cold), 66.7 dB of line regulation and 0.059 V of dropout margin (fast_hot) at the corners, and 66.4 deg, 21.7 dB, 66.8 dB and 0.060 V at the crossings (signoff sim of both configurations on commit a13efc1). The 1 mA bleed is unchanged, and the regulator's own current is 1.06 to 1.30 mA.
+
+   The start-up aid was retuned on the whole macro. A boost of thirty times the comparators' excess settled the start bench in 225 to 507 ns but took vreg to 1.487 V at fast_hot. At twenty-two times the start bench settles in 320, 644 and 235 ns (typical, slow_cold, fast_hot) with vreg peaking at 1.336, 1.297 and 1.414 V. Inside the aid's dead zone (about 40 mV) only the 60 uA tail charges the 157 pF Miller MIM, so at slow_cold vreg is still 66 mV under its final value at 1 us while the LO has settled. A narrower dead zone (the comparators' threshold at 21.5 instead of 24 uA) brought slow_cold to 29 mV under its final value and 503 ns, but vreg peaked at 1.461 V at fast_hot and the rejection at typical fell from 23.1 to 22.1 dB, because the comparators then boost the tail on the ripple's edges, so the threshold stays at 24 uA (start and regulator benches on a scratch copy of commit a13efc1).
+
+   The ripple bench's supply starts at its low level, so its mean steps by 50 mV at the start and the loop's recovery from that step is still in the measured window. Its rejection is therefore lower than that of the ripple alone. A scratch deck that started the ripple at its mean gave 23.7 to 28.8 dB on the committed design. The bench was left as it is.
+
+Buffers
+-------
+
+Buffers' loads moved to vreg
+   The loads of both buffers now sit on vreg, so the CPU ripple reaches the mixer inputs only through the regulator. Their output common mode is vreg less half the tail current times 200 ohm. The tail went from 3.0 to 2.5 mA, which gives 417 to 578 mV of swing on the phase bench (fast_hot to slow_cold, against 300), and power at typical fell from 27.96 to 25.76 mW (phase bench). With the input common mode at 0.8 of vreg (1.08 V) the tail's vds cleared its vdsat by only 37 mV at the lowest point of the cycle at slow_cold (buffer bench). At 0.85 of vreg (R3 39 um, R4 221 um of res_high_po_0p35, the same 260 um in all) the tail keeps 85 mV at slow_cold, 110 mV at typical and 143 mV at fast_hot, buffer_pulling_vreg is 0.01 to 0.10 MHz/V, and the lo bench gives lo_hold 0.085, 0.58 and 0.058 MHz/V at typical, slow_cold and fast_hot against 3.36, 10.1 and 0.43 with the loads on vdd (signoff sim signoff/quad_lo.toml lo at each corner on commit a13efc1).
+
+Mixer switches off on the new rail
+   With the LO's high level at about 1.35 V and the mixer model's sources and drains at 0.6 V, the switches' overdrive at the LO peak, v(gate) - v(source) - vth, was -0.16 V at slow_cold (phase bench on commit 3be3db7 with the former DC-coupled mixer model), so the switches never turned on while buffer_swing read 596 mV. The receiver's side is now AC coupled: 1 pF a line into the switch gates, and the gates biased through 10 kohm from a replica switch (nfet_01v8, 1 by 0.15 um, its source at the switches' 0.6 V). At 40 uA the replica put the gates 0.18 V above the switches' threshold on average, which keeps each switch on for about three quarters of the cycle, so both of a pair conduct at once. At 25 uA the overdrive at the LO peak is 0.33 to 0.38 V (fast_hot to slow_cold) against the 0.25 V of mixer_switch_overdrive.
+
 Benches and measurements
 ------------------------
 

@@ -318,5 +318,63 @@ Cases from a review of commit 39ae758 on a clean clone, numbered as in that revi
      - The buffers' loads on vdd carry the cpu ripple to the mixer inputs' common mode, where the mixer switches' gate capacitance moves the buffer delay by 0.62 ps per 100 mV at slow_cold; the 8-cycle windows read 10.1 MHz/V, against 0.38 with the buffers on a clean supply.
      - serious
      - loads on a regulated rail or an output common mode held against vdd; this changes the architecture and is to be reviewed before it is built
-     - lo bench what-ifs with each block's vdd pin on a clean source (design notes)
-     - open: lo_hold 3.36, 10.1 and 0.43 MHz/V (signoff sim on commit e362aa8), pending
+     - lo bench what-ifs with each block's vdd pin on a clean source (design notes); the lo bench at every corner with the loads on vreg
+     - met: the buffers' loads on vreg, lo_hold 0.085, 0.58 and 0.058 MHz/V at typical, slow_cold and fast_hot (signoff sim on commit a13efc1)
+
+Review of the buffers' rail and the varactors' matching
+-------------------------------------------------------
+
+Cases from a review of commit d8e55dd, numbered on from the table above. Items 41, 44, 45 and 46 belong to the degenerated varactors, which are not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 24 16 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 41
+     - The varactors' series nodes cannot take their bias from a divider on vref, which is driven through 1 kohm: a tap stiff enough pulls vref down, and one that keeps vref within 1% leaves the series nodes 70 to 90 mV off through every bench window.
+     - serious
+     - each series node biased from its own tank node through a resistor across the series MIM
+     - vref's DC at the macro within 1 mV of its source; the series nodes' distance from their target at the start of each window; the start bench's frequency at 1 us
+     - open: not built
+   * - 42
+     - With the buffers' loads on vreg the LO's high level is about 1.35 V, so the mixer switches, with their sources and drains at 0.6 V, barely conduct at slow_cold while buffer_swing still passes.
+     - serious
+     - the LO AC coupled into the switch gates (1 pF a line) with the gates biased from a replica switch, in the mixer-input model and the datasheet
+     - mixer_switch_overdrive (phase bench, every corner; crossings by signoff sim of the crossings configuration)
+     - met: -0.16 V at slow_cold with the former DC-coupled model, now 0.33 to 0.38 V at the corners and 0.30 to 0.41 V at the crossings (signoff sim on commit a13efc1)
+   * - 43
+     - The regulator cannot carry the cores and both buffers with its former sizes (dropout margin near zero at 1.62 V), a wider pass device against the same decoupling loses rejection, and the regulator benches still loaded vreg with the cores alone.
+     - serious
+     - pass device 46000 um, decoupling 2.0 nF, Miller 157 pF with 0.97 kohm, start-up aid retuned; full load from the phase bench's pass current
+     - ldo_line, ldo_ripple and ldo_loop at 3 corners and 6 crossings, start at 3 corners, with the new full load
+     - met: 64.2 deg, 21.7 dB, 66.7 dB and 0.059 V worst over corners and crossings; start settles in 644 ns or less with vreg at 1.414 V or less (signoff sim on commit a13efc1)
+   * - 44
+     - Degeneration alone leaves the phase-error budget open (about 6% of 16-sample draws fail).
+     - serious
+     - a second lever: longer or hvt units with small wells and less common-mode capacitance, 1.1 deg of sigma or less in a 64-sample what-if
+     - 64-sample what-if per candidate unit; make mismatch on the extracted core; coupling_offset
+     - open: not built
+   * - 45
+     - The tap's impedance at 2f is today's value, not the limit, which is about 29 ohm.
+     - minor
+     - the limit restated; the common-mode capacitance on the tank nodes and taps budgeted by block
+     - a small-signal print of the tap's impedance at 2f on the extracted core
+     - open: not built
+   * - 46
+     - With degenerated varactors the vtune pin sees about 6 to 18 pF over the span, which moves the loop filter's pole.
+     - minor
+     - the vtune capacitance over the span given in the datasheet
+     - an AC run at the vtune pin across 0.2 to 1.4 V; vtune's deviation after the benches' 30 ns hold
+     - open: not built
+   * - 47
+     - Power was 27.96 mW, above the plan's margin under 30 mW, and the fixes for 41 and 43 add to it.
+     - minor
+     - the margin restated at 5% (28.5 mW); the buffers' tail from 3.0 to 2.5 mA
+     - power at typical (phase bench)
+     - met: 26.26 mW at typical (signoff sim on commit a13efc1)

@@ -1,6 +1,6 @@
 # quad_lo
 
-quad_lo is a 2.4 GHz quadrature LO macro on SKY130 (sky130A, 1.8 V devices) for the receiver of a wireless microcontroller. Two cross-coupled NMOS LC cores are coupled at their inductor centre taps by a small cross-coupled NMOS pair, so their second harmonics settle in antiphase and their outputs in quadrature. An LDO feeds the cores, CML buffers drive the receive mixers, a 2-bit MIM bank and MOS varactors tune the tanks, and a production test mode turns the I-to-Q phase error into a DC voltage and reports which output leads.
+quad_lo is a 2.4 GHz quadrature LO macro on SKY130 (sky130A, 1.8 V devices) for the receiver of a wireless microcontroller. Two cross-coupled NMOS LC cores are coupled at their inductor centre taps by a small cross-coupled NMOS pair, so their second harmonics settle in antiphase and their outputs in quadrature. An LDO feeds the cores and the CML buffers, whose outputs are AC coupled into the receive mixers, a 2-bit MIM bank and MOS varactors tune the tanks, and a production test mode turns the I-to-Q phase error into a DC voltage and reports which output leads.
 
 ```
   vref ──► ldo ──► vreg ──┬──────────────► qvco_core ◄── vtune, band[1:0]
@@ -9,7 +9,7 @@ quad_lo is a 2.4 GHz quadrature LO macro on SKY130 (sky130A, 1.8 V devices) for 
              │                                 ▼
   test_en ───┤                      tank_i_p/n, tank_q_p/n
              │                                 ▼
-             └──► cml_buffer ×2 ──► lo_i_p/n, lo_q_p/n ──► mixer inputs
+             └──► cml_buffer ×2 ──► lo_i_p/n, lo_q_p/n ──► mixer inputs   (loads on vreg)
                                       │
                                       ▼
                     cml_limiter ×2 ──► phase_detector ──► phase_p/n, lead
