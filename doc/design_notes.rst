@@ -504,7 +504,7 @@ Matching on the drawn core
 Crossings
 ---------
 
-``make crossings`` runs the block benches (ldo_line, ldo_loop, ldo_ripple, buffer, detector, varactor_cv, core_phase, tune) and the phase bench once at six crossings of the specification's ranges that CI does not run, from the configuration in ``crossings/``. The figures below come from its run on the tree of commit 4b04438, with the crossings' operating points chosen from a tune bench run at each crossing. Every bench gave a value at every crossing. The regulator rows were run again after its Miller capacitor was enlarged (below), with ``signoff sim crossings/quad_lo_crossings.toml ldo_line ldo_loop ldo_ripple`` at the nine corners, and the table gives those. The crossings were not run again after the coupling gate resistors went from 1.24 kohm to 320 ohm (commit 29f731f), so core_phase, tune and phase at the crossings are still those of the earlier resistors.
+``make crossings`` runs the block benches (ldo_line, ldo_loop, ldo_ripple, buffer, detector, varactor_cv, core_phase, tune) and the phase bench once at six crossings of the specification's ranges that CI does not run, from the configuration in ``crossings/``, with the crossings' operating points chosen from a tune bench run at each crossing. The figures below come from its run on commit f979269 (the extracted core, the buffers on vreg and the regulator for their load), 5 min 53 s of wall time on 6 workers. Every bench gave a value at every crossing, and every row that the benches carry was met.
 
 .. list-table::
    :header-rows: 1
@@ -531,120 +531,141 @@ Crossings
      - 2, 1.00 V
      - 0, 0.55 V
    * - frequency (phase)
-     - 2450.0 MHz
-     - 2466.9 MHz
-     - 2432.2 MHz
-     - 2444.1 MHz
-     - 2443.5 MHz
-     - 2451.8 MHz
+     - 2441.4 MHz
+     - 2452.9 MHz
+     - 2438.5 MHz
+     - 2440.3 MHz
+     - 2431.4 MHz
+     - 2457.5 MHz
    * - phase error (phase)
-     - 0.000 deg
-     - 0.001 deg
-     - 0.001 deg
-     - 0.002 deg
-     - 0.001 deg
      - 0.004 deg
-   * - swing at the mixers (phase)
-     - 522 mV
-     - 558 mV
-     - 542 mV
-     - 559 mV
-     - 462 mV
-     - 624 mV
-   * - power (phase)
-     - 24.0 mW
-     - 23.3 mW
-     - 23.4 mW
-     - 27.5 mW
-     - 22.4 mW
-     - 29.4 mW
-   * - band margin (tune)
-     - 118.8 MHz
-     - 51.6 MHz
-     - 128.4 MHz
-     - 53.1 MHz
-     - 71.3 MHz
-     - 14.9 MHz
-   * - core quadrature (core_phase)
-     - 0.068 deg
-     - 0.005 deg
-     - 0.012 deg
-     - 0.005 deg
      - 0.004 deg
-     - 0.166 deg
-   * - varactor transition (varactor_cv)
-     - 0.89 V
-     - 1.19 V
-     - 0.89 V
-     - 1.22 V
-     - 1.22 V
-     - 0.89 V
-   * - regulator margin, no load (ldo_loop)
-     - 69.5 deg
-     - 70.5 deg
-     - 69.0 deg
-     - 68.3 deg
-     - 67.5 deg
-     - 71.2 deg
-   * - line regulation (ldo_line)
-     - 63.2 dB
-     - 63.3 dB
-     - 55.2 dB (missed)
-     - 71.6 dB
-     - 65.1 dB
-     - 62.2 dB
-   * - pass device margin (ldo_line)
-     - 0.167 V
-     - 0.167 V
-     - 0.191 V
-     - 0.187 V
-     - 0.191 V
-     - 0.163 V
-   * - ripple rejection (ldo_ripple)
-     - -2.81 dB (missed)
-     - -2.86 dB (missed)
-     - -2.65 dB (missed)
-     - -2.75 dB (missed)
-     - -2.85 dB (missed)
-     - -2.84 dB (missed)
-   * - buffer swing (buffer)
-     - 636 mV
-     - 649 mV
-     - 641 mV
-     - 663 mV
-     - 557 mV
-     - 743 mV
-   * - buffer pulling, vdd and vreg (buffer)
-     - 0.13, 0.13 MHz/V
-     - 0.08, 0.12 MHz/V
-     - 0.27, 0.28 MHz/V
-     - 0.10, 0.17 MHz/V
-     - 0.09, 0.14 MHz/V
-     - 0.14, 0.16 MHz/V
-   * - detector scale (detector)
-     - 179.4 deg
-     - 183.5 deg
-     - 144.3 deg
-     - 138.7 deg
-     - 142.4 deg
-     - 177.3 deg
-   * - detector offset (detector)
-     - 0.002 deg
-     - 0.003 deg
-     - 0.007 deg
+     - 0.004 deg
      - 0.006 deg
      - 0.005 deg
-     - 0.002 deg
+     - 0.005 deg
+   * - swing at the mixers (phase)
+     - 486 mV
+     - 508 mV
+     - 492 mV
+     - 508 mV
+     - 430 mV
+     - 553 mV
+   * - mixer switch overdrive (phase)
+     - 0.36 V
+     - 0.41 V
+     - 0.30 V
+     - 0.35 V
+     - 0.32 V
+     - 0.39 V
+   * - power (phase)
+     - 24.2 mW
+     - 23.4 mW
+     - 23.9 mW
+     - 28.1 mW
+     - 23.3 mW
+     - 29.2 mW
+   * - regulator pass current (phase)
+     - 14.8 mA
+     - 14.3 mA
+     - 14.6 mA
+     - 14.1 mA
+     - 14.3 mA
+     - 14.7 mA
+   * - band margin (tune)
+     - 35.2 MHz
+     - 28.6 MHz
+     - 27.3 MHz
+     - 41.2 MHz
+     - 39.4 MHz
+     - 22.2 MHz
+   * - core quadrature (core_phase)
+     - 0.001 deg
+     - 0.004 deg
+     - 0.001 deg
+     - 0.003 deg
+     - 0.001 deg
+     - 0.007 deg
+   * - varactor transition (varactor_cv)
+     - 0.81 V
+     - 1.10 V
+     - 0.86 V
+     - 1.16 V
+     - 1.16 V
+     - 0.81 V
+   * - regulator margin, worst of no, 10% and full load (ldo_loop)
+     - 67.7 deg
+     - 67.9 deg
+     - 70.1 deg
+     - 66.4 deg
+     - 68.4 deg
+     - 70.0 deg
+   * - line regulation (ldo_line)
+     - 67.4 dB
+     - 66.8 dB
+     - 69.5 dB
+     - 67.0 dB
+     - 67.4 dB
+     - 66.9 dB
+   * - pass device margin (ldo_line)
+     - 0.065 V
+     - 0.083 V
+     - 0.114 V
+     - 0.127 V
+     - 0.130 V
+     - 0.060 V
+   * - ripple rejection (ldo_ripple)
+     - 22.1 dB
+     - 21.7 dB
+     - 21.9 dB
+     - 25.3 dB
+     - 22.4 dB
+     - 23.4 dB
+   * - buffer swing (buffer)
+     - 535 mV
+     - 552 mV
+     - 533 mV
+     - 552 mV
+     - 471 mV
+     - 605 mV
+   * - buffer tail margin (buffer)
+     - 0.142 V
+     - 0.059 V
+     - 0.179 V
+     - 0.084 V
+     - 0.084 V
+     - 0.140 V
+   * - buffer pulling, vdd and vreg (buffer)
+     - 0.000, 0.018 MHz/V
+     - 0.000, 0.095 MHz/V
+     - 0.000, 0.008 MHz/V
+     - 0.000, 0.084 MHz/V
+     - 0.000, 0.069 MHz/V
+     - 0.000, 0.021 MHz/V
+   * - detector scale (detector)
+     - 144.1 deg
+     - 137.7 deg
+     - 131.3 deg
+     - 124.7 deg
+     - 129.3 deg
+     - 141.5 deg
+   * - detector offset (detector)
+     - 0.006 deg
+     - 0.007 deg
+     - 0.008 deg
+     - 0.007 deg
+     - 0.006 deg
+     - 0.007 deg
    * - detector common mode (detector)
-     - 1.15 V
-     - 1.15 V
-     - 1.18 V
-     - 1.51 V
-     - 1.23 V
-     - 1.42 V
+     - 1.16 V
+     - 1.16 V
+     - 1.19 V
+     - 1.52 V
+     - 1.24 V
+     - 1.44 V
 
 Line regulation at ff, -40 C and 1.62 V
-   The regulator gave 55.2 dB at the fast_cold_low crossing against 60 dB, while the CI corners give 62.2 dB or more. The limit there is the mirror's tracking of the pass device's gate, not the loop gain: a wider pass device made it worse (54.1 dB at 14000 um, 53.3 dB at 16000 um), and so did other mirror widths (45.3, 36.3 and 54.4 dB worst at 112, 56 and 400 um against 225 um), each over the nine corners with the ldo_line and ldo_loop benches. The case is listed in signoff/pending.
+   The regulator gave 55.2 dB at the fast_cold_low crossing against 60 dB, while the CI corners give 62.2 dB or more. The limit there is the mirror's tracking of the pass device's gate, not the loop gain: a wider pass device made it worse (54.1 dB at 14000 um, 53.3 dB at 16000 um), and so did other mirror widths (45.3, 36.3 and 54.4 dB worst at 112, 56 and 400 um against 225 um), each over the nine corners with the ldo_line and ldo_loop benches. The case was listed in signoff/pending until the regulator of the gate ratio (Regulator), which gives 61.6 dB or more there, and the present one 66.8 dB or more.
 
 Detector scale against temperature
    The ratiometric reading removes the tail current and the load resistance but not the XOR cells' switching, so the scale is 138.7 to 144.3 deg at -40 C and 177.3 to 183.5 deg at 85 C against 155.77 deg at typical (8 to 15% off). detector_gain_error is judged at typical, where the tester reads the macro; a tester at another temperature needs the scale of that temperature.
