@@ -257,6 +257,9 @@ Measures ran the simulation twice
 push lost its figures
    ``destroy all`` between the supply steps removed the vectors that held the three frequencies, and ``$&`` in ``set`` keeps six digits, too few for a pushing figure. The three runs now keep their plots and the figures are taken from them.
 
+push read below its resolution
+   With the buffers on vreg the supply reaches the tanks only through the regulator, and the push bench printed 0 MHz/V at slow_cold and fast_hot in the clean-clone CI run of commit 881a063 (0.0042 at typical). A meas result keeps 7 digits of a crossing time, 10 fs at 46 ns, and over 40 cycles that is 1.5 kHz, or 0.004 MHz/V over the 0.36 V step: the two supplies gave the same rounded crossings while vreg moved by 0.16 mV between them. The deck now writes each run's waveform and quad_lo.measure push counts the same 40 cycles from 30 ns at full precision, which a test resolves to a kilohertz: 0.0002, 0.0033 and 0.0014 MHz/V at typical, slow_cold and fast_hot (signoff sim signoff/quad_lo.toml push at each corner), with push_at_centre unchanged.
+
 Buffer coupling capacitor against pulling
    A 6 by 6 um coupling MIM gave 436 mV at fast_hot but 0.41 MHz/V of vreg pulling at slow_cold, and a longer common-mode resistor cut the vdd pulling but starved the tail. The MIM is 4.8 by 4.8 um (about 4 fF more on each tank node), which gives 0.27 and 0.28 MHz/V of pulling at the ff, -40 C, 1.62 V crossing, the worst place.
 

@@ -166,6 +166,22 @@ def windowed_frequency(time, signal, window=8, t_from=0.0, t_to=math.inf):
     return window / (edges[window:] - edges[:-window]), 0.5 * (edges[window:] + edges[:-window])
 
 
+def cycles_frequency(time, signal, cycles, t_from):
+    """Frequency over `cycles` whole periods from the first rising crossing after t_from, in Hz."""
+    edges = crossings(time, signal, rising=True)
+    edges = edges[edges >= t_from]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising crossings after {t_from:g} s, fewer than {cycles + 1}")
+    return cycles / (edges[cycles] - edges[0])
+
+
+def pushing(low_hz, high_hz, low_v, high_v):
+    """Frequency change per volt of supply between two runs, in MHz/V, either sign."""
+    if high_v <= low_v:
+        raise MeasureError("the high supply must lie above the low one")
+    return abs(high_hz - low_hz) / 1e6 / (high_v - low_v)
+
+
 def hold(time, signal, reference_time, reference, ripple_v, t_from, t_to, window=8):
     """Peak-to-peak of the windowed frequency less that of a reference run, per volt of ripple,
     in MHz/V. The reference is the same deck with the ripple held, so what both runs share, such as
@@ -385,6 +401,15 @@ def main(argv=None):
     drive.add_argument("--lines", type=int, default=4)
     drive.add_argument("--from", dest="start", type=float, required=True)
     drive.add_argument("--to", dest="stop", type=float, default=math.inf)
+    push = verbs.add_parser("push", help="files with time and one LO signal at the nominal, low and high supply: "
+                                          "frequencies and pushing")
+    push.add_argument("nominal")
+    push.add_argument("low")
+    push.add_argument("high")
+    push.add_argument("--low-v", type=float, required=True)
+    push.add_argument("--high-v", type=float, required=True)
+    push.add_argument("--cycles", type=int, default=40)
+    push.add_argument("--from", dest="start", type=float, required=True)
     cv = verbs.add_parser("transition", help="log with 'cv VTUNE MHZ' lines: middle of the C-V step")
     cv.add_argument("file")
     arguments = parser.parse_args(argv)
@@ -403,6 +428,14 @@ def main(argv=None):
             data, held = load(arguments.file, ["lo"]), load(arguments.reference, ["lo"])
             figures = {arguments.figure: hold(data["time"], data["lo"], held["time"], held["lo"], arguments.ripple,
                                               arguments.start, arguments.stop, arguments.window)}
+        elif arguments.verb == "push":
+            found = {}
+            for name in ("nominal", "low", "high"):
+                data = load(getattr(arguments, name), ["lo"])
+                found[name] = cycles_frequency(data["time"], data["lo"], arguments.cycles, arguments.start)
+            figures = {"nominal_frequency_mhz": found["nominal"] / 1e6, "low_supply_frequency_mhz": found["low"] / 1e6,
+                       "high_supply_frequency_mhz": found["high"] / 1e6,
+                       "pushing_mhz_per_v": pushing(found["low"], found["high"], arguments.low_v, arguments.high_v)}
         elif arguments.verb == "band":
             points = log_figures(arguments.file, r"frequency_code(\d)_end(\d)_mhz")
             codes = sorted({int(code) for code, _ in points})

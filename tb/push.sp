@@ -10,24 +10,16 @@ rsupply vdd_source vdd 0.5
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(lo_i_p) v(lo_i_n)
+* the frequencies come from the waveforms at full precision (quad_lo.measure push): a meas result
+* keeps 7 digits of a crossing time, 1.5 kHz over 40 cycles, near the pushing that vreg leaves
 foreach volts 1.8 1.62 1.98
   alterparam supply = $volts
   reset
   tran 2p 50n 0 2p
-  meas tran first when v(lo_i_p)=v(lo_i_n) rise=1 from=30n
-  meas tran last when v(lo_i_p)=v(lo_i_n) rise=41 from=30n
-  let frequency = 40/(last - first)/1e6
+  wrdata push_$volts v(lo_i_p)-v(lo_i_n)
 end
-
-* one plot a run, in the order of the loop
-let nominal = tran1.frequency
-let low = tran2.frequency
-let high = tran3.frequency
-let pushing = abs(high - low)/0.36
-echo nominal_frequency_mhz = $&nominal
-echo low_supply_frequency_mhz = $&low
-echo high_supply_frequency_mhz = $&high
-echo pushing_mhz_per_v = $&pushing
 .endc
 .end

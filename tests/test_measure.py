@@ -126,6 +126,58 @@ def test_overdrive_command(tmp_path, capsys):
     assert measure.main(["overdrive", str(path), "--from", "1"]) == 1
 
 
+# pushing
+
+def tone(frequency, length=60e-9, step=2e-12, phase=0.3):
+    time = np.arange(0.0, length, step)
+    return time, 0.4 * np.sin(2 * math.pi * frequency * time + phase)
+
+
+def test_cycles_frequency_factor_of_two():
+    for frequency in (F_LO, F_LO / 2):
+        time, signal = tone(frequency, length=120e-9)
+        assert measure.cycles_frequency(time, signal, 40, 30e-9) == pytest.approx(frequency, rel=1e-7)
+
+
+def test_cycles_frequency_resolves_a_kilohertz():
+    # the deck's own meas kept 7 digits of each crossing time, about 1.5 kHz at 40 cycles
+    time, low = tone(F_LO)
+    _, high = tone(F_LO + 1e3)
+    low_hz = measure.cycles_frequency(time, low, 40, 30e-9)
+    high_hz = measure.cycles_frequency(time, high, 40, 30e-9)
+    assert high_hz - low_hz == pytest.approx(1e3, rel=0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pushing_per_volt_either_sign(order):
+    low_hz, high_hz = np.array([F_LO, F_LO + 0.36e6])[list(order)]
+    assert measure.pushing(low_hz, high_hz, 1.62, 1.98) == pytest.approx(1.0, rel=1e-6)
+    assert measure.pushing(low_hz, high_hz, 1.62, 1.80) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_pushing_needs_the_supplies_in_order():
+    with pytest.raises(measure.MeasureError):
+        measure.pushing(F_LO, F_LO, 1.98, 1.62)
+
+
+def test_push_command(tmp_path, capsys):
+    paths = {}
+    for name, frequency in (("nominal", F_LO), ("low", F_LO - 0.18e6), ("high", F_LO + 0.54e6)):
+        paths[name] = str(write(tmp_path / f"{name}.txt", *tone(frequency)))
+    args = ["--low-v", "1.62", "--high-v", "1.98", "--from", "30e-9"]
+    assert measure.main(["push", paths["nominal"], paths["low"], paths["high"], *args]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("pushing_mhz_per_v = ")[1].split()[0]) == pytest.approx(2.0, rel=1e-3)
+    assert "nominal_frequency_mhz = 2440" in out
+    assert "low_supply_frequency_mhz = 2439.82" in out
+    assert measure.main(["push", paths["nominal"], paths["low"], str(tmp_path / "absent.txt"), *args]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(Path(paths["high"]).read_text().replace("e-", "x-", 5))
+    assert measure.main(["push", paths["nominal"], paths["low"], str(garbled), *args]) == 1
+    assert measure.main(["push", paths["nominal"], paths["low"], paths["high"],
+                         "--low-v", "1.62", "--high-v", "1.98", "--from", "50e-9"]) == 1
+
+
 # frequency hold
 
 def stepped(frequencies, cycles_each=40, step=0.5e-12):
