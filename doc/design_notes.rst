@@ -260,6 +260,9 @@ push lost its figures
 push read below its resolution
    With the buffers on vreg the supply reaches the tanks only through the regulator, and the push bench printed 0 MHz/V at slow_cold and fast_hot in the clean-clone CI run of commit 881a063 (0.0042 at typical). A meas result keeps 7 digits of a crossing time, 10 fs at 46 ns, and over 40 cycles that is 1.5 kHz, or 0.004 MHz/V over the 0.36 V step: the two supplies gave the same rounded crossings while vreg moved by 0.16 mV between them. The deck now writes each run's waveform and quad_lo.measure push counts the same 40 cycles from 30 ns at full precision, which a test resolves to a kilohertz: 0.0002, 0.0033 and 0.0014 MHz/V at typical, slow_cold and fast_hot (signoff sim signoff/quad_lo.toml push at each corner), with push_at_centre unchanged.
 
+Model's pushing at echo's six digits
+   The model took its small-signal admittances and vreg through ngspice's echo, whose $& keeps six digits, and its pushing is the difference of two such admittances. With the buffers on vreg that difference fell near the last digit (0.00064, 0.0016 and 0.00016 MHz/V in the clean-clone CI run of commit 881a063, vreg's line step printed as 0.333333 mV/V). The model's decks now print at 15 digits (ngspice's print with numdgt), which a test keeps: 0.00059, 0.0017 and 0.00014 MHz/V, and 0.330, 0.340 and 0.369 mV/V of vreg per volt (signoff sim signoff/quad_lo.toml model at each corner). The other figures kept their printed values.
+
 Buffer coupling capacitor against pulling
    A 6 by 6 um coupling MIM gave 436 mV at fast_hot but 0.41 MHz/V of vreg pulling at slow_cold, and a longer common-mode resistor cut the vdd pulling but starved the tail. The MIM is 4.8 by 4.8 um (about 4 fF more on each tank node), which gives 0.27 and 0.28 MHz/V of pulling at the ff, -40 C, 1.62 V crossing, the worst place.
 

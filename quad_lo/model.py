@@ -158,15 +158,17 @@ class Corner:
         return corner
 
 
-FIGURE = re.compile(r"^model: (\w+) = (\S+)\s*$")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def figures(log, names):
-    """The 'model: name = value' lines of a log, every one of names present and finite."""
+    """The 'name = value' lines that ngspice's print writes for each of names, every one present
+    and finite. The decks print at 15 digits (numdgt), since echo's $& keeps 6, too few for the
+    differences that pushing takes."""
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if match:
+        if match and match.group(1) in names:
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
@@ -198,7 +200,7 @@ def spice(corner, name, body, params, control):
     """Runs one deck in the corner's folder through its header and netlist; the log's text."""
     lines = [f"* model {name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".param {key}={value:.9g}" for key, value in params.items()]
-    lines += [f".include {TB / body}", ".control", "set num_threads=1", *control, ".endc", ".end", ""]
+    lines += [f".include {TB / body}", ".control", "set num_threads=1", "set numdgt=15", *control, ".endc", ".end", ""]
     return ngspice(corner.folder, name, "\n".join(lines))
 
 
@@ -207,7 +209,7 @@ def tank_run(corner, f_high):
     for key, f in (("low", 10e6), ("high", f_high)):
         control += [f"ac lin 1 {f:g} {f:g}", "let y = -i(vp)/(v(p) - v(n))",
                     f"let {key}_re = real(y)", f"let {key}_im = imag(y)",
-                    f"echo model: {key}_re = $&{key}_re", f"echo model: {key}_im = $&{key}_im"]
+                    f"print {key}_re", f"print {key}_im"]
     found = figures(spice(corner, "tank", "model_tank.spice", {}, control),
                     ["low_re", "low_im", "high_re", "high_im"])
     return inductor_from_ac(10e6, 1 / complex(found["low_re"], found["low_im"]),
@@ -219,9 +221,9 @@ def small_signal_run(corner, supplies, f):
     control = []
     for k, supply in enumerate(supplies):
         control += [f"alterparam supply = {supply:.6g}", "reset", "op", f"let vreg{k} = v(xdut.vreg)",
-                    f"echo model: vreg{k} = $&vreg{k}", f"ac lin 1 {f:g} {f:g}",
+                    f"print vreg{k}", f"ac lin 1 {f:g} {f:g}",
                     "let y = -i(vtest_i)", f"let re{k} = real(y)", f"let im{k} = imag(y)",
-                    f"echo model: re{k} = $&re{k}", f"echo model: im{k} = $&im{k}", "destroy all"]
+                    f"print re{k}", f"print im{k}", "destroy all"]
     names = [f"{kind}{k}" for k in range(len(supplies)) for kind in ("re", "im", "vreg")]
     found = figures(spice(corner, "small_signal", "model_small_signal.spice", {"supply": supplies[0]}, control), names)
     return [(complex(found[f"re{k}"], found[f"im{k}"]), found[f"vreg{k}"]) for k in range(len(supplies))]

@@ -154,20 +154,34 @@ def test_resistor_noise_check():
 # block results
 
 def test_figures_read():
-    log = "Circuit: x\nmodel: low_re = 0.25\nmodel: low_im = -1.5e-3\n"
+    log = "Circuit: x\nlow_re = 2.500000000000000e-01\nlow_im = -1.500000000000000e-03\n"
     assert model.figures(log, ["low_re", "low_im"]) == {"low_re": 0.25, "low_im": -1.5e-3}
+
+
+def test_figures_keep_their_digits():
+    # a supply step moves the admittance in its seventh digit
+    log = "re1 = 2.050000123456789e-02\nre2 = 2.050000987654321e-02\n"
+    found = model.figures(log, ["re1", "re2"])
+    assert found["re2"] - found["re1"] == pytest.approx(8.641975e-09, rel=1e-6)
+
+
+def test_figures_take_only_their_names_and_whole_lines():
+    log = "Temperature = 27\nvreg0 = 1.3 from= 0\nvreg0 = 1.335\n"
+    assert model.figures(log, ["vreg0"]) == {"vreg0": 1.335}
+    with pytest.raises(ModelError):
+        model.figures("vreg0 = 1.3 from= 0\n", ["vreg0"])
 
 
 def test_missing_figure_fails():
     with pytest.raises(ModelError):
-        model.figures("model: low_re = 0.25\n", ["low_re", "low_im"])
+        model.figures("low_re = 0.25\n", ["low_re", "low_im"])
 
 
 def test_garbled_figure_fails():
     with pytest.raises(ModelError):
-        model.figures("model: low_re = 0.2.5\n", ["low_re"])
+        model.figures("low_re = 0.2.5\n", ["low_re"])
     with pytest.raises(ModelError):
-        model.figures("model: low_re = nan\n", ["low_re"])
+        model.figures("low_re = nan\n", ["low_re"])
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):
