@@ -8,7 +8,7 @@ Operation
 
 The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.3 to 9.9% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
 
-Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from the clean-clone CI run of commit 0bfbac8, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the circuits and benches of that commit (the commits after it change no circuit or bench), and doc/plots.py (``make plots``) draws every curve from those two runs.
+Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from the clean-clone CI run of commit fb4f7fe, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the same commit, and doc/plots.py (``make plots``) draws every curve from those two runs.
 
 Ports
 -----
@@ -64,22 +64,22 @@ The whole-macro benches run each corner at the code and vtune below, which put i
      - tt, 1.80 V, 27 C
      - 1
      - 0.70 V
-     - 2451.0 MHz
+     - 2451.2 MHz
    * - slow_cold
      - ss, 1.62 V, -40 C, res and cap high
      - 0
      - 0.97 V
-     - 2449.1 MHz
+     - 2449.5 MHz
    * - fast_hot
      - ff, 1.98 V, 85 C, res and cap low
      - 2
      - 0.54 V
-     - 2444.8 MHz
+     - 2444.9 MHz
 
 Characteristics
 ---------------
 
-The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in the clean-clone CI run of commit 0bfbac8. The model's figures, and how it reaches them, are in the next section.
+The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in the clean-clone CI run of commit fb4f7fe. The model's figures, and how it reaches them, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -92,14 +92,14 @@ The figures below are from the transistors, each corner at its operating point, 
      - bench
      - source
    * - phase error
-     - 0.005 deg
-     - 0.004 deg
+     - 0.007 deg
+     - 0.003 deg
      - 0.004 deg
      - at most 3 deg
      - phase
      - transistors
    * - phase error, worst of 16 mismatch samples
-     - 4.88 deg
+     - 4.75 deg
      -
      -
      - at most 5 deg
@@ -107,69 +107,83 @@ The figures below are from the transistors, each corner at its operating point, 
      - transistors
    * - phase error, three sigma of 16 mismatch samples about their mean (upper, lower)
      -
-     - 14.08, -15.38 deg
+     - 12.90, -14.40 deg
      -
      - at most 5 deg (not met)
      - phase
      - transistors
    * - frequency at the operating point
-     - 2451.0 MHz
-     - 2448.9 MHz
-     - 2444.8 MHz
+     - 2451.2 MHz
+     - 2449.5 MHz
+     - 2444.9 MHz
      - 2400 to 2483.5 MHz
      - phase
      - transistors
    * - peak differential swing at the mixer inputs
-     - 608 mV
-     - 681 mV
-     - 508 mV
+     - 511 mV
+     - 579 mV
+     - 418 mV
      - at least 300 mV
      - phase
      - transistors
+   * - mixer switches' overdrive at the LO peak, weakest line
+     - 0.36 V
+     - 0.38 V
+     - 0.33 V
+     - at least 0.25 V (the project's own row)
+     - phase
+     - transistors
    * - supply power, test mode off
-     - 28.0 mW
-     - 24.2 mW
-     - 31.8 mW
+     - 26.3 mW
+     - 22.9 mW
+     - 29.9 mW
      - at most 30 mW at typical
      - phase
      - transistors
+   * - regulator's pass current (cores, buffers, divider and bleed)
+     - 14.5 mA
+     - 14.0 mA
+     - 15.0 mA
+     -
+     - phase
+     - transistors
    * - pushing, 1.62 to 1.98 V
-     - 0.11 MHz/V
-     - 0.33 MHz/V
-     - 0.03 MHz/V
+     - 0.0002 MHz/V
+     - 0.0033 MHz/V
+     - 0.0014 MHz/V
      - at most 2 MHz/V
      - push
      - transistors
    * - hold under the CPU ripple, against the held run
-     - 3.36 MHz/V
-     - 10.13 MHz/V
-     - 0.43 MHz/V
-     - at most 2 MHz/V (not met)
+     - 0.085 MHz/V
+     - 0.58 MHz/V
+     - 0.058 MHz/V
+     - at most 2 MHz/V
      - lo
      - transistors
    * - floor of the hold method (held run against a run without breakpoints)
      - 0.004 MHz/V
-     - 0.004 MHz/V
+     - 0.005 MHz/V
      - 0.005 MHz/V
      - at most 0.2 MHz/V
      - lo
      - transistors
    * - largest single-cycle error under the ripple
-     - 0.012 deg
-     - 0.018 deg
-     - 0.004 deg
+     - 0.003 deg
+     - 0.003 deg
+     - 0.003 deg
      - at most 3 deg
      - lo
      - transistors
    * - core frequency per volt of a vreg ripple, code 0
-     - 8.8 MHz/V
-     - 10.5 MHz/V
-     - 19.3 MHz/V
+     - 8.4 MHz/V
+     - 10.1 MHz/V
+     - 18.8 MHz/V
      - at most 1.5 MHz/V (not met)
      - core
      - transistors
    * - error for a 0.2% offset of the I tank
-     - 4.52 deg
+     - 4.49 deg
      -
      -
      - at most 1.5 deg (not met)
@@ -184,62 +198,76 @@ The figures below are from the transistors, each corner at its operating point, 
      - transistors
    * - phase-noise estimate at 1 MHz offset (Leeson from .noise)
      - -120.8 dBc/Hz
-     - -121.4 dBc/Hz
+     - -121.5 dBc/Hz
      - -119.9 dBc/Hz
      - at most -110 dBc/Hz (stretch)
      - model
      - model
    * - model frequency against the transistors
-     - 0.01%
-     - 0.26%
-     - 0.06%
+     - 0.006%
+     - 0.24%
+     - 0.07%
      - at most 1%
      - model
      - model
-   * - regulator phase margin, no load
-     - 75.2 deg
-     - 80.2 deg
-     - 70.8 deg
+   * - regulator phase margin, worst of no load, 0.1 mA and full load
+     - 67.9 deg
+     - 65.7 deg
+     - 64.2 deg
      - at least 55 deg
      - ldo_loop
      - transistors
    * - regulator line regulation, full load
-     - 62.9 dB
-     - 62.4 dB
-     - 62.3 dB
+     - 67.9 dB
+     - 67.6 dB
+     - 66.7 dB
      - at least 60 dB
      - ldo_line
      - transistors
    * - regulator rejection of the CPU ripple, full load
-     - 25.6 dB
-     - 21.7 dB
-     - 27.4 dB
+     - 22.8 dB
+     - 22.1 dB
+     - 25.9 dB
      - at least 20 dB
      - ldo_ripple
      - transistors
+   * - regulator dropout margin, the pass device's vds beyond its vdsat at 1.62 V and full load
+     - 0.093 V
+     - 0.131 V
+     - 0.059 V
+     - at least 0 V
+     - ldo_line
+     - transistors
    * - settling from a 100 ns supply ramp
-     - 276 ns
-     - 416 ns
-     - 213 ns
+     - 320 ns
+     - 644 ns
+     - 235 ns
      - at most 1000 ns
      - start
      - transistors
+   * - vreg's peak in the start-up run
+     - 1.34 V
+     - 1.30 V
+     - 1.41 V
+     -
+     - start
+     - transistors
    * - reading error for a known error of about 4.5 deg
-     - 0.15 deg
+     - 0.16 deg
      -
      -
      - at most 1 deg
      - testmode
      - transistors
    * - reading error, worst of 16 mismatch samples
-     - 0.60 deg
+     - 0.61 deg
      -
      -
      - at most 1 deg
      - testmode
      - transistors
    * - detector common mode, test_en high
-     - 1.28 V
+     - 1.27 V
      - 1.14 V
      - 1.44 V
      - 1.0 to 1.6 V
@@ -267,59 +295,63 @@ The phase noise is an estimate. ngspice has no periodic noise analysis, so the m
      - slow_cold
      - fast_hot
    * - frequency, model
-     - 2451.2 MHz
-     - 2455.3 MHz
-     - 2443.2 MHz
+     - 2451.3 MHz
+     - 2455.4 MHz
+     - 2443.3 MHz
    * - frequency, transistors (model bench's own run)
-     - 2451.0 MHz
-     - 2449.1 MHz
-     - 2444.7 MHz
+     - 2451.2 MHz
+     - 2449.5 MHz
+     - 2444.9 MHz
    * - frequency error (model_frequency, at most 1%)
-     - 0.01%
-     - 0.26%
-     - 0.06%
+     - 0.006%
+     - 0.24%
+     - 0.07%
    * - small-signal resonance at the operating point
-     - 2478.1 MHz
-     - 2488.5 MHz
-     - 2475.0 MHz
+     - 2478.2 MHz
+     - 2488.7 MHz
+     - 2475.2 MHz
    * - core capacitance, running and small-signal (differential)
      - 1.361, 1.332 pF
-     - 1.357, 1.321 pF
-     - 1.371, 1.335 pF
+     - 1.357, 1.320 pF
+     - 1.370, 1.335 pF
    * - running amplitude, model and transistors (peak, differential)
-     - 0.945, 0.936 V
-     - 0.912, 0.893 V
-     - 0.896, 0.885 V
+     - 0.949, 0.938 V
+     - 0.921, 0.902 V
+     - 0.897, 0.885 V
    * - inductor: L, series R, winding C, Q at f0
      - 3.00 nH, 4.6 ohm, 30.3 fF, 10.0
      - same
      - same
    * - coupling slope S, injection ratio S / 2g
-     - 0.53 mS/rad, 0.12
-     - 0.60 mS/rad, 0.14
+     - 0.52 mS/rad, 0.12
+     - 0.61 mS/rad, 0.14
      - 0.40 mS/rad, 0.09
    * - phase error for a 0.2% tank offset, model
-     - 4.66 deg
-     - 4.11 deg
-     - 6.09 deg
+     - 4.68 deg
+     - 4.05 deg
+     - 6.12 deg
    * - phase error for a 0.2% tank offset, phase bench
-     - 4.48 deg
+     - 4.49 deg
      -
      -
    * - pushing, model and push bench
-     - 0.07, 0.12 MHz/V
-     - 0.01, 0.35 MHz/V
-     - 0.13, 0.03 MHz/V
+     - 0.0006, 0.0002 MHz/V
+     - 0.0017, 0.0033 MHz/V
+     - 0.0001, 0.0014 MHz/V
+   * - vreg per volt of vdd at the operating point (model)
+     - 0.33 mV/V
+     - 0.34 mV/V
+     - 0.37 mV/V
    * - noise factor F, power lost in the tank
-     - 6.5, 954 uW
-     - 6.7, 885 uW
-     - 5.9, 863 uW
+     - 6.5, 961 uW
+     - 6.7, 903 uW
+     - 5.9, 864 uW
    * - phase-noise estimate at 1 MHz (phase_noise, stretch, at most -110)
      - -120.8 dBc/Hz
-     - -121.4 dBc/Hz
+     - -121.5 dBc/Hz
      - -119.9 dBc/Hz
 
-The amplitudes differ by 1 to 2% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 4% above the phase bench's at typical. Its pushing is below the push bench's at typical and slow_cold, and above it at fast_hot, because a change of the swing with the supply, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity. The model's records show the offset error growing with the offset at 2.3 deg per 0.1% at typical, 2.1 at slow_cold and 3.0 at fast_hot, so the coupling is weakest at fast_hot, where the swing is smallest.
+The amplitudes differ by 1 to 2% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 4% above the phase bench's at typical. With the cores and the buffers on vreg the supply reaches the tanks only through the regulator, which moves vreg by a third of a millivolt per volt, so both pushing figures lie three orders of magnitude under the limit. There the model's small-signal sensitivity and the push bench's runs differ by factors of 0.3 to 10: the swing's change with vreg, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity, and vreg's line step in the oscillating macro is not the one at the operating point. The model's records show the offset error growing with the offset at 2.3 deg per 0.1% at typical, 2.0 at slow_cold and 3.1 at fast_hot, so the coupling is weakest at fast_hot, where the swing is smallest.
 
 .. image:: offset.png
 
@@ -330,7 +362,7 @@ The amplitudes differ by 1 to 2% because the transistor figure is half the peak-
 Tuning
 ------
 
-Each code's range over the tuning span, from the tune bench on the extracted core (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 3.7% apart at most at typical, 3.3% at fast_hot and 4.1% at slow_cold, against a target of 4%, and at every corner some code covers the band.
+Each code's range over the tuning span, from the tune bench on the extracted core (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 3.6% apart at most at typical, 3.3% at fast_hot and 4.1% at slow_cold, against a target of 4%, and at every corner some code covers the band.
 
 .. list-table::
    :header-rows: 1
@@ -341,24 +373,24 @@ Each code's range over the tuning span, from the tune bench on the extracted cor
      - fast_hot
    * - 0
      - 2401 to 2600 MHz
-     - 2373 to 2539 MHz
+     - 2374 to 2539 MHz
      - 2425 to 2665 MHz
    * - 1
      - 2322 to 2508 MHz
-     - 2283 to 2438 MHz
+     - 2284 to 2438 MHz
      - 2355 to 2579 MHz
    * - 2
-     - 2247 to 2421 MHz
-     - 2200 to 2344 MHz
+     - 2248 to 2421 MHz
+     - 2201 to 2345 MHz
      - 2288 to 2497 MHz
    * - 3
      - 2181 to 2343 MHz
      - 2127 to 2260 MHz
      - 2228 to 2424 MHz
    * - band margin
-     - 24.7 MHz
-     - 26.8 MHz
-     - 44.7 MHz
+     - 24.6 MHz
+     - 26.1 MHz
+     - 44.6 MHz
 
 The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 0.99 V at typical, 1.17 V at slow_cold and 0.81 V at fast_hot.
 
@@ -399,7 +431,7 @@ The mixer_switch_overdrive row holds the switches' overdrive at the LO peak, v(g
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 21.7 to 27.4 dB (ldo_ripple bench). The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold, 3.36, 10.13 and 0.43 MHz/V at typical, slow_cold and fast_hot against 2, not yet met. Nearly all of it comes through the buffers, whose loads on vdd move the mixer inputs' common mode and with it the buffers' delay into the mixer switches: with the buffers on a clean supply the same decks give 0.11, 0.38 and 0.07 MHz/V (lo bench decks of commit e362aa8 with the buffers' vdd pin moved, design notes).
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 22.1 to 25.9 dB (ldo_ripple bench), and the cores and both buffers' loads sit on vreg, with the mixer's switch gates biased on the receiver's side of the coupling capacitors (Mixer interface), so the ripple reaches the tanks and the LO only through the regulator. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold: 0.085, 0.58 and 0.058 MHz/V at typical, slow_cold and fast_hot against 2. With the buffers' loads on vdd and the mixer DC coupled, as they were before, the same bench gave 3.36, 10.13 and 0.43 MHz/V, because the ripple moved the mixer inputs' common mode and with it the buffers' delay into the mixer switches (design notes). The cores alone still move by 8.4 to 18.8 MHz per volt of ripple on vreg (core bench, code 0), against the 1.5 MHz/V that the budget gives them; the regulator's rejection keeps the whole macro inside lo_hold, and the cores' own share stays open in signoff/pending.
 
 .. image:: hold.png
 
@@ -422,7 +454,7 @@ With test_en high the limiters square the mixer-input signals, two Gilbert XOR c
 
    reading (degrees) = 131.63 * (V(phase_p) - V(phase_n)) / (2 V(vdd) - V(phase_p) - V(phase_n))
 
-The scale of 131.63 degrees is the design value at typical (detector bench, typical, with the tester's 1 Mohm and 10 pF on each pin). Its gain differs from that value by 10.2% at slow_cold and 10.5% at fast_hot (detector bench), so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
+The scale of 131.63 degrees is the design value at typical. The detector bench, with the LO at the buffers' levels on vreg and the tester's 1 Mohm and 10 pF on each pin, gives 131.87 degrees at typical (0.18% from the design value), and a gain 10.1% away from it at slow_cold and 11.0% at fast_hot, so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
 
 The lead pin is driven by a CML flip-flop that samples limited Q on the rising edge of limited I. When I leads by 90 degrees Q is still low at that edge, so the pin is the inverse of the sampled bit: high when I leads.
 
@@ -434,7 +466,7 @@ Layout
 
 The core is 204 by 204 um (41616 um2), drawn by layout/qvco_core.tcl from the PDK's device generators (``make gds``; picture by ``make layout-plot``). The I core on the left and the Q core on the right are one cell placed twice, the second mirrored. Each core has its two tank spines on metal3 at the outer edge, the cross-coupled pair (dummy, a, b, b, a, dummy, 20 fingers of 8 um a device) at the bottom, the fixed and bank MIMs in a column beside the spines with the bank switches and bias resistors to their right, and 6 rows of varactors (20 fingers of 5 by 0.25 um a row, i_p and i_n rows alternating) at the top. The current sources of both cores form one cross-quad in the centre column, each with its cascode beside it, and the coupling pair, its capacitors and gate resistors sit below them on the axis. The bank control (inverters, filter resistors and MOS capacitors) runs along the bottom. The tank nodes and centre taps reach the outer edges on metal5, where the inductors connect; vreg, vbp, vbpc and vbc leave at the top edge, vtune on metal4 at the top, band0, band1 and vss at the bottom.
 
-The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-clone CI run of commit 0bfbac8 (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the extraction's loads, which the schematic carries for runs that need its device names).
+The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-clone CI run of commit fb4f7fe (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the extraction's loads, which the schematic carries for runs that need its device names).
 
 .. list-table::
    :header-rows: 1

@@ -288,6 +288,9 @@ Known-error case no longer a few degrees
 CI over its CPU budget
    The clean-clone run of .ci/run, once the hold benches took two runs each, took 2102 s of wall time and 246 CPU-minutes, against the budget of 180, so it would not end inside 120 minutes on a 2-core machine. The core bench now runs code 0 alone, the start bench stops at 1000 ns, and the benches run at the coarser steps above. ``make signoff`` of commit 4b04438 then took 1252 s of wall time and 157 CPU-minutes on 8 cores, with the start bench still at its old step (its three runs 1963 s of it, each over 10 minutes). The largest runs left are the lo bench's (518 to 543 s each, three runs of 124 ns at 2 ps in one deck) and the start bench's (382 to 406 s).
 
+CI time on a shared host
+   The clean-clone run of .ci/run on commit 881a063 took 1998 s of wall time and 115 CPU-minutes on 8 cores, above the 30 minutes aimed at, with its start and lo runs at 550 to 656 s each. The same start and lo runs took 192 s of CPU each alone (four side by side, /usr/bin/time on signoff sim at typical), on that commit and on commit d8e55dd alike, and the kernel's steal counter had risen by 5293 s since boot by the end of that run and those four, so the host, not the runs, took the time. The clean-clone run on commit fb4f7fe, with the kernel's steal counter rising by 137 s over it and make records running beside it for its first 15 minutes, took 1145 s of wall time and 89 CPU-minutes (165 tests; quad_lo SIGNOFF OPEN with 37 of 40 rows met and its three circuit faults caught; qvco_core OPEN on the licon.16 'tool:' row only), and its longest runs, the start and lo benches, took 285 to 347 s each.
+
 Mismatch by sigma
    The 16 samples of phase_error_mismatch say little about a design change, because the draws follow the netlist's device order and a changed netlist draws afresh. ``make mismatch`` runs the phase bench's mismatch with 64 samples at typical and 32 at slow_cold and fast_hot (records/quad_lo_mismatch.toml), and designs are compared on the sigma of the signed error. The specification's limit of 5 deg on every one of 16 samples needs a systematic error under 0.5 deg and a sigma of at most 1.25 deg. The runs so far, on the schematic:
 

@@ -313,13 +313,13 @@ Cases from a review of commit 39ae758 on a clean clone, numbered as in that revi
      - serious
      - no loop gain where the taps relax: gate resistors of about 320 ohm put the gates' high-pass corner near 1 GHz
      - tap_kick bench (tap_kick_decay, every corner); phase_spread_slow_cold (16 samples in CI); make mismatch at slow_cold and fast_hot
-     - tap_kick_decay 0.002 to 0.004 against 0.1 (CI run of commit d19fb23); 32 samples at slow_cold with none unlocked, sigma 3.90 deg (commit 6c0a586); phase_spread_slow_cold 10.12 deg against 5, pending
+     - tap_kick_decay 0.002 to 0.004 against 0.1 (CI run of commit d19fb23); 32 samples at slow_cold with none unlocked, sigma 3.90 deg (commit 6c0a586); phase_spread_slow_cold 12.90 deg against 5 (clean-clone CI run of commit fb4f7fe), pending
    * - 40
      - The buffers' loads on vdd carry the cpu ripple to the mixer inputs' common mode, where the mixer switches' gate capacitance moves the buffer delay by 0.62 ps per 100 mV at slow_cold; the 8-cycle windows read 10.1 MHz/V, against 0.38 with the buffers on a clean supply.
      - serious
      - loads on a regulated rail or an output common mode held against vdd; this changes the architecture and is to be reviewed before it is built
      - lo bench what-ifs with each block's vdd pin on a clean source (design notes); the lo bench at every corner with the loads on vreg
-     - met: the buffers' loads on vreg, lo_hold 0.085, 0.58 and 0.058 MHz/V at typical, slow_cold and fast_hot (signoff sim on commit a13efc1)
+     - met: the buffers' loads on vreg, lo_hold 0.085, 0.58 and 0.058 MHz/V at typical, slow_cold and fast_hot (signoff sim on commit a13efc1 and the clean-clone CI run of commit fb4f7fe)
 
 Review of the buffers' rail and the varactors' matching
 -------------------------------------------------------
@@ -347,13 +347,13 @@ Cases from a review of commit d8e55dd, numbered on from the table above. Items 4
      - serious
      - the LO AC coupled into the switch gates (1 pF a line) with the gates biased from a replica switch, in the mixer-input model and the datasheet
      - mixer_switch_overdrive (phase bench, every corner; crossings by signoff sim of the crossings configuration)
-     - met: -0.16 V at slow_cold with the former DC-coupled model, now 0.33 to 0.38 V at the corners and 0.30 to 0.41 V at the crossings (signoff sim on commit a13efc1)
+     - met: -0.16 V at slow_cold with the former DC-coupled model, now 0.33 to 0.38 V at the corners (clean-clone CI run of commit fb4f7fe) and 0.30 to 0.41 V at the crossings (make crossings on commit f979269)
    * - 43
      - The regulator cannot carry the cores and both buffers with its former sizes (dropout margin near zero at 1.62 V), a wider pass device against the same decoupling loses rejection, and the regulator benches still loaded vreg with the cores alone.
      - serious
      - pass device 46000 um, decoupling 2.0 nF, Miller 157 pF with 0.97 kohm, start-up aid retuned; full load from the phase bench's pass current
      - ldo_line, ldo_ripple and ldo_loop at 3 corners and 6 crossings, start at 3 corners, with the new full load
-     - met: 64.2 deg, 21.7 dB, 66.7 dB and 0.059 V worst over corners and crossings; start settles in 644 ns or less with vreg at 1.414 V or less (signoff sim on commit a13efc1)
+     - met: 64.2 deg, 21.7 dB, 66.7 dB and 0.059 V worst over corners and crossings; start settles in 644 ns or less with vreg at 1.414 V or less (the corners in the clean-clone CI run of commit fb4f7fe, the crossings by make crossings on commit f979269)
    * - 44
      - Degeneration alone leaves the phase-error budget open (about 6% of 16-sample draws fail).
      - serious
@@ -377,4 +377,4 @@ Cases from a review of commit d8e55dd, numbered on from the table above. Items 4
      - minor
      - the margin restated at 5% (28.5 mW); the buffers' tail from 3.0 to 2.5 mA
      - power at typical (phase bench)
-     - met: 26.26 mW at typical (signoff sim on commit a13efc1)
+     - met: 26.26 mW at typical (clean-clone CI run of commit fb4f7fe)

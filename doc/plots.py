@@ -15,6 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from quad_lo import measure  # noqa: E402
+
 runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/quad_lo") / "spec"
 records = Path(sys.argv[2] if len(sys.argv) > 2 else "build/records/model") / "spec" / "model_record"
 out = Path(__file__).parent
@@ -77,17 +80,20 @@ axes.set(xlabel="offset (Hz)", ylabel="dBc/Hz",
 axes.legend(fontsize=8)
 save(figure, "phase_noise.png")
 
-# frequency against supply, the model and the push bench
+# frequency against supply, the model and the push bench; the bench's points from its waveforms,
+# counted as its post step counts them, since its printed figures keep six digits
 figure, axes = plt.subplots(figsize=(6, 3.2))
 for corner in corners:
     curve = np.array(record(corner)["supply"])
-    axes.plot(curve[:, 0], curve[:, 1] - np.interp(1.8, curve[:, 0], curve[:, 1]),
+    axes.plot(curve[:, 0], 1e3 * (curve[:, 1] - np.interp(1.8, curve[:, 0], curve[:, 1])),
               color=colours[corner], label=f"model, {corner}")
-    push = dict(log_lines(runs / "push" / corner / "run.log", r"(\w+)_frequency_mhz = (\S+)"))
-    axes.plot([1.62, 1.98], [float(push["low_supply"]) - float(push["nominal"]),
-                             float(push["high_supply"]) - float(push["nominal"])], "o", ms=4,
+    push = {}
+    for volts in ("1.8", "1.62", "1.98"):
+        wave = measure.load(runs / "push" / corner / f"push_{volts}", ["lo"])
+        push[volts] = measure.cycles_frequency(wave["time"], wave["lo"], 40, 30e-9)
+    axes.plot([1.62, 1.98], [1e-3 * (push["1.62"] - push["1.8"]), 1e-3 * (push["1.98"] - push["1.8"])], "o", ms=4,
               color=colours[corner], mec="k")
-axes.set(xlabel="vdd (V)", ylabel="frequency change (MHz)",
+axes.set(xlabel="vdd (V)", ylabel="frequency change (kHz)",
          title="pushing: model lines, push bench points (against 1.8 V)")
 axes.legend(fontsize=8)
 save(figure, "pushing.png")
@@ -120,7 +126,7 @@ for corner in corners:
     magnitude.semilogx(data[:, 0], 20 * np.log10(np.abs(gain)), color=colours[corner], label=corner)
     angle.semilogx(data[:, 0], np.degrees(np.unwrap(np.angle(gain))), color=colours[corner])
 magnitude.axhline(0, color="0.5", lw=0.8)
-magnitude.set(ylabel="loop gain (dB)", title="ldo_loop: full core load")
+magnitude.set(ylabel="loop gain (dB)", title="ldo_loop: full load, cores and buffers")
 angle.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
 magnitude.legend(fontsize=8)
 save(figure, "ldo_loop.png")

@@ -19,23 +19,23 @@ Every block is on transistors and the whole macro runs at every corner and on ev
 
 ## Results
 
-Figures from the clean-clone CI run of commit 0bfbac8, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
+Figures from the clean-clone CI run of commit fb4f7fe, `signoff run signoff/quad_lo.toml` as `.ci/run` runs it. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
-| frequency at the operating point | 2444.8 to 2451.0 MHz | 2400 to 2483.5 MHz | phase bench | met |
-| tuning_range | 24.8 MHz of margin (26.9 slow_cold, 44.7 fast_hot) | at least 0 | typical, tune bench | met on the extracted core |
-| phase_error | 0.005 deg | at most 3 | typical, phase bench | met |
-| phase_error_mismatch | 4.88 deg, worst of 16 samples; 64 samples give a sigma of 3.05 deg and 7 over the limit (make mismatch on commit ac36c04, before the present regulator, which draws the samples afresh) | at most 5 | typical, phase bench | met by the 16 samples, not by the spread |
-| buffer_swing | 507.8 mV | at least 300 | fast_hot, phase bench | met |
-| pushing | 0.33 MHz/V | at most 2 | slow_cold, push bench | met |
-| ldo_phase_margin | 70.8 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
-| test_mode_agreement | 0.60 deg, worst of 16 samples, every sample gives a value; 64 samples give a sigma of 0.28 deg and 1 over the limit (make testmode-shares on commit 83706b9) | at most 1 | typical, testmode bench | met by the 16 samples; the 64-sample spread is in `signoff/pending` |
-| power | 28.0 mW | at most 30 | typical, phase bench | met |
+| frequency at the operating point | 2444.9 to 2451.2 MHz | 2400 to 2483.5 MHz | phase bench | met |
+| tuning_range | 24.6 MHz of margin (26.1 slow_cold, 44.6 fast_hot) | at least 0 | typical, tune bench | met on the extracted core |
+| phase_error | 0.007 deg | at most 3 | typical, phase bench | met |
+| phase_error_mismatch | 4.75 deg, worst of 16 samples; 64 samples give a sigma of 3.05 deg and 7 over the limit (make mismatch on commit ac36c04, before the present regulator, which draws the samples afresh) | at most 5 | typical, phase bench | met by the 16 samples, not by the spread |
+| buffer_swing | 417.9 mV | at least 300 | fast_hot, phase bench | met |
+| pushing | 0.0033 MHz/V (0.0002 typical, 0.0014 fast_hot); the supply reaches the tanks only through the regulator | at most 2 | slow_cold, push bench | met |
+| ldo_phase_margin | 64.2 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
+| test_mode_agreement | 0.61 deg, worst of 16 samples, every sample gives a value; 64 samples give a sigma of 0.28 deg and 1 over the limit (make testmode-shares on commit 83706b9) | at most 1 | typical, testmode bench | met by the 16 samples; the 64-sample spread is in `signoff/pending` |
+| power | 26.3 mW | at most 30 | typical, phase bench | met |
 | lo_typical | 0.003 deg | at most 3 | typical, lo bench | met |
-| lo_hold | 0.43 to 10.13 MHz/V; 0.07 to 0.38 MHz/V with the buffers on a clean supply (design notes) | at most 2 | slow_cold, lo bench | pending |
-| start_up | 416 ns, vreg peaking at 1.36 V | at most 1000 | slow_cold, start bench | met |
-| model_frequency | 0.01 to 0.26% (model 2443.2 to 2455.3 MHz against the transistors' 2444.8 to 2451.0 MHz) | at most 1% | slow_cold, model bench | met |
+| lo_hold | 0.58 MHz/V (0.085 typical, 0.058 fast_hot) | at most 2 | slow_cold, lo bench | met |
+| start_up | 644 ns, vreg peaking at 1.30 V (1.41 V at fast_hot) | at most 1000 | slow_cold, start bench | met |
+| model_frequency | 0.006 to 0.24% (model 2443.3 to 2455.4 MHz against the transistors' 2444.9 to 2451.2 MHz) | at most 1% | slow_cold, model bench | met |
 | phase_noise (stretch) | -119.9 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
 
 The drawn core is judged on its own by `signoff run signoff/qvco_core.toml`, in the same CI run:
@@ -51,9 +51,9 @@ The drawn core is judged on its own by `signoff run signoff/qvco_core.toml`, in 
 
 The core's schematic carries the extraction's loads between its nets (`make estimates`), so runs that need the schematic's device names, such as `make contributions`, see the drawn core's wiring and wells. On the extraction the mismatch of the phase error is carried by the varactors (97.6% of the variance), and its sigma of 3.05 deg (make mismatch on commit ac36c04) is 2.4 times the 1.25 deg that the mismatch limit needs on every part; the design notes record the three attempts on the drawn core.
 
-Three planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the Q inductor's centre tap wired to the I core's tap at the top level (caught by phase_error, 90 deg), the tanks' fixed MIM drawn and entered at 20.6 um, its size before the extraction's loads were counted, in place of 18 um (caught by tuning_range, -138.1 MHz of margin at slow_cold, and the model bench's frequency moves with it), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml).
+Four planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the Q inductor's centre tap wired to the I core's tap at the top level (caught by phase_error, 90 deg), the tanks' fixed MIM drawn and entered at 20.6 um, its size before the extraction's loads were counted, in place of 18 um (caught by tuning_range, -137.9 MHz of margin at slow_cold, and the model bench's frequency moves with it), the LO wired straight to the mixer's switch gates, as if its coupling capacitors were left out (caught by mixer_switch_overdrive, -0.16 V at slow_cold), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml).
 
-The project's own rows for the design review (coupling_offset, lo_floor, core_ripple, ldo_ripple_rejection and the rest) are printed by the same run; the unmet ones are in `signoff/pending`. The datasheet gives the operating points, the test-mode formula and the start-up procedure.
+The project's own rows for the design review (coupling_offset, lo_floor, core_ripple, ldo_ripple_rejection, ldo_dropout, mixer_switch_overdrive and the rest) are printed by the same run; the unmet ones are in `signoff/pending`. The datasheet gives the operating points, the test-mode formula and the start-up procedure.
 
 ## Use
 
