@@ -6,7 +6,7 @@ quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive
 Operation
 ---------
 
-The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.3 to 9.9% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
+The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. vreg and the bias settle more slowly: at 1 us vreg is still up to 52 mV below its final 1.35 V (slow_cold) and is within 3 mV of it from 1.5 to 2 us, and the LO frequency moves by up to 3.9 MHz after the start_up time (start bench lengthened to 3 us on a scratch copy of commit f45f5ac; design notes, Settling after start-up), which the PLL tracks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.3 to 9.9% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
 
 Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from the clean-clone CI run of commit fb4f7fe, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the same commit, and doc/plots.py (``make plots``) draws every curve from those two runs.
 
@@ -426,7 +426,7 @@ Each buffer's loads (200 ohm a side) sit on vreg, so the LO's common mode is vre
    * - wire on each line
      - 30 fF
 
-The mixer_switch_overdrive row holds the switches' overdrive at the LO peak, v(gate) - v(source) - vth of the weakest of the four lines, to at least 0.25 V at every corner. With the former DC-coupled model the switches never turned on at slow_cold (-0.16 V, design notes). The coupling capacitor's bottom plate is not in the model, because the kit's MIM model has none.
+The mixer_switch_overdrive row holds the switches' overdrive at the LO peak, v(gate) - v(source) - vth of the weakest of the four lines, to at least 0.25 V at every corner. With the former DC-coupled model the switches never turned on at slow_cold: -0.16 V, the figure of the planted fault mixer_lo_dc_coupled at slow_cold in the clean-clone CI run of commit fb4f7fe. The coupling capacitor's bottom plate is not in the model, because the kit's MIM model has none.
 
 CPU ripple
 ----------

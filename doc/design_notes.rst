@@ -233,6 +233,12 @@ Regulator for the buffers' load
 
    The ripple bench's supply starts at its low level, so its mean steps by 50 mV at the start and the loop's recovery from that step is still in the measured window. Its rejection is therefore lower than that of the ripple alone. A scratch deck that started the ripple at its mean gave 23.7 to 28.8 dB on the committed design. The bench was left as it is.
 
+vreg still settling in the measured windows
+   The benches start from the operating point with the cores not yet oscillating, and the cores' start steps the regulator's load, which the loop (crossover 0.48 to 1.17 MHz) restores over hundreds of ns. On the phase bench lengthened to 400 ns (scratch copy of commit f45f5ac, signoff sim at each corner), vreg in the 60 to 80 ns window sat 13, 21 and 10 mV below its level at 180 to 400 ns (typical, slow_cold, fast_hot), vbp followed it, and the buffers' input common mode rose by 6 mV with the divider's 120 ns time constant; tune, centre taps, vbn, vbc and the mixer's gate bias had settled. The rows read in the later window 360 to 400 ns: phase error 0.0033, 0.0037 and 0.0037 deg against 0.0070, 0.0032 and 0.0037; swing 504.7, 569.6 and 414.7 mV against 511.1, 578.9 and 417.9 mV (1.6% lower at most); frequency +0.05, -0.04 and +0.18 MHz; overdrive 0.356, 0.381 and 0.327 V against 0.357, 0.382 and 0.327 V. Each row keeps its margin in either window. A phase bench five times longer does not fit the CI budget, and no fixture switch may hold vreg, so the windows stay where they are and this is their known error.
+
+Settling after start-up
+   The start bench lengthened to 3 us (scratch copy of commit f45f5ac, signoff sim at each corner, node means over 20 ns every 100 ns and the LO frequency over 40 cycles) shows vreg and the bias settling after the LO meets the start_up row. vreg is 12, 52 and -10 mV from its level at 2.9 us at 1 us (typical, slow_cold, fast_hot; final 1.3495, 1.3495 and 1.3492 V) and within 3 mV of it from 1.5, 2.0 and 2.0 us. Inside the start-up aid's dead zone only the 60 uA tail charges the Miller capacitor, which sets that time. vbp and vbpc follow vreg; vbn, vbc and the centre taps move by up to 19 mV after 1 us (slow_cold) and settle with vreg; the tune nodes settle within 1 us. The LO frequency at 1 us is 1.38 MHz below, 3.92 MHz above and 0.76 MHz below its value at 2.95 us, and between 2.5 and 2.95 us it still moved by 0.14, 0.31 and 0.02 MHz. This is inside what the PLL tracks after it selects the band code, and the datasheet gives it under Operation. The CI start bench keeps 1 us and prints vreg_peak_v and vreg_end_v (950 to 1000 ns).
+
 Buffers
 -------
 

@@ -295,7 +295,7 @@ Cases from a review of commit 39ae758 on a clean clone, numbered as in that revi
      - serious
      - a tail that grows with the error, on both sides of balance, so the main pair pulls the gate down while vreg is low and up through its mirror while vreg is high
      - start bench at three corners printing vreg_peak_v beside settle_ns
-     - met: settles in 213 to 416 ns with vreg peaking at 1.36 to 1.44 V (signoff sim on commit e362aa8)
+     - met: settles in 235 to 644 ns with vreg peaking at 1.30 to 1.41 V (clean-clone CI run of commit fb4f7fe); 213 to 416 ns and 1.36 to 1.44 V with the former regulator (signoff sim on commit e362aa8)
    * - 37
      - The phase-error budget does not close: 1 deg systematic with 1.67 deg sigma fails some 13% of 16-sample redraws, and 300 fF on a tap cuts the injection ratio from about 0.3 to 0.18.
      - serious

@@ -90,7 +90,7 @@ for corner in corners:
     push = {}
     for volts in ("1.8", "1.62", "1.98"):
         wave = measure.load(runs / "push" / corner / f"push_{volts}", ["lo"])
-        push[volts] = measure.cycles_frequency(wave["time"], wave["lo"], 40, 30e-9)
+        push[volts] = measure.windowed_frequency(wave["time"], wave["lo"], 40, 30e-9)[0][0]
     axes.plot([1.62, 1.98], [1e-3 * (push["1.62"] - push["1.8"]), 1e-3 * (push["1.98"] - push["1.8"])], "o", ms=4,
               color=colours[corner], mec="k")
 axes.set(xlabel="vdd (V)", ylabel="frequency change (kHz)",

@@ -166,15 +166,6 @@ def windowed_frequency(time, signal, window=8, t_from=0.0, t_to=math.inf):
     return window / (edges[window:] - edges[:-window]), 0.5 * (edges[window:] + edges[:-window])
 
 
-def cycles_frequency(time, signal, cycles, t_from):
-    """Frequency over `cycles` whole periods from the first rising crossing after t_from, in Hz."""
-    edges = crossings(time, signal, rising=True)
-    edges = edges[edges >= t_from]
-    if len(edges) < cycles + 1:
-        raise MeasureError(f"{len(edges)} rising crossings after {t_from:g} s, fewer than {cycles + 1}")
-    return cycles / (edges[cycles] - edges[0])
-
-
 def pushing(low_hz, high_hz, low_v, high_v):
     """Frequency change per volt of supply between two runs, in MHz/V, either sign."""
     if high_v <= low_v:
@@ -432,7 +423,8 @@ def main(argv=None):
             found = {}
             for name in ("nominal", "low", "high"):
                 data = load(getattr(arguments, name), ["lo"])
-                found[name] = cycles_frequency(data["time"], data["lo"], arguments.cycles, arguments.start)
+                frequency, _ = windowed_frequency(data["time"], data["lo"], arguments.cycles, arguments.start)
+                found[name] = frequency[0]
             figures = {"nominal_frequency_mhz": found["nominal"] / 1e6, "low_supply_frequency_mhz": found["low"] / 1e6,
                        "high_supply_frequency_mhz": found["high"] / 1e6,
                        "pushing_mhz_per_v": pushing(found["low"], found["high"], arguments.low_v, arguments.high_v)}

@@ -133,19 +133,22 @@ def tone(frequency, length=60e-9, step=2e-12, phase=0.3):
     return time, 0.4 * np.sin(2 * math.pi * frequency * time + phase)
 
 
-def test_cycles_frequency_factor_of_two():
+def first_window(time, signal):
+    """The push bench's frequency: the first 40 cycles from 30 ns."""
+    return measure.windowed_frequency(time, signal, 40, 30e-9)[0][0]
+
+
+def test_first_window_factor_of_two():
     for frequency in (F_LO, F_LO / 2):
         time, signal = tone(frequency, length=120e-9)
-        assert measure.cycles_frequency(time, signal, 40, 30e-9) == pytest.approx(frequency, rel=1e-7)
+        assert first_window(time, signal) == pytest.approx(frequency, rel=1e-7)
 
 
-def test_cycles_frequency_resolves_a_kilohertz():
+def test_first_window_resolves_a_kilohertz():
     # the deck's own meas kept 7 digits of each crossing time, about 1.5 kHz at 40 cycles
     time, low = tone(F_LO)
     _, high = tone(F_LO + 1e3)
-    low_hz = measure.cycles_frequency(time, low, 40, 30e-9)
-    high_hz = measure.cycles_frequency(time, high, 40, 30e-9)
-    assert high_hz - low_hz == pytest.approx(1e3, rel=0.05)
+    assert first_window(time, high) - first_window(time, low) == pytest.approx(1e3, rel=0.05)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

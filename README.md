@@ -51,7 +51,7 @@ The drawn core is judged on its own by `signoff run signoff/qvco_core.toml`, in 
 
 The core's schematic carries the extraction's loads between its nets (`make estimates`), so runs that need the schematic's device names, such as `make contributions`, see the drawn core's wiring and wells. On the extraction the mismatch of the phase error is carried by the varactors (97.6% of the variance), and its sigma of 3.05 deg (make mismatch on commit ac36c04) is 2.4 times the 1.25 deg that the mismatch limit needs on every part; the design notes record the three attempts on the drawn core.
 
-Four planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the Q inductor's centre tap wired to the I core's tap at the top level (caught by phase_error, 90 deg), the tanks' fixed MIM drawn and entered at 20.6 um, its size before the extraction's loads were counted, in place of 18 um (caught by tuning_range, -137.9 MHz of margin at slow_cold, and the model bench's frequency moves with it), the LO wired straight to the mixer's switch gates, as if its coupling capacitors were left out (caught by mixer_switch_overdrive, -0.16 V at slow_cold), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml).
+Four planted faults, patches that the sign-off applies to a copy of the tree, check that a designer's slip is caught: the Q inductor's centre tap wired to the I core's tap at the top level (caught by phase_error, 90 deg), the tanks' fixed MIM drawn and entered at 20.6 um, its size before the extraction's loads were counted, in place of 18 um (caught by tuning_range, -137.9 MHz of margin at slow_cold, and the model bench's frequency moves with it), the LO wired straight to the mixer's switch gates, as if its coupling capacitors were left out (caught by mixer_switch_overdrive, -0.16 V at slow_cold), and a missing gate connection of a cross-coupled pair in the layout (caught by LVS in signoff/qvco_core.toml); the figures are those of the clean-clone CI run of commit fb4f7fe.
 
 The project's own rows for the design review (coupling_offset, lo_floor, core_ripple, ldo_ripple_rejection, ldo_dropout, mixer_switch_overdrive and the rest) are printed by the same run; the unmet ones are in `signoff/pending`. The datasheet gives the operating points, the test-mode formula and the start-up procedure.
 
