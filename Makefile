@@ -118,6 +118,15 @@ contributions: netlists extracted
 		--out build/contribution/run > build/contribution/run.log 2>&1; status=$$?; \
 	cat build/contribution/run/spec/contribution/typical/contribution.txt; test $$status = 0
 
+# common-mode capacitance on the i core's tank nodes and tap at twice the lo frequency, block by
+# block, at the three corners; on the core's schematic, whose extracted loads name the wiring apart
+.PHONY: budget
+budget: netlists
+	mkdir -p build/budget
+	signoff sim records/quad_lo_budget.toml budget --corner typical,slow_cold,fast_hot --samples 0 --schematic -j 2 \
+		--out build/budget/run > build/budget/run.log 2>&1; status=$$?; \
+	cat build/budget/run.log; test $$status = 0
+
 # the test-mode reading's spread over 64 samples at typical, then the limiters' and the detector's
 # shares, each run with the mismatch taken off the other test-mode cells
 testmode_cells := cml_limiter xor_cell cml_flip_flop lead_output detector_load

@@ -67,20 +67,20 @@ C {devices/lab_pin.sym} 1140 -1210 0 0 {name=l14 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1180 -1240 0 1 {name=l15 sig_type=std_logic lab=mid_i}
 C {devices/lab_pin.sym} 1180 -1210 0 1 {name=l16 sig_type=std_logic lab=vreg}
 T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v} 1100 -1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1500 -1210 0 0 {name=Ci1
-model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
+C {sky130_fd_pr/cap_var_hvt.sym} 1500 -1210 0 0 {name=Ci1
+model=cap_var_hvt W=5 L=1 VM=120 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 1500 -1240 0 1 {name=l17 sig_type=std_logic lab=tune_i}
-C {devices/lab_pin.sym} 1500 -1180 0 1 {name=l18 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 1500 -1180 0 1 {name=l18 sig_type=std_logic lab=well_i_p}
 C {devices/lab_pin.sym} 1460 -1190 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {60 units, about 0.53 pf of swing a side, 6 to 10% a code; short gate for q} 1440 -1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 140 -950 0 0 {name=Ci2
-model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
+T {120 units of 5x1, 8x the tuning's own gate area; mismatch falls as 1/sqrt(units)} 1440 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_var_hvt.sym} 140 -950 0 0 {name=Ci2
+model=cap_var_hvt W=5 L=1 VM=120 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 140 -980 0 1 {name=l20 sig_type=std_logic lab=tune_i}
-C {devices/lab_pin.sym} 140 -920 0 1 {name=l21 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 140 -920 0 1 {name=l21 sig_type=std_logic lab=well_i_n}
 C {devices/lab_pin.sym} 100 -930 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {60 units, about 0.53 pf of swing a side, 6 to 10% a code; short gate for q} 80 -890 0 0 0.2 0.2 {}
+T {120 units of 5x1, 8x the tuning's own gate area; mismatch falls as 1/sqrt(units)} 80 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -950 0 0 {name=Ri1
 L=2.2
 model=res_high_po_0p35
@@ -91,10 +91,38 @@ C {devices/lab_pin.sym} 480 -920 0 1 {name=l24 sig_type=std_logic lab=tune_i}
 C {devices/lab_pin.sym} 460 -950 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {about 2 k, some 50x the varactors at 2f; settles in 2 ns} 420 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -950 0 0 {name=Ci3
-model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -980 0 1 {name=l26 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 820 -920 0 1 {name=l27 sig_type=std_logic lab=i_n}
-T {fixed 0.66 pf across the tank, the drawn wiring and wells add the rest} 760 -890 0 0 0.2 0.2 {}
+T {fixed 0.43 pf across the tank, the series branches and drawn wiring add the rest} 760 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -1080 0 0 {name=Cisp
+model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 -1110 0 1 {name=l3000 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 -1050 0 1 {name=l3001 sig_type=std_logic lab=well_i_p}
+T {series 1.6 pf, k = 0.35 of the varactor's swing; bottom plate on the well} 80 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -1080 0 0 {name=Cisn
+model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -1110 0 1 {name=l3002 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 480 -1050 0 1 {name=l3003 sig_type=std_logic lab=well_i_n}
+T {series 1.6 pf, k = 0.35 of the varactor's swing; bottom plate on the well} 420 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 -1080 0 0 {name=Rixp
+L=3.3
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 820 -1110 0 1 {name=l3004 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 820 -1050 0 1 {name=l3005 sig_type=std_logic lab=well_i_p}
+C {devices/lab_pin.sym} 800 -1080 0 0 {name=l3006 sig_type=std_logic lab=vss}
+T {about 3 k across the series mim, no common-mode current at 2f} 760 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 -1080 0 0 {name=Rixn
+L=3.3
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 -1110 0 1 {name=l3007 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 1160 -1050 0 1 {name=l3008 sig_type=std_logic lab=well_i_n}
+C {devices/lab_pin.sym} 1140 -1080 0 0 {name=l3009 sig_type=std_logic lab=vss}
+T {about 3 k across the series mim, no common-mode current at 2f} 1100 -1020 0 0 0.2 0.2 {}
 T {i bank} 40 -750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -640 0 0 {name=Ci4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -225,20 +253,20 @@ C {devices/lab_pin.sym} 1140 -70 0 0 {name=l69 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1180 -100 0 1 {name=l70 sig_type=std_logic lab=mid_q}
 C {devices/lab_pin.sym} 1180 -70 0 1 {name=l71 sig_type=std_logic lab=vreg}
 T {cascode, vdsat 0.18 v; lvt for headroom under 1.35 v} 1100 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1500 -70 0 0 {name=Cq1
-model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
+C {sky130_fd_pr/cap_var_hvt.sym} 1500 -70 0 0 {name=Cq1
+model=cap_var_hvt W=5 L=1 VM=120 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 1500 -100 0 1 {name=l72 sig_type=std_logic lab=tune_q}
-C {devices/lab_pin.sym} 1500 -40 0 1 {name=l73 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 1500 -40 0 1 {name=l73 sig_type=std_logic lab=well_q_p}
 C {devices/lab_pin.sym} 1460 -50 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {60 units, about 0.53 pf of swing a side, 6 to 10% a code; short gate for q} 1440 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 140 190 0 0 {name=Cq2
-model=cap_var_lvt W=5 L=0.25 VM=60 spiceprefix=X
+T {120 units of 5x1, 8x the tuning's own gate area; mismatch falls as 1/sqrt(units)} 1440 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_var_hvt.sym} 140 190 0 0 {name=Cq2
+model=cap_var_hvt W=5 L=1 VM=120 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 140 160 0 1 {name=l75 sig_type=std_logic lab=tune_q}
-C {devices/lab_pin.sym} 140 220 0 1 {name=l76 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 140 220 0 1 {name=l76 sig_type=std_logic lab=well_q_n}
 C {devices/lab_pin.sym} 100 210 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {60 units, about 0.53 pf of swing a side, 6 to 10% a code; short gate for q} 80 250 0 0 0.2 0.2 {}
+T {120 units of 5x1, 8x the tuning's own gate area; mismatch falls as 1/sqrt(units)} 80 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 190 0 0 {name=Rq1
 L=2.2
 model=res_high_po_0p35
@@ -249,10 +277,38 @@ C {devices/lab_pin.sym} 480 220 0 1 {name=l79 sig_type=std_logic lab=tune_q}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {about 2 k, some 50x the varactors at 2f; settles in 2 ns} 420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 190 0 0 {name=Cq3
-model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l81 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l82 sig_type=std_logic lab=q_n}
-T {fixed 0.66 pf across the tank, the drawn wiring and wells add the rest} 760 250 0 0 0.2 0.2 {}
+T {fixed 0.43 pf across the tank, the series branches and drawn wiring add the rest} 760 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 60 0 0 {name=Cqsp
+model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 30 0 1 {name=l3100 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 140 90 0 1 {name=l3101 sig_type=std_logic lab=well_q_p}
+T {series 1.6 pf, k = 0.35 of the varactor's swing; bottom plate on the well} 80 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 60 0 0 {name=Cqsn
+model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 30 0 1 {name=l3102 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 480 90 0 1 {name=l3103 sig_type=std_logic lab=well_q_n}
+T {series 1.6 pf, k = 0.35 of the varactor's swing; bottom plate on the well} 420 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 60 0 0 {name=Rqxp
+L=3.3
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l3104 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 820 90 0 1 {name=l3105 sig_type=std_logic lab=well_q_p}
+C {devices/lab_pin.sym} 800 60 0 0 {name=l3106 sig_type=std_logic lab=vss}
+T {about 3 k across the series mim, no common-mode current at 2f} 760 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 60 0 0 {name=Rqxn
+L=3.3
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 30 0 1 {name=l3107 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1160 90 0 1 {name=l3108 sig_type=std_logic lab=well_q_n}
+C {devices/lab_pin.sym} 1140 60 0 0 {name=l3109 sig_type=std_logic lab=vss}
+T {about 3 k across the series mim, no common-mode current at 2f} 1100 120 0 0 0.2 0.2 {}
 T {q bank} 40 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 500 0 0 {name=Cq4
 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -529,7 +585,7 @@ T {about 8 pf, 6x the bank mims it must hold} 420 2220 0 0 0.2 0.2 {}
 T {extracted loads, every net pair of 15 ff or more in the drawn core} 40 2360 0 0 0.4 0.4 {}
 C {devices/capa.sym} 140 2470 0 0 {name=cpar1
 m=1
-value=467.2f
+value=470.1f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 140 2440 0 1 {name=l2000 sig_type=std_logic lab=vreg}
@@ -564,281 +620,351 @@ C {devices/lab_pin.sym} 1500 2440 0 1 {name=l2008 sig_type=std_logic lab=ct_i}
 C {devices/lab_pin.sym} 1500 2500 0 1 {name=l2009 sig_type=std_logic lab=mid_i}
 C {devices/capa.sym} 140 2730 0 0 {name=cpar6
 m=1
-value=164.3f
+value=140.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 2700 0 1 {name=l2010 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 2700 0 1 {name=l2010 sig_type=std_logic lab=well_i_p}
 C {devices/lab_pin.sym} 140 2760 0 1 {name=l2011 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 480 2730 0 0 {name=cpar7
 m=1
-value=164.3f
+value=140.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2700 0 1 {name=l2012 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 480 2700 0 1 {name=l2012 sig_type=std_logic lab=well_q_p}
 C {devices/lab_pin.sym} 480 2760 0 1 {name=l2013 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 820 2730 0 0 {name=cpar8
 m=1
-value=164.0f
+value=136.9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 2700 0 1 {name=l2014 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 820 2700 0 1 {name=l2014 sig_type=std_logic lab=well_i_n}
 C {devices/lab_pin.sym} 820 2760 0 1 {name=l2015 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1160 2730 0 0 {name=cpar9
 m=1
-value=164.0f
+value=136.9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 2700 0 1 {name=l2016 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1160 2700 0 1 {name=l2016 sig_type=std_logic lab=well_q_n}
 C {devices/lab_pin.sym} 1160 2760 0 1 {name=l2017 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1500 2730 0 0 {name=cpar10
 m=1
-value=123.5f
+value=130.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 2700 0 1 {name=l2018 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1500 2760 0 1 {name=l2019 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1500 2700 0 1 {name=l2018 sig_type=std_logic lab=tune_i}
+C {devices/lab_pin.sym} 1500 2760 0 1 {name=l2019 sig_type=std_logic lab=well_i_n}
 C {devices/capa.sym} 140 2990 0 0 {name=cpar11
+m=1
+value=130.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 2960 0 1 {name=l2020 sig_type=std_logic lab=tune_q}
+C {devices/lab_pin.sym} 140 3020 0 1 {name=l2021 sig_type=std_logic lab=well_q_n}
+C {devices/capa.sym} 480 2990 0 0 {name=cpar12
+m=1
+value=130.1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 2960 0 1 {name=l2022 sig_type=std_logic lab=tune_i}
+C {devices/lab_pin.sym} 480 3020 0 1 {name=l2023 sig_type=std_logic lab=well_i_p}
+C {devices/capa.sym} 820 2990 0 0 {name=cpar13
+m=1
+value=130.1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 2960 0 1 {name=l2024 sig_type=std_logic lab=tune_q}
+C {devices/lab_pin.sym} 820 3020 0 1 {name=l2025 sig_type=std_logic lab=well_q_p}
+C {devices/capa.sym} 1160 2990 0 0 {name=cpar14
+m=1
+value=124.9f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 2960 0 1 {name=l2026 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1160 3020 0 1 {name=l2027 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 1500 2990 0 0 {name=cpar15
 m=1
 value=81.9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 2960 0 1 {name=l2020 sig_type=std_logic lab=off0_filtered}
-C {devices/lab_pin.sym} 140 3020 0 1 {name=l2021 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 480 2990 0 0 {name=cpar12
+C {devices/lab_pin.sym} 1500 2960 0 1 {name=l2028 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 1500 3020 0 1 {name=l2029 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 140 3250 0 0 {name=cpar16
 m=1
 value=77.6f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2960 0 1 {name=l2022 sig_type=std_logic lab=off1_filtered}
-C {devices/lab_pin.sym} 480 3020 0 1 {name=l2023 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 820 2990 0 0 {name=cpar13
+C {devices/lab_pin.sym} 140 3220 0 1 {name=l2030 sig_type=std_logic lab=off1_filtered}
+C {devices/lab_pin.sym} 140 3280 0 1 {name=l2031 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 480 3250 0 0 {name=cpar17
 m=1
-value=75.8f
+value=75.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 2960 0 1 {name=l2024 sig_type=std_logic lab=i_n}
-C {devices/lab_pin.sym} 820 3020 0 1 {name=l2025 sig_type=std_logic lab=i_p}
-C {devices/capa.sym} 1160 2990 0 0 {name=cpar14
+C {devices/lab_pin.sym} 480 3220 0 1 {name=l2032 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 480 3280 0 1 {name=l2033 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 3250 0 0 {name=cpar18
 m=1
-value=75.8f
+value=75.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 2960 0 1 {name=l2026 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 1160 3020 0 1 {name=l2027 sig_type=std_logic lab=q_p}
-C {devices/capa.sym} 1500 2990 0 0 {name=cpar15
+C {devices/lab_pin.sym} 820 3220 0 1 {name=l2034 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 820 3280 0 1 {name=l2035 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1160 3250 0 0 {name=cpar19
+m=1
+value=69.7f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 3220 0 1 {name=l2036 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 1160 3280 0 1 {name=l2037 sig_type=std_logic lab=well_i_n}
+C {devices/capa.sym} 1500 3250 0 0 {name=cpar20
+m=1
+value=69.7f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 3220 0 1 {name=l2038 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1500 3280 0 1 {name=l2039 sig_type=std_logic lab=well_q_n}
+C {devices/capa.sym} 140 3510 0 0 {name=cpar21
+m=1
+value=69.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 3480 0 1 {name=l2040 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 140 3540 0 1 {name=l2041 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 480 3510 0 0 {name=cpar22
+m=1
+value=69.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 3480 0 1 {name=l2042 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 480 3540 0 1 {name=l2043 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 3510 0 0 {name=cpar23
+m=1
+value=69.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 3480 0 1 {name=l2044 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 820 3540 0 1 {name=l2045 sig_type=std_logic lab=well_i_p}
+C {devices/capa.sym} 1160 3510 0 0 {name=cpar24
+m=1
+value=69.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 3480 0 1 {name=l2046 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 1160 3540 0 1 {name=l2047 sig_type=std_logic lab=well_q_p}
+C {devices/capa.sym} 1500 3510 0 0 {name=cpar25
+m=1
+value=64.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 3480 0 1 {name=l2048 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1500 3540 0 1 {name=l2049 sig_type=std_logic lab=q_p}
+C {devices/capa.sym} 140 3770 0 0 {name=cpar26
+m=1
+value=64.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 3740 0 1 {name=l2050 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 140 3800 0 1 {name=l2051 sig_type=std_logic lab=i_p}
+C {devices/capa.sym} 480 3770 0 0 {name=cpar27
+m=1
+value=51.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 3740 0 1 {name=l2052 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 480 3800 0 1 {name=l2053 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 3770 0 0 {name=cpar28
+m=1
+value=51.1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 3740 0 1 {name=l2054 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 820 3800 0 1 {name=l2055 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1160 3770 0 0 {name=cpar29
 m=1
 value=47.2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 2960 0 1 {name=l2028 sig_type=std_logic lab=mid_i}
-C {devices/lab_pin.sym} 1500 3020 0 1 {name=l2029 sig_type=std_logic lab=vbp}
-C {devices/capa.sym} 140 3250 0 0 {name=cpar16
+C {devices/lab_pin.sym} 1160 3740 0 1 {name=l2056 sig_type=std_logic lab=mid_i}
+C {devices/lab_pin.sym} 1160 3800 0 1 {name=l2057 sig_type=std_logic lab=vbp}
+C {devices/capa.sym} 1500 3770 0 0 {name=cpar30
 m=1
 value=46.9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 3220 0 1 {name=l2030 sig_type=std_logic lab=ct_i}
-C {devices/lab_pin.sym} 140 3280 0 1 {name=l2031 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 480 3250 0 0 {name=cpar17
+C {devices/lab_pin.sym} 1500 3740 0 1 {name=l2058 sig_type=std_logic lab=mid_q}
+C {devices/lab_pin.sym} 1500 3800 0 1 {name=l2059 sig_type=std_logic lab=vbp}
+C {devices/capa.sym} 140 4030 0 0 {name=cpar31
 m=1
-value=46.9f
+value=36.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 3220 0 1 {name=l2032 sig_type=std_logic lab=mid_q}
-C {devices/lab_pin.sym} 480 3280 0 1 {name=l2033 sig_type=std_logic lab=vbp}
-C {devices/capa.sym} 820 3250 0 0 {name=cpar18
+C {devices/lab_pin.sym} 140 4000 0 1 {name=l2060 sig_type=std_logic lab=tune_i}
+C {devices/lab_pin.sym} 140 4060 0 1 {name=l2061 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 480 4030 0 0 {name=cpar32
 m=1
-value=46.6f
+value=36.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 3220 0 1 {name=l2034 sig_type=std_logic lab=ct_q}
-C {devices/lab_pin.sym} 820 3280 0 1 {name=l2035 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1160 3250 0 0 {name=cpar19
-m=1
-value=39.6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 3220 0 1 {name=l2036 sig_type=std_logic lab=i_n}
-C {devices/lab_pin.sym} 1160 3280 0 1 {name=l2037 sig_type=std_logic lab=tune_i}
-C {devices/capa.sym} 1500 3250 0 0 {name=cpar20
-m=1
-value=39.6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 3220 0 1 {name=l2038 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 1500 3280 0 1 {name=l2039 sig_type=std_logic lab=tune_q}
-C {devices/capa.sym} 140 3510 0 0 {name=cpar21
-m=1
-value=39.6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 3480 0 1 {name=l2040 sig_type=std_logic lab=i_p}
-C {devices/lab_pin.sym} 140 3540 0 1 {name=l2041 sig_type=std_logic lab=tune_i}
-C {devices/capa.sym} 480 3510 0 0 {name=cpar22
-m=1
-value=39.6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 3480 0 1 {name=l2042 sig_type=std_logic lab=q_p}
-C {devices/lab_pin.sym} 480 3540 0 1 {name=l2043 sig_type=std_logic lab=tune_q}
-C {devices/capa.sym} 820 3510 0 0 {name=cpar23
-m=1
-value=39.5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 3480 0 1 {name=l2044 sig_type=std_logic lab=tune_i}
-C {devices/lab_pin.sym} 820 3540 0 1 {name=l2045 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1160 3510 0 0 {name=cpar24
-m=1
-value=39.5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 3480 0 1 {name=l2046 sig_type=std_logic lab=tune_q}
-C {devices/lab_pin.sym} 1160 3540 0 1 {name=l2047 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1500 3510 0 0 {name=cpar25
+C {devices/lab_pin.sym} 480 4000 0 1 {name=l2062 sig_type=std_logic lab=tune_q}
+C {devices/lab_pin.sym} 480 4060 0 1 {name=l2063 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 4030 0 0 {name=cpar33
 m=1
 value=35.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 3480 0 1 {name=l2048 sig_type=std_logic lab=mid_i}
-C {devices/lab_pin.sym} 1500 3540 0 1 {name=l2049 sig_type=std_logic lab=vbpc}
-C {devices/capa.sym} 140 3770 0 0 {name=cpar26
+C {devices/lab_pin.sym} 820 4000 0 1 {name=l2064 sig_type=std_logic lab=mid_i}
+C {devices/lab_pin.sym} 820 4060 0 1 {name=l2065 sig_type=std_logic lab=vbpc}
+C {devices/capa.sym} 1160 4030 0 0 {name=cpar34
 m=1
 value=35.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 3740 0 1 {name=l2050 sig_type=std_logic lab=mid_q}
-C {devices/lab_pin.sym} 140 3800 0 1 {name=l2051 sig_type=std_logic lab=vbpc}
-C {devices/capa.sym} 480 3770 0 0 {name=cpar27
+C {devices/lab_pin.sym} 1160 4000 0 1 {name=l2066 sig_type=std_logic lab=mid_q}
+C {devices/lab_pin.sym} 1160 4060 0 1 {name=l2067 sig_type=std_logic lab=vbpc}
+C {devices/capa.sym} 1500 4030 0 0 {name=cpar35
 m=1
 value=34.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 3740 0 1 {name=l2052 sig_type=std_logic lab=ct_q}
-C {devices/lab_pin.sym} 480 3800 0 1 {name=l2053 sig_type=std_logic lab=vbpc}
-C {devices/capa.sym} 820 3770 0 0 {name=cpar28
+C {devices/lab_pin.sym} 1500 4000 0 1 {name=l2068 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 1500 4060 0 1 {name=l2069 sig_type=std_logic lab=vbpc}
+C {devices/capa.sym} 140 4290 0 0 {name=cpar36
 m=1
 value=34.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 3740 0 1 {name=l2054 sig_type=std_logic lab=ct_i}
-C {devices/lab_pin.sym} 820 3800 0 1 {name=l2055 sig_type=std_logic lab=vbpc}
-C {devices/capa.sym} 1160 3770 0 0 {name=cpar29
+C {devices/lab_pin.sym} 140 4260 0 1 {name=l2070 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 140 4320 0 1 {name=l2071 sig_type=std_logic lab=vbpc}
+C {devices/capa.sym} 480 4290 0 0 {name=cpar37
+m=1
+value=25.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 4260 0 1 {name=l2072 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 480 4320 0 1 {name=l2073 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 820 4290 0 0 {name=cpar38
 m=1
 value=25.2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 3740 0 1 {name=l2056 sig_type=std_logic lab=on0}
-C {devices/lab_pin.sym} 1160 3800 0 1 {name=l2057 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1500 3770 0 0 {name=cpar30
-m=1
-value=24.1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 3740 0 1 {name=l2058 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1500 3800 0 1 {name=l2059 sig_type=std_logic lab=vreg}
-C {devices/capa.sym} 140 4030 0 0 {name=cpar31
-m=1
-value=22.8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 4000 0 1 {name=l2060 sig_type=std_logic lab=ai1}
-C {devices/lab_pin.sym} 140 4060 0 1 {name=l2061 sig_type=std_logic lab=bi1}
-C {devices/capa.sym} 480 4030 0 0 {name=cpar32
-m=1
-value=22.8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 4000 0 1 {name=l2062 sig_type=std_logic lab=aq1}
-C {devices/lab_pin.sym} 480 4060 0 1 {name=l2063 sig_type=std_logic lab=bq1}
-C {devices/capa.sym} 820 4030 0 0 {name=cpar33
-m=1
-value=22.8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 4000 0 1 {name=l2064 sig_type=std_logic lab=bi1}
-C {devices/lab_pin.sym} 820 4060 0 1 {name=l2065 sig_type=std_logic lab=i_n}
-C {devices/capa.sym} 1160 4030 0 0 {name=cpar34
-m=1
-value=22.8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 4000 0 1 {name=l2066 sig_type=std_logic lab=bq1}
-C {devices/lab_pin.sym} 1160 4060 0 1 {name=l2067 sig_type=std_logic lab=q_n}
-C {devices/capa.sym} 1500 4030 0 0 {name=cpar35
-m=1
-value=22.5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 4000 0 1 {name=l2068 sig_type=std_logic lab=ct_i}
-C {devices/lab_pin.sym} 1500 4060 0 1 {name=l2069 sig_type=std_logic lab=gate_i}
-C {devices/capa.sym} 140 4290 0 0 {name=cpar36
-m=1
-value=22.5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 4260 0 1 {name=l2070 sig_type=std_logic lab=ct_q}
-C {devices/lab_pin.sym} 140 4320 0 1 {name=l2071 sig_type=std_logic lab=gate_q}
-C {devices/capa.sym} 480 4290 0 0 {name=cpar37
-m=1
-value=22.4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 4260 0 1 {name=l2072 sig_type=std_logic lab=ai1}
-C {devices/lab_pin.sym} 480 4320 0 1 {name=l2073 sig_type=std_logic lab=i_p}
-C {devices/capa.sym} 820 4290 0 0 {name=cpar38
-m=1
-value=22.4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 4260 0 1 {name=l2074 sig_type=std_logic lab=aq1}
-C {devices/lab_pin.sym} 820 4320 0 1 {name=l2075 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 820 4260 0 1 {name=l2074 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 820 4320 0 1 {name=l2075 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1160 4290 0 0 {name=cpar39
 m=1
-value=20.4f
+value=22.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 4260 0 1 {name=l2076 sig_type=std_logic lab=gate_i}
-C {devices/lab_pin.sym} 1160 4320 0 1 {name=l2077 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 4260 0 1 {name=l2076 sig_type=std_logic lab=ai1}
+C {devices/lab_pin.sym} 1160 4320 0 1 {name=l2077 sig_type=std_logic lab=bi1}
 C {devices/capa.sym} 1500 4290 0 0 {name=cpar40
+m=1
+value=22.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 4260 0 1 {name=l2078 sig_type=std_logic lab=aq1}
+C {devices/lab_pin.sym} 1500 4320 0 1 {name=l2079 sig_type=std_logic lab=bq1}
+C {devices/capa.sym} 140 4550 0 0 {name=cpar41
+m=1
+value=22.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 4520 0 1 {name=l2080 sig_type=std_logic lab=bi1}
+C {devices/lab_pin.sym} 140 4580 0 1 {name=l2081 sig_type=std_logic lab=i_n}
+C {devices/capa.sym} 480 4550 0 0 {name=cpar42
+m=1
+value=22.8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 4520 0 1 {name=l2082 sig_type=std_logic lab=bq1}
+C {devices/lab_pin.sym} 480 4580 0 1 {name=l2083 sig_type=std_logic lab=q_n}
+C {devices/capa.sym} 820 4550 0 0 {name=cpar43
+m=1
+value=22.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 4520 0 1 {name=l2084 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 820 4580 0 1 {name=l2085 sig_type=std_logic lab=gate_i}
+C {devices/capa.sym} 1160 4550 0 0 {name=cpar44
+m=1
+value=22.5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1160 4520 0 1 {name=l2086 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 1160 4580 0 1 {name=l2087 sig_type=std_logic lab=gate_q}
+C {devices/capa.sym} 1500 4550 0 0 {name=cpar45
+m=1
+value=22.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 4520 0 1 {name=l2088 sig_type=std_logic lab=ai1}
+C {devices/lab_pin.sym} 1500 4580 0 1 {name=l2089 sig_type=std_logic lab=i_p}
+C {devices/capa.sym} 140 4810 0 0 {name=cpar46
+m=1
+value=22.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 4780 0 1 {name=l2090 sig_type=std_logic lab=aq1}
+C {devices/lab_pin.sym} 140 4840 0 1 {name=l2091 sig_type=std_logic lab=q_p}
+C {devices/capa.sym} 480 4810 0 0 {name=cpar47
 m=1
 value=20.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 4260 0 1 {name=l2078 sig_type=std_logic lab=gate_q}
-C {devices/lab_pin.sym} 1500 4320 0 1 {name=l2079 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 140 4550 0 0 {name=cpar41
+C {devices/lab_pin.sym} 480 4780 0 1 {name=l2092 sig_type=std_logic lab=gate_i}
+C {devices/lab_pin.sym} 480 4840 0 1 {name=l2093 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 4810 0 0 {name=cpar48
+m=1
+value=20.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 4780 0 1 {name=l2094 sig_type=std_logic lab=gate_q}
+C {devices/lab_pin.sym} 820 4840 0 1 {name=l2095 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1160 4810 0 0 {name=cpar49
 m=1
 value=20.2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 4520 0 1 {name=l2080 sig_type=std_logic lab=ct_q}
-C {devices/lab_pin.sym} 140 4580 0 1 {name=l2081 sig_type=std_logic lab=vreg}
-C {devices/capa.sym} 480 4550 0 0 {name=cpar42
+C {devices/lab_pin.sym} 1160 4780 0 1 {name=l2096 sig_type=std_logic lab=ct_q}
+C {devices/lab_pin.sym} 1160 4840 0 1 {name=l2097 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 1500 4810 0 0 {name=cpar50
+m=1
+value=20.1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 4780 0 1 {name=l2098 sig_type=std_logic lab=well_i_n}
+C {devices/lab_pin.sym} 1500 4840 0 1 {name=l2099 sig_type=std_logic lab=well_i_p}
+C {devices/capa.sym} 140 5070 0 0 {name=cpar51
+m=1
+value=20.1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 140 5040 0 1 {name=l2100 sig_type=std_logic lab=well_q_n}
+C {devices/lab_pin.sym} 140 5100 0 1 {name=l2101 sig_type=std_logic lab=well_q_p}
+C {devices/capa.sym} 480 5070 0 0 {name=cpar52
 m=1
 value=19.8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 4520 0 1 {name=l2082 sig_type=std_logic lab=ct_i}
-C {devices/lab_pin.sym} 480 4580 0 1 {name=l2083 sig_type=std_logic lab=vreg}
-C {devices/capa.sym} 820 4550 0 0 {name=cpar43
+C {devices/lab_pin.sym} 480 5040 0 1 {name=l2102 sig_type=std_logic lab=ct_i}
+C {devices/lab_pin.sym} 480 5100 0 1 {name=l2103 sig_type=std_logic lab=vreg}
+C {devices/capa.sym} 820 5070 0 0 {name=cpar53
 m=1
 value=19.0f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 4520 0 1 {name=l2084 sig_type=std_logic lab=on1}
-C {devices/lab_pin.sym} 820 4580 0 1 {name=l2085 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1160 4550 0 0 {name=cpar44
+C {devices/lab_pin.sym} 820 5040 0 1 {name=l2104 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 820 5100 0 1 {name=l2105 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1160 5070 0 0 {name=cpar54
 m=1
 value=18.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 4520 0 1 {name=l2086 sig_type=std_logic lab=off0_filtered}
-C {devices/lab_pin.sym} 1160 4580 0 1 {name=l2087 sig_type=std_logic lab=off1_filtered}
-C {devices/capa.sym} 1500 4550 0 0 {name=cpar45
+C {devices/lab_pin.sym} 1160 5040 0 1 {name=l2106 sig_type=std_logic lab=off0_filtered}
+C {devices/lab_pin.sym} 1160 5100 0 1 {name=l2107 sig_type=std_logic lab=off1_filtered}
+C {devices/capa.sym} 1500 5070 0 0 {name=cpar55
 m=1
 value=17.7f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 4520 0 1 {name=l2088 sig_type=std_logic lab=on0}
-C {devices/lab_pin.sym} 1500 4580 0 1 {name=l2089 sig_type=std_logic lab=on1}
+C {devices/lab_pin.sym} 1500 5040 0 1 {name=l2108 sig_type=std_logic lab=on0}
+C {devices/lab_pin.sym} 1500 5100 0 1 {name=l2109 sig_type=std_logic lab=on1}

@@ -133,35 +133,31 @@ proc via4 {x0 y0 x1 y1} {
     rect via4 $x0 $y0 $x1 $y1
 }
 
-# varactor rows, i_p and i_n alternating, nf = 20 fingers of 5 um a row; each row's
-# wells sit on a metal2 rail that runs left to its tank spine, both gate ends strap right
-# to tune. The generator's own guard ring leaves the poly heads too close to the wells
-# (varac.5), so the rows are drawn without it, each well is stretched over its poly, and
-# taps run down both sides of the array.
-proc varactors {x y rows spine_p spine_n tune_x} {
-    set nf 20
-    set pitch 7.6
-    for {set row 0} {$row < $rows} {incr row} {
-        set cy [expr {$y + $row * $pitch}]
-        set cx [expr {$x + 27.865}]
-        device var_$row sky130_fd_pr__cap_var_lvt $cx $cy w 5 l 0.25 nf $nf guard 0
-        set first [expr {$cx - ($nf - 1) * 1.425}]
-        set last [expr {$cx + ($nf - 1) * 1.425}]
-        for {set k 0} {$k < $nf} {incr k} {
-            set px [expr {$first + $k * 2.85}]
-            rect nwell [expr {$px - 0.79}] [expr {$cy - 3.1}] [expr {$px + 0.79}] [expr {$cy + 3.1}]
-            via1 [expr {$px - 0.4}] [expr {$cy - 1.9}] [expr {$px + 0.4}] [expr {$cy + 1.9}]
+# varactor blocks, p and n alternating, each of nf fingers by two rows of 5 um in one well.
+# Each block's wells go up on a metal2 rail to their trunk, and its three gate rows strap
+# right to tune. The generator's merged well covers the poly heads, so no guard ring is needed
+# (varac.5), and taps run down both sides of the array.
+proc varactors {x y blocks nf trunk_p trunk_n tune_x} {
+    set pitch 13.0
+    set half [expr {$nf * 0.84 + 0.325}]
+    set cx [expr {$x + $half}]
+    for {set k 0} {$k < $blocks} {incr k} {
+        set cy [expr {$y + $k * $pitch}]
+        device var_$k sky130_fd_pr__cap_var_hvt $cx $cy w 5 l 1 nf $nf m 2 guard 0 dev_sub_dist 0 poverlap 1
+        foreach row {-2.775 2.775} {
+            via1 [expr {$cx - $half + 0.3}] [expr {$cy + $row - 2.1}] [expr {$cx + $half - 0.3}] [expr {$cy + $row + 2.1}]
         }
-        set spine [expr {$row % 2 ? $spine_n : $spine_p}]
-        rect metal2 [lindex $spine 0] [expr {$cy - 2.0}] [expr {$last + 0.5}] [expr {$cy + 2.0}]
-        via2 [expr {[lindex $spine 0] + 0.5}] [expr {$cy - 1.7}] [expr {[lindex $spine 1] - 0.5}] [expr {$cy + 1.7}]
-        rect metal1 [expr {$first - 0.145}] [expr {$cy + 2.66}] [expr {$tune_x + 0.5}] [expr {$cy + 2.89}]
-        rect metal1 [expr {$first - 0.145}] [expr {$cy - 2.89}] [expr {$tune_x + 0.5}] [expr {$cy - 2.66}]
+        set trunk [expr {$k % 2 ? $trunk_n : $trunk_p}]
+        rect metal2 [expr {$cx - $half}] [expr {$cy - 5.2}] [expr {$cx + $half}] [expr {$cy + 5.2}]
+        via2 [expr {[lindex $trunk 0] + 0.3}] [expr {$cy - 4.8}] [expr {[lindex $trunk 1] - 0.3}] [expr {$cy + 4.8}]
+        foreach row {-5.55 0 5.55} {
+            rect metal1 [expr {$cx - $half + 0.685}] [expr {$cy + $row - 0.115}] [expr {$tune_x + 0.5}] [expr {$cy + $row + 0.115}]
+        }
     }
-    set top [expr {$y + ($rows - 1) * $pitch}]
-    rect metal1 $tune_x [expr {$y - 2.89}] [expr {$tune_x + 0.5}] [expr {$top + 2.89}]
-    ptap [expr {$x - 1.2}] [expr {$y - 3.5}] [expr {$x - 0.7}] [expr {$top + 3.5}]
-    ptap [expr {$x + 56.43}] [expr {$y - 3.5}] [expr {$x + 56.93}] [expr {$top + 3.5}]
+    set top [expr {$y + ($blocks - 1) * $pitch}]
+    rect metal1 $tune_x [expr {$y - 5.665}] [expr {$tune_x + 0.5}] [expr {$top + 5.665}]
+    ptap [expr {$x - 1.2}] [expr {$y - 6.5}] [expr {$x - 0.7}] [expr {$top + 6.5}]
+    ptap [expr {$x + 2 * $half + 1.5}] [expr {$y - 6.5}] [expr {$x + 2 * $half + 2.0}] [expr {$top + 6.5}]
 }
 
 # metal1 to metal4 at one spot
@@ -202,9 +198,14 @@ proc core {} {
     set spine_n {6 10}
     set column 12.5
 
-    # tank spines
-    rect metal3 1 2 5 163
-    rect metal3 6 2 10 163
+    # series mims stacked over the bank, p below n; tank spines up to their top plates
+    set w $::series
+    set yp [expr {84.6 + ($w + 0.4) / 2.0}]
+    set yn [expr {$yp + $w + 3.4}]
+    set trunk_n [list [expr {15.5 + $w + 2.9}] [expr {15.5 + $w + 4.9}]]
+    set trunk_p [list [expr {15.5 + $w + 6.4}] [expr {15.5 + $w + 8.4}]]
+    rect metal3 1 2 5 [expr {$yp + 2}]
+    rect metal3 6 2 10 [expr {$yn + 2}]
 
     # cross-coupled pair
     set right [pair pair 38 5]
@@ -260,12 +261,43 @@ proc core {} {
         rect metal4 [expr {$x - 0.3}] -3 [expr {$x + 0.3}] [expr {$y - 11.1}]
     }
 
-    # varactors and the tune resistor
-    varactors 13 116.9 6 $spine_p $spine_n 71
-    rect metal1 71 157.5 71.5 159.2
-    device tune sky130_fd_pr__res_high_po_0p35 71.25 162 l 2.2
-    stack 71.05 163.3 71.45 164.9
-    rect metal4 64 163.2 74 165.0
+    set w $::series
+    foreach {side y spine trunk} [list p $yp $spine_p $trunk_p n $yn $spine_n $trunk_n] {
+        set cx [expr {15.5 + $w / 2.0 + 0.93}]
+        mim series_$side $cx $y $w
+        rect metal4 [lindex $spine 0] [expr {$y - 2}] [expr {$cx - $w / 2.0}] [expr {$y + 2}]
+        via3 [expr {[lindex $spine 0] + 0.5}] [expr {$y - 1.7}] [expr {[lindex $spine 1] - 0.5}] [expr {$y + 1.7}]
+
+        # bottom plate out to the well trunk on metal3
+        rect metal3 [expr {15.5 + $w + 0.6}] [expr {$y - 2}] [lindex $trunk 1] [expr {$y + 2}]
+
+        # bias resistor between the spines and the mims: tank end down to the spine,
+        # well end under the mim to its bottom plate
+        set l $::bias_length
+        set ry [expr {$y - 3}]
+        device bias_$side sky130_fd_pr__res_high_po_0p35 12.7 $ry l $l
+        set low [expr {$ry - $l / 2.0}]
+        set high [expr {$ry + $l / 2.0}]
+        via1 12.57 [expr {$low - 1.9}] 12.83 [expr {$low - 0.2}]
+        rect metal2 [lindex $spine 0] [expr {$low - 1.9}] 12.83 [expr {$low - 0.2}]
+        via2 [expr {[lindex $spine 0] + 0.5}] [expr {$low - 1.8}] [expr {[lindex $spine 1] - 0.5}] [expr {$low - 0.3}]
+        via1 12.57 [expr {$high + 0.2}] 12.83 [expr {$high + 1.9}]
+        rect metal2 12.57 [expr {$high + 0.2}] [expr {15.5 + $w + 2.7}] [expr {$high + 1.9}]
+        via2 [expr {15.5 + $w + 2.2}] [expr {$high + 0.3}] [expr {15.5 + $w + 2.7}] [expr {$high + 1.8}]
+    }
+
+    # varactors over the mims, wells up the trunks, and the tune resistor
+    set base [expr {$yn + ($w + 0.4) / 2.0 + 8.7}]
+    set strap [expr {$base + 3 * 13.0 + 5.665}]
+    set ::height [expr {ceil(($strap + 12.21) * 2) / 2.0}]
+    set h $::height
+    rect metal3 [lindex $trunk_p 0] [expr {$yp - 2}] [lindex $trunk_p 1] [expr {$base + 3 * 13.0 + 5.2}]
+    rect metal3 [lindex $trunk_n 0] [expr {$yn - 2}] [lindex $trunk_n 1] [expr {$base + 3 * 13.0 + 5.2}]
+    varactors 13 $base 4 30 $trunk_p $trunk_n 71
+    rect metal1 71 [expr {$strap - 0.1}] 71.5 [expr {$h - 10.8}]
+    device tune sky130_fd_pr__res_high_po_0p35 71.25 [expr {$h - 8}] l 2.2
+    stack 71.05 [expr {$h - 6.7}] 71.45 [expr {$h - 5.1}]
+    rect metal4 64 [expr {$h - 6.8}] 74 [expr {$h - 5.0}]
 
     # tank and centre tap to the inductor at the outer edge
     via3 1.5 36.5 4.5 39.5
@@ -274,7 +306,7 @@ proc core {} {
     via3 6.5 42.1 9.5 45.1
     via4 6.5 42.1 9.5 45.1
     rect metal5 0 41.6 10 45.6
-    rect metal5 0 166 74 170
+    rect metal5 0 [expr {$h - 4}] 74 $h
 }
 
 # a via2 or via3 centred on x y, with the lower metal extended above and below
@@ -584,8 +616,10 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# fixed tank capacitor side, um
-set fixed 18
+# fixed tank capacitor and series mim sides and the series nodes' bias resistor length, um
+set fixed 14.5
+set series 28
+set bias_length 3.3
 
 load qvco_half
 core
@@ -616,7 +650,7 @@ foreach side {0 1} {
     set x1 [expr {$edge + $mirror * 74}]
     rect metal5 [expr {min($x0, $x1)}] 143 [expr {max($x0, $x1)}] 147.5
     set x1 [expr {$edge + $mirror * 72}]
-    rect metal5 [expr {min($x0, $x1)}] 143 [expr {max($x0, $x1)}] [expr {$lift + 170}]
+    rect metal5 [expr {min($x0, $x1)}] 143 [expr {max($x0, $x1)}] [expr {$lift + $height}]
 
     # vss from the strip's rail up the side
     set x1 [expr {$edge + $mirror * 2}]
@@ -627,17 +661,17 @@ rect metal2 0 0 $width 2.5
 # vreg from the sources down to the strip, bias pins up to the top edge, vtune across
 rect metal4 100.5 29 103.5 32
 foreach {x0 x1} {100 104 96.25 96.75 97.75 98.25 105.75 106.25} {
-    rect metal3 $x0 150 $x1 [expr {$lift + 170}]
+    rect metal3 $x0 150 $x1 [expr {$lift + $height}]
 }
-rect metal4 64 [expr {$lift + 163.2}] 140 [expr {$lift + 165}]
+rect metal4 64 [expr {$lift + $height - 6.8}] 140 [expr {$lift + $height - 5}]
 
 # ports
-set top [expr {$lift + 170}]
+set top [expr {$lift + $height}]
 pin vreg metal3 100 [expr {$top - 1}] 104 $top
 pin vbc metal3 96.25 [expr {$top - 1}] 96.75 $top
 pin vbp metal3 97.75 [expr {$top - 1}] 98.25 $top
 pin vbpc metal3 105.75 [expr {$top - 1}] 106.25 $top
-pin vtune metal4 88 [expr {$lift + 163.2}] 90 [expr {$lift + 165}]
+pin vtune metal4 88 [expr {$lift + $height - 6.8}] 90 [expr {$lift + $height - 5}]
 pin vss metal2 0 0 4 2.5
 pin band0 metal3 94.64 0 95.19 1
 pin band1 metal3 108.81 0 109.36 1

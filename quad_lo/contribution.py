@@ -30,11 +30,13 @@ ROOT = Path(__file__).resolve().parent.parent
 NFET_VTH = 3.356e-3
 PFET_LVT_VTH = 1.089e-2
 MIM_AREA = 4.7e-3
+VARACTOR = re.compile(r"sky130_fd_pr__cap_var_[hl]vt\b")
 
 GROUPS = [
     ("cross-coupled pairs", r"^xm[iq][12]$", "qvco_core"),
     ("centre-tap sources and cascodes", r"^xm[iq][34]$", "qvco_core"),
     ("varactors", r"^xc[iq][12]$", "qvco_core"),
+    ("series MIMs", r"^xc[iq]s[pn]$", "qvco_core"),
     ("fixed MIM", r"^xc[iq]3$", "qvco_core"),
     ("bank units", r"^xc[iq][4-7]$", "qvco_core"),
     ("coupling pair and gate capacitors", r"^x(mc|cc)[12]$", "qvco_core"),
@@ -122,7 +124,7 @@ def variants(text, top, varactor):
             name = line.split()[0].lower() if line.split() else ""
             if not re.match(pattern, name):
                 continue
-            if "cap_var_lvt" in line:
+            if VARACTOR.search(line):
                 moved, extra, sigma = varactor_line(line, varactor), "", varactor
             else:
                 moved, extra, sigma = shift(line)
@@ -215,7 +217,7 @@ def contributions(corner, workers=8, core_netlist=None):
     core = subckts(text).get("qvco_core")
     if not core:
         raise ModelError("no qvco_core in the netlist")
-    varactor = varactor_sigma(corner, next(line for line in core if "cap_var_lvt" in line),
+    varactor = varactor_sigma(corner, next(line for line in core if VARACTOR.search(line)),
                               corner.folder / "varactor")
     runs = variants(text, (ROOT / "spice" / "quad_lo.spice").read_text(), varactor)
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quad_lo import measure
+from quad_lo import measure, netlist
 
 BOLTZMANN = 1.380649e-23
 ROOT = Path(__file__).resolve().parent.parent
@@ -302,6 +302,45 @@ def resistor_noise_check(noise, inductor, f, temp_c):
     return ratio
 
 
+# the tank nodes among qvco_core's ports: i_p, i_n, q_p, q_n
+TANK_PORTS = (8, 9, 11, 12)
+
+
+def bias_resistors(text):
+    """The series nodes' bias resistors in the core's netlist: kit resistors across a MIM with one
+    end on a tank node. Exactly four."""
+    try:
+        ports, elements = netlist.subckt(text, "qvco_core")
+    except netlist.NetlistError as error:
+        raise ModelError(str(error)) from None
+    if len(ports) != 14:
+        raise ModelError(f"qvco_core has {len(ports)} ports, expected 14")
+    tanks = {ports[k] for k in TANK_PORTS}
+    mims = [set(nodes) for _, nodes, model in elements if "__cap_mim" in model and len(set(nodes)) == 2]
+    found = [name for name, nodes, model in elements
+             if "__res_" in model and set(nodes[:2]) in mims and set(nodes[:2]) & tanks]
+    if len(found) != 4:
+        raise ModelError(f"{len(found)} resistors across a MIM from a tank node in qvco_core, expected 4")
+    return found
+
+
+def noise_share(noise, instances, path="xdut.xcore"):
+    """Share of the noise run's output density that the instances make. Each must be listed with
+    thermal noise."""
+    total = noise.get("onoise_spectrum", 0.0)
+    if not total > 0:
+        raise ModelError("the noise run gave no output density")
+    power = 0.0
+    for instance in instances:
+        base = f"onoise_r.{path}.{instance.lower()}"
+        parts = {name: value for name, value in noise.items()
+                 if name.startswith((base + ".", base + "_")) and name.endswith(("_thermal", "_1overf"))}
+        if not any(name.endswith("_thermal") and value > 0 for name, value in parts.items()):
+            raise ModelError(f"{instance} makes no thermal noise in the noise run")
+        power += sum(value ** 2 for value in parts.values())
+    return power / total ** 2
+
+
 def find_balance(corner, f, inductor, start, step, label, alter=None, tries=6):
     """Drives up and down from start until the net conductance changes sign; the amplitude, and
     the drives made on the way as (amplitude, core admittance of I and Q)."""
@@ -371,6 +410,7 @@ def run_corner(corner, supply_span=(1.62, 1.98)):
     # phase noise: the running tank's loss and the core's device noise at the operating point
     noise = noise_run(corner, f_model)
     ratio = resistor_noise_check(noise, inductor, f_model, corner.temp)
+    bias_share = noise_share(noise, bias_resistors(corner.netlist.read_text()))
     density = noise["onoise_spectrum"] ** 2
     state["noise"] = density
     phase_noise, factor, q, power = leeson_dbc(state["noise_offset"], f_model, amplitude, c_tank, g_loss,
@@ -399,6 +439,7 @@ def run_corner(corner, supply_span=(1.62, 1.98)):
         "injection_ratio": injection_ratio(g_loss, slope),
         "offset_phase_error_deg": phase_error_deg(f_model, state["offset"] * c_tank, slope),
         "phase_noise_1mhz_dbc": phase_noise,
+        "bias_resistor_noise_pct": 100 * bias_share,
         "noise_factor": factor,
         "tank_power_uw": power * 1e6,
         "inductor_noise_ratio": ratio,

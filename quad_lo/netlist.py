@@ -1,17 +1,17 @@
 """Netlists of the drawn core: the schematic as drawn, for LVS, and the extraction merged, for runs.
 
 The schematic carries estimates of the wiring and well capacitance as ideal capacitors, which the
-drawn core replaces with its own, and writes each varactor as one cap_var_lvt of VM units, which
+drawn core replaces with its own, and writes each varactor as one cap_var_hvt of VM units, which
 the layout draws unit by unit. Netgen adds parallel varactors' widths and signoff's LVS multiplies
 only by m, so ``drawn`` writes each varactor as VM units of VM = 1.
 
 Magic writes every finger and every varactor unit as a device of its own. ``merge`` writes fingers
 that share all their nodes as one transistor of nf fingers, with its junction areas summed, and
-varactor units on the same three nodes as one cap_var_lvt of vm units: the model multiplies its
+varactor units on the same three nodes as one varactor of vm units: the model multiplies its
 charge and divides its series resistance and its mismatch by vm, exactly as for vm parallel units.
 It keeps one 0.15 fF well term on each terminal where the units had one each; Magic's extraction
 already holds the drawn wells, so the units' terms would count them again. A merged varactor is
-named after its gate and well nets (Xvar_tune_i_i_p), so that a bench can give its inner node a
+named after its gate and well nets (Xvar_tune_i_well_i_p), so that a bench can give its inner node a
 start for the operating point.
 
 ``quiet`` writes a cell's netlist with the kit's mismatch taken off every kit device, so that a
@@ -188,6 +188,36 @@ def quiet(text):
     if not devices:
         raise NetlistError("no kit device")
     return "\n".join(lines).replace("\0", "\n+")
+
+
+def subckt(text, cell):
+    """Ports and elements of one .subckt: each element as (name, nodes, model), the model being a
+    kit device's subcircuit or, for a plain element, its value."""
+    lines = text.replace("\n+", " ").splitlines()
+    start = next((n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
+    if start is None:
+        raise NetlistError(f"no .subckt {cell}")
+    end = next((n for n in range(start, len(lines)) if re.match(r"\.ends\b", lines[n], re.I)), None)
+    if end is None:
+        raise NetlistError(f".subckt {cell} has no .ends")
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    elements = []
+    for line in lines[start + 1:end]:
+        # parameters follow the model, and their values may hold spaces
+        words = line.split("=", 1)[0].split()
+        if "=" in line:
+            words = words[:-1]
+        if not words or not re.match(r"[xcrl]", words[0], re.I):
+            continue
+        if words[0][0] in "xX":
+            if len(words) < 4:
+                raise NetlistError(f"unreadable instance: '{line}'")
+            elements.append((words[0], words[1:-1], words[-1]))
+        else:
+            if len(words) not in (3, 4):
+                raise NetlistError(f"unreadable element: '{line}'")
+            elements.append((words[0], words[1:3], words[3] if len(words) == 4 else ""))
+    return ports, elements
 
 
 def read(path):

@@ -49,8 +49,9 @@ spresettle vtune_source vtune presettle_control 0 presettle_switch
 .nodeset v(xdut.xcore.tune_i)={vtune} v(xdut.xcore.tune_q)={vtune}
 * the varactors' inner nodes, as named in the schematic and in the merged extraction
 .nodeset v(xdut.xcore.xci1.p2)=0.8 v(xdut.xcore.xci2.p2)=0.8 v(xdut.xcore.xcq1.p2)=0.8 v(xdut.xcore.xcq2.p2)=0.8
-.nodeset v(xdut.xcore.xvar_tune_i_i_p.p2)=0.8 v(xdut.xcore.xvar_tune_i_i_n.p2)=0.8
-.nodeset v(xdut.xcore.xvar_tune_q_q_p.p2)=0.8 v(xdut.xcore.xvar_tune_q_q_n.p2)=0.8
+.nodeset v(xdut.xcore.xvar_tune_i_well_i_p.p2)=0.8 v(xdut.xcore.xvar_tune_i_well_i_n.p2)=0.8
+.nodeset v(xdut.xcore.xvar_tune_q_well_q_p.p2)=0.8 v(xdut.xcore.xvar_tune_q_well_q_n.p2)=0.8
+.nodeset v(xdut.xcore.well_i_p)=0.8 v(xdut.xcore.well_i_n)=0.8 v(xdut.xcore.well_q_p)=0.8 v(xdut.xcore.well_q_n)=0.8
 .nodeset v(xdut.xcore.off0_filtered)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.off1_filtered)={band1_level > 0 ? 0 : 1.35}
 .nodeset v(xdut.xcore.ai0)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.bi0)={band0_level > 0 ? 0 : 1.35}
 .nodeset v(xdut.xcore.aq0)={band0_level > 0 ? 0 : 1.35} v(xdut.xcore.bq0)={band0_level > 0 ? 0 : 1.35}

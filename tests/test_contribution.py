@@ -8,7 +8,9 @@ from quad_lo.model import ModelError
 CORE = """.subckt qvco_core vreg vss i_p i_n
 XMi1 i_p i_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 m=1
 XMi3 mid_i vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1050 nf=50 m=1
-XCi1 tune_i i_p vss sky130_fd_pr__cap_var_lvt W=5 L=0.25 VM=100
+XCi1 tune_i well_i_p vss sky130_fd_pr__cap_var_hvt W=5 L=1 VM=120
+XCisp i_p well_i_p sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
+XRixp i_p well_i_p vss sky130_fd_pr__res_high_po_0p35 L=3.3 mult=1 m=1
 XCi3 i_p i_n sky130_fd_pr__cap_mim_m3_1 W=20.6 L=20.6 MF=1 m=1
 XRi1 tune_i vtune vss sky130_fd_pr__res_high_po_0p35 L=2.2 mult=1 m=1
 .ends
@@ -61,10 +63,18 @@ def test_varactor_units_scale():
     assert contribution.parameter(line, "vm") == pytest.approx(101)
 
 
+def test_either_varactor_type_moves_by_its_units():
+    for kind in ("lvt", "hvt"):
+        runs = contribution.variants(CORE.replace("cap_var_hvt", f"cap_var_{kind}"), TOP, 0.01)
+        moved = next(run for run in runs if run[0] == "xcore.xci1")
+        assert "VM=121.2" in moved[3]
+
+
 def test_variants_move_one_device_each_and_retarget_one_instance():
     runs = contribution.variants(CORE, TOP, 0.01)
     labels = [run[0] for run in runs]
-    assert labels == ["nominal", "xcore.xmi1", "xcore.xmi3", "xcore.xci1", "xcore.xci3", "xbuffer_i.xm1"]
+    assert labels == ["nominal", "xcore.xmi1", "xcore.xmi3", "xcore.xci1", "xcore.xcisp", "xcore.xci3", "xbuffer_i.xm1"]
+    assert [run[2] for run in runs[3:5]] == [0.01, pytest.approx(contribution.mim_sigma(28, 28))]
     assert runs[0][3] == CORE and runs[0][4] == TOP
     _, _, _, cells, top = runs[-1]
     assert ".subckt cml_buffer_moved " in cells

@@ -1,6 +1,6 @@
 import pytest
 
-from quad_lo.netlist import NetlistError, main, merge
+from quad_lo.netlist import NetlistError, main, merge, subckt
 
 HEAD = "* qvco_core, extracted by Magic\n.subckt qvco_core a b g vss\n"
 TAIL = ".ends qvco_core\n"
@@ -165,3 +165,15 @@ def test_quiet_command_line(tmp_path, capsys):
     assert "mult=1e12" in capsys.readouterr().out
     assert main(["netlist", "quiet", str(tmp_path / "none.spice")]) == 1
     assert main(["netlist", "quiet"]) == 2
+
+
+def test_subckt_reads_ports_elements_and_continuations():
+    text = (".subckt top a b\nX1 a b sky130_fd_pr__nfet_01v8 ad='int((nf+1)/2) * W'\n+ w=5 l=0.15\n"
+            "c1 a 0 60f\nc2 b 0 c=1p\nk12 l1 l2 0.5\n.ends\n.subckt other a\nc9 a 0 1f\n.ends\n")
+    ports, elements = subckt(text, "top")
+    assert ports == ["a", "b"]
+    assert elements == [("X1", ["a", "b"], "sky130_fd_pr__nfet_01v8"), ("c1", ["a", "0"], "60f"), ("c2", ["b", "0"], "")]
+    with pytest.raises(NetlistError):
+        subckt(text.replace("c1 a 0 60f", "c1 a"), "top")
+    with pytest.raises(NetlistError):
+        subckt(text, "missing")

@@ -151,6 +151,62 @@ def test_resistor_noise_check():
         model.resistor_noise_check({}, inductor, f, 27.0)
 
 
+CORE = """.subckt qvco_core vreg vss vbp vbpc vbc vtune band1 band0 i_p i_n ct_i q_p q_n ct_q
+XCi3 i_p i_n sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
+XRi1 tune_i vtune vss sky130_fd_pr__res_high_po_0p35 L=2.2 mult=1 m=1
+XCc1 ct_i gate_i sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
+XRc1 gate_i vbc vss sky130_fd_pr__res_high_po_2p85 L=1.52 mult=1 m=1
+XRgate gate_i ct_i vss sky130_fd_pr__res_high_po_2p85 L=1.52 mult=1 m=1
+{series}.ends
+"""
+SERIES = [("XCisp", "XRixp", "i_p", "well_i_p"), ("XCisn", "XRixn", "i_n", "well_i_n"),
+          ("XCqsp", "XRqxp", "q_p", "well_q_p"), ("XCqsn", "XRqxn", "q_n", "well_q_n")]
+
+
+def _core(series):
+    lines = ""
+    for mim, resistor, tank, well in series:
+        lines += f"{mim} {tank} {well} sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1\n"
+        lines += f"{resistor} {well} {tank} vss sky130_fd_pr__res_high_po_0p35 L=3.3 mult=1 m=1\n"
+    return CORE.format(series=lines)
+
+
+def test_bias_resistors_are_the_four_across_the_series_mims():
+    # the coupling gate's resistor across its own MIM is on a tap, not on a tank node
+    assert model.bias_resistors(_core(SERIES)) == ["XRixp", "XRixn", "XRqxp", "XRqxn"]
+
+
+def test_bias_resistors_missing_or_unreadable_fail():
+    with pytest.raises(ModelError):
+        model.bias_resistors(_core(SERIES[:3]))
+    with pytest.raises(ModelError):
+        model.bias_resistors(_core(SERIES).replace(".subckt qvco_core", ".subckt other"))
+    with pytest.raises(ModelError):
+        model.bias_resistors(_core(SERIES).replace(" ct_q\n", "\n", 1))
+
+
+def test_noise_share_of_known_parts():
+    # (3e-12^2 + 4e-12^2) of (1e-11)^2 is a quarter, whichever way the parts are named
+    noise = {"onoise_spectrum": 1e-11,
+             "onoise_r.xdut.xcore.xrixp.x0.rbody_thermal": 3e-12, "onoise_r.xdut.xcore.xrixp.x0.rbody": 3e-12,
+             "onoise_r.xdut.xcore.xrixp.x0.rbody_1overf": 0.0,
+             "onoise_r.xdut.xcore.rixn_thermal": 4e-12, "onoise_r.xdut.xcore.rixn": 4e-12,
+             "onoise_r.xdut.xcore.xrixpx.x0.rbody_thermal": 5e-12}
+    assert model.noise_share(noise, ["XRixp", "Rixn"]) == pytest.approx(0.25, rel=1e-12)
+    assert model.noise_share(noise, ["XRixp"]) == pytest.approx(0.09, rel=1e-12)
+
+
+def test_noise_share_needs_every_resistor_and_an_output():
+    noise = {"onoise_spectrum": 1e-11, "onoise_r.xdut.xcore.xrixp.x0.rbody_thermal": 3e-12,
+             "onoise_r.xdut.xcore.xrixn.x0.rbody_thermal": 0.0}
+    with pytest.raises(ModelError):
+        model.noise_share(noise, ["XRixp", "XRixn"])
+    with pytest.raises(ModelError):
+        model.noise_share(noise, ["XRixp", "XRqxp"])
+    with pytest.raises(ModelError):
+        model.noise_share({"onoise_r.xdut.xcore.xrixp.x0.rbody_thermal": 3e-12}, ["XRixp"])
+
+
 # block results
 
 def test_figures_read():
