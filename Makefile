@@ -110,6 +110,16 @@ mismatch: netlists extracted
 		grep -E "^row mismatch_[a-z]+_$$corner," build/mismatch/$$corner.log; \
 	done; test $$status = 0
 
+# the start bench run on to 3 us, for the frequency at 1 us against the value it settles to;
+# start_flags=--schematic runs the core's schematic while the layout is redrawn
+start_flags ?=
+.PHONY: start-settle
+start-settle: netlists extracted
+	mkdir -p build/start_settle
+	signoff sim signoff/quad_lo.toml start --corner typical,slow_cold,fast_hot --samples 0 --at stop=3u -j 3 $(start_flags) \
+		--out build/start_settle/run > build/start_settle/run.log 2>&1; status=$$?; \
+	grep -E '^start ' build/start_settle/run.log | tr ',' '\n' | grep -E '^start |frequency_|well_'; test $$status = 0
+
 # each device group's share of the phase error at typical, from one-sigma moves of every device
 .PHONY: contributions
 contributions: netlists extracted

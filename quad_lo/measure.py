@@ -307,6 +307,59 @@ def kick_decay(time, lo, ct_i, ct_q, at, settle=10e-9, span=10e-9):
     return float(late.max() / early.max()), float(early.max())
 
 
+SERIES_NODES = ("well_i_p", "well_i_n", "well_q_p", "well_q_n")
+
+
+def cycle_mean(time, lo, signal, t_from, cycles=4):
+    """Mean of a signal over `cycles` whole LO periods from the first rising LO crossing at or after
+    t_from, so that the swing at the LO and its harmonics drops out."""
+    edges = crossings(time, lo, rising=True)
+    edges = edges[edges >= t_from]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising LO crossings after {t_from:g} s, fewer than {cycles + 1}")
+    start, stop = edges[0], edges[cycles]
+    if start - t_from > 2 * (stop - start) / cycles:
+        raise MeasureError(f"no LO crossing within two periods of {t_from:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
+
+
+def frequency_before(time, signal, at, cycles=40):
+    """Frequency over the last `cycles` whole periods that end at or before `at`, in Hz."""
+    edges = crossings(time, signal, rising=True)
+    edges = edges[edges <= at]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising crossings before {at:g} s, fewer than {cycles + 1}")
+    if at - edges[-1] > 2 * (edges[-1] - edges[-2]):
+        raise MeasureError(f"the signal stops crossing before {at:g} s")
+    return cycles / (edges[-1] - edges[-cycles - 1])
+
+
+def step_settle(time, signal, reference_time, reference, step_at, tolerance_hz, window=8, tail=20e-9):
+    """Time from step_at until the windowed frequency stays within tolerance_hz of a reference run
+    that started at the final code, in s. The reference is taken at the same times, so that the
+    macro's own drift after its start drops out. The end of the last window outside the tolerance
+    counts; the record must run on for `tail` after it, and some window after the step must lie
+    outside, or the step was not seen."""
+    if tolerance_hz <= 0:
+        raise MeasureError("the tolerance must be positive")
+    frequency, middle = windowed_frequency(time, signal, window, step_at)
+    final, final_middle = windowed_frequency(reference_time, reference, window, step_at)
+    overhang = window / np.mean(final)
+    if middle[0] < final_middle[0] - overhang or middle[-1] > final_middle[-1] + overhang:
+        raise MeasureError("the reference run does not span the stepped run after the step")
+    error = frequency - np.interp(middle, final_middle, final)
+    ends = middle + 0.5 * window / frequency
+    outside = np.nonzero(np.abs(error) > tolerance_hz)[0]
+    if not len(outside):
+        raise MeasureError("no window after the step lies outside the tolerance: the step was not seen")
+    last = ends[outside[-1]]
+    if ends[-1] - last < tail:
+        raise MeasureError(f"outside the tolerance until {last:g} s, less than {tail:g} s before the record ends, "
+                           f"and {abs(error[-1]) / 1e6:.3g} MHz off in its last window")
+    return last - step_at
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -403,6 +456,24 @@ def main(argv=None):
     push.add_argument("--from", dest="start", type=float, required=True)
     cv = verbs.add_parser("transition", help="log with 'cv VTUNE MHZ' lines: middle of the C-V step")
     cv.add_argument("file")
+    series = verbs.add_parser("series", help="files with time, LO and each series node less its tank node: "
+                                             "the nodes' mean distance over whole cycles from each time")
+    series.add_argument("files", nargs="+")
+    series.add_argument("--from", dest="starts", type=float, nargs="+", required=True)
+    series.add_argument("--cycles", type=int, default=4)
+    series.add_argument("--each", action="store_true", help="also each node's signed distance at each time")
+    frequency = verbs.add_parser("frequency", help="file with time and one LO signal (more may follow): "
+                                                   "frequency before each time and at the end")
+    frequency.add_argument("file")
+    frequency.add_argument("--at", type=float, nargs="+", required=True)
+    frequency.add_argument("--cycles", type=int, default=40)
+    step = verbs.add_parser("step", help="file with time and one LO signal across a band code step, and a run "
+                                         "at the final code: settling time of the frequency")
+    step.add_argument("file")
+    step.add_argument("--reference", required=True, help="the same deck started at the final code")
+    step.add_argument("--at", type=float, required=True, help="time of the step (s)")
+    step.add_argument("--tolerance", type=float, required=True, help="settled within this many Hz")
+    step.add_argument("--cycles", type=int, default=40, help="cycles of the printed frequencies")
     arguments = parser.parse_args(argv)
 
     try:
@@ -439,6 +510,32 @@ def main(argv=None):
                 figures[f"code{code}_low_mhz"], figures[f"code{code}_high_mhz"] = low, high
             steps = [ranges[code][1] / ranges[code + 1][1] - 1 for code in codes[:-1]]
             figures["largest_step_pct"] = 100 * max(abs(step) for step in steps)
+        elif arguments.verb == "series":
+            figures, worst = {}, 0.0
+            for path in arguments.files:
+                data = load(path, ["lo", *SERIES_NODES])
+                for start in arguments.starts:
+                    for node in SERIES_NODES:
+                        distance = cycle_mean(data["time"], data["lo"], data[node], start, arguments.cycles)
+                        worst = max(worst, abs(distance))
+                        if arguments.each:
+                            figures[f"{node}_{1e9 * start:.0f}ns_mv"] = 1e3 * distance
+            figures["series_distance_mv"] = 1e3 * worst
+        elif arguments.verb == "frequency":
+            data = load(arguments.file, ["lo"], more=True)
+            figures = {f"frequency_{1e9 * at:.0f}ns_mhz": frequency_before(data["time"], data["lo"], at,
+                                                                          arguments.cycles) / 1e6
+                       for at in arguments.at}
+            figures["frequency_end_mhz"] = frequency_before(data["time"], data["lo"], data["time"][-1],
+                                                            arguments.cycles) / 1e6
+        elif arguments.verb == "step":
+            data, final = load(arguments.file, ["lo"]), load(arguments.reference, ["lo"])
+            settled = step_settle(data["time"], data["lo"], final["time"], final["lo"], arguments.at,
+                                  arguments.tolerance)
+            figures = {"before_mhz": frequency_before(data["time"], data["lo"], arguments.at, arguments.cycles) / 1e6,
+                       "end_mhz": frequency_before(data["time"], data["lo"], data["time"][-1], arguments.cycles) / 1e6,
+                       "final_mhz": frequency_before(final["time"], final["lo"], final["time"][-1], arguments.cycles) / 1e6,
+                       "settle_ns": 1e9 * settled}
         elif arguments.verb == "transition":
             points = cv_points(arguments.file)
             figures = {"transition_vtune_v": transition(points[:, 0], points[:, 1])}

@@ -15,16 +15,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(tank_i_p) v(tank_i_n)
+save v(tank_i_p) v(tank_i_n) v(tank_q_p) v(tank_q_n)
+save v(xcore.well_i_p) v(xcore.well_i_n) v(xcore.well_q_p) v(xcore.well_q_n)
 
 * ripple on
 run
 wrdata tank.txt v(tank_i_p)-v(tank_i_n)
+wrdata wells.txt v(tank_i_p)-v(tank_i_n) v(xcore.well_i_p)-v(tank_i_p) v(xcore.well_i_n)-v(tank_i_n) v(xcore.well_q_p)-v(tank_q_p) v(xcore.well_q_n)-v(tank_q_n)
 
 * ripple held at its mean, same breakpoints
 alterparam ripple=0
 reset
 run
 wrdata tank_held.txt v(tank_i_p)-v(tank_i_n)
+wrdata wells_held.txt v(tank_i_p)-v(tank_i_n) v(xcore.well_i_p)-v(tank_i_p) v(xcore.well_i_n)-v(tank_i_n) v(xcore.well_q_p)-v(tank_q_p) v(xcore.well_q_n)-v(tank_q_n)
 .endc
 .end

@@ -64,10 +64,14 @@ shold_i xdut.tank_i_p xdut.tank_i_n hold_control 0 hold_switch
 shold_q xdut.tank_q_p xdut.tank_q_n hold_control 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* logic pins
-vband1 band1_source 0 pwl(0 {band1_level*powered} {ramp} {band1_level})
+* logic pins; band_flip toggles band0 (1), band1 (2) or both (3) at band_step, which must lie past
+* the ramp, and whose default lies past every run
+.param band_flip=0 band_step=1
+.param band0_final={abs(band0_level - (band_flip - 2*floor(band_flip/2)) * vdd)}
+.param band1_final={abs(band1_level - floor(band_flip/2) * vdd)}
+vband1 band1_source 0 pwl(0 {band1_level*powered} {ramp} {band1_level} {band_step} {band1_level} {band_step + 100p} {band1_final})
 rband1 band1_source band1 1k
-vband0 band0_source 0 pwl(0 {band0_level*powered} {ramp} {band0_level})
+vband0 band0_source 0 pwl(0 {band0_level*powered} {ramp} {band0_level} {band_step} {band0_level} {band_step + 100p} {band0_final})
 rband0 band0_source band0 1k
 vtest_en test_en_source 0 pwl(0 {test_en_level*powered} {ramp} {test_en_level} {test_on} {test_en_level} {test_on + 100p} {test_late_level} {test_off} {test_late_level} {test_off + 100p} {test_en_level})
 rtest_en test_en_source test_en 1k

@@ -24,22 +24,27 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+save v(xdut.tank_i_p) v(xdut.tank_i_n) v(xdut.tank_q_p) v(xdut.tank_q_n)
+save v(xdut.xcore.well_i_p) v(xdut.xcore.well_i_n) v(xdut.xcore.well_q_p) v(xdut.xcore.well_q_n)
 
 * ripple on
 run
 wrdata lo.txt v(lo_i_p)-v(lo_i_n) v(lo_q_p)-v(lo_q_n)
 wrdata lo_i.txt v(lo_i_p)-v(lo_i_n)
+wrdata wells.txt v(lo_i_p)-v(lo_i_n) v(xdut.xcore.well_i_p)-v(xdut.tank_i_p) v(xdut.xcore.well_i_n)-v(xdut.tank_i_n) v(xdut.xcore.well_q_p)-v(xdut.tank_q_p) v(xdut.xcore.well_q_n)-v(xdut.tank_q_n)
 
 * ripple held at its mean, same breakpoints
 alterparam ripple=0
 reset
 run
 wrdata lo_i_held.txt v(lo_i_p)-v(lo_i_n)
+wrdata wells_held.txt v(lo_i_p)-v(lo_i_n) v(xdut.xcore.well_i_p)-v(xdut.tank_i_p) v(xdut.xcore.well_i_n)-v(xdut.tank_i_n) v(xdut.xcore.well_q_p)-v(xdut.tank_q_p) v(xdut.xcore.well_q_n)-v(xdut.tank_q_n)
 
 * held, no breakpoints
 alterparam shift=1
 reset
 run
 wrdata lo_i_steady.txt v(lo_i_p)-v(lo_i_n)
+wrdata wells_steady.txt v(lo_i_p)-v(lo_i_n) v(xdut.xcore.well_i_p)-v(xdut.tank_i_p) v(xdut.xcore.well_i_n)-v(xdut.tank_i_n) v(xdut.xcore.well_q_p)-v(xdut.tank_q_p) v(xdut.xcore.well_q_n)-v(xdut.tank_q_n)
 .endc
 .end

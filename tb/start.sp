@@ -11,11 +11,15 @@ rsupply vdd_source vdd 0.5
 inoise_i 0 xdut.tank_i_p trrandom(2 40p 0 0.65u 0)
 inoise_q 0 xdut.tank_q_p trrandom(2 40p 0 0.65u 0)
 
-.tran 8p 1000n 0 8p
+* stop=3u gives the settled frequency (make start-settle)
+.param stop=1u
+.tran 8p {stop} 0 8p
 
 .control
 set num_threads=1
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(lead) v(xdut.vreg)
+save v(xdut.tank_i_p) v(xdut.tank_i_n) v(xdut.tank_q_p) v(xdut.tank_q_n)
+save v(xdut.xcore.well_i_p) v(xdut.xcore.well_i_n) v(xdut.xcore.well_q_p) v(xdut.xcore.well_q_n)
 run
 meas tran lead_v avg v(lead) from=900n to=940n
 
@@ -28,5 +32,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata lo.txt v(lo_i_p)-v(lo_i_n) v(lo_q_p)-v(lo_q_n)
+wrdata wells.txt v(lo_i_p)-v(lo_i_n) v(xdut.xcore.well_i_p)-v(xdut.tank_i_p) v(xdut.xcore.well_i_n)-v(xdut.tank_i_n) v(xdut.xcore.well_q_p)-v(xdut.tank_q_p) v(xdut.xcore.well_q_n)-v(xdut.tank_q_n)
 .endc
 .end

@@ -577,3 +577,165 @@ def test_kick_without_lo_fails():
 
 def test_kick_file_missing_fails(tmp_path):
     assert measure.main(["kick", str(tmp_path / "taps.txt"), "--at", "50e-9"]) == 1
+
+
+# series nodes
+
+def series_record(distances_mv, length=20e-9, step=1e-12, settle_at=None, early_mv=None):
+    """LO and four series-node differences: each its distance in mV plus a large swing at the LO
+    and its second harmonic; before settle_at each sits at early_mv instead."""
+    time = np.arange(0.0, length, step)
+    omega = 2 * math.pi * F_LO
+    lo = 0.4 * np.sin(omega * time + 0.7)
+    nodes = []
+    for k, distance in enumerate(distances_mv):
+        level = np.full_like(time, 1e-3 * distance)
+        if settle_at is not None:
+            level[time < settle_at] = 1e-3 * early_mv[k]
+        nodes.append(level + 0.3 * np.sin(omega * time + k) + 0.05 * np.sin(2 * omega * time + 2 * k))
+    return time, lo, nodes
+
+
+def series_figures(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.strip().splitlines())}
+
+
+@pytest.mark.parametrize("distance", [5.0, 10.0, -5.0])
+def test_cycle_mean_removes_the_swing(distance):
+    time, lo, nodes = series_record([distance] * 4)
+    for node in nodes:
+        assert measure.cycle_mean(time, lo, node, 3e-9) == pytest.approx(1e-3 * distance, abs=2e-5)
+
+
+def test_cycle_mean_starts_at_its_time():
+    time, lo, nodes = series_record([2.0] * 4, settle_at=10e-9, early_mv=[20.0] * 4)
+    assert measure.cycle_mean(time, lo, nodes[0], 4e-9) == pytest.approx(20e-3, abs=2e-5)
+    assert measure.cycle_mean(time, lo, nodes[0], 11e-9) == pytest.approx(2e-3, abs=2e-5)
+
+
+def test_cycle_mean_past_the_record_fails():
+    time, lo, nodes = series_record([2.0] * 4)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, lo, nodes[0], 19e-9)
+
+
+def test_cycle_mean_without_lo_fails():
+    time, lo, nodes = series_record([2.0] * 4)
+    lo[time > 5e-9] = 0.1
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, lo, nodes[0], 4e-9)
+
+
+@pytest.mark.parametrize("distances", [(1.0, -4.0, 2.0, 3.0), (3.0, 2.0, 1.0, -4.0)])
+def test_series_takes_the_worst_node(tmp_path, capsys, distances):
+    path = write(tmp_path / "wells.txt", *series_record(distances)[:2], *series_record(distances)[2])
+    assert measure.main(["series", str(path), "--from", "5e-9", "--each"]) == 0
+    figures = series_figures(capsys.readouterr().out)
+    assert figures["series_distance_mv"] == pytest.approx(4.0, abs=0.02)
+    assert figures["well_i_n_5ns_mv"] == pytest.approx(distances[1], abs=0.02)
+    assert figures["well_q_n_5ns_mv"] == pytest.approx(distances[3], abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_series_takes_the_worst_file_and_time(tmp_path, capsys, order):
+    small = series_record([1.0] * 4)
+    large = series_record([1.0] * 4, settle_at=10e-9, early_mv=[1.0, 1.0, 6.0, 1.0])
+    paths = [str(write(tmp_path / f"wells{k}.txt", record[0], record[1], *record[2]))
+             for k, record in enumerate((small, large))]
+    paths = [paths[k] for k in order]
+    assert measure.main(["series", *paths, "--from", "12e-9"]) == 0
+    assert series_figures(capsys.readouterr().out)["series_distance_mv"] == pytest.approx(1.0, abs=0.02)
+    assert measure.main(["series", *paths, "--from", "2e-9", "12e-9"]) == 0
+    assert series_figures(capsys.readouterr().out)["series_distance_mv"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_series_fails_on_missing_or_garbled_input(tmp_path):
+    time, lo, nodes = series_record([1.0] * 4)
+    path = write(tmp_path / "wells.txt", time, lo, *nodes)
+    assert measure.main(["series", str(tmp_path / "absent.txt"), "--from", "5e-9"]) == 1
+    assert measure.main(["series", str(path), str(tmp_path / "absent.txt"), "--from", "5e-9"]) == 1
+    three = write(tmp_path / "three.txt", time, lo, *nodes[:3])
+    assert measure.main(["series", str(three), "--from", "5e-9"]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("e-", "x-", 5))
+    assert measure.main(["series", str(garbled), "--from", "5e-9"]) == 1
+    assert measure.main(["series", str(path), "--from", "30e-9"]) == 1
+
+
+# frequency at a time
+
+def test_frequency_before_a_time_and_at_the_end(tmp_path, capsys):
+    time, signal = stepped([F_LO, F_LO / 2], cycles_each=80)
+    middle = 80 / F_LO
+    assert measure.frequency_before(time, signal, middle) == pytest.approx(F_LO, rel=1e-5)
+    assert measure.frequency_before(time, signal, time[-1]) == pytest.approx(F_LO / 2, rel=1e-5)
+    path = write(tmp_path / "lo.txt", time, signal, -signal)
+    assert measure.main(["frequency", str(path), "--at", f"{middle:.6e}"]) == 0
+    figures = series_figures(capsys.readouterr().out)
+    assert figures[f"frequency_{1e9 * middle:.0f}ns_mhz"] == pytest.approx(F_LO / 1e6, rel=1e-5)
+    assert figures["frequency_end_mhz"] == pytest.approx(F_LO / 2e6, rel=1e-5)
+
+
+def test_frequency_too_early_or_missing_fails(tmp_path):
+    time, signal = stepped([F_LO])
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_before(time, signal, 5e-9)
+    assert measure.main(["frequency", str(tmp_path / "absent.txt"), "--at", "1e-8"]) == 1
+
+
+# band code step
+
+def settling(step_at, jump_hz, tau, length=400e-9, drift_hz=0.0, step=1e-12, start_hz=F_LO):
+    """A tone at start_hz that jumps at step_at to within jump_hz of F_LO and closes the gap with
+    time constant tau, on a common drift of drift_hz over the record."""
+    time = np.arange(0.0, length, step)
+    after = np.clip(time - step_at, 0.0, None)
+    rate = np.where(time < step_at, start_hz, F_LO + jump_hz * np.exp(-after / tau)) + drift_hz * time / length
+    return time, np.sin(2 * math.pi * np.cumsum(rate) * step)
+
+
+def settled_after(jump_hz, tau, tolerance_hz):
+    return tau * math.log(abs(jump_hz) / tolerance_hz)
+
+
+@pytest.mark.parametrize("tau", [30e-9, 60e-9])
+@pytest.mark.parametrize("jump", [10e6, -10e6])
+def test_step_settles_after_a_known_time(tau, jump):
+    time, signal = settling(100e-9, jump, tau, start_hz=0.95 * F_LO)
+    reference_time, reference = settling(100e-9, 0.0, tau)
+    found = measure.step_settle(time, signal, reference_time, reference, 100e-9, 1e6)
+    assert found == pytest.approx(settled_after(jump, tau, 1e6), abs=4e-9)
+
+
+def test_step_drift_of_both_runs_drops_out():
+    time, signal = settling(100e-9, 10e6, 30e-9, drift_hz=8e6, start_hz=0.95 * F_LO)
+    reference_time, reference = settling(100e-9, 0.0, 30e-9, drift_hz=8e6)
+    found = measure.step_settle(time, signal, reference_time, reference, 100e-9, 1e6)
+    assert found == pytest.approx(settled_after(10e6, 30e-9, 1e6), abs=4e-9)
+
+
+def test_step_not_settled_or_not_seen_fails():
+    time, signal = settling(100e-9, 10e6, 200e-9, start_hz=0.95 * F_LO)
+    reference_time, reference = settling(100e-9, 0.0, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_settle(time, signal, reference_time, reference, 100e-9, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_settle(reference_time, reference, reference_time, reference, 100e-9, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_settle(time, signal, reference_time[:len(time) // 2], reference[:len(time) // 2], 100e-9, 1e6)
+
+
+def test_step_command(tmp_path, capsys):
+    time, signal = settling(100e-9, 10e6, 30e-9, start_hz=0.95 * F_LO)
+    reference_time, reference = settling(100e-9, 0.0, 30e-9)
+    step_file, final_file = write(tmp_path / "step.txt", time, signal), write(tmp_path / "final.txt", reference_time, reference)
+    arguments = ["step", str(step_file), "--reference", str(final_file), "--at", "100e-9", "--tolerance", "1e6"]
+    assert measure.main(arguments) == 0
+    figures = series_figures(capsys.readouterr().out)
+    assert figures["settle_ns"] == pytest.approx(1e9 * settled_after(10e6, 30e-9, 1e6), abs=4)
+    assert figures["before_mhz"] == pytest.approx(0.95 * F_LO / 1e6, rel=1e-5)
+    assert figures["final_mhz"] == pytest.approx(F_LO / 1e6, rel=1e-5)
+    assert measure.main(arguments[:3] + [str(tmp_path / "absent.txt")] + arguments[4:]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(step_file.read_text().replace("e-", "x-", 5))
+    assert measure.main(["step", str(garbled), *arguments[2:]]) == 1
