@@ -120,6 +120,14 @@ start-settle: netlists extracted
 		--out build/start_settle/run > build/start_settle/run.log 2>&1; status=$$?; \
 	grep -E '^start ' build/start_settle/run.log | tr ',' '\n' | grep -E '^start |frequency_|well_'; test $$status = 0
 
+# a band bit switched on at 60 ns at each corner, run on to 4 us, against the start-up time
+.PHONY: band-step
+band-step: netlists extracted
+	mkdir -p build/band_step
+	signoff sim records/quad_lo_band_step.toml band_step --corner typical,slow_cold,fast_hot --samples 0 --at stop=4u -j 3 \
+		--out build/band_step/run > build/band_step/run.log 2>&1; status=$$?; \
+	grep -E '^(band_step |row band_step)' build/band_step/run.log; test $$status = 0
+
 # each device group's share of the phase error at typical, from one-sigma moves of every device
 .PHONY: contributions
 contributions: netlists extracted

@@ -1,14 +1,14 @@
 quad_lo datasheet
 =================
 
-quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive mixers of a wireless microcontroller on SKY130. Two cross-coupled NMOS LC cores are fed from cascoded PMOS sources at their inductor centre taps and coupled there by a cross-coupled NMOS pair whose gates are AC coupled from the taps, so the cores' second harmonics lock in antiphase and their fundamentals in quadrature. Each core is tuned by back-to-back cap_var_lvt varactors on its own tune node and by a differential 2-bit MIM bank. An LDO supplies the cores and the CML buffers at 1.35 V, the buffers drive the mixers through an AC-coupled interface, and a production test mode gives the phase error as a DC voltage and the I/Q sequence on a CMOS pin.
+quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive mixers of a wireless microcontroller on SKY130. Two cross-coupled NMOS LC cores are fed from cascoded PMOS sources at their inductor centre taps and coupled there by a cross-coupled NMOS pair whose gates are AC coupled from the taps, so the cores' second harmonics lock in antiphase and their fundamentals in quadrature. Each core is tuned by two cap_var_hvt varactors on its own tune node, each in series with a MIM from its tank node, and by a differential 2-bit MIM bank. An LDO supplies the cores and the CML buffers at 1.35 V, the buffers drive the mixers through an AC-coupled interface, and a production test mode gives the phase error as a DC voltage and the I/Q sequence on a CMOS pin.
 
 Operation
 ---------
 
-The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. vreg and the bias settle more slowly: at 1 us vreg is still up to 52 mV below its final 1.35 V (slow_cold) and is within 3 mV of it from 1.5 to 2 us, and the LO frequency moves by up to 3.9 MHz after the start_up time (start bench lengthened to 3 us on a scratch copy of commit f45f5ac; design notes, Settling after start-up), which the PLL tracks. The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.3 to 9.9% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
+The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. vreg and the bias settle more slowly: at 1 us vreg is still up to 52 mV below its final 1.35 V (slow_cold) and is within 3 mV of it from 1.5 to 2 us, and the LO frequency moves by up to 8.9 MHz after the start_up time as vtune and the varactors' series nodes settle (``make start-settle`` on the schematic with the former extraction's loads; design notes, Start-up with the degenerated varactors), which the PLL tracks. A change of band code takes longer than start-up to settle (signoff/pending). The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.0 to 8.6% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
 
-Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from the clean-clone CI run of commit fb4f7fe, ``signoff run signoff/quad_lo.toml`` as CI runs it. The model's curves come from ``make records`` on the same commit, and doc/plots.py (``make plots``) draws every curve from those two runs.
+Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from ``signoff run signoff/quad_lo.toml`` on commit b248d30, as CI runs it. The model's curves come from ``make records`` on commit fb4f7fe, with the former varactors, and were not drawn again for the present core; doc/plots.py (``make plots``) draws them.
 
 Ports
 -----
@@ -64,22 +64,22 @@ The whole-macro benches run each corner at the code and vtune below, which put i
      - tt, 1.80 V, 27 C
      - 1
      - 0.70 V
-     - 2451.2 MHz
+     - 2438.6 MHz
    * - slow_cold
      - ss, 1.62 V, -40 C, res and cap high
      - 0
-     - 0.97 V
-     - 2449.5 MHz
+     - 0.86 V
+     - 2437.3 MHz
    * - fast_hot
      - ff, 1.98 V, 85 C, res and cap low
      - 2
-     - 0.54 V
-     - 2444.9 MHz
+     - 0.60 V
+     - 2437.9 MHz
 
 Characteristics
 ---------------
 
-The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in the clean-clone CI run of commit fb4f7fe. The model's figures, and how it reaches them, are in the next section.
+The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in ``signoff run signoff/quad_lo.toml`` on commit b248d30. The model's figures, and how it reaches them, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -92,14 +92,14 @@ The figures below are from the transistors, each corner at its operating point, 
      - bench
      - source
    * - phase error
-     - 0.007 deg
-     - 0.003 deg
-     - 0.004 deg
+     - 0.016 deg
+     - 0.028 deg
+     - 0.016 deg
      - at most 3 deg
      - phase
      - transistors
    * - phase error, worst of 16 mismatch samples
-     - 4.75 deg
+     - 1.89 deg
      -
      -
      - at most 5 deg
@@ -107,22 +107,22 @@ The figures below are from the transistors, each corner at its operating point, 
      - transistors
    * - phase error, three sigma of 16 mismatch samples about their mean (upper, lower)
      -
-     - 12.90, -14.40 deg
+     - 3.67, -4.16 deg
      -
-     - at most 5 deg (not met)
+     - at most 5 deg (the project's own row)
      - phase
      - transistors
    * - frequency at the operating point
-     - 2451.2 MHz
-     - 2449.5 MHz
-     - 2444.9 MHz
+     - 2438.6 MHz
+     - 2437.3 MHz
+     - 2437.9 MHz
      - 2400 to 2483.5 MHz
      - phase
      - transistors
    * - peak differential swing at the mixer inputs
-     - 511 mV
-     - 579 mV
-     - 418 mV
+     - 505 mV
+     - 561 mV
+     - 417 mV
      - at least 300 mV
      - phase
      - transistors
@@ -135,7 +135,7 @@ The figures below are from the transistors, each corner at its operating point, 
      - transistors
    * - supply power, test mode off
      - 26.3 mW
-     - 22.9 mW
+     - 22.8 mW
      - 29.9 mW
      - at most 30 mW at typical
      - phase
@@ -148,65 +148,65 @@ The figures below are from the transistors, each corner at its operating point, 
      - phase
      - transistors
    * - pushing, 1.62 to 1.98 V
-     - 0.0002 MHz/V
+     - 0.0012 MHz/V
      - 0.0033 MHz/V
-     - 0.0014 MHz/V
+     - 0.0007 MHz/V
      - at most 2 MHz/V
      - push
      - transistors
    * - hold under the CPU ripple, against the held run
-     - 0.085 MHz/V
-     - 0.58 MHz/V
-     - 0.058 MHz/V
+     - 0.21 MHz/V
+     - 0.81 MHz/V
+     - 0.10 MHz/V
      - at most 2 MHz/V
      - lo
      - transistors
    * - floor of the hold method (held run against a run without breakpoints)
+     - 0.006 MHz/V
+     - 0.003 MHz/V
      - 0.004 MHz/V
-     - 0.005 MHz/V
-     - 0.005 MHz/V
      - at most 0.2 MHz/V
      - lo
      - transistors
    * - largest single-cycle error under the ripple
-     - 0.003 deg
-     - 0.003 deg
-     - 0.003 deg
+     - 0.032 deg
+     - 0.043 deg
+     - 0.033 deg
      - at most 3 deg
      - lo
      - transistors
    * - core frequency per volt of a vreg ripple, code 0
-     - 8.4 MHz/V
-     - 10.1 MHz/V
-     - 18.8 MHz/V
+     - 7.0 MHz/V
+     - 21.7 MHz/V
+     - 3.5 MHz/V
      - at most 1.5 MHz/V (not met)
      - core
      - transistors
    * - error for a 0.2% offset of the I tank
-     - 4.49 deg
+     - 4.17 deg
      -
      -
      - at most 1.5 deg (not met)
      - phase
      - transistors
    * - centre taps' antiphase decay 10 to 20 ns after a kick
-     - 0.002
-     - 0.004
-     - 0.002
+     - 0.015
+     - 0.017
+     - 0.009
      - at most 0.1
      - tap_kick
      - transistors
    * - phase-noise estimate at 1 MHz offset (Leeson from .noise)
-     - -120.8 dBc/Hz
-     - -121.5 dBc/Hz
-     - -119.9 dBc/Hz
+     - -120.7 dBc/Hz
+     - -121.2 dBc/Hz
+     - -119.8 dBc/Hz
      - at most -110 dBc/Hz (stretch)
      - model
      - model
    * - model frequency against the transistors
-     - 0.006%
-     - 0.24%
-     - 0.07%
+     - 0.22%
+     - 0.61%
+     - 0.06%
      - at most 1%
      - model
      - model
@@ -239,28 +239,28 @@ The figures below are from the transistors, each corner at its operating point, 
      - ldo_line
      - transistors
    * - settling from a 100 ns supply ramp
-     - 320 ns
-     - 644 ns
-     - 235 ns
+     - 330 ns
+     - 664 ns
+     - 239 ns
      - at most 1000 ns
      - start
      - transistors
    * - vreg's peak in the start-up run
      - 1.34 V
      - 1.30 V
-     - 1.41 V
+     - 1.42 V
      -
      - start
      - transistors
    * - reading error for a known error of about 4.5 deg
-     - 0.16 deg
+     - 0.19 deg
      -
      -
      - at most 1 deg
      - testmode
      - transistors
    * - reading error, worst of 16 mismatch samples
-     - 0.61 deg
+     - 0.68 deg
      -
      -
      - at most 1 deg
@@ -273,19 +273,47 @@ The figures below are from the transistors, each corner at its operating point, 
      - 1.0 to 1.6 V
      - testmode
      - transistors
+   * - vref at the macro against its source
+     - 0.020 mV
+     - 0.001 mV
+     - 0.019 mV
+     - at most 1 mV (the project's own row)
+     - phase
+     - transistors
+   * - series nodes' distance from their tank nodes at the phase bench's window (60 ns)
+     - 6.9 mV
+     - 8.9 mV
+     - 4.6 mV
+     - at most 4 mV (the project's own row, not met)
+     - phase
+     - transistors
+   * - vtune's deviation after the fixture's 30 ns hold
+     - 25.8 mV
+     - 27.7 mV
+     - 21.4 mV
+     -
+     - phase
+     - transistors
+   * - centre taps' impedance at 2f, small signal
+     - 12.5 ohm
+     - 12.6 ohm
+     - 12.5 ohm
+     - about 28 ohm for coupling_offset (stretch)
+     - tap_impedance
+     - transistors
 
-The 16 mismatch samples of the sign-off meet the phase_error_mismatch limit by their draw. Over 64 samples at typical the signed error has a mean of 0.49 deg and a sigma of 3.05 deg, and 7 samples exceed 5 deg (``make mismatch`` on commit ac36c04); 32 samples give 3.90 deg at slow_cold (commit 6c0a586) and 2.95 deg at fast_hot (commit ac36c04), and no sample loses lock. The varactors carry 97.6% of that variance (``make contributions``, design notes). A production part therefore misses the 5 deg limit with a probability of some 11% at typical.
+Over 64 mismatch samples at typical the signed error has a sigma of 1.07 deg and a mean of -0.10 deg, and the worst sample reaches 2.69 deg; 32 samples give a sigma of 1.37 deg at slow_cold and 1.11 deg at fast_hot, and no sample loses lock (``make mismatch`` on commit 307afce). With the former varactors on the tank nodes the sigma was 3.05 deg and 11% of parts would have missed the 5 deg limit. Systematic error plus 3.6 sigma is now 3.96 deg at typical. The varactors still carry 79.4% of the variance (``make contributions`` on commit 307afce, design notes).
 
 Model against the transistors
 -----------------------------
 
 The Python model (quad_lo.model) predicts the oscillation frequency, the phase error that a tank offset gives, pushing and the phase noise from simulations of the macro's own cells at the same corner. The model bench runs it at every corner in sign-off and compares its frequency with a free-running transistor run of the whole macro at that corner's code and vtune (80 ns, frequency over the last 32 cycles).
 
-The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 2.2 to 2.7% lower than the running one and would put the frequency 1.1 to 1.4% high.
+The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 1.1 to 2.6% lower than the running one and would put the frequency 0.6 to 1.3% high.
 
 The coupling is read from two more driven runs with Q at 88 and 92 degrees behind I. The difference of the two tanks' susceptances per radian, S, is what the coupling can set against a tank offset, so an offset dC gives a phase error of w dC / S. Pushing is the change of the small-signal capacitance between vdd = 1.62 and 1.98 V, with code and vtune held.
 
-The phase noise is an estimate. ngspice has no periodic noise analysis, so the model shorts both tanks at the operating point, takes the I tank's short-circuit noise current from .noise at the running frequency, and uses Leeson's formula, L = (2 F k T / Ps)(1 + (f0 / (2 Q df))^2), with Ps = A^2 g / 2 the power lost in the inductor, Q = w C / g, and F that noise against 4 k T g. The noise is taken with the pairs balanced, so the cores' switching, which lowers their noise, is left out, and so are flicker upconversion and the 3 dB that two coupled cores can give. The bench fails if a kit resistor is silent in .noise or the inductor's series resistance gives other than 4 k T Re(Y) within 10% (it gives 0.9996 at every corner).
+The phase noise is an estimate. ngspice has no periodic noise analysis, so the model shorts both tanks at the operating point, takes the I tank's short-circuit noise current from .noise at the running frequency, and uses Leeson's formula, L = (2 F k T / Ps)(1 + (f0 / (2 Q df))^2), with Ps = A^2 g / 2 the power lost in the inductor, Q = w C / g, and F that noise against 4 k T g. The noise is taken with the pairs balanced, so the cores' switching, which lowers their noise, is left out, and so are flicker upconversion and the 3 dB that two coupled cores can give. The varactors' four bias resistors are in the .noise run and give 0.18 to 0.34% of the tank's noise current density at the running frequency. Low-frequency noise that moves the series nodes' level, and with it the varactors, is not in Leeson's formula: by hand from a scratch .noise run at 1 MHz on the schematic, each bias resistor alone would give about -122 dBc/Hz, and the bias cell's noise moving every tank's level about -104 dBc/Hz, which was not checked further. The bench fails if a kit resistor is silent in .noise or the inductor's series resistance gives other than 4 k T Re(Y) within 10% (it gives 0.9996 at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -295,63 +323,63 @@ The phase noise is an estimate. ngspice has no periodic noise analysis, so the m
      - slow_cold
      - fast_hot
    * - frequency, model
-     - 2451.3 MHz
-     - 2455.4 MHz
-     - 2443.3 MHz
+     - 2444.4 MHz
+     - 2452.7 MHz
+     - 2439.6 MHz
    * - frequency, transistors (model bench's own run)
-     - 2451.2 MHz
-     - 2449.5 MHz
-     - 2444.9 MHz
+     - 2439.0 MHz
+     - 2437.7 MHz
+     - 2438.1 MHz
    * - frequency error (model_frequency, at most 1%)
-     - 0.006%
-     - 0.24%
-     - 0.07%
+     - 0.22%
+     - 0.61%
+     - 0.06%
    * - small-signal resonance at the operating point
-     - 2478.2 MHz
-     - 2488.7 MHz
-     - 2475.2 MHz
+     - 2465.0 MHz
+     - 2485.4 MHz
+     - 2453.6 MHz
    * - core capacitance, running and small-signal (differential)
-     - 1.361, 1.332 pF
-     - 1.357, 1.320 pF
-     - 1.370, 1.335 pF
+     - 1.369, 1.346 pF
+     - 1.360, 1.324 pF
+     - 1.375, 1.359 pF
    * - running amplitude, model and transistors (peak, differential)
-     - 0.949, 0.938 V
-     - 0.921, 0.902 V
-     - 0.897, 0.885 V
+     - 0.932, 0.919 V
+     - 0.890, 0.848 V
+     - 0.886, 0.881 V
    * - inductor: L, series R, winding C, Q at f0
      - 3.00 nH, 4.6 ohm, 30.3 fF, 10.0
      - same
      - same
    * - coupling slope S, injection ratio S / 2g
-     - 0.52 mS/rad, 0.12
-     - 0.61 mS/rad, 0.14
+     - 0.55 mS/rad, 0.13
+     - 0.63 mS/rad, 0.15
      - 0.40 mS/rad, 0.09
    * - phase error for a 0.2% tank offset, model
-     - 4.68 deg
-     - 4.05 deg
-     - 6.12 deg
+     - 4.51 deg
+     - 3.91 deg
+     - 6.09 deg
    * - phase error for a 0.2% tank offset, phase bench
-     - 4.49 deg
+     - 4.17 deg
      -
      -
    * - pushing, model and push bench
-     - 0.0006, 0.0002 MHz/V
-     - 0.0017, 0.0033 MHz/V
-     - 0.0001, 0.0014 MHz/V
+     - 0.0012, 0.0012 MHz/V
+     - 0.0021, 0.0033 MHz/V
+     - 0.0010, 0.0007 MHz/V
    * - vreg per volt of vdd at the operating point (model)
      - 0.33 mV/V
      - 0.34 mV/V
      - 0.37 mV/V
    * - noise factor F, power lost in the tank
-     - 6.5, 961 uW
-     - 6.7, 903 uW
-     - 5.9, 864 uW
+     - 6.5, 932 uW
+     - 6.7, 844 uW
+     - 6.0, 845 uW
    * - phase-noise estimate at 1 MHz (phase_noise, stretch, at most -110)
-     - -120.8 dBc/Hz
-     - -121.5 dBc/Hz
-     - -119.9 dBc/Hz
+     - -120.7 dBc/Hz
+     - -121.2 dBc/Hz
+     - -119.8 dBc/Hz
 
-The amplitudes differ by 1 to 2% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 4% above the phase bench's at typical. With the cores and the buffers on vreg the supply reaches the tanks only through the regulator, which moves vreg by a third of a millivolt per volt, so both pushing figures lie three orders of magnitude under the limit. There the model's small-signal sensitivity and the push bench's runs differ by factors of 0.3 to 10: the swing's change with vreg, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity, and vreg's line step in the oscillating macro is not the one at the operating point. The model's records show the offset error growing with the offset at 2.3 deg per 0.1% at typical, 2.0 at slow_cold and 3.1 at fast_hot, so the coupling is weakest at fast_hot, where the swing is smallest.
+The amplitudes differ by 0.5 to 5% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 8% above the phase bench's at typical. With the cores and the buffers on vreg the supply reaches the tanks only through the regulator, which moves vreg by a third of a millivolt per volt, so both pushing figures lie three orders of magnitude under the limit. There the model's small-signal sensitivity and the push bench's runs differ by factors of 0.3 to 10: the swing's change with vreg, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity, and vreg's line step in the oscillating macro is not the one at the operating point. The model's records of the former core (commit fb4f7fe) showed the offset error growing with the offset at 2.3 deg per 0.1% at typical, 2.0 at slow_cold and 3.1 at fast_hot, and the present core's single offset at each corner keeps that order, so the coupling is weakest at fast_hot, where the swing is smallest.
 
 .. image:: offset.png
 
@@ -362,7 +390,7 @@ The amplitudes differ by 1 to 2% because the transistor figure is half the peak-
 Tuning
 ------
 
-Each code's range over the tuning span, from the tune bench on the extracted core (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 3.6% apart at most at typical, 3.3% at fast_hot and 4.1% at slow_cold, against a target of 4%, and at every corner some code covers the band.
+Each code's range over the tuning span, from the tune bench on the extracted core (frequency averaged from 18 to 30 ns after the start, which reads up to about 20 MHz above the settled value). Adjacent codes are 3.7% apart at most at typical, 3.4% at fast_hot and 4.2% at slow_cold, against a target of 4%, and at every corner some code covers the band.
 
 .. list-table::
    :header-rows: 1
@@ -372,29 +400,85 @@ Each code's range over the tuning span, from the tune bench on the extracted cor
      - slow_cold
      - fast_hot
    * - 0
-     - 2401 to 2600 MHz
-     - 2374 to 2539 MHz
-     - 2425 to 2665 MHz
+     - 2426 to 2619 MHz
+     - 2355 to 2566 MHz
+     - 2506 to 2684 MHz
    * - 1
-     - 2322 to 2508 MHz
-     - 2284 to 2438 MHz
-     - 2355 to 2579 MHz
+     - 2346 to 2525 MHz
+     - 2268 to 2462 MHz
+     - 2430 to 2596 MHz
    * - 2
-     - 2248 to 2421 MHz
-     - 2201 to 2345 MHz
-     - 2288 to 2497 MHz
+     - 2270 to 2435 MHz
+     - 2187 to 2365 MHz
+     - 2358 to 2511 MHz
    * - 3
-     - 2181 to 2343 MHz
-     - 2127 to 2260 MHz
-     - 2228 to 2424 MHz
+     - 2202 to 2355 MHz
+     - 2116 to 2278 MHz
+     - 2293 to 2435 MHz
    * - band margin
-     - 24.6 MHz
-     - 26.1 MHz
-     - 44.6 MHz
+     - 41.1 MHz
+     - 45.3 MHz
+     - 27.3 MHz
 
-The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 0.99 V at typical, 1.17 V at slow_cold and 0.81 V at fast_hot.
+The varactors' C-V step (varactor_cv bench, code 0) is centred at vtune = 0.87 V at typical, 1.01 V at slow_cold and 0.72 V at fast_hot. The tune bench's slope at vtune = 0.8 V (runs at 0.75 and 0.85 V) is:
 
-The curves are the model's, at five tune voltages for every code (``make records``), and the points are the tune bench's. The model lies within 0.81% of the tune bench at the 24 ends of the span (fast_hot, code 0, vtune 0.2 V, worst), and below it at 18 of them, as the tune bench's early window would make it. Every point of the records ran.
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 0
+     - -342 MHz/V
+     - -313 MHz/V
+     - -271 MHz/V
+   * - 1
+     - -316 MHz/V
+     - -301 MHz/V
+     - -250 MHz/V
+   * - 2
+     - -300 MHz/V
+     - -279 MHz/V
+     - -227 MHz/V
+   * - 3
+     - -274 MHz/V
+     - -263 MHz/V
+     - -210 MHz/V
+
+The vtune pin sees the varactors' full capacitance below about 10 MHz, where the series MIMs hold their nodes, so the loop filter must be designed with it. The vtune_cap bench takes it from an AC run at the pin at 100 kHz with the bench's 10 kohm and 10 pF loop-filter model taken out (the corner's own code):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 0.2 V
+     - 5.5 pF
+     - 5.1 pF
+     - 5.9 pF
+   * - 0.5 V
+     - 5.8 pF
+     - 5.2 pF
+     - 6.7 pF
+   * - 0.8 V
+     - 8.1 pF
+     - 6.0 pF
+     - 13.3 pF
+   * - 1.1 V
+     - 17.1 pF
+     - 12.3 pF
+     - 20.5 pF
+   * - 1.4 V
+     - 20.2 pF
+     - 17.8 pF
+     - 22.2 pF
+
+After the benches' fixture releases vtune at 30 ns, the pin moves by up to 21 to 28 mV as the loop-filter model's 10 kohm charges this capacitance (phase bench).
+
+The curves are the model's, at five tune voltages for every code (``make records``), and the points are the tune bench's. The curves and the points were drawn for the former core (commit fb4f7fe), whose model lay within 0.81% of its tune bench at the 24 ends of the span, and are not yet drawn again for the degenerated varactors (signoff/pending).
 
 .. image:: tuning.png
 
@@ -426,12 +510,12 @@ Each buffer's loads (200 ohm a side) sit on vreg, so the LO's common mode is vre
    * - wire on each line
      - 30 fF
 
-The mixer_switch_overdrive row holds the switches' overdrive at the LO peak, v(gate) - v(source) - vth of the weakest of the four lines, to at least 0.25 V at every corner. With the former DC-coupled model the switches never turned on at slow_cold: -0.16 V, the figure of the planted fault mixer_lo_dc_coupled at slow_cold in the clean-clone CI run of commit fb4f7fe. The coupling capacitor's bottom plate is not in the model, because the kit's MIM model has none.
+The mixer_switch_overdrive row holds the switches' overdrive at the LO peak, v(gate) - v(source) - vth of the weakest of the four lines, to at least 0.25 V at every corner. With the former DC-coupled model the switches never turned on at slow_cold: -0.16 V, the figure of the planted fault mixer_lo_dc_coupled at slow_cold in signoff run signoff/quad_lo.toml on commit b248d30. The coupling capacitor's bottom plate is not in the model, because the kit's MIM model has none.
 
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 22.1 to 25.9 dB (ldo_ripple bench), and the cores and both buffers' loads sit on vreg, with the mixer's switch gates biased on the receiver's side of the coupling capacitors (Mixer interface), so the ripple reaches the tanks and the LO only through the regulator. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold: 0.085, 0.58 and 0.058 MHz/V at typical, slow_cold and fast_hot against 2. With the buffers' loads on vdd and the mixer DC coupled, as they were before, the same bench gave 3.36, 10.13 and 0.43 MHz/V, because the ripple moved the mixer inputs' common mode and with it the buffers' delay into the mixer switches (design notes). The cores alone still move by 8.4 to 18.8 MHz per volt of ripple on vreg (core bench, code 0), against the 1.5 MHz/V that the budget gives them; the regulator's rejection keeps the whole macro inside lo_hold, and the cores' own share stays open in signoff/pending.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 22.1 to 25.9 dB (ldo_ripple bench), and the cores and both buffers' loads sit on vreg, with the mixer's switch gates biased on the receiver's side of the coupling capacitors (Mixer interface), so the ripple reaches the tanks and the LO only through the regulator. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold: 0.21, 0.81 and 0.10 MHz/V at typical, slow_cold and fast_hot against 2. With the buffers' loads on vdd and the mixer DC coupled, as they were before, the same bench gave 3.36, 10.13 and 0.43 MHz/V, because the ripple moved the mixer inputs' common mode and with it the buffers' delay into the mixer switches (design notes). The cores alone still move by 3.5 to 21.7 MHz per volt of ripple on vreg (core bench, code 0), against the 1.5 MHz/V that the budget gives them; the regulator's rejection keeps the whole macro inside lo_hold, and the cores' own share stays open in signoff/pending.
 
 .. image:: hold.png
 
@@ -464,9 +548,9 @@ Layout
 .. image:: layout.png
    :width: 400
 
-The core is 204 by 204 um (41616 um2), drawn by layout/qvco_core.tcl from the PDK's device generators (``make gds``; picture by ``make layout-plot``). The I core on the left and the Q core on the right are one cell placed twice, the second mirrored. Each core has its two tank spines on metal3 at the outer edge, the cross-coupled pair (dummy, a, b, b, a, dummy, 20 fingers of 8 um a device) at the bottom, the fixed and bank MIMs in a column beside the spines with the bank switches and bias resistors to their right, and 6 rows of varactors (20 fingers of 5 by 0.25 um a row, i_p and i_n rows alternating) at the top. The current sources of both cores form one cross-quad in the centre column, each with its cascode beside it, and the coupling pair, its capacitors and gate resistors sit below them on the axis. The bank control (inverters, filter resistors and MOS capacitors) runs along the bottom. The tank nodes and centre taps reach the outer edges on metal5, where the inductors connect; vreg, vbp, vbpc and vbc leave at the top edge, vtune on metal4 at the top, band0, band1 and vss at the bottom.
+The core is 204 by 244 um (49776 um2), drawn by layout/qvco_core.tcl from the PDK's device generators (``make gds``; picture by ``make layout-plot``). The I core on the left and the Q core on the right are one cell placed twice, the second mirrored. Each core has its two tank spines on metal3 at the outer edge, the cross-coupled pair (dummy, a, b, b, a, dummy, 20 fingers of 8 um a device) at the bottom, the fixed and bank MIMs in a column beside the spines with the bank switches and bias resistors to their right, the two series MIMs (28 um) above the bank with the series nodes' bias resistors between them and the spines, and four varactor blocks at the top (30 fingers by two rows of 5 by 1 um cap_var_hvt in one well a block, i_p and i_n blocks alternating), whose wells reach the series MIMs' bottom plates on two metal3 trunks. The current sources of both cores form one cross-quad in the centre column, each with its cascode beside it, and the coupling pair, its capacitors and gate resistors sit below them on the axis. The bank control (inverters, filter resistors and MOS capacitors) runs along the bottom. The tank nodes and centre taps reach the outer edges on metal5, where the inductors connect; vreg, vbp, vbpc and vbc leave at the top edge, vtune on metal4 at the top, band0, band1 and vss at the bottom.
 
-The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-clone CI run of commit fb4f7fe (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the extraction's loads, which the schematic carries for runs that need its device names).
+The figures below come from ``signoff run signoff/qvco_core.toml`` on the working tree that became commit 307afce, whose core is the one described here (LVS against build/netlist/qvco_core_drawn.spice, the core's schematic with its varactors unit by unit and without the extraction's loads, which the schematic carries for runs that need its device names).
 
 .. list-table::
    :header-rows: 1
@@ -475,25 +559,25 @@ The figures below come from ``signoff run signoff/qvco_core.toml`` in the clean-
      - figure
      - status
    * - LVS
-     - 290 devices and 14 ports match
+     - 538 devices and 14 ports match
      - met
    * - DRC, kit KLayout deck
      - no violation
      - met
    * - DRC, Magic's full rules
-     - 280 licon.16 marks, all on varactor channels, which the kit's Magic rules count as taps; no other mark
-     - open ('tool:' row)
+     - no mark (the former cap_var_lvt arrays gave 280 licon.16 marks on their channels)
+     - met
    * - extracted wiring
-     - 3508 fF in all
+     - 4349 fF in all
      -
    * - core_alone_quadrature (cores and inductors alone, extracted)
-     - 0.004 to 0.070 deg, worst at slow_cold
+     - 0.11 to 0.21 deg, worst at slow_cold
      - met (at most 3 deg)
    * - core_alone frequency at the macro's operating points
-     - 2443.9, 2454.9 and 2437.7 MHz (typical, slow_cold, fast_hot)
+     - 2440.8, 2429.6 and 2438.5 MHz (typical, slow_cold, fast_hot)
      - printed
 
-The drawn core carries 3.5 pF of extracted wiring and well capacitance, where the first schematic estimated 0.48 pF (the 45 net pairs of 15 fF or more are now copied into the core's schematic by ``make estimates``), and its fixed MIM is 18 um a side so that it runs in band with them. The macro's characteristics above are all on this extraction.
+The drawn core carries 4.3 pF of extracted wiring and well capacitance, where the first schematic estimated 0.48 pF (the net pairs of 15 fF or more are copied into the core's schematic by ``make estimates``). Each series node carries 137 to 141 fF of well and bottom plate to vss and 130 fF to its tune node, and each tank node 70 fF to vss, against 164 fF when the wells sat on the tank nodes. The fixed MIM is 14.5 um a side so that the core runs in band with the series branches. The macro's characteristics above are all on this extraction.
 
 Open items
 ----------

@@ -171,6 +171,100 @@ Where the phase error comes from
 
    The root sum of squares of the first table, 3.27 deg, lies 16% above the 2.82 deg of the 64-sample run. The varactor's sigma is taken at its bias with no swing, and whether the capacitance averaged over the swing varies less was not checked. The varactors carry the error. Their relative sigma falls only as the square root of their area, and their area is set by the capacitance that the tuning range needs, so larger varactors cannot help. What can is a smaller share of varactor in each tank (a narrower span per code with more bank steps) or a stronger coupling, each by the factor of about 2.3 that separates 2.82 deg from 1.25 deg. Both were tried afterwards on the drawn core (Matching on the drawn core, under Layout).
 
+Varactors degenerated behind series MIMs
+   The varactors carried 97.6% of the phase error's variance, and 64 samples on the extracted core of commit ac36c04 gave a sigma of 3.05 deg against the 1.25 deg that the limit needs. Each tank node now drives a MIM of 28 um a side (about 1.6 pF) in series with a varactor of 120 cap_var_hvt units of 5 by 1 um, eight times the gate area of the former 60 cap_var_lvt units of 5 by 0.25 um. The varactor's well sits on the node between the two (the series node), which takes its DC level from its own tank node through a res_high_po_0p35 of 3.3 um (about 3 kohm) across the series MIM. Both ends of that resistor move together in common mode, so it takes no common-mode current at 2f and draws nothing from vref, and with about 2.5 pF on the series node it settles in some 8 ns. The MIM scales the varactor's share of the tank back, so the span per code stays near the former one while the varactor's relative mismatch falls with the square root of its units. The fixed MIM went from 18 to 14.5 um a side to keep the band, and the tune voltages of the operating points moved from 0.97, 0.70 and 0.54 V to 0.86, 0.70 and 0.60 V (slow_cold, typical, fast_hot), which give 2437.3, 2438.6 and 2437.9 MHz on the phase bench. The tune bench's coverage margins are 45.3, 41.1 and 27.3 MHz on the extracted core (signoff run signoff/quad_lo.toml on commit b248d30, which gives the same figures as runs on commit 307afce). On that core ``make mismatch`` gave a signed-error sigma of 1.07 deg, a mean of -0.10 deg and 2.69 deg worst over 64 samples at typical (3.05, 0.49 and 8.48 deg before), 1.37, -0.005 and 3.41 deg over 32 at slow_cold and 1.11, -0.06 and 2.52 deg over 32 at fast_hot, with every sample locked. ``make contributions`` on the same commit puts 79.4% of the variance on the varactors (1.09 deg, their capacitance's sigma 0.49% against 1.39% before), 10.8% on the cross-coupled pairs, 5.0% on the fixed MIM, 2.7% on the coupling pair, 1.4% on the sources and 0.3% each on the series MIMs and the bank, and predicts 1.22 deg.
+
+Candidate varactor units
+   While the core was being drawn with the hvt unit, each candidate unit was sized on the core's schematic with the extraction's loads of commit c1cc070 (phase and tune benches at typical, ``signoff sim --schematic`` on scratch netlists): the units at about eight times the former gate area, the series MIM for the former span per code, and the fixed MIM for 2440 MHz. The former wells (about 70 fF) were taken off each tank node's load, and each series node got the well capacitance to vss and to the gate of its units, taken from 2 by 10 arrays of each unit drawn by the kit's generator with merged wells and extracted by Magic (a scratch run, not committed; the lvt and hvt units have the same geometry). Sigma, mean and worst are over 64 samples. The 5 by 0.25 um units cannot keep the span behind a series MIM of 30 um or less, so their rows carry fewer units and less span, and the hvt 5 by 0.5 um row has 200 units for the same reason.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - varactor, units
+        - series MIM, um
+        - fixed MIM, um
+        - well to vss / to gate per unit, fF
+        - span per code 0 to 3, MHz
+        - swing, mV
+        - 0.2% offset, deg
+        - sigma / mean / worst, deg
+      * - 60 cap_var_lvt 5 by 0.25 on the tank nodes (former)
+        - none
+        - 18
+        - wells in the extracted loads
+        - 203 / 189 / 177 / 164
+        - 510
+        - 4.60
+        - 3.20 / +0.47 / 7.88
+      * - 355 cap_var_lvt 5 by 0.25
+        - 30 (1.82 pF)
+        - 14.0
+        - 0.676 / 0.496
+        - 193 / 177 / 164 / 151
+        - 506
+        - 4.77
+        - 1.28 / +0.20 / 2.96
+      * - 240 cap_var_lvt 5 by 0.5
+        - 27.75 (1.56 pF)
+        - 14.8
+        - 0.816 / 0.675
+        - 203 / 188 / 174 / 160
+        - 493
+        - 4.32
+        - 1.02 / +0.16 / 2.58
+      * - 120 cap_var_lvt 5 by 1
+        - 26 (1.37 pF)
+        - 16.1
+        - 1.115 / 1.036
+        - 202 / 188 / 176 / 163
+        - 455
+        - 3.98
+        - 0.95 / +0.12 / 2.63
+      * - 270 cap_var_hvt 5 by 0.25
+        - 30 (1.82 pF)
+        - 14.3
+        - 0.676 / 0.496
+        - 168 / 155 / 143 / 131
+        - 512
+        - 4.88
+        - 1.40 / +0.18 / 3.81
+      * - 200 cap_var_hvt 5 by 0.5
+        - 30 (1.82 pF)
+        - 13.6
+        - 0.816 / 0.675
+        - 202 / 186 / 171 / 157
+        - 507
+        - 4.48
+        - 1.08 / +0.16 / 3.12
+      * - 120 cap_var_hvt 5 by 1 (drawn)
+        - 28.95 (1.69 pF)
+        - 13.8
+        - 1.115 / 1.036
+        - 206 / 190 / 175 / 161
+        - 501
+        - 4.22
+        - 0.90 / +0.15 / 2.57
+
+   The 5 by 1 um units gave the smallest sigmas, because their wells are smallest per unit of capacitance and the kit gives longer units less mismatch. cap_var_hvt keeps the swing (501 against 455 mV for lvt), so it is the unit drawn. No sample lost lock, and in scratch reruns that saved them each series node's mean lay within 9 mV of its tank node's from 60 to 80 ns.
+
+Series nodes' wells on the common mode
+   Each series node's well loads the tank's common mode through the series MIM, and that common mode carries the coupling. The generator's arrays drawn with ``dev_sub_dist 0`` and ``poverlap 1`` put two rows of fingers in one well with a shared row of gate contacts. Magic's extraction of the drawn core gives 137 to 141 fF from each series node to vss (120 units and the series MIM's bottom plate), above the 100 fF that the plan aimed at, and 130 fF from each series node to its tune node, mostly the generator's metal1 gate shield over each row. The tank nodes' own capacitance to vss fell from 164 to 70 fF, because the former wells sat on them directly. ``make budget`` on commit 307afce (AC runs at 4.88 GHz on the core's schematic with the extraction's loads, one block's capacitors set to zero at a time) gives the common-mode capacitance on the I core's two tank nodes as 1127 fF at typical: 146 fF of wiring, 191 fF for the series branches with their wells, 163 fF for the bank, 120 fF for the inductor's winding, 46 fF for the buffer's inputs, 334 fF that stays with the cross-coupled pair and 126 fF that the method does not separate. The centre tap carries 826 fF, of which 238 fF is wiring, 162 fF the coupling pair's gate capacitor and 408 fF the cascode's and coupling device's drains. The tap shows 12.5 ohm at 2f on the extracted core (tap_impedance bench, 12.5 to 12.6 ohm at the three corners, signoff run signoff/quad_lo.toml on commit b248d30) and 21.5 ohm on the schematic with every passive block taken off, so the 28 ohm that coupling_offset needs lies beyond what the drawing can remove. coupling_offset went from 4.49 to 4.17 deg (the same run), and stays in signoff/pending.
+
+Series nodes still settling in the bench windows
+   Each series node follows its tank node's DC level through R_x with a time constant of about 21 ns, not the few ns that the series MIM alone would give, because the node also carries the varactor (1.2 to 5 pF) and its well, some 7 pF in all. The benches read the distance as the mean of v(well) - v(tank) over four whole LO cycles from the start of each measured window, which is zero once the node has settled, because no DC current flows in R_x (quad_lo.measure series). On the extracted core the worst of the four nodes is 4.65 to 8.87 mV off at the phase bench's 60 ns, 4.84 to 9.29 mV at the lo bench's 59 ns, 24.0 to 40.5 mV at the push bench's 30 ns, 8.52 to 9.60 mV at the core bench's 59 ns and 1.59 to 2.78 mV at the testmode bench's 90 ns (signoff run signoff/quad_lo.toml on commit b248d30, extracted core). A run with R_x ten times larger, on the schematic with the former extraction's loads, costs 0.26, 0.26 and 0.22 MHz for each millivolt of distance (typical, slow_cold, fast_hot), so the rows series_settled_* hold the distance to 4 mV, about 1 MHz. Only the testmode bench meets it. R_x of 1 kohm (res_high_po_0p35 of 1.1 um) gave 0.94 and 0.56 mV at typical and fast_hot on that schematic, with 5 mV less swing and 1.3 MHz less frequency, and was not drawn, so the four rows stand in signoff/pending. From power-up the start bench shows the worst node 15.6, 51.4 and 13.6 mV from its target at 300 ns (typical, slow_cold, fast_hot), 6.9, 6.4 and 5.5 mV at 500 ns and 0.66, 0.40 and 0.53 mV at 900 ns, with no fixture switch holding anything (same run). vref at the macro lies 0.001 to 0.020 mV from its source over the phase bench's window (vref_at_macro), since the series nodes take nothing from it.
+
+vtune after the fixture's hold
+   The fixture holds vtune at its source for 30 ns. Once released, the pin moves by up to 25.8, 27.7 and 21.4 mV (typical, slow_cold, fast_hot) and is still 24.5, 26.5 and 20.6 mV off at 60 ns (phase bench, vtune_deviation_mv and vtune_window_mv, signoff run signoff/quad_lo.toml on commit b248d30, extracted core), because the 10 kohm of the loop-filter model now charges 5 to 22 pF of varactor. On the schematic with R_x of 1 kohm the deviation fell only by about a quarter, so most of it is the tune nodes' own charge while the swing grows and not the series nodes. At the tune bench's slope that is some 5 to 8 MHz at the window's start, which the phase bench's frequency carries.
+
+Band code change slower than start-up
+   The band_step bench switches a band bit on at 60 ns at the corner's operating point (band1, or band0 where band1 is on) and compares the LO frequency in 8-cycle windows with a run started at the new code, so the drift that both runs share after their start drops out. A bit switched on engages its bank units only once the bank's filtered off bias (about 100 kohm against 8 pF of MOS capacitance) has fallen about a threshold below vreg. On the schematic with the former extraction's loads the frequency came within 1 MHz after 2104, 2302 and 1336 ns (typical code 1 to 3, slow_cold code 0 to 2, fast_hot code 2 to 3; runs of 3.5, 4 and 2 us), against the 1000 ns of start_up, and a bit switched off took 546 ns (typical, code 1 to 0). On the extracted core a 1.1 us run at typical was still 55.8 MHz off at its end (signoff run signoff/quad_lo.toml on commit b248d30, where the bench then sat). Two runs of several microseconds a corner do not fit CI, so the bench and its row band_step_settle are in records/quad_lo_band_step.toml, ``make band-step`` runs them to 4 us, and the finding stands in signoff/pending until the bank control's filter is made faster.
+
+Start-up with the degenerated varactors
+   The start bench's frequency at 1 us lies 4.5, 8.9 and 1.3 MHz below its value at 3 us (typical, slow_cold, fast_hot; ``make start-settle`` on the schematic with the former extraction's loads), against 1.4, 3.9 and 0.8 MHz with the former varactors, because vtune and the series nodes settle more slowly. start_up is met at 330, 664 and 239 ns on the extracted core (signoff run signoff/quad_lo.toml on commit b248d30, extracted core).
+
+Phase noise of the series nodes' bias
+   The model's .noise run lists the four bias resistors, which give 0.18 to 0.34% of the tank's noise current density at the running frequency (model bench, signoff run signoff/quad_lo.toml on commit b248d30), and the Leeson estimate stays at -119.8 to -121.2 dBc/Hz at 1 MHz. Noise near 1 MHz that moves a series node's level moves its varactor, which Leeson's formula does not count. By hand from a scratch .noise run at 1 MHz on the schematic, each bias resistor puts 7.9 nV/rtHz across its varactor, about -122 dBc/Hz for the four, and the bias cell's noise, which moves every tank's level and so every series node together, about 40 nV/rtHz and -104 dBc/Hz, beyond the stretch row's -110. The wells followed the tank's level in the same way before the series MIMs, so this is not new, and it was not checked further.
+
 Regulator
 ---------
 
@@ -436,6 +530,10 @@ The varactor generator's guard ring breaks varac.5
 
 Magic marks every varactor gate as an uncontacted tap
    Magic's full rules then still give a licon.16 mark ("All taps must be contacted") on the channel of every varactor finger, 440 marks in signoff's drc item, whatever the drawing: the kit's Magic rules count the varactor's gate region as n-tap. The kit's KLayout deck passes the same GDS. The item stays open with a 'tool:' row in signoff/pending, and ``make layout-drc`` (quad_lo.drc, run by .ci/run) runs Magic's full rules on the core and fails on any other mark, or on a licon.16 mark outside a varactor channel.
+   The cap_var_hvt arrays that replaced them leave no mark: signoff's drc item passes on the core of commit 307afce, and the 'tool:' row was taken out of signoff/pending when signoff reported that nothing failed under it. ``make layout-drc`` still runs Magic's full rules and still fails on any mark.
+
+Series branches drawn over the bank
+   Each core's series MIMs (28 um) stand one above the other over the bank, with their top plates on metal4 to the tank spines, which now end at them, and their bottom plates out on metal3 to two well trunks that run up through the varactor arrays. The bias resistors sit between the spines and the MIMs, the tank end on metal2 to its spine and the well end on metal2 under its MIM to the bottom plate. The varactors are four blocks a core (p, n, p, n), each of 30 fingers by two rows of 5 by 1 um in one merged well (the generator's ``dev_sub_dist 0`` and ``poverlap 1``), with their three rows of gate contacts strapped to the tune trunk on metal1. The core grew from 204 to 244 um in height (49776 um2, signoff run of signoff/qvco_core.toml on the working tree of commit 307afce). The first extraction matched no series MIM, because the bank's loop in the script reused the variable that held the series MIM's side and drew them at 11 um.
 
 MIM capacitors landed 0.73 um off
    The MIM generator's abutment box is 0.73 um left of the cell's origin, so centring the instance on its abutment box put the capacitors 0.73 um right of their column, and their top-plate straps missed. The ``mim`` procedure places the origin itself.

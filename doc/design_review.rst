@@ -340,8 +340,8 @@ Cases from a review of commit d8e55dd, numbered on from the table above. Items 4
      - The varactors' series nodes cannot take their bias from a divider on vref, which is driven through 1 kohm: a tap stiff enough pulls vref down, and one that keeps vref within 1% leaves the series nodes 70 to 90 mV off through every bench window.
      - serious
      - each series node biased from its own tank node through a resistor across the series MIM
-     - vref's DC at the macro within 1 mV of its source; the series nodes' distance from their target at the start of each window; the start bench's frequency at 1 us
-     - open: not built
+     - vref_at_macro; series_settled_phase, _lo, _push, _core and _testmode (4 mV, about 1 MHz, every corner); the start bench's series nodes at 300, 500 and 900 ns and its frequency at 1 us (make start-settle for 3 us)
+     - vref 0.020 mV or less from its source, met; the series nodes settle with a time constant of about 21 ns, so they are 4.6 to 9.6 mV off at the phase, lo and core windows and 24 to 41 mV at the push window (open, in signoff/pending), 2.8 mV or less at the testmode window (met), and 0.66 mV or less at 900 ns of the start bench (signoff run signoff/quad_lo.toml on commit b248d30); the start bench's frequency at 1 us is 1.3 to 8.9 MHz under its 3 us value (make start-settle on the schematic)
    * - 42
      - With the buffers' loads on vreg the LO's high level is about 1.35 V, so the mixer switches, with their sources and drains at 0.6 V, barely conduct at slow_cold while buffer_swing still passes.
      - serious
@@ -359,19 +359,19 @@ Cases from a review of commit d8e55dd, numbered on from the table above. Items 4
      - serious
      - a second lever: longer or hvt units with small wells and less common-mode capacitance, 1.1 deg of sigma or less in a 64-sample what-if
      - 64-sample what-if per candidate unit; make mismatch on the extracted core; coupling_offset
-     - open: not built
+     - met: 120 cap_var_hvt units of 5 by 1 um behind 28 um series MIMs give a sigma of 1.07 deg, a mean of -0.10 deg and 2.69 deg worst over 64 samples at typical, 1.37 deg over 32 at slow_cold and 1.11 deg over 32 at fast_hot (make mismatch on commit 307afce, extracted core); the six candidate units' 64-sample what-ifs on the schematic gave 0.90 to 1.40 deg, 0.90 deg for the unit drawn (design notes); coupling_offset 4.17 deg (signoff run signoff/quad_lo.toml on commit b248d30), still open
    * - 45
      - The tap's impedance at 2f is today's value, not the limit, which is about 29 ohm.
      - minor
      - the limit restated; the common-mode capacitance on the tank nodes and taps budgeted by block
      - a small-signal print of the tap's impedance at 2f on the extracted core
-     - open: not built
+     - met: 12.5 to 12.6 ohm at the three corners (tap_impedance bench, signoff run signoff/quad_lo.toml on commit b248d30), 21.5 ohm with every passive block off; the budget by block from make budget on commit 307afce is in the design notes (Series nodes' wells on the common mode)
    * - 46
      - With degenerated varactors the vtune pin sees about 6 to 18 pF over the span, which moves the loop filter's pole.
      - minor
      - the vtune capacitance over the span given in the datasheet
-     - an AC run at the vtune pin across 0.2 to 1.4 V; vtune's deviation after the benches' 30 ns hold
-     - open: not built
+     - an AC run at the vtune pin across 0.2 to 1.4 V (vtune_cap bench); vtune's deviation after the benches' 30 ns hold (phase bench, vtune_deviation_mv)
+     - met: 5.1 to 22.2 pF over the span at the three corners, in the datasheet; vtune moves by up to 21 to 28 mV after the hold (signoff run signoff/quad_lo.toml on commit b248d30)
    * - 47
      - Power was 27.96 mW, above the plan's margin under 30 mW, and the fixes for 41 and 43 add to it.
      - minor
