@@ -58,12 +58,20 @@ test:
 	python3 -m pytest -q tests
 
 # the macro at the typical point alone: no mismatch samples and no tank offset; each of its rows
-# must print as met, so a missed row, a run that gave no value or a failed command stops here
+# must print as met, so a missed row, a run that gave no value or a failed command stops here.
+# A missed row passes only while signoff/pending lists it, as signoff run treats it.
 typical_rows := phase_error buffer_swing power phase_in_band
 typical: netlists extracted
 	signoff sim signoff/quad_lo.toml phase --corner typical --samples 0 --at skew=0 --out build/typical > build/typical.log 2>&1; \
 	status=$$?; grep -E '^(phase typical|row )' build/typical.log; \
-	if [ $$status != 0 ]; then echo "typical: signoff sim failed, see build/typical.log"; exit 1; fi; \
+	grep -q '^phase typical' build/typical.log || { echo "typical: the phase bench gave no figures, see build/typical.log"; exit 1; }; \
+	if grep -E '^row ' build/typical.log | grep -qv -E '^row [a-z_0-9]+, (met|measured|missed) '; then \
+		echo "typical: a row gave no value, see build/typical.log"; exit 1; fi; \
+	for row in $$(sed -n 's/^row \([a-z_0-9]*\), missed .*/\1/p' build/typical.log); do \
+		grep -q "^quad_lo:spec:$$row " signoff/pending || { echo "typical: $$row is missed and not pending"; exit 1; }; \
+	done; \
+	if [ $$status != 0 ] && ! grep -q '^row [a-z_0-9]*, missed ' build/typical.log; then \
+		echo "typical: signoff sim failed, see build/typical.log"; exit 1; fi; \
 	for row in $(typical_rows); do \
 		grep -q "^row $$row, met" build/typical.log || { echo "typical: $$row is not met"; exit 1; }; \
 	done

@@ -391,6 +391,9 @@ CI over its CPU budget
 CI time on a shared host
    The clean-clone run of .ci/run on commit 881a063 took 1998 s of wall time and 115 CPU-minutes on 8 cores, above the 30 minutes aimed at, with its start and lo runs at 550 to 656 s each. The same start and lo runs took 192 s of CPU each alone (four side by side, /usr/bin/time on signoff sim at typical), on that commit and on commit d8e55dd alike, and the kernel's steal counter had risen by 5293 s since boot by the end of that run and those four, so the host, not the runs, took the time. The clean-clone run on commit fb4f7fe, with the kernel's steal counter rising by 137 s over it and make records running beside it for its first 15 minutes, took 1145 s of wall time and 89 CPU-minutes (165 tests; quad_lo SIGNOFF OPEN with 37 of 40 rows met and its three circuit faults caught; qvco_core OPEN on the licon.16 'tool:' row only), and its longest runs, the start and lo benches, took 285 to 347 s each.
 
+make typical stopped on a pending row
+   The clean-clone run of .ci/run on commit 8ac1aa4 took 1818 s of wall time and 148 CPU-minutes on 8 cores (198 tests, quad_lo SIGNOFF OPEN with 41 of 47 rows met and the three circuit faults caught, qvco_core SIGNOFF PASS), and failed in ``make typical`` alone: the phase bench now carries series_settled_phase, which is missed and listed in signoff/pending, and ``signoff sim`` exits with an error on any missed row. ``make typical`` still requires its four rows to be met and every row to give a value, and now passes a missed row only while signoff/pending lists it, as ``signoff run`` does. The new benches (vtune_cap, tap_impedance, the tune bench's centre slopes) took the run from 1000 s and 87 CPU-minutes (commit c1cc070) to the figures above, near the 30 minutes aimed at.
+
 Mismatch by sigma
    The 16 samples of phase_error_mismatch say little about a design change, because the draws follow the netlist's device order and a changed netlist draws afresh. ``make mismatch`` runs the phase bench's mismatch with 64 samples at typical and 32 at slow_cold and fast_hot (records/quad_lo_mismatch.toml), and designs are compared on the sigma of the signed error. The specification's limit of 5 deg on every one of 16 samples needs a systematic error under 0.5 deg and a sigma of at most 1.25 deg. The runs so far, on the schematic:
 

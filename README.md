@@ -61,7 +61,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the netlists and the extracted core and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails unless phase_error, buffer_swing, power and phase_in_band each print as met, so a missed row or a run that gave no value fails it; CI runs it on every landing |
+| `make typical` | builds the netlists and the extracted core and runs the whole macro at typical alone (phase bench, no mismatch samples and no tank offset), printing frequency, phase error, swing and power; it fails unless phase_error, buffer_swing, power and phase_in_band each print as met and every other row of the run is met or listed in `signoff/pending`, so a missed row or a run that gave no value fails it; CI runs it on every landing |
 | `make test` | runs the tests of the project's measurement code and of the model |
 
 `make mismatch` runs the phase bench's mismatch with 64 samples at typical and 32 at slow_cold and fast_hot and prints the sigma, mean, worst sample and lock of each (records/quad_lo_mismatch.toml); designs are compared on those sigmas. `make contributions` moves every device of the cores, the coupling network and the buffers' inputs by one sigma of the kit's mismatch, one run each, on the core's schematic with the extraction's loads, and prints each group's share of the phase error. `make budget` takes each block's capacitors off the I core's tank nodes and centre tap in turn (wiring and wells, the varactors' series MIMs, the bank, the inductor's winding, the buffer's inputs, the coupling gate), in AC runs at twice the LO frequency at the three corners on the core's schematic, and prints each block's common-mode capacitance and the tap's impedance with and without them (records/quad_lo_budget.toml). `make records` runs the Python model's long records at the three sign-off corners (frequency against vtune for every code, phase error against tank offset, the phase-noise estimate against offset, and frequency against supply) into build/records, and `make plots` draws the datasheet's curves from them and from the sign-off run. `make gds` builds the core's GDS from `layout/qvco_core.tcl` with Magic, `make layout-drc` runs Magic's full rules on it, `make extracted` writes the extracted core with its fingers and varactor units merged, which every run of the macro simulates, `make estimates` copies the extraction's loads into the core's schematic after a layout change, and `make layout-plot` redraws `doc/layout.png`. `make start-settle` runs the start bench on to 3 us at the three corners and prints the LO frequency at 1 us and at the end, with the varactors' series nodes at 300, 500 and 900 ns (`start_flags=--schematic` runs the core's schematic). `make band-step` switches a band bit on at each corner and runs on to 4 us, for the settling time against start_up (records/quad_lo_band_step.toml). `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges that CI does not run (configuration in `crossings/`); its figures are recorded in the design notes. `.ci/run` is what CI runs.
