@@ -65,14 +65,20 @@ def parse(line, pattern, count):
     return words[0], words[1:-1], words[-1], values
 
 
-def merge(text, cell):
-    lines = text.splitlines()
+def bounds(lines, cell):
+    """Line numbers of a .subckt's header and of its .ends."""
     start = next((n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
     if start is None:
         raise NetlistError(f"no .subckt {cell}")
     end = next((n for n in range(start, len(lines)) if re.match(r"\.ends\b", lines[n], re.I)), None)
     if end is None:
         raise NetlistError(f".subckt {cell} has no .ends")
+    return start, end
+
+
+def merge(text, cell):
+    lines = text.splitlines()
+    start, end = bounds(lines, cell)
     body = lines[start + 1:end]
     if any(line.startswith("+") for line in body):
         raise NetlistError("continuation lines are not read")
@@ -194,12 +200,7 @@ def subckt(text, cell):
     """Ports and elements of one .subckt: each element as (name, nodes, model), the model being a
     kit device's subcircuit or, for a plain element, its value."""
     lines = text.replace("\n+", " ").splitlines()
-    start = next((n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
-    if start is None:
-        raise NetlistError(f"no .subckt {cell}")
-    end = next((n for n in range(start, len(lines)) if re.match(r"\.ends\b", lines[n], re.I)), None)
-    if end is None:
-        raise NetlistError(f".subckt {cell} has no .ends")
+    start, end = bounds(lines, cell)
     ports = [word for word in lines[start].split()[2:] if "=" not in word]
     elements = []
     for line in lines[start + 1:end]:
