@@ -1,8 +1,9 @@
 """Phase margin, unity-gain frequency and DC gain of a loop gain that ngspice writes with wrdata.
 
 The file holds one row per frequency: frequency in Hz, then the real and imaginary parts of the
-loop gain T. T is taken with the sign that makes it positive at DC for negative feedback, so the
-closed loop is stable when the phase margin is positive.
+loop gain T, or of Middlebrook's voltage and current injection ratios Tv and Ti, from which
+T = (Tv Ti - 1)/(Tv + Ti + 2). Each is taken with the sign that makes it positive at DC for
+negative feedback, so the closed loop is stable when the phase margin is positive.
 """
 
 import argparse
@@ -17,8 +18,8 @@ class StabilityError(Exception):
     pass
 
 
-def load(path):
-    """Frequencies and complex loop gain of a three-column wrdata file."""
+def load(path, ratios=1):
+    """Frequencies and the complex ratios of a wrdata file, one ratio (three columns) or two (five)."""
     path = Path(path)
     if not path.is_file():
         raise StabilityError(f"{path}: no such loop-gain file")
@@ -27,8 +28,9 @@ def load(path):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 3:
-            raise StabilityError(f"{path}:{number}: {len(words)} values, expected frequency, real and imaginary")
+        if len(words) != 1 + 2 * ratios:
+            raise StabilityError(f"{path}:{number}: {len(words)} values, expected frequency and "
+                                 f"{ratios} pair{'s' if ratios > 1 else ''} of real and imaginary")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
@@ -40,7 +42,13 @@ def load(path):
         raise StabilityError(f"{path}: a value that is not finite")
     if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
         raise StabilityError(f"{path}: frequency is not positive and rising")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    columns = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(ratios)]
+    return (data[:, 0], *columns)
+
+
+def return_ratio(voltage_ratio, current_ratio):
+    """Middlebrook's combination of the voltage and current injection ratios at one break."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
 def margin(frequency, loop):
@@ -77,10 +85,16 @@ def main(argv=None):
     verbs = parser.add_subparsers(dest="verb", required=True)
     loop = verbs.add_parser("margin", help="wrdata file of frequency, real and imaginary parts of the loop gain")
     loop.add_argument("file")
+    loop.add_argument("--double", action="store_true",
+                      help="the file holds the voltage and the current injection ratio, not the loop gain")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = margin(*load(arguments.file))
+        if arguments.double:
+            frequency, voltage_ratio, current_ratio = load(arguments.file, ratios=2)
+            figures = margin(frequency, return_ratio(voltage_ratio, current_ratio))
+        else:
+            figures = margin(*load(arguments.file))
     except StabilityError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

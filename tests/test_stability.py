@@ -153,3 +153,62 @@ def test_loop_below_unity_fails(tmp_path, capsys):
 
 def test_positive_feedback_fails(tmp_path, capsys):
     assert fails(capsys, write(tmp_path / "loop.txt", FREQUENCY, -two_pole(1000, 1e3, 1e6)))
+
+
+# double injection
+
+def loaded_break(frequency=FREQUENCY):
+    """A two-pole amplifier G driving the break through an output resistance Zo into an input of
+    resistance and capacitance Zi: its true return ratio and Middlebrook's two injection ratios."""
+    s = 2j * math.pi * frequency
+    gain = two_pole(3000, 1e3, 2e6, frequency)
+    output = 20e3 * np.ones_like(s)
+    input_ = 1 / (1 / 1e9 + s * 2e-12)
+    true = gain * input_ / (input_ + output)
+    return true, gain + output / input_, (1 + gain) * input_ / output
+
+
+def write_ratios(path, frequency, first, second):
+    path.write_text("".join(f" {f:.10e}  {a.real:.10e}  {a.imag:.10e}  {b.real:.10e}  {b.imag:.10e}\n"
+                            for f, a, b in zip(frequency, first, second)))
+    return path
+
+
+def test_return_ratio_of_a_loaded_break():
+    true, voltage_ratio, current_ratio = loaded_break()
+    assert np.allclose(stability.return_ratio(voltage_ratio, current_ratio), true, rtol=1e-9)
+    # the voltage break alone reads the loading as extra gain
+    assert not np.allclose(voltage_ratio, true, rtol=0.1)
+
+
+def test_double_injection_margin_is_the_true_one(tmp_path, capsys):
+    true, voltage_ratio, current_ratio = loaded_break()
+    expected = stability.margin(FREQUENCY, true)["phase_margin_deg"]
+    assert abs(stability.margin(FREQUENCY, voltage_ratio)["phase_margin_deg"] - expected) > 3
+    path = write_ratios(tmp_path / "ratios.txt", FREQUENCY, voltage_ratio, current_ratio)
+    assert stability.main(["margin", str(path), "--double"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["phase_margin_deg"]) == pytest.approx(expected, abs=0.05)
+
+
+def test_double_injection_with_the_current_ratio_sign_swapped_is_refused_or_differs(tmp_path):
+    true, voltage_ratio, current_ratio = loaded_break()
+    expected = stability.margin(FREQUENCY, true)["phase_margin_deg"]
+    try:
+        wrong = stability.margin(FREQUENCY, stability.return_ratio(voltage_ratio, -current_ratio))["phase_margin_deg"]
+    except stability.StabilityError:
+        return
+    assert abs(wrong - expected) > 2
+
+
+def test_double_injection_needs_five_columns(tmp_path, capsys):
+    true, _, _ = loaded_break()
+    path = write(tmp_path / "loop.txt", FREQUENCY, true)
+    assert stability.main(["margin", str(path), "--double"]) == 1
+    assert "expected frequency and 2 pairs" in capsys.readouterr().err
+
+
+def test_loop_gain_file_refuses_five_columns(tmp_path, capsys):
+    true, voltage_ratio, current_ratio = loaded_break()
+    path = write_ratios(tmp_path / "ratios.txt", FREQUENCY, voltage_ratio, current_ratio)
+    assert fails(capsys, path)
