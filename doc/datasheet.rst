@@ -6,7 +6,7 @@ quad_lo generates quadrature LO signals from 2.400 to 2.4835 GHz for the receive
 Operation
 ---------
 
-The macro runs from vdd once vref and iref are present. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. vreg and the bias settle more slowly: at 1 us vreg is still up to 52 mV below its final 1.35 V (slow_cold) and is within 3 mV of it from 1.5 to 2 us, and the LO frequency moves by up to 8.9 MHz after the start_up time as vtune and the varactors' series nodes settle (``make start-settle`` on the schematic with the former extraction's loads; design notes, Start-up with the degenerated varactors), which the PLL tracks. A change of band code takes longer than start-up to settle (signoff/pending). The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.0 to 8.6% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
+The macro runs from vdd once vref and iref are present. The current into iref must be flowing before vdd starts to rise, and vref may rise with vdd. If iref rises with the supply instead, the start at slow_cold takes longer than 1000 ns and a lead read at 900 ns finds no LO. The LDO brings vreg up with the supply, the cores start from their own noise and settle in quadrature within 1000 ns of a 100 ns supply ramp, and the buffers follow the tanks. vreg and the bias settle more slowly: at 1 us vreg is still up to 52 mV below its final 1.35 V (slow_cold) and is within 3 mV of it from 1.5 to 2 us, and the LO frequency moves by up to 8.9 MHz after the start_up time as vtune and the varactors' series nodes settle (``make start-settle`` on the schematic with the former extraction's loads; design notes, Start-up with the degenerated varactors), which the PLL tracks. A change of band code takes longer than start-up to settle (signoff/pending). The PLL that owns vtune selects the bank code for the corner and then closes its loop on vtune. Setting a band bit switches its bank units onto the tanks, which lowers the frequency, and vtune between 0.2 and 1.4 V covers 6.0 to 8.6% of frequency in each code (Tuning, below). Which output leads is decided by noise at every start-up, so the receiver reads it once on the lead pin through the test mode (Start-up and the lead pin) and swaps I and Q in its own path when needed. The test mode is for production test and for that read-out. It is off in normal reception.
 
 Every figure comes from ngspice through ``signoff``. The core (both cores with their varactors, bank, sources and coupling pair) is always Magic's extraction of the drawn core, and the regulator, bias, buffers, limiters and detector are their schematic netlists with junction areas and estimated wire loads. The source column says which figures come from the Python model (quad_lo.model) instead. Unless a figure names another run, it comes from ``signoff run signoff/quad_lo.toml`` on commit b248d30, as CI runs it. The model's curves come from ``make records`` on commit fb4f7fe, with the former varactors, and were not drawn again for the present core; doc/plots.py (``make plots``) draws them.
 
@@ -27,7 +27,7 @@ Ports
      - 1.20 V, LDO reference
    * - iref
      - input
-     - 20 uA into the pin
+     - 20 uA into the pin, flowing before vdd rises
    * - vtune
      - input
      - 0.2 to 1.4 V
@@ -154,7 +154,7 @@ The figures below are from the transistors, each corner at its operating point, 
      - at most 2 MHz/V
      - push
      - transistors
-   * - hold under the CPU ripple, against the held run
+   * - hold under the CPU ripple, against the held run, over one ripple period 29 ns after the ripple starts
      - 0.21 MHz/V
      - 0.81 MHz/V
      - 0.10 MHz/V
@@ -515,7 +515,7 @@ The mixer_switch_overdrive row holds the switches' overdrive at the LO peak, v(g
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 22.1 to 25.9 dB (ldo_ripple bench), and the cores and both buffers' loads sit on vreg, with the mixer's switch gates biased on the receiver's side of the coupling capacitors (Mixer interface), so the ripple reaches the tanks and the LO only through the regulator. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold: 0.21, 0.81 and 0.10 MHz/V at typical, slow_cold and fast_hot against 2. With the buffers' loads on vdd and the mixer DC coupled, as they were before, the same bench gave 3.36, 10.13 and 0.43 MHz/V, because the ripple moved the mixer inputs' common mode and with it the buffers' delay into the mixer switches (design notes). The cores alone still move by 3.5 to 21.7 MHz per volt of ripple on vreg (core bench, code 0), against the 1.5 MHz/V that the budget gives them; the regulator's rejection keeps the whole macro inside lo_hold, and the cores' own share stays open in signoff/pending.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 22.1 to 25.9 dB (ldo_ripple bench), and the cores and both buffers' loads sit on vreg, with the mixer's switch gates biased on the receiver's side of the coupling capacitors (Mixer interface), so the ripple reaches the tanks and the LO only through the regulator. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold: 0.21, 0.81 and 0.10 MHz/V at typical, slow_cold and fast_hot against 2. These figures are taken over one ripple period, 29 ns after the ripple starts. Longer records read more while the slow nodes respond to the ripple's onset. With the buffers' loads on vdd and the mixer DC coupled, as they were before, the same bench gave 3.36, 10.13 and 0.43 MHz/V, because the ripple moved the mixer inputs' common mode and with it the buffers' delay into the mixer switches (design notes). The cores alone still move by 3.5 to 21.7 MHz per volt of ripple on vreg (core bench, code 0), against the 1.5 MHz/V that the budget gives them; the regulator's rejection keeps the whole macro inside lo_hold, and the cores' own share stays open in signoff/pending.
 
 .. image:: hold.png
 
@@ -529,7 +529,7 @@ The LDO is a Miller-compensated two-stage amplifier whose second stage is the PM
 Start-up and the lead pin
 -------------------------
 
-Either sequence is stable, and start-up noise decides which one occurs, so it can change at every power-up. After every start-up or supply loss the receiver must raise test_en, wait 200 ns, store lead as its I/Q swap setting and lower test_en again. The start bench runs exactly this sequence after its 100 ns supply ramp (test_en high from 700 ns to 950 ns, lead read from 900 to 940 ns).
+Either sequence is stable, and start-up noise decides which one occurs, so it can change at every power-up. After every start-up or supply loss the receiver must raise test_en, wait 200 ns, store lead as its I/Q swap setting and lower test_en again. The start bench runs exactly this sequence after its 100 ns supply ramp (test_en high from 700 ns to 950 ns, lead read from 900 to 940 ns), with iref flowing from before the ramp and vref rising with vdd.
 
 Test mode
 ---------
@@ -538,7 +538,7 @@ With test_en high the limiters square the mixer-input signals, two Gilbert XOR c
 
    reading (degrees) = 131.63 * (V(phase_p) - V(phase_n)) / (2 V(vdd) - V(phase_p) - V(phase_n))
 
-The scale of 131.63 degrees is the design value at typical. The detector bench, with the LO at the buffers' levels on vreg and the tester's 1 Mohm and 10 pF on each pin, gives 131.87 degrees at typical (0.18% from the design value), and a gain 10.1% away from it at slow_cold and 11.0% at fast_hot, so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising. Before trusting a reading the tester checks that the pins' common mode lies inside 1.0 to 1.6 V. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
+The scale of 131.63 degrees is the design value at typical. The detector bench, with the LO at the buffers' levels on vreg and the tester's 1 Mohm and 10 pF on each pin, gives 131.87 degrees at typical (0.18% from the design value), and a gain 10.1% away from it at slow_cold and 11.0% at fast_hot, so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The reading settles within 100 ns of test_en rising, but the pins' common mode settles more slowly and at fast_hot still lies above 1.6 V at 100 ns, so the tester checks that the common mode lies inside 1.0 to 1.6 V when it reads lead, 200 ns after test_en rises. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
 
 The lead pin is driven by a CML flip-flop that samples limited Q on the rising edge of limited I. When I leads by 90 degrees Q is still low at that edge, so the pin is the inverse of the sampled bit: high when I leads.
 

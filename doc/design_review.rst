@@ -378,3 +378,25 @@ Cases from a review of commit d8e55dd, numbered on from the table above. Items 4
      - the margin restated at 5% (28.5 mW); the buffers' tail from 3.0 to 2.5 mA
      - power at typical (phase bench)
      - met: 26.26 mW at typical (clean-clone CI run of commit fb4f7fe)
+
+Faults found after sign-off
+---------------------------
+
+Cases found in runs after the sign-off of commit 02aa0af, numbered on from the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 24 16 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 48
+     - With iref rising with vdd a lead read at 900 ns finds no LO, the detector's common mode exceeds 1.6 V at 100 ns, and lo_hold omits its window.
+     - minor
+     - conditions stated in the datasheet and README
+     - documents only
+     - done

@@ -33,8 +33,8 @@ Figures from `signoff run signoff/quad_lo.toml` on commit b248d30, as `.ci/run` 
 | test_mode_agreement | 0.68 deg, worst of 16 samples, every sample gives a value; 64 samples give a sigma of 0.28 deg and 1 over the limit (make testmode-shares on commit 83706b9) | at most 1 | typical, testmode bench | met by the 16 samples; the 64-sample spread is in `signoff/pending` |
 | power | 26.3 mW | at most 30 | typical, phase bench | met |
 | lo_typical | 0.005 deg | at most 3 | typical, lo bench | met |
-| lo_hold | 0.81 MHz/V (0.21 typical, 0.10 fast_hot) | at most 2 | slow_cold, lo bench | met |
-| start_up | 664 ns, vreg peaking at 1.30 V (1.42 V at fast_hot) | at most 1000 | slow_cold, start bench | met |
+| lo_hold | 0.81 MHz/V (0.21 typical, 0.10 fast_hot), over one ripple period 29 ns after the ripple starts; longer records read more while the slow nodes respond to the ripple's onset | at most 2 | slow_cold, lo bench | met |
+| start_up | 664 ns, vreg peaking at 1.30 V (1.42 V at fast_hot), with iref flowing before vdd rises and vref rising with vdd | at most 1000 | slow_cold, start bench | met |
 | model_frequency | 0.06 to 0.61% (model 2439.6 to 2452.7 MHz against the transistors' 2437.7 to 2439.0 MHz) | at most 1% | slow_cold, model bench | met |
 | phase_noise (stretch) | -119.8 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
 
