@@ -378,16 +378,16 @@ T {long for low gds, wide for headroom at 1.62 v; its gate follows vdd above cro
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -580 0 0 {name=C1 model=cap_mim_m3_1 W=280 L=280 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -610 0 1 {name=l77 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 560 -550 0 1 {name=l78 sig_type=std_logic lab=zero}
-T {157 pf, over 64 deg at no load} 500 -520 0 0 0.2 0.2 {}
+T {157 pf, over 63 deg at no load} 500 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 980 -580 0 0 {name=R1
-L=3
+L=2.5
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 980 -610 0 1 {name=l79 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 980 -550 0 1 {name=l80 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 960 -580 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {0.97 kohm, lhp zero, damps the full-load peak} 920 -520 0 0 0.2 0.2 {}
+T {0.85 kohm, lhp zero; more lifts the full-load shelf} 920 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -580 0 0 {name=R11
 L=24
 model=res_high_po_5p73
