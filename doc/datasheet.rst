@@ -79,7 +79,7 @@ The whole-macro benches run each corner at the code and vtune below, which put i
 Characteristics
 ---------------
 
-The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in ``signoff run signoff/quad_lo.toml`` on commit b248d30. The model's figures, and how it reaches them, are in the next section.
+The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in ``signoff run signoff/quad_lo.toml`` on commit b248d30. The regulator's rows, the start bench's and the lo bench's come from signoff sim of those benches at the three corners on commit f6a5c2c, which changed the nulling resistor. The model's figures, and how it reaches them, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The figures below are from the transistors, each corner at its operating point, 
      - transistors
    * - hold under the CPU ripple, against the held run, over one ripple period 29 ns after the ripple starts
      - 0.21 MHz/V
-     - 0.81 MHz/V
+     - 0.89 MHz/V
      - 0.10 MHz/V
      - at most 2 MHz/V
      - lo
@@ -210,11 +210,18 @@ The figures below are from the transistors, each corner at its operating point, 
      - at most 1%
      - model
      - model
-   * - regulator phase margin, worst of no load, 0.1 mA and full load
-     - 67.9 deg
-     - 65.7 deg
-     - 64.2 deg
+   * - regulator phase margin, worst of no load, a tenth and full load
+     - 66.6 deg
+     - 72.4 deg
+     - 63.1 deg
      - at least 55 deg
+     - ldo_loop
+     - transistors
+   * - regulator phase margin, worst over 1.62 and 1.98 V, -40 and 85 C and six loads from none to full
+     - 65.6 deg
+     - 60.9 deg
+     - 63.1 deg
+     - at least 55 deg (the project's own row)
      - ldo_loop
      - transistors
    * - regulator line regulation, full load
@@ -225,9 +232,9 @@ The figures below are from the transistors, each corner at its operating point, 
      - ldo_line
      - transistors
    * - regulator rejection of the CPU ripple, full load
-     - 22.8 dB
-     - 22.1 dB
-     - 25.9 dB
+     - 23.0 dB
+     - 22.4 dB
+     - 25.3 dB
      - at least 20 dB
      - ldo_ripple
      - transistors
@@ -239,16 +246,16 @@ The figures below are from the transistors, each corner at its operating point, 
      - ldo_line
      - transistors
    * - settling from a 100 ns supply ramp
-     - 330 ns
-     - 664 ns
-     - 239 ns
+     - 332 ns
+     - 680 ns
+     - 235 ns
      - at most 1000 ns
      - start
      - transistors
    * - vreg's peak in the start-up run
      - 1.34 V
-     - 1.30 V
-     - 1.42 V
+     - 1.29 V
+     - 1.39 V
      -
      - start
      - transistors
@@ -515,14 +522,14 @@ The mixer_switch_overdrive row holds the switches' overdrive at the LO peak, v(g
 CPU ripple
 ----------
 
-The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 22.1 to 25.9 dB (ldo_ripple bench), and the cores and both buffers' loads sit on vreg, with the mixer's switch gates biased on the receiver's side of the coupling capacitors (Mixer interface), so the ripple reaches the tanks and the LO only through the regulator. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold: 0.21, 0.81 and 0.10 MHz/V at typical, slow_cold and fast_hot against 2. These figures are taken over one ripple period, 29 ns after the ripple starts. Longer records read more while the slow nodes respond to the ripple's onset. With the buffers' loads on vdd and the mixer DC coupled, as they were before, the same bench gave 3.36, 10.13 and 0.43 MHz/V, because the ripple moved the mixer inputs' common mode and with it the buffers' delay into the mixer switches (design notes). The cores alone still move by 3.5 to 21.7 MHz per volt of ripple on vreg (core bench, code 0), against the 1.5 MHz/V that the budget gives them; the regulator's rejection keeps the whole macro inside lo_hold, and the cores' own share stays open in signoff/pending.
+The CPU beside the macro is modelled as a 100 mV peak-to-peak, 16 MHz square ripple with 1 ns edges on vdd, kept inside the supply range. The lo bench runs the macro three times in one deck: with the ripple, with the supply held at the ripple's mean, and held without the ripple's breakpoints. The hold figure is the peak-to-peak of the 8-cycle frequency of the first run less that of the second, per volt of ripple, so the drift that follows the start from the operating point drops out. The floor is the same figure for the second run against the third. The regulator rejects the ripple by 22.4 to 25.3 dB (ldo_ripple bench), and the cores and both buffers' loads sit on vreg, with the mixer's switch gates biased on the receiver's side of the coupling capacitors (Mixer interface), so the ripple reaches the tanks and the LO only through the regulator. The curve below is the 8-cycle frequency of the lo bench's ripple run less that of its held run, and its peak-to-peak per volt of ripple is lo_hold: 0.21, 0.89 and 0.10 MHz/V at typical, slow_cold and fast_hot against 2 (signoff sim signoff/quad_lo.toml lo at the three corners on commit f6a5c2c). These figures are taken over one ripple period, 29 ns after the ripple starts. Longer records read more while the slow nodes respond to the ripple's onset. With the buffers' loads on vdd and the mixer DC coupled, as they were before, the same bench gave 3.36, 10.13 and 0.43 MHz/V, because the ripple moved the mixer inputs' common mode and with it the buffers' delay into the mixer switches (design notes). The cores alone still move by 3.5 to 21.7 MHz per volt of ripple on vreg (core bench, code 0), against the 1.5 MHz/V that the budget gives them; the regulator's rejection keeps the whole macro inside lo_hold, and the cores' own share stays open in signoff/pending.
 
 .. image:: hold.png
 
 Regulator
 ---------
 
-The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device (pfet_01v8_lvt, 46000 by 2 um). It feeds the cores and both buffers: the pass device carries 14.0, 14.5 and 15.0 mA on the phase bench at slow_cold, typical and fast_hot, its own divider and 1 mA bleed included, and the regulator benches load vreg with those currents plus 0.2 mA. Its loop is broken between the divider tap and the amplifier input in the ldo_loop bench. The crossover is 0.48 to 1.17 MHz, with a Miller capacitor of 157 pF and a nulling resistor of 0.97 kohm, and 2.0 nF of decoupling on vreg. Above the crossover the pass device's own gate capacitance holds its gate-source voltage through each supply edge, so the CPU ripple's rejection comes from that capacitance against the drain overlap and from the decoupling, not from the loop. The bleed keeps the margin at no load, and a tail that grows with the error slews the gate at start-up. The decoupling (nfet_01v8 MOS capacitor, 26000 by 10 um) covers 0.26 mm2, the Miller MIM (280 by 280 um, 0.078 mm2) can sit above it, and the pass device's gates cover 0.092 mm2. The regulator benches meet every regulator row at the six crossings too (signoff sim of crossings/quad_lo_crossings.toml on commit a13efc1: 66.4 deg, 21.7 dB, 66.8 dB and 0.060 V of dropout margin at the worst).
+The LDO is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass device (pfet_01v8_lvt, 46000 by 2 um). It feeds the cores and both buffers: the pass device carries 14.0, 14.5 and 15.0 mA on the phase bench at slow_cold, typical and fast_hot, its own divider and 1 mA bleed included, and the regulator benches load vreg with those currents plus 0.2 mA. The ldo_loop bench takes the return ratio at the divider tap by Middlebrook's double injection, with vreg loaded by a current sink from no load to full load. The Miller capacitor is 157 pF with a nulling resistor of 0.85 kohm, against 2.0 nF of decoupling on vreg, and the first crossover lies at 0.41 to 1.05 MHz. With slow transistors at the top of the supply and cold, the return ratio at full load lies near unity from about 1 to 3 MHz and crosses it three times. The margin is judged at every crossing, and its worst over both supply ends, both temperature ends and every load is 60.9 deg, at slow_cold with 1.98 V and -40 C at full load (ldo_phase_margin_ranges). A larger nulling resistor lifts that shelf and loses the margin. Above the crossover the pass device's own gate capacitance holds its gate-source voltage through each supply edge, so the CPU ripple's rejection comes from that capacitance against the drain overlap and from the decoupling, not from the loop. The bleed keeps the margin at no load, and a tail that grows with the error slews the gate at start-up. The decoupling (nfet_01v8 MOS capacitor, 26000 by 10 um) covers 0.26 mm2, the Miller MIM (280 by 280 um, 0.078 mm2) can sit above it, and the pass device's gates cover 0.092 mm2. The regulator benches meet every regulator row at the six crossings too, with 66.4 deg at their own supply and temperature, 62.8 deg over both supply ends and both temperature ends, 21.2 dB, 66.8 dB and 0.060 V of dropout margin at the worst (signoff sim of crossings/quad_lo_crossings.toml on commit f6a5c2c). The regulator's figures in this section and in the Characteristics table come from signoff sim of ldo_loop, ldo_line and ldo_ripple at the three corners on commit f6a5c2c, and the curve below from the same run.
 
 .. image:: ldo_loop.png
 

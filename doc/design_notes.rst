@@ -321,7 +321,7 @@ Regulator for the buffers' load
    2. A 10 uA tail: 66.2 deg and 19.1 dB, but 59.95 dB of line regulation. Smaller Miller MIMs (120 to 150 um) gave 43 to 53 deg, and pass devices of 50000 to 56000 um (L = 2 or 2.5 um) 19.4 to 20.3 dB.
    3. A grid of tails (30 to 50 uA), Miller MIMs (220 to 280 um) and nulling resistors (L = 3 to 6 um): a large resistor with a large capacitor loses the margin abruptly (33 to 52 deg), and the best, 50 uA, 250 um and 3 um, gave 62.1 deg and 21.2 dB. On it 1.8 nF left 20.9 dB at the worst crossing, and 2.0 nF with a 280 um Miller MIM and a 60 uA tail gave 64.2 deg and 22.0 dB.
 
-   The committed sizes are that last design: pass device 46000 by 2 um, 2.0 nF of decoupling (nfet_01v8, 26000 by 10 um), Miller MIM 280 by 280 um (157 pF) with 0.97 kohm (res_high_po_1p41, 3 um), 60 uA tail. At the committed load they give 64.2 deg or more of margin (fast_hot, no load), 22.1 dB or more of rejection (slow_cold), 66.7 dB of line regulation and 0.059 V of dropout margin (fast_hot) at the corners, and 66.4 deg, 21.7 dB, 66.8 dB and 0.060 V at the crossings (signoff sim of both configurations on commit a13efc1). The 1 mA bleed is unchanged, and the regulator's own current is 1.06 to 1.30 mA.
+   The committed sizes are that last design: pass device 46000 by 2 um, 2.0 nF of decoupling (nfet_01v8, 26000 by 10 um), Miller MIM 280 by 280 um (157 pF) with 0.97 kohm (res_high_po_1p41, 3 um, now 2.5 um and 0.85 kohm, below), 60 uA tail. At the committed load they give 64.2 deg or more of margin (fast_hot, no load), 22.1 dB or more of rejection (slow_cold), 66.7 dB of line regulation and 0.059 V of dropout margin (fast_hot) at the corners, and 66.4 deg, 21.7 dB, 66.8 dB and 0.060 V at the crossings (signoff sim of both configurations on commit a13efc1). The 1 mA bleed is unchanged, and the regulator's own current is 1.06 to 1.30 mA.
 
    The start-up aid was retuned on the whole macro. A boost of thirty times the comparators' excess settled the start bench in 225 to 507 ns but took vreg to 1.487 V at fast_hot. At twenty-two times the start bench settles in 320, 644 and 235 ns (typical, slow_cold, fast_hot) with vreg peaking at 1.336, 1.297 and 1.414 V. Inside the aid's dead zone (about 40 mV) only the 60 uA tail charges the 157 pF Miller MIM, so at slow_cold vreg is still 66 mV under its final value at 1 us while the LO has settled. A narrower dead zone (the comparators' threshold at 21.5 instead of 24 uA) brought slow_cold to 29 mV under its final value and 503 ns, but vreg peaked at 1.461 V at fast_hot and the rejection at typical fell from 23.1 to 22.1 dB, because the comparators then boost the tail on the ripple's edges, so the threshold stays at 24 uA (start and regulator benches on a scratch copy of commit a13efc1).
 
@@ -332,6 +332,15 @@ vreg still settling in the measured windows
 
 Settling after start-up
    The start bench lengthened to 3 us (scratch copy of commit f45f5ac, signoff sim at each corner, node means over 20 ns every 100 ns and the LO frequency over 40 cycles) shows vreg and the bias settling after the LO meets the start_up row. vreg is 12, 52 and -10 mV from its level at 2.9 us at 1 us (typical, slow_cold, fast_hot; final 1.3495, 1.3495 and 1.3492 V) and within 3 mV of it from 1.5, 2.0 and 2.0 us. Inside the start-up aid's dead zone only the 60 uA tail charges the Miller capacitor, which sets that time. vbp and vbpc follow vreg; vbn, vbc and the centre taps move by up to 19 mV after 1 us (slow_cold) and settle with vreg; the tune nodes settle within 1 us. The LO frequency at 1 us is 1.38 MHz below, 3.92 MHz above and 0.76 MHz below its value at 2.95 us, and between 2.5 and 2.95 us it still moved by 0.14, 0.31 and 0.02 MHz. This is inside what the PLL tracks after it selects the band code, and the datasheet gives it under Operation. The CI start bench keeps 1 us and prints vreg_peak_v and vreg_end_v (950 to 1000 ns).
+
+Margin lost at the top of the supply with slow transistors
+   The ldo_loop bench ran at the three sign-off corners, where the slow transistors sit at 1.62 V, and the crossings had slow transistors at 1.98 V and -40 C with nominal passives only. With slow transistors, high resistors and capacitors, 1.98 V and -40 C the return ratio at full load lies near unity from about 1 to 3 MHz and crossed it once, at 3.1 MHz, with 47.8 deg (52.1 deg at three quarters of full load). The nulling resistor sets the height of that shelf above the crossover, because above its zero the first stage's current flows through it, so the slow corner's higher resistance lifts the shelf and the cold lifts it further. The bench now takes the return ratio by Middlebrook's double injection at the divider tap, because the voltage break alone read the amplifier's gate capacitance against the divider as loop gain (49.1 deg by the voltage break against 47.8 deg at the same point), and the ldo_phase_margin_ranges row crosses every corner with both supply ends, both temperature ends and six loads. Three attempts on scratch copies of the regulator, run by signoff sim on commit 4a1c864 (worst margin over the three corners, both supply ends, both temperature ends and five loads; worst rejection over 1.62, 1.8 and 1.98 V at both temperature ends):
+
+   1. The nulling resistor alone. 2.5 um (0.85 kohm) instead of 3 um gave 60.9 deg and 21.2 dB, 2 um 62.0 deg but 20.9 dB, 2.75 um 53.4 deg and 4 um 34.3 deg.
+   2. The tail current. 40 uA gave 70.6 deg but 20.4 dB and 64.9 dB of line regulation, 50 uA with 2.5 or 2.75 um 66.1 and 66.6 deg with 20.8 and 21.0 dB, and 80 uA 35.0 deg.
+   3. The capacitors. A Miller MIM of 320 um gave 43.1 deg, and 2.3 nF of decoupling 50.0 deg, or 59.7 deg and 22.2 dB with 2.5 um.
+
+   The committed change is the first, a 2.5 um nulling resistor (0.85 kohm), which leaves the tail, the start-up aid and the area as they were. It gives 60.9 deg at the failing case, now with three crossings, 63.1 deg or more at every other point, and 22.4, 23.0 and 25.3 dB of rejection at slow_cold, typical and fast_hot (signoff sim signoff/quad_lo.toml ldo_loop ldo_line ldo_ripple at the three corners, commit f6a5c2c). A scratch copy of the bench with the bias cell's filtered vbn in place of the bench diode gave 66.5 deg at the worst of 1.62, 1.8 and 1.98 V, -40, 27 and 85 C and five loads. The regulator benches at the six crossings give 62.8 deg or more over both supply and temperature ends and 21.2 dB or more (signoff sim of crossings/quad_lo_crossings.toml, commit f6a5c2c).
 
 Buffers
 -------

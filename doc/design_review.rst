@@ -351,7 +351,7 @@ Cases from a review of commit d8e55dd, numbered on from the table above. Items 4
    * - 43
      - The regulator cannot carry the cores and both buffers with its former sizes (dropout margin near zero at 1.62 V), a wider pass device against the same decoupling loses rejection, and the regulator benches still loaded vreg with the cores alone.
      - serious
-     - pass device 46000 um, decoupling 2.0 nF, Miller 157 pF with 0.97 kohm, start-up aid retuned; full load from the phase bench's pass current
+     - pass device 46000 um, decoupling 2.0 nF, Miller 157 pF with 0.85 kohm (item 49), start-up aid retuned; full load from the phase bench's pass current
      - ldo_line, ldo_ripple and ldo_loop at 3 corners and 6 crossings, start at 3 corners, with the new full load
      - met: 64.2 deg, 21.7 dB, 66.7 dB and 0.059 V worst over corners and crossings; start settles in 644 ns or less with vreg at 1.414 V or less (the corners in the clean-clone CI run of commit fb4f7fe, the crossings by make crossings on commit f979269)
    * - 44
@@ -400,3 +400,9 @@ Cases found in runs after the sign-off of commit 02aa0af, numbered on from the t
      - conditions stated in the datasheet and README
      - documents only
      - done
+   * - 49
+     - Slow transistors, high passives, 1.98 V and -40 C: 47.8 deg at full load, the return ratio shelving near unity from 1 to 3 MHz.
+     - serious
+     - nulling resistor 0.85 kohm
+     - ldo_phase_margin_ranges
+     - met: 60.9 deg (signoff sim, commit f6a5c2c)

@@ -19,7 +19,7 @@ Every block is on transistors and the whole macro runs at every corner and on ev
 
 ## Results
 
-Figures from `signoff run signoff/quad_lo.toml` on commit b248d30, as `.ci/run` runs it. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
+Figures from `signoff run signoff/quad_lo.toml` on commit b248d30, as `.ci/run` runs it, except the rows of the regulator, the start bench and the lo bench, which come from signoff sim of those benches at the three corners on commit f6a5c2c, which changed the regulator's nulling resistor. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
@@ -29,12 +29,12 @@ Figures from `signoff run signoff/quad_lo.toml` on commit b248d30, as `.ci/run` 
 | phase_error_mismatch | 1.89 deg, worst of 16 samples; 64 samples give a sigma of 1.07 deg, a mean of -0.10 deg and 2.69 deg worst (make mismatch on commit 307afce) | at most 5 | typical, phase bench | met, and by the spread |
 | buffer_swing | 416.5 mV | at least 300 | fast_hot, phase bench | met |
 | pushing | 0.0033 MHz/V (0.0012 typical, 0.0007 fast_hot); the supply reaches the tanks only through the regulator | at most 2 | slow_cold, push bench | met |
-| ldo_phase_margin | 64.2 deg | at least 55 | fast_hot, no load, ldo_loop bench | met |
+| ldo_phase_margin | 63.1 deg, by double injection at the divider tap; 60.9 deg over both supply ends, both temperature ends and six loads (ldo_phase_margin_ranges, slow_cold at 1.98 V, -40 C and full load) | at least 55 | fast_hot, no load, ldo_loop bench | met |
 | test_mode_agreement | 0.68 deg, worst of 16 samples, every sample gives a value; 64 samples give a sigma of 0.28 deg and 1 over the limit (make testmode-shares on commit 83706b9) | at most 1 | typical, testmode bench | met by the 16 samples; the 64-sample spread is in `signoff/pending` |
 | power | 26.3 mW | at most 30 | typical, phase bench | met |
 | lo_typical | 0.005 deg | at most 3 | typical, lo bench | met |
-| lo_hold | 0.81 MHz/V (0.21 typical, 0.10 fast_hot), over one ripple period 29 ns after the ripple starts; longer records read more while the slow nodes respond to the ripple's onset | at most 2 | slow_cold, lo bench | met |
-| start_up | 664 ns, vreg peaking at 1.30 V (1.42 V at fast_hot), with iref flowing before vdd rises and vref rising with vdd | at most 1000 | slow_cold, start bench | met |
+| lo_hold | 0.89 MHz/V (0.21 typical, 0.10 fast_hot), over one ripple period 29 ns after the ripple starts; longer records read more while the slow nodes respond to the ripple's onset | at most 2 | slow_cold, lo bench | met |
+| start_up | 680 ns, vreg peaking at 1.29 V (1.39 V at fast_hot), with iref flowing before vdd rises and vref rising with vdd | at most 1000 | slow_cold, start bench | met |
 | model_frequency | 0.06 to 0.61% (model 2439.6 to 2452.7 MHz against the transistors' 2437.7 to 2439.0 MHz) | at most 1% | slow_cold, model bench | met |
 | phase_noise (stretch) | -119.8 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
 
