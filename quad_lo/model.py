@@ -2,8 +2,8 @@
 
 The tank is the inductor model beside the capacitance that the core shows at the amplitude
 where its conductance cancels the tank's loss (a describing function, from runs of the macro
-with its tanks driven by sines). Every parameter comes from simulations of the listed cells at
-the corner that signoff names; none is typed in here.
+with its tanks driven by sines and the varactors' bias settled). Every parameter comes from
+simulations of the listed cells at the corner that signoff names; none is typed in here.
 """
 
 import argparse
@@ -21,6 +21,7 @@ import numpy as np
 from quad_lo import measure, netlist
 
 BOLTZMANN = 1.380649e-23
+STEP = 4e-12
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 
@@ -67,16 +68,28 @@ def resonance(inductor, c_core):
 
 # core
 
-def fundamental(time, signal, f):
-    """Complex amplitude X of the component Re(X exp(jwt)), over whole periods ending with the data."""
+def last_periods(time, f, most=10):
+    """The samples of the last whole drive periods of a record, up to `most` and at least 4."""
     period = 1 / f
     cycles = math.floor((time[-1] - time[0]) / period)
     if cycles < 4:
         raise ModelError(f"{cycles} drive periods in the record, fewer than 4")
-    cycles = min(cycles, 10)
-    inside = time >= time[-1] - cycles * period
+    return time >= time[-1] - min(cycles, most) * period
+
+
+def fundamental(time, signal, f):
+    """Complex amplitude X of the component Re(X exp(jwt)), over whole periods ending with the data."""
+    inside = last_periods(time, f)
     t, x = time[inside], signal[inside]
     return 2 / (t[-1] - t[0]) * np.trapezoid(x * np.exp(-2j * math.pi * f * t), t)
+
+
+def period_mean(time, signal, f):
+    """Mean over the same whole periods as the fundamental, so that the drive and its harmonics
+    drop out."""
+    inside = last_periods(time, f)
+    t, x = time[inside], signal[inside]
+    return np.trapezoid(x, t) / (t[-1] - t[0])
 
 
 def core_admittance(volts, amps, inductor, f):
@@ -130,6 +143,52 @@ def leeson_dbc(offset, f, amplitude, c_tank, g_loss, noise, temp_c):
     power = amplitude ** 2 * g_loss / 2
     factor = noise / (4 * kt * g_loss)
     return 10 * math.log10(2 * factor * kt / power * (1 + (f / (2 * q * offset)) ** 2)), factor, q, power
+
+
+# time step
+
+def trapezoidal_frequency(f, step):
+    """Frequency at which the trapezoidal rule at a fixed step makes every reactance act while the
+    waveforms run at f: j w becomes j tan(w h / 2) 2 / h. A drive at f therefore meets the circuit
+    at this frequency, and a free-running tank that runs at f in the simulation resonates here."""
+    if not 0 < f * step < 1 / 8:
+        raise ModelError(f"a step of {step:g} s gives fewer than 8 points a period at {f:g} Hz")
+    return math.tan(math.pi * f * step) / (math.pi * step)
+
+
+def effective_step(time):
+    """The step that gives a record of uneven steps its phase error under the trapezoidal rule:
+    the error of a step grows with its cube, so h^2 = sum(h^3) / sum(h)."""
+    steps = np.diff(time)
+    if len(steps) < 1 or np.any(steps <= 0):
+        raise ModelError("the record's time does not advance")
+    return math.sqrt(np.sum(steps ** 3) / np.sum(steps))
+
+
+def settled_frequency(time, signal, cycles):
+    """Frequency over the last `cycles` whole periods of a free-running record and over the
+    `cycles` before them, each corrected for the trapezoidal rule at the record's own step there;
+    both, and the bounds of the last window."""
+    if not np.all(np.isfinite(signal)):
+        raise ModelError("the record holds a value that is not finite")
+    edges = measure.crossings(time, signal, rising=True)
+    if len(edges) < 2 * cycles + 1:
+        raise ModelError(f"{len(edges)} rising crossings, fewer than {2 * cycles + 1} for two windows")
+    periods = np.diff(edges[-2 * cycles - 1:])
+    if np.ptp(periods) > 0.1 * np.median(periods):
+        raise ModelError("the periods of the two windows differ by more than 10%: a crossing is missing or extra")
+    found = []
+    for first, last in ((edges[-cycles - 1], edges[-1]), (edges[-2 * cycles - 1], edges[-cycles - 1])):
+        inside = (time >= first) & (time <= last)
+        found.append(trapezoidal_frequency(cycles / (last - first), effective_step(time[inside])))
+    return found[0], found[1], edges[-cycles - 1], edges[-1]
+
+
+def drift_pct(late, early):
+    """How far the frequency still moves from one window to the next, against the later one."""
+    if not late > 0 or not early > 0:
+        raise ModelError("a window's frequency is not positive")
+    return 100 * abs(late - early) / late
 
 
 # simulation
@@ -229,21 +288,57 @@ def small_signal_run(corner, supplies, f):
     return [(complex(found[f"re{k}"], found[f"im{k}"]), found[f"vreg{k}"]) for k in range(len(supplies))]
 
 
-def drive_run(corner, name, f, amplitude, q_phase, alter=None):
+def release_times(f, q_phase, after):
+    """First peaks of the I and Q drives at or after `after`. I's sine peaks a quarter period
+    from zero and every half period on, and Q's source is delayed by -q_phase/360 of a period."""
+    half = 0.5 / f
+    release_i = 0.25 / f + math.ceil((after - 0.25 / f) / half) * half
+    return release_i, release_i - q_phase / 360 / f
+
+
+# the varactors' series nodes and tune nodes, and the dc level that each settles to
+BIAS_NODES = {"well_i_p": "xdut.tank_i_p", "well_i_n": "xdut.tank_i_n", "well_q_p": "xdut.tank_q_p",
+              "well_q_n": "xdut.tank_q_n", "tune_i": "vtune_source", "tune_q": "vtune_source"}
+
+
+def drive_run(corner, name, f, amplitude, q_phase, alter=None, settle=50e-9, cycles=10):
     """Admittance that each drive sees, core and inductor, with both tanks driven by sines of the
-    given amplitude, Q at q_phase degrees from I."""
+    given amplitude, Q at q_phase degrees from I, over the cycles after the varactors' bias is
+    released from its speed-up (tb/model_drive.spice); and the largest distance of a series node
+    from its tank node or of a tune node from vtune over those cycles."""
+    release_i, release_q = release_times(f, q_phase, settle)
+    stop = max(release_i, release_q) + (cycles + 2) / f
+    saved = " ".join(sorted({*(f"v(xdut.xcore.{node})" for node in BIAS_NODES),
+                             *(f"v({level})" for level in BIAS_NODES.values())}))
+    offsets = " ".join(f"v(xdut.xcore.{node})-v({level})" for node, level in BIAS_NODES.items())
     control = [f"alterparam {key} = {value:g}" for key, value in (alter or {}).items()]
     control += ["reset"] if alter else []
-    control += ["save v(xdut.tank_i_p) v(xdut.tank_i_n) v(xdut.tank_q_p) v(xdut.tank_q_n) i(vdrive_i) i(vdrive_q)",
-               "tran 4p 44n 0 4p",
-               "linearize v(xdut.tank_i_p) v(xdut.tank_i_n) v(xdut.tank_q_p) v(xdut.tank_q_n) i(vdrive_i) i(vdrive_q)",
-               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-               f"wrdata {name}.txt v(xdut.tank_i_p)-v(xdut.tank_i_n) i(vdrive_i) v(xdut.tank_q_p)-v(xdut.tank_q_n) i(vdrive_q)"]
-    values = {"supply": corner.vdd, "drive": amplitude, "fdrive": f, "qphase": q_phase}
+    control += [f"save {saved} i(vdrive_i) i(vdrive_q)",
+                f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
+                f"linearize {saved} i(vdrive_i) i(vdrive_q)",
+                "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                f"wrdata {name}.txt v(xdut.tank_i_p)-v(xdut.tank_i_n) i(vdrive_i) v(xdut.tank_q_p)-v(xdut.tank_q_n) "
+                f"i(vdrive_q) {offsets}"]
+    values = {"supply": corner.vdd, "drive": amplitude, "fdrive": f, "qphase": q_phase,
+              "release_i": release_i, "release_q": release_q}
     spice(corner, name, "model_drive.spice", values, control)
-    data = measure.load(corner.folder / f"{name}.txt", ["vi", "ii", "vq", "iq"])
-    return {tank: fundamental(data["time"], data["i" + tank], f) / fundamental(data["time"], data["v" + tank], f) * -1
-            for tank in ("i", "q")}
+    data = measure.load(corner.folder / f"{name}.txt", ["vi", "ii", "vq", "iq", *BIAS_NODES])
+    found = {tank: fundamental(data["time"], data["i" + tank], f) / fundamental(data["time"], data["v" + tank], f) * -1
+             for tank in ("i", "q")}
+    found["bias_offset"] = bias_offset(data, f)
+    return found
+
+
+def bias_offset(data, f):
+    """Largest distance over the last drive periods of a series node from its tank node or of a
+    tune node from vtune, either sign, from a record holding each of BIAS_NODES as that distance."""
+    missing = [node for node in BIAS_NODES if node not in data]
+    if missing:
+        raise ModelError("no record of " + ", ".join(missing))
+    offsets = [abs(period_mean(data["time"], data[node], f)) for node in BIAS_NODES]
+    if not all(math.isfinite(offset) for offset in offsets):
+        raise ModelError("a bias node's mean is not finite")
+    return max(offsets)
 
 
 def noise_run(corner, f):
@@ -266,19 +361,25 @@ def noise_run(corner, f):
     return values
 
 
-def transistor_run(corner):
-    """The whole macro free-running from its kick at the corner's code and vtune."""
-    control = ["save v(xdut.tank_i_p) v(xdut.tank_i_n) v(xdut.tank_q_p) v(xdut.tank_q_n)", "tran 4p 80n 0 4p",
+def transistor_run(corner, stop=160e-9, cycles=48):
+    """The whole macro free-running from its kick at the corner's code and vtune, run on until the
+    varactors' series and tune nodes have settled: the frequency over the last cycles, that over
+    the cycles before them, and the swing."""
+    control = ["save v(xdut.tank_i_p) v(xdut.tank_i_n) v(xdut.tank_q_p) v(xdut.tank_q_n)",
+               f"tran {STEP:g} {stop:g} 0 {STEP:g}",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                "wrdata transistor.txt v(xdut.tank_i_p)-v(xdut.tank_i_n) v(xdut.tank_q_p)-v(xdut.tank_q_n)"]
     spice(corner, "transistor", "model_transistor.spice", {"supply": corner.vdd}, control)
     data = measure.load(corner.folder / "transistor.txt", ["i", "q"])
     try:
-        found = measure.phase(data["time"], data["i"], data["q"], cycles=32, start=60e-9)
-    except measure.MeasureError as error:
+        late, early, t_from, t_to = settled_frequency(data["time"], data["i"], cycles)
+        amplitude = measure.swing(data["time"], [data["i"]], t_from, t_to)
+        locked = measure.phase(data["time"], data["i"], data["q"], cycles)["locked"]
+    except (ModelError, measure.MeasureError) as error:
         raise ModelError(f"transistor run: {error}") from None
-    amplitude = measure.swing(data["time"], [data["i"]], found["t_from"], found["t_to"])
-    return found["frequency_mhz"] * 1e6, amplitude
+    if not locked:
+        raise ModelError("transistor run: I and Q do not share one frequency")
+    return late, early, amplitude
 
 
 # the model at one corner
@@ -375,9 +476,12 @@ def core_at(runs, amplitude, inductor, f):
 
 
 def tank_capacitance(corner, f, inductor, start, step, label, alter=None):
-    """Core capacitance at the balance amplitude: the amplitude, and the capacitance."""
+    """Core capacitance at the balance amplitude: the amplitude, the capacitance, and the drives.
+    The drives' record meets the circuit's reactances at the trapezoidal rule's frequency, not at
+    the drive's, so the inductor is taken off there and the susceptance divided by it."""
     amplitude, runs = find_balance(corner, f, inductor, start, step, label, alter)
-    return amplitude, core_at(runs, amplitude, inductor, f).imag / (2 * math.pi * f)
+    seen = trapezoidal_frequency(f, STEP)
+    return amplitude, core_at(runs, amplitude, inductor, seen).imag / (2 * math.pi * seen), runs
 
 
 def run_corner(corner, supply_span=(1.62, 1.98)):
@@ -394,7 +498,7 @@ def run_corner(corner, supply_span=(1.62, 1.98)):
     state.update(f_drive=f_small, c_small=c_small[0])
 
     # large signal: amplitude where the core's conductance cancels the tank's loss
-    amplitude, c_core = tank_capacitance(corner, f_small, inductor, 0.8, 0.4, "drive")
+    amplitude, c_core, drives = tank_capacitance(corner, f_small, inductor, 0.8, 0.4, "drive")
     f_model = resonance(inductor, c_core)
     c_tank = c_core + inductor.c
     g_loss = inductor_admittance(inductor, f_model).real
@@ -406,6 +510,7 @@ def run_corner(corner, supply_span=(1.62, 1.98)):
     difference = [(y["i"] - y["q"]).imag for y in sides]
     slope = (difference[0] - difference[1]) / math.radians(2 * step)
     state["slope"] = slope
+    settled_within = max(run["bias_offset"] for run in [*drives.values(), *sides])
 
     # phase noise: the running tank's loss and the core's device noise at the operating point
     noise = noise_run(corner, f_model)
@@ -421,14 +526,17 @@ def run_corner(corner, supply_span=(1.62, 1.98)):
     dc_dv = (c_small[2] - c_small[1]) / span
     dvreg_dv = (small[2][1] - small[1][1]) / span
 
-    f_transistor, a_transistor = transistor_run(corner)
+    f_transistor, f_earlier, a_transistor = transistor_run(corner)
     result = {
         "frequency_mhz": f_model / 1e6,
         "transistor_frequency_mhz": f_transistor / 1e6,
         "frequency_error_pct": 100 * abs(f_model / f_transistor - 1),
+        "transistor_earlier_frequency_mhz": f_earlier / 1e6,
+        "transistor_drift_pct": drift_pct(f_transistor, f_earlier),
         "small_signal_frequency_mhz": f_small / 1e6,
         "amplitude_v": amplitude,
         "transistor_amplitude_v": a_transistor,
+        "drive_bias_offset_mv": 1e3 * settled_within,
         "inductor_nh": inductor.l * 1e9,
         "inductor_series_ohm": inductor.r,
         "winding_capacitance_ff": inductor.c * 1e15,
@@ -463,8 +571,8 @@ def record_corner(corner, codes=(0, 1, 2, 3), tunes=(0.2, 0.5, 0.8, 1.1, 1.4),
         for tune in tunes:
             alter = {"code": code, "vtune": tune}
             try:
-                amplitude, c_core = tank_capacitance(corner, state["f_drive"], inductor, state["amplitude"], 0.3,
-                                                     f"tune_{code}_{tune:g}", alter)
+                amplitude, c_core, _ = tank_capacitance(corner, state["f_drive"], inductor, state["amplitude"], 0.3,
+                                                        f"tune_{code}_{tune:g}", alter)
             except (ModelError, measure.MeasureError) as error:
                 failed.append(f"code {code}, vtune {tune:g}: {error}")
                 continue

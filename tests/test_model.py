@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from quad_lo import model
+from quad_lo import measure, model
 from quad_lo.model import Inductor, ModelError
 
 KT300 = model.BOLTZMANN * 300.0
@@ -68,6 +68,54 @@ def test_fundamental_needs_periods():
         model.fundamental(_time(f, cycles=2), np.cos(2 * np.pi * f * _time(f, cycles=2)), f)
 
 
+def test_period_mean_takes_whole_periods():
+    f = 2.4e9
+    t = _time(f)
+    assert model.period_mean(t, 0.3 + 2 * np.cos(2 * np.pi * f * t) + np.sin(4 * np.pi * f * t), f) == \
+        pytest.approx(0.3, abs=1e-4)
+    # only the last ten periods count
+    step = np.where(t < 2 / f, 1.0, -0.5)
+    assert model.period_mean(t, step, f) == pytest.approx(-0.5, abs=1e-9)
+    with pytest.raises(ModelError):
+        model.period_mean(_time(f, cycles=3), np.ones(1201), f)
+
+
+def _bias_record(f, offsets):
+    t = _time(f)
+    ripple = 0.25 * np.sin(2 * np.pi * f * t)
+    return {"time": t, **{node: offset + ripple for node, offset in zip(model.BIAS_NODES, offsets)}}
+
+
+@pytest.mark.parametrize("offsets", [(0.4e-3, 0, 0, 0, 0, -1.5e-3), (-1.5e-3, 0, 0, 0, 0, 0.4e-3),
+                                     (0, 0.4e-3, 1.5e-3, 0, 0, 0)])
+def test_bias_offset_is_the_largest_either_sign(offsets):
+    assert model.bias_offset(_bias_record(2.4e9, offsets), 2.4e9) == pytest.approx(1.5e-3, abs=1e-6)
+
+
+def test_bias_offset_missing_or_garbled_fails():
+    record = _bias_record(2.4e9, (0, 0, 0, 0, 0, 1e-3))
+    del record["tune_q"]
+    with pytest.raises(ModelError):
+        model.bias_offset(record, 2.4e9)
+    record = _bias_record(2.4e9, (0, 0, 0, 0, 0, 1e-3))
+    record["well_i_n"][-5] = np.nan
+    with pytest.raises(ModelError):
+        model.bias_offset(record, 2.4e9)
+
+
+@pytest.mark.parametrize("q_phase", [-90.0, -88.0, -92.0])
+def test_release_at_peaks_of_each_drive(q_phase):
+    f, after = 2.5e9, 50.03e-9
+    release_i, release_q = model.release_times(f, q_phase, after)
+    assert after <= release_i < after + 0.5 / f
+    assert after <= release_q < after + 1 / f
+    # the sources of tb/model_drive.spice at those times
+    delay = -q_phase / 360 / f
+    assert abs(math.sin(2 * math.pi * f * release_i)) == pytest.approx(1, abs=1e-9)
+    assert abs(math.sin(2 * math.pi * f * (release_q - delay))) == pytest.approx(1, abs=1e-9)
+    assert release_q - release_i == pytest.approx(delay, rel=1e-9)
+
+
 def test_core_admittance_of_a_resistor_and_capacitor():
     # a 1 kohm and 1 pF load beside the inductor: the drive's source current is minus the load's
     inductor = Inductor(4.6, 3e-9, 30e-15)
@@ -112,6 +160,109 @@ def test_pushing():
     # 1.4 pF moving by 1 fF/V at 2.44 GHz: 2.44e9 / 2.8e-12 * 1e-15 = 0.871 MHz/V
     assert model.pushing_mhz_per_v(2.44e9, 1.4e-12, 1e-15) == pytest.approx(0.87143, rel=1e-4)
     assert model.pushing_mhz_per_v(2.44e9, 1.4e-12, -1e-15) == pytest.approx(0.87143, rel=1e-4)
+
+
+# time step
+
+def test_trapezoidal_frequency_of_known_steps():
+    # tan(pi 2.44 GHz 4 ps) / (pi 4 ps): 313 ppm above, about four times that at 8 ps
+    assert model.trapezoidal_frequency(2.44e9, 4e-12) / 2.44e9 - 1 == pytest.approx(3.1350e-4, rel=1e-3)
+    assert model.trapezoidal_frequency(2.44e9, 8e-12) / 2.44e9 - 1 == pytest.approx(1.25543e-3, rel=1e-3)
+    assert model.trapezoidal_frequency(1.22e9, 4e-12) / 1.22e9 - 1 == pytest.approx(7.8354e-5, rel=1e-3)
+    # a 2.44 GHz lc tank reads 1251 ppm low at 8 ps, and the correction gives it back
+    assert model.trapezoidal_frequency(2.44e9 * (1 - 1.2507e-3), 8e-12) == pytest.approx(2.44e9, rel=1e-7)
+
+
+def test_trapezoidal_frequency_of_a_simulated_tank():
+    # an lc tank integrated by the trapezoidal rule runs low, and the correction finds its resonance
+    l, c, step = 3e-9, 1.4e-12, 4e-12
+    f0 = 1 / (2 * math.pi * math.sqrt(l * c))
+    volts, amps, time, values = 1.0, 0.0, [0.0], [1.0]
+    for k in range(1, 6000):
+        # v' = -i/c, i' = v/l, both by the trapezoidal rule
+        a = np.array([[1, step / (2 * c)], [-step / (2 * l), 1]])
+        b = np.array([volts - step / (2 * c) * amps, amps + step / (2 * l) * volts])
+        volts, amps = np.linalg.solve(a, b)
+        time.append(k * step)
+        values.append(volts)
+    time, values = np.array(time), np.array(values)
+    late, early, _, _ = model.settled_frequency(time, values, 20)
+    simulated = 20 / np.ptp(measure.crossings(time, values, True)[-21:])
+    assert simulated / f0 - 1 == pytest.approx(-(math.pi * f0 * step) ** 2 / 3, rel=0.02)
+    assert late == pytest.approx(f0, rel=1e-6)
+    assert early == pytest.approx(f0, rel=1e-6)
+
+
+def test_trapezoidal_frequency_unresolved_fails():
+    with pytest.raises(ModelError):
+        model.trapezoidal_frequency(2.44e9, 60e-12)
+    with pytest.raises(ModelError):
+        model.trapezoidal_frequency(2.44e9, 0.0)
+
+
+def test_effective_step():
+    assert model.effective_step(np.arange(0, 1e-9, 4e-12)) == pytest.approx(4e-12, rel=1e-9)
+    # one 8 ps step among 4 ps steps weighs as its cube
+    time = np.cumsum([0] + [4e-12] * 6 + [8e-12])
+    assert model.effective_step(time) == pytest.approx(math.sqrt((6 * 64 + 512) / (6 * 4 + 8)) * 1e-12, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.effective_step(np.array([0.0, 4e-12, 4e-12, 8e-12]))
+    with pytest.raises(ModelError):
+        model.effective_step(np.array([0.0]))
+
+
+def _chirp(f_start, f_end, stop=40e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    phase = 2 * math.pi * (f_start * time + (f_end - f_start) * time ** 2 / (2 * stop))
+    return time, np.sin(phase)
+
+
+@pytest.mark.parametrize("f_start, f_end", [(2.42e9, 2.43e9), (2.43e9, 2.42e9)])
+def test_settled_frequency_sees_the_drift_either_way(f_start, f_end):
+    time, signal = _chirp(f_start, f_end)
+    late, early, t_from, t_to = model.settled_frequency(time, signal, 24)
+    # each window's frequency is that of the chirp at its middle
+    slope = (f_end - f_start) / 40e-9
+    for frequency, middle in ((late, 0.5 * (t_from + t_to)), (early, t_from - 0.5 * (t_to - t_from))):
+        expected = model.trapezoidal_frequency(f_start + slope * middle, 1e-12)
+        assert frequency == pytest.approx(expected, rel=2e-6)
+    assert (late > early) == (f_end > f_start)
+    assert model.drift_pct(late, early) == pytest.approx(100 * abs(slope) * (t_to - t_from) / late, rel=0.02)
+
+
+def test_settled_frequency_of_a_steady_sine():
+    time = np.arange(0, 40e-9, 1e-12)
+    late, early, _, _ = model.settled_frequency(time, np.sin(2 * math.pi * 1.2e9 * time), 16)
+    assert late == pytest.approx(model.trapezoidal_frequency(1.2e9, 1e-12), rel=1e-7)
+    assert model.drift_pct(late, early) < 1e-5
+
+
+def test_settled_frequency_too_short_fails():
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(ModelError):
+        model.settled_frequency(time, np.sin(2 * math.pi * 2.44e9 * time), 32)
+
+
+def test_settled_frequency_of_a_garbled_record_fails():
+    time = np.arange(0, 40e-9, 1e-12)
+    signal = np.sin(2 * math.pi * 2.44e9 * time)
+    # one period held above zero loses a crossing, and a window would read a period short
+    held = signal.copy()
+    held[(time > 30e-9) & (time < 30.5e-9)] = 0.5
+    with pytest.raises(ModelError):
+        model.settled_frequency(time, held, 32)
+    signal[20000] = np.nan
+    with pytest.raises(ModelError):
+        model.settled_frequency(time, signal, 32)
+
+
+def test_drift_in_both_orders():
+    assert model.drift_pct(2424.0, 2425.2) == pytest.approx(0.049505, rel=1e-4)
+    assert model.drift_pct(2425.2, 2424.0) == pytest.approx(0.049480, rel=1e-4)
+    with pytest.raises(ModelError):
+        model.drift_pct(2424.0, 0.0)
+    with pytest.raises(ModelError):
+        model.drift_pct(float("nan"), 2424.0)
 
 
 # phase noise
