@@ -79,7 +79,7 @@ The whole-macro benches run each corner at the code and vtune below, which put i
 Characteristics
 ---------------
 
-The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in ``signoff run signoff/quad_lo.toml`` on commit b248d30. The regulator's rows, the start bench's and the lo bench's come from signoff sim of those benches at the three corners on commit f6a5c2c, which changed the nulling resistor. The model's figures, and how it reaches them, are in the next section.
+The figures below are from the transistors, each corner at its operating point, or from the model where the source column says so, in ``signoff run signoff/quad_lo.toml`` on commit b248d30. The regulator's rows, the start bench's and the lo bench's come from signoff sim of those benches at the three corners on commit f6a5c2c, which changed the nulling resistor, and the model's from signoff sim of the model bench on commit 033685a. The model's figures, and how it reaches them, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -198,15 +198,15 @@ The figures below are from the transistors, each corner at its operating point, 
      - transistors
    * - phase-noise estimate at 1 MHz offset (Leeson from .noise)
      - -120.7 dBc/Hz
-     - -121.2 dBc/Hz
+     - -121.1 dBc/Hz
      - -119.8 dBc/Hz
      - at most -110 dBc/Hz (stretch)
      - model
      - model
-   * - model frequency against the transistors
-     - 0.22%
-     - 0.61%
-     - 0.06%
+   * - model frequency against the transistors' settled frequency
+     - 0.094%
+     - 0.244%
+     - 0.006%
      - at most 1%
      - model
      - model
@@ -314,9 +314,9 @@ Over 64 mismatch samples at typical the signed error has a sigma of 1.07 deg and
 Model against the transistors
 -----------------------------
 
-The Python model (quad_lo.model) predicts the oscillation frequency, the phase error that a tank offset gives, pushing and the phase noise from simulations of the macro's own cells at the same corner. The model bench runs it at every corner in sign-off and compares its frequency with a free-running transistor run of the whole macro at that corner's code and vtune (80 ns, frequency over the last 32 cycles).
+The Python model (quad_lo.model) predicts the oscillation frequency, the phase error that a tank offset gives, pushing and the phase noise from simulations of the macro's own cells at the same corner. The model bench runs it at every corner in sign-off and compares its frequency with the settled frequency of a free-running transistor run of the whole macro at that corner's code and vtune. That run feeds vtune through 100 ohm instead of the loop-filter model's 10 kohm. No DC flows into the pin once the varactors have settled, so the steady state is the same, and the pin settles within the run. The run ends at 160 ns, and its frequency is read over the last 48 cycles and corrected for the trapezoidal rule's lag at the 4 ps step, which reads an ideal 2.44 GHz tank 313 ppm low. The model_reference_settled row holds the change from the 48 cycles before to at most 0.05%, so the reference is the oscillator's steady frequency and not a point of its start. The figures of this section come from signoff sim signoff/quad_lo.toml model at the three corners on commit 033685a.
 
-The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 1.1 to 2.6% lower than the running one and would put the frequency 0.6 to 1.3% high.
+The tank is the inductor model, whose series resistance, inductance and winding capacitance the model reads from an AC run of the inductor alone, beside the capacitance that the core shows while it runs. That capacitance comes from runs of the whole macro with both tanks driven by sines at the small-signal resonance, Q a quarter period behind I. Until 50 ns each series node is tied to its tank node through 1 kohm and each tune node to vtune through 500 ohm, which settles the varactors' bias several times faster than the core's own resistors do and carries no DC once it has settled. The ties are switched out at a peak of each drive, and the 10 cycles after that are read, with every series and tune node within 0.55 to 0.98 mV of its settled level. The fundamental of each drive's current, less the inductor's, is the core's admittance at that amplitude, and its susceptance is divided by the frequency at which the 4 ps step makes the reactances act. The amplitude at which the core's conductance cancels the inductor's loss is the running amplitude, and the core's capacitance there sets the frequency through w^2 = 1/(L C) - (R/L)^2. The small-signal capacitance at the operating point is 1.9 to 4.4% lower than the running one and would put the frequency 1.0 to 2.3% high.
 
 The coupling is read from two more driven runs with Q at 88 and 92 degrees behind I. The difference of the two tanks' susceptances per radian, S, is what the coupling can set against a tank offset, so an offset dC gives a phase error of w dC / S. Pushing is the change of the small-signal capacitance between vdd = 1.62 and 1.98 V, with code and vtune held.
 
@@ -330,41 +330,45 @@ The phase noise is an estimate. ngspice has no periodic noise analysis, so the m
      - slow_cold
      - fast_hot
    * - frequency, model
-     - 2444.4 MHz
-     - 2452.7 MHz
-     - 2439.6 MHz
-   * - frequency, transistors (model bench's own run)
-     - 2439.0 MHz
-     - 2437.7 MHz
-     - 2438.1 MHz
+     - 2429.3 MHz
+     - 2430.6 MHz
+     - 2430.0 MHz
+   * - frequency, transistors (model bench's own run, settled)
+     - 2427.0 MHz
+     - 2424.7 MHz
+     - 2429.8 MHz
    * - frequency error (model_frequency, at most 1%)
-     - 0.22%
-     - 0.61%
-     - 0.06%
+     - 0.094%
+     - 0.244%
+     - 0.006%
+   * - transistors' frequency change over the last 96 cycles (model_reference_settled, at most 0.05%)
+     - 0.022%
+     - 0.020%
+     - 0.014%
    * - small-signal resonance at the operating point
      - 2465.0 MHz
      - 2485.4 MHz
      - 2453.6 MHz
    * - core capacitance, running and small-signal (differential)
-     - 1.369, 1.346 pF
-     - 1.360, 1.324 pF
-     - 1.375, 1.359 pF
+     - 1.387, 1.346 pF
+     - 1.385, 1.324 pF
+     - 1.386, 1.359 pF
    * - running amplitude, model and transistors (peak, differential)
-     - 0.932, 0.919 V
-     - 0.890, 0.848 V
-     - 0.886, 0.881 V
+     - 0.920, 0.901 V
+     - 0.865, 0.822 V
+     - 0.879, 0.870 V
    * - inductor: L, series R, winding C, Q at f0
      - 3.00 nH, 4.6 ohm, 30.3 fF, 10.0
      - same
      - same
    * - coupling slope S, injection ratio S / 2g
-     - 0.55 mS/rad, 0.13
-     - 0.63 mS/rad, 0.15
-     - 0.40 mS/rad, 0.09
+     - 0.59 mS/rad, 0.14
+     - 0.65 mS/rad, 0.15
+     - 0.43 mS/rad, 0.10
    * - phase error for a 0.2% tank offset, model
-     - 4.51 deg
-     - 3.91 deg
-     - 6.09 deg
+     - 4.21 deg
+     - 3.79 deg
+     - 5.81 deg
    * - phase error for a 0.2% tank offset, phase bench
      - 4.17 deg
      -
@@ -372,21 +376,21 @@ The phase noise is an estimate. ngspice has no periodic noise analysis, so the m
    * - pushing, model and push bench
      - 0.0012, 0.0012 MHz/V
      - 0.0021, 0.0033 MHz/V
-     - 0.0010, 0.0007 MHz/V
+     - 0.0009, 0.0007 MHz/V
    * - vreg per volt of vdd at the operating point (model)
      - 0.33 mV/V
      - 0.34 mV/V
      - 0.37 mV/V
    * - noise factor F, power lost in the tank
-     - 6.5, 932 uW
-     - 6.7, 844 uW
-     - 6.0, 845 uW
+     - 6.4, 920 uW
+     - 6.6, 812 uW
+     - 5.9, 840 uW
    * - phase-noise estimate at 1 MHz (phase_noise, stretch, at most -110)
      - -120.7 dBc/Hz
-     - -121.2 dBc/Hz
+     - -121.1 dBc/Hz
      - -119.8 dBc/Hz
 
-The amplitudes differ by 0.5 to 5% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 8% above the phase bench's at typical. With the cores and the buffers on vreg the supply reaches the tanks only through the regulator, which moves vreg by a third of a millivolt per volt, so both pushing figures lie three orders of magnitude under the limit. There the model's small-signal sensitivity and the push bench's runs differ by factors of 0.3 to 10: the swing's change with vreg, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity, and vreg's line step in the oscillating macro is not the one at the operating point. The model's records of the former core (commit fb4f7fe) showed the offset error growing with the offset at 2.3 deg per 0.1% at typical, 2.0 at slow_cold and 3.1 at fast_hot, and the present core's single offset at each corner keeps that order, so the coupling is weakest at fast_hot, where the swing is smallest.
+The amplitudes differ by 1 to 5% because the transistor figure is half the peak-to-peak of the tank voltage, harmonics included, and the model's is the fundamental. The model's phase error for the offset is 1% above the phase bench's at typical. The push bench's figures come from the sign-off run of commit b248d30. With the cores and the buffers on vreg the supply reaches the tanks only through the regulator, which moves vreg by a third of a millivolt per volt, so both pushing figures lie three orders of magnitude under the limit. There the model's small-signal sensitivity and the push bench's runs differ by factors of 0.3 to 10: the swing's change with vreg, which moves the varactors' large-signal capacitance, is not in a small-signal sensitivity, and vreg's line step in the oscillating macro is not the one at the operating point. The model's records of the former core (commit fb4f7fe) showed the offset error growing with the offset at 2.3 deg per 0.1% at typical, 2.0 at slow_cold and 3.1 at fast_hot, and the present core's single offset at each corner keeps that order, so the coupling is weakest at fast_hot, where the swing is smallest.
 
 .. image:: offset.png
 

@@ -523,6 +523,9 @@ Driven runs read before the tune nodes settled
 Q drive started from a DC step
    A sine source with a phase of -90 degrees starts at its negative peak, so the operating point put 0.8 V across the Q inductor (0.17 A), and the I and Q admittances differed by 0.5 mS for the first nanoseconds. The Q drive is delayed by its phase instead, so both drives start from zero.
 
+Model against a transistor run still settling
+   The model bench compared the model with a transistor run read from 60 ns, while the varactors' series nodes (about 21 ns through their 3 kohm), the tune nodes and the vtune pin (the loop-filter model's 10 kohm against 5 to 22 pF) were still settling, and the model's drive runs, read at 40 ns, had the same unsettled bias. At slow_cold the settled transistor frequency is 2424.7 MHz, 1.15% under the model's 2452.7 MHz, where the run read from 60 ns had agreed within 0.61% (signoff sim signoff/quad_lo.toml model at slow_cold on the tree of commit f6a5c2c with the new transistor run and the former model). The transistor run now feeds vtune through 100 ohm, which carries no DC once settled, runs to 160 ns and takes the last 48 cycles corrected for the trapezoidal rule's lag at 4 ps, and model_reference_settled holds the change from the 48 cycles before to 0.05%. The drive runs tie the series nodes to their tank nodes through 1 kohm and the tune nodes to vtune through 500 ohm until 50 ns and release them at peaks of the drives, where the ties carry no current. Releasing the tune nodes at the same peak gave 0.254% at slow_cold, a quarter period later 0.244%, and releasing at a zero crossing left the series nodes 2 to 3 mV off. The model now lies within 0.094, 0.244 and 0.006% at typical, slow_cold and fast_hot (signoff sim at the three corners on commit 033685a), and a drive released at 250 ns instead of 60 ns moved the frequency by about 0.04% more, mostly from vreg still recovering. The model bench takes 282 to 289 s a corner against 197 to 204 s.
+
 Records
    ``make records`` ran the model at the three corners with frequency against vtune at five points for every code, phase error against tank offset, the phase-noise estimate from 10 kHz to 10 MHz, and the small-signal frequency from 1.62 to 1.98 V (build/records). Its first run, on commit 238a1af, took 15 minutes with the three corners side by side. The datasheet's curves come from its run on the tree of commit 29f731f, where the slow_cold corner stopped at code 2 and vtune 0.5 V on the varactor model's cosh overflow in a driven run's operating point. The record now lists such a point and fails once the other points are done, and slow_cold was run again alone (``signoff sim records/quad_lo_records.toml model_record --corner slow_cold``) with the same result, so its code 2 curve had four points. On the extracted core of commit d19fb23 every point ran, in 13 minutes with the three corners side by side, and the model lies within 0.81% of that commit's tune bench at the 24 ends of the span. Against the tune bench of the sign-off run of commit 29f731f the model lies within 0.55% at the 24 ends of the span (slow_cold, code 3, vtune 1.4 V, worst), below it at 18 of them, as the tune bench's window from 18 to 30 ns reads high. The offset error grows by 2.2 deg per 0.1% of offset at typical, 1.6 at slow_cold and 3.7 at fast_hot. The model's pushing, 0.01 to 0.13 MHz/V, is below the push bench's 0.11 to 0.20 MHz/V at every corner, because the swing's change with the supply is not in a small-signal sensitivity. The model bench takes about 87 CPU-seconds a corner. The clean-clone run of .ci/run with an empty HOME took 861 s of wall time and 83 CPU-minutes on 8 cores on commit ae24e93 (126 tests, quad_lo SIGNOFF OPEN with 32 of 37 rows met, both circuit faults caught), and 1006 s and 96 CPU-minutes on commit 008ea9f, with the tap_kick bench, the 16 slow_cold mismatch samples and make typical added (144 tests, 33 of 39 rows met).
 

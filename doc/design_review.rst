@@ -406,3 +406,9 @@ Cases found in runs after the sign-off of commit 02aa0af, numbered on from the t
      - nulling resistor 0.85 kohm
      - ldo_phase_margin_ranges
      - met: 60.9 deg (signoff sim, commit f6a5c2c)
+   * - 50
+     - The model matched a transistor run whose varactor bias was still settling, and at slow_cold lies 1.15% above the settled oscillator.
+     - serious
+     - settled reference and drive runs
+     - model_reference_settled
+     - met: 0.244% worst (commit 033685a)

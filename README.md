@@ -19,7 +19,7 @@ Every block is on transistors and the whole macro runs at every corner and on ev
 
 ## Results
 
-Figures from `signoff run signoff/quad_lo.toml` on commit b248d30, as `.ci/run` runs it, except the rows of the regulator, the start bench and the lo bench, which come from signoff sim of those benches at the three corners on commit f6a5c2c, which changed the regulator's nulling resistor. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model in the same run. Each names its bench and worst corner. The datasheet gives every corner.
+Figures from `signoff run signoff/quad_lo.toml` on commit b248d30, as `.ci/run` runs it, except the rows of the regulator, the start bench and the lo bench, which come from signoff sim of those benches at the three corners on commit f6a5c2c, which changed the regulator's nulling resistor, and the two model rows, which come from signoff sim of the model bench at the three corners on commit 033685a. The core is Magic's extraction of the drawn core (with its fingers and varactor units merged), and the other blocks are their schematic netlists; the two model rows come from the Python model. Each names its bench and worst corner. The datasheet gives every corner.
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ Figures from `signoff run signoff/quad_lo.toml` on commit b248d30, as `.ci/run` 
 | lo_typical | 0.005 deg | at most 3 | typical, lo bench | met |
 | lo_hold | 0.89 MHz/V (0.21 typical, 0.10 fast_hot), over one ripple period 29 ns after the ripple starts; longer records read more while the slow nodes respond to the ripple's onset | at most 2 | slow_cold, lo bench | met |
 | start_up | 680 ns, vreg peaking at 1.29 V (1.39 V at fast_hot), with iref flowing before vdd rises and vref rising with vdd | at most 1000 | slow_cold, start bench | met |
-| model_frequency | 0.06 to 0.61% (model 2439.6 to 2452.7 MHz against the transistors' 2437.7 to 2439.0 MHz) | at most 1% | slow_cold, model bench | met |
+| model_frequency | 0.006 to 0.244% against the transistors' settled frequency (model 2429.3 to 2430.6 MHz against 2424.7 to 2429.8 MHz; signoff sim of the model bench on commit 033685a) | at most 1% | slow_cold, model bench | met |
 | phase_noise (stretch) | -119.8 dBc/Hz at 1 MHz, an estimate (Leeson from .noise at the operating point) | at most -110 | fast_hot, model bench | met |
 
 The drawn core is judged on its own by `signoff run signoff/qvco_core.toml`, run on the working tree that became commit 307afce:
