@@ -412,3 +412,9 @@ Cases found in runs after the sign-off of commit 02aa0af, numbered on from the t
      - settled reference and drive runs
      - model_reference_settled
      - met: 0.244% worst (commit 033685a)
+   * - 51
+     - The datasheet allowed the phase reading 100 ns after test_en rises, when on parts with mismatch the detector's offset still moves with its settling bias and the reading can be off by more than 1 deg.
+     - minor
+     - reading taken with the lead read, 200 ns after test_en rises
+     - documents only
+     - done
