@@ -549,7 +549,7 @@ With test_en high the limiters square the mixer-input signals, two Gilbert XOR c
 
    reading (degrees) = 131.63 * (V(phase_p) - V(phase_n)) / (2 V(vdd) - V(phase_p) - V(phase_n))
 
-The scale of 131.63 degrees is the design value at typical. The detector bench, with the LO at the buffers' levels on vreg and the tester's 1 Mohm and 10 pF on each pin, gives 131.87 degrees at typical (0.18% from the design value), and a gain 10.1% away from it at slow_cold and 11.0% at fast_hot, so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The tester takes the reading, checks that the pins' common mode lies inside 1.0 to 1.6 V and reads lead together, 200 ns after test_en rises. The test-mode bias is still settling 100 ns after test_en rises, and on a part with mismatch the detector's offset moves with that bias, which the ratio does not remove, so a reading taken then can be off by more than 1 degree; the common mode at fast_hot also still lies above 1.6 V at 100 ns. With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
+The scale of 131.63 degrees is the design value at typical. The detector bench, with the LO at the buffers' levels on vreg and the tester's 1 Mohm and 10 pF on each pin, gives 131.87 degrees at typical (0.18% from the design value), and a gain 10.1% away from it at slow_cold and 11.0% at fast_hot, so a tester at another temperature needs the scale of that temperature. The reading is the signed error, the separation minus 90 degrees, whichever output leads. The tester takes the reading, checks that the pins' common mode lies inside 1.0 to 1.6 V and reads lead together, 200 ns after test_en rises. The test-mode bias is still settling 100 ns after test_en rises, and on a part with mismatch the detector's offset moves with that bias and the ratio does not remove it, so a reading taken then can be off by more than 1 degree; the common mode at fast_hot also still lies above 1.6 V at 100 ns. These times come from whole-macro runs outside the project's benches: the testmode bench raises test_en from the operating point, and the start bench, which raises it after power-up, reads lead alone (signoff/pending). With test_en low the detector's loads pull both pins to vdd, so a common mode near vdd means that the test mode is off or broken.
 
 The lead pin is driven by a CML flip-flop that samples limited Q on the rising edge of limited I. When I leads by 90 degrees Q is still low at that edge, so the pin is the inverse of the sampled bit: high when I leads.
 

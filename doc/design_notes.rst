@@ -400,7 +400,7 @@ CI over its CPU budget
 CI time on a shared host
    The clean-clone run of .ci/run on commit 881a063 took 1998 s of wall time and 115 CPU-minutes on 8 cores, above the 30 minutes aimed at, with its start and lo runs at 550 to 656 s each. The same start and lo runs took 192 s of CPU each alone (four side by side, /usr/bin/time on signoff sim at typical), on that commit and on commit d8e55dd alike, and the kernel's steal counter had risen by 5293 s since boot by the end of that run and those four, so the host, not the runs, took the time. The clean-clone run on commit fb4f7fe, with the kernel's steal counter rising by 137 s over it and make records running beside it for its first 15 minutes, took 1145 s of wall time and 89 CPU-minutes (165 tests; quad_lo SIGNOFF OPEN with 37 of 40 rows met and its three circuit faults caught; qvco_core OPEN on the licon.16 'tool:' row only), and its longest runs, the start and lo benches, took 285 to 347 s each.
 
-   The clean-clone run on commit 52e7f58 (empty HOME, the shared folder beside it) took 2886 s of wall time and 251 CPU-minutes on 8 cores (221 tests; quad_lo SIGNOFF OPEN with 43 of 49 rows met and every open row in signoff/pending, its three circuit faults caught; qvco_core SIGNOFF PASS), with start and lo runs of 514 to 587 s each. The model bench's settled runs add about 85 s a corner, and the regulator rows' 81 AC runs 35 s in all. A start run at typical alone then took 517 s of CPU on commit 52e7f58 and 609 s on commit afb84f3, before the nulling resistor changed, so the host, not the changes, set most of that time. At that speed the run would need about 125 minutes on 2 cores, over the 120 allowed. The clean-clone run on commit 9b60241, which changed only documents, took 3383 s and 289 CPU-minutes on the same host, green with the same verdicts.
+   The clean-clone run on commit 52e7f58 (empty HOME, the shared folder beside it) took 2886 s of wall time and 251 CPU-minutes on 8 cores (221 tests; quad_lo SIGNOFF OPEN with 43 of 49 rows met and every open row in signoff/pending, its three circuit faults caught; qvco_core SIGNOFF PASS), with start and lo runs of 514 to 587 s each. The model bench's settled runs add about 85 s a corner, and the regulator rows' 81 AC runs 35 s in all. A start run at typical alone then took 517 s of CPU on commit 52e7f58 and 609 s on commit afb84f3, before the nulling resistor changed, so the host, not the changes, set most of that time. At that speed the run would need about 125 minutes on 2 cores, over the 120 allowed. The clean-clone run on commit 9b60241, which changed only documents, took 3383 s and 289 CPU-minutes on the same host, green with the same verdicts. The clean-clone run on commit 7268794, again changing only documents, took 3975 s and 357 CPU-minutes, green with the same verdicts; the kernel's steal counter stood at 141 s a few minutes after it ended, 80 minutes after boot, so other guests took little of that time.
 
 make typical stopped on a pending row
    The clean-clone run of .ci/run on commit 8ac1aa4 took 1818 s of wall time and 148 CPU-minutes on 8 cores (198 tests, quad_lo SIGNOFF OPEN with 41 of 47 rows met and the three circuit faults caught, qvco_core SIGNOFF PASS), and failed in ``make typical`` alone: the phase bench now carries series_settled_phase, which is missed and listed in signoff/pending, and ``signoff sim`` exits with an error on any missed row. ``make typical`` still requires its four rows to be met and every row to give a value, and now passes a missed row only while signoff/pending lists it, as ``signoff run`` does. The new benches (vtune_cap, tap_impedance, the tune bench's centre slopes) took the run from 1000 s and 87 CPU-minutes (commit c1cc070) to the figures above, near the 30 minutes aimed at.
